@@ -1,0 +1,61 @@
+* S-parameters over every trim code
+
+.include circuits/arbtunedlna.spice
+
+* supply and control pins
+Vpkg vdd_pkg 0 {vdd}
+Ven en_src 0 {vdd}
+Ren en_src en 50
+Vlo lo 0 0
+* code pins follow the sel sources scaled to the supply
+Vsel3 sel3 0 0
+Vsel2 sel2 0 0
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Bc3 code3 0 V = {vdd}*v(sel3)
+Bc2 code2 0 V = {vdd}*v(sel2)
+Bc1 code1 0 V = {vdd}*v(sel1)
+Bc0 code0 0 V = {vdd}*v(sel0)
+
+* ports
+Vp1 p1 0 dc 0 ac 1
+Rp1 p1 rfin 50
+Vp2 p2 0 dc 0 ac 0
+Rp2 p2 rfout 50
+
+Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save v(rfin) v(rfout)
+
+* step every code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b3 = floor($code/8)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  alter vsel3 dc = $&b3
+  alter vsel2 dc = $&b2
+  alter vsel1 dc = $&b1
+  alter vsel0 dc = $&b0
+
+  * band, port 1 driven
+  alter @vp1[acmag] = 1
+  alter @vp2[acmag] = 0
+  ac lin 17 2.40e9 2.48e9
+  wrdata band_{$code}.dat v(rfin) v(rfout)
+
+  * wide, port 1 then port 2
+  ac dec 40 1e8 1e10
+  wrdata fwd_{$code}.dat v(rfin) v(rfout)
+  alter @vp1[acmag] = 0
+  alter @vp2[acmag] = 1
+  ac dec 40 1e8 1e10
+  wrdata rev_{$code}.dat v(rfin) v(rfout)
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+* arbtunedlna top level
+
+.include passives.spice
+
+.subckt arbtunedlna rfin rfout vdd_pkg vss en code3 code2 code1 code0 det_en strobe upd better_n ready_n
+* package supply
+Xbond vdd_pkg vdda bondwire
+
+* coils and transformer, off the core
+* primary from the input to ground, secondary from vb1 to the gate
+Xxfmr rfin vss g1 vb1 transformer l=10n k=0.7
+* interstage tank, R_d1 = 860 ohm at Q = 10
+XL1 d1 s2 coil l=5.5n
+* load tank
+XL2 vdda d2 coil l=4n
+
+* analog blocks
+Xcore rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda vss lna_core
+Xbias vdda vss en vb1 vb2 ib_det det_en_a ready bias_cgm
+Xdet vdda vss d2 det_en_a ib_det vdet env_det
+Xcmp vdda vss vdet strobe_a upd_a better cmp_hold
+
+* logic to analog
+Xbuf3 code3 vss vss vdda vdda trim3 sky130_fd_sc_hd__buf_2
+Xbuf2 code2 vss vss vdda vdda trim2 sky130_fd_sc_hd__buf_2
+Xbuf1 code1 vss vss vdda vdda trim1 sky130_fd_sc_hd__buf_2
+Xbuf0 code0 vss vss vdda vdda trim0 sky130_fd_sc_hd__buf_2
+Xbufd det_en vss vss vdda vdda det_en_a sky130_fd_sc_hd__buf_2
+Xbufs strobe vss vss vdda vdda strobe_a sky130_fd_sc_hd__buf_2
+Xbufu upd vss vss vdda vdda upd_a sky130_fd_sc_hd__buf_2
+
+* analog to logic
+Xinvr ready vss vss vdda vdda ready_n sky130_fd_sc_hd__inv_1
+Xinvb better vss vss vdda vdda better_n sky130_fd_sc_hd__inv_1
+.ends arbtunedlna

@@ -1,0 +1,30 @@
+* Stacked common-source stage
+
+.subckt lna_cs d1 s2 g2 d2 vb2 rfout vss
+* amplifier on the stack current
+* M2 sits in its own deep n-well with the body on s2, because the body effect
+* at 0.6 V of source bias leaves no gate headroom at ss_cold
+XM2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=30 as=30.4 pd=12 ps=22.2
+
+* interstage coupling and divider into g2
+XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* gate bias feed, 20 kohm of res_high_po (0.35 um wide)
+XRg2 vb2 g2 vss sky130_fd_pr__res_high_po W=0.35 L=21
+
+* source bypass, 20 pF
+XCs s2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+
+* output match
+* one series capacitor lifts 50 ohm to the tank's loss resistance
+XCout d2 rfout sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+
+* load tank centring, puts 2.44 GHz near code 8
+XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=6.7 L=6.7
+
+* estimated wire loads
+Cw_g2 g2 vss 10f
+Cw_d2 d2 vss 30f
+Cw_out rfout vss 20f
+.ends lna_cs

@@ -1,0 +1,24 @@
+// Calibration co-simulation wrapper
+
+// Pack the ports into one input and one output vector, because vlnggen
+// reorders separate ports. The d_cosim instance lists the bits most
+// significant first, as [clk en ready better] and
+// [done upd strobe det_en code3 code2 code1 code0].
+module cal_cosim (
+    input  wire [3:0] din,
+    output wire [7:0] dout
+);
+
+    cal_fsm calibration (
+        .clk    (din[3]),
+        .en     (din[2]),
+        .ready  (din[1]),
+        .better (din[0]),
+        .code   (dout[3:0]),
+        .det_en (dout[4]),
+        .strobe (dout[5]),
+        .upd    (dout[6]),
+        .done   (dout[7])
+    );
+
+endmodule
