@@ -9,8 +9,8 @@ Xbond vdd_pkg vdda bondwire
 * coils and transformer, off the core
 * primary from the input to ground, secondary from vb1 to the gate
 Xxfmr rfin vss g1 vb1 transformer l=10n k=0.7
-* interstage tank, R_d1 = 860 ohm at Q = 10
-XL1 d1 s2 coil l=5.5n
+* interstage tank, R_d1 = 1 kohm at Q = 10
+XL1 d1 s2 coil l=6.5n
 * load tank
 XL2 vdda d2 coil l=4n
 

@@ -7,8 +7,8 @@
 XM2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=30 as=30.4 pd=12 ps=22.2
 
 * interstage coupling and divider into g2
-XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=24.5 L=24.5
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
 
 * gate bias feed, 20 kohm of res_high_po (0.35 um wide)
 XRg2 vb2 g2 vss sky130_fd_pr__res_high_po W=0.35 L=21

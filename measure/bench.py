@@ -29,3 +29,46 @@ def read_codes(folder, stem, names, complex_names=()):
 
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def project_root():
+    return Path(__file__).resolve().parent.parent
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this through signoff")
+    return value
+
+
+def write_deck(template, folder, name, fields):
+    """Copy a deck template, filling @FIELD@ markers, and refuse one left unfilled."""
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in "".join(line for line in text.splitlines() if line.startswith(".include")
+                      or "simulation=" in line):
+        raise MeasureError(f"{template}: a @FIELD@ marker was left unfilled")
+    deck = folder / name
+    deck.write_text(text)
+    return deck
+
+
+def run_ngspice(deck, log):
+    """Run a deck in its own folder. A non-zero exit, an error line or a library
+    that failed to load makes the run worthless, so each raises."""
+    import re
+    import subprocess
+
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    text = Path(log).read_text()
+    bad = [line.strip() for line in text.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|failed to load|cannot open|timestep too small|"
+                        r"simulation\(s\) aborted", line, re.IGNORECASE)]
+    if done.returncode != 0 or bad:
+        detail = bad[0] if bad else f"exit code {done.returncode}"
+        raise MeasureError(f"{deck.name}: ngspice failed: {detail} (see {log})")
+    return text

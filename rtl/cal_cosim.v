@@ -2,8 +2,10 @@
 
 // Pack the ports into one input and one output vector, because vlnggen
 // reorders separate ports. The d_cosim instance lists the bits most
-// significant first, as [clk en ready better] and
-// [done upd strobe det_en code3 code2 code1 code0].
+// significant first, as [clk en ready_n better_n] and
+// [done upd strobe det_en code3 code2 code1 code0]. ready and better come
+// back from the analog blocks through one kit inverter each, so they arrive
+// active low.
 module cal_cosim (
     input  wire [3:0] din,
     output wire [7:0] dout
@@ -12,8 +14,8 @@ module cal_cosim (
     cal_fsm calibration (
         .clk    (din[3]),
         .en     (din[2]),
-        .ready  (din[1]),
-        .better (din[0]),
+        .ready  (~din[1]),
+        .better (~din[0]),
         .code   (dout[3:0]),
         .det_en (dout[4]),
         .strobe (dout[5]),

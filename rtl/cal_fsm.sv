@@ -62,8 +62,11 @@ module cal_fsm (
             done         <= 1'b0;
         end else begin
             case (state)
+                // Track the detector on the hold while the stack settles, so
+                // that the first update starts from a nearby level.
                 IDLE: begin
                     det_en       <= 1'b1;
+                    upd          <= 1'b1;
                     settle_count <= 4'd0;
                     state        <= SETTLE;
                 end
@@ -72,6 +75,7 @@ module cal_fsm (
                 SETTLE: begin
                     if (settle_count == LAST_COUNT) begin
                         code  <= 4'd0;
+                        upd   <= 1'b0;
                         state <= APPLY;
                     end else begin
                         settle_count <= settle_count + 4'd1;

@@ -8,6 +8,8 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 ven en 0 pulse(0 {vdd} 100n 100p 100p 10u 20u)
 vready ready 0 pulse(0 {ready_level} 115n 100p 100p 10u 20u)
+* ready and better enter the logic active low, as they leave the kit inverters
+bready_n ready_n 0 v = {vdd} - v(ready)
 
 * Bridge models
 * Set every delay and edge, because the XSPICE defaults are 1 ns.
@@ -18,7 +20,7 @@ vready ready 0 pulse(0 {ready_level} 115n 100p 100p 10u 20u)
 * Calibration logic
 * The simulation path is relative to the working directory, so ngspice must
 * run from the project root.
-aclk_in [clk en ready better] [clk_d en_d ready_d better_d] cal_adc
+aclk_in [clk en ready_n better_n] [clk_d en_d ready_d better_d] cal_adc
 .model cal_logic d_cosim simulation="build/cal_cosim.so" delay=100p
 acal [clk_d en_d ready_d better_d]
 + [done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d] cal_logic
@@ -39,6 +41,7 @@ alatch want_d strobe_d zero_d zero_d better_latched_d better_bar_d cal_latch
 .model cal_zero d_pulldown
 azero zero_d cal_zero
 abetter [better_latched_d] [better] cal_dac
+bbetter_n better_n 0 v = {vdd} - v(better)
 
 * Run and write waveforms
 * Define outfile to choose the waveform file, and noready to hold ready low.

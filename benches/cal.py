@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Calibration run: the whole circuit and its logic in transient, then AC of every code."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import calloss, checks, sparam, tone  # noqa: E402
+from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
+                           read_codes, run_dir, run_ngspice, write_deck)
+from measure.errors import MeasureError  # noqa: E402
+from measure.spicedata import read_log_values, read_wrdata  # noqa: E402
+
+TONE_DBM = -25.0
+SETTLE_AFTER_DONE = 20e-9
+SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(rfout)", "v(code3)", "v(code2)", "v(code1)",
+           "v(code0)", "v(xdut.vdet)", "v(xdut.xcmp.vhold)"]
+DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_m1"]
+
+
+def code_at(data, index, vdd):
+    bits = [data[f"v(code{bit})"][index] > vdd / 2 for bit in (3, 2, 1, 0)]
+    return int(sum(1 << (3 - position) for position, bit in enumerate(bits) if bit))
+
+
+def strobe_levels(t, strobe, vdet, vdd):
+    """Detector level at each rising strobe edge."""
+    high = strobe > vdd / 2
+    edges = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    return [float(np.interp(t[i], t, vdet)) for i in edges]
+
+
+def main():
+    folder = run_dir()
+    root = project_root()
+    vdd = float(environment_value("SIGNOFF_VDD"))
+    fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
+              "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root}
+    if not (root / "build" / "cal_cosim.so").is_file():
+        raise MeasureError("build/cal_cosim.so is missing: run make first")
+
+    # run the whole circuit
+    print("cal: transient of the whole circuit", file=sys.stderr, flush=True)
+    deck = write_deck(root / "benches" / "cal_tran.sp", folder, "cal_tran.sp", fields)
+    run_ngspice(deck, folder / "cal_tran.log")
+    data = read_wrdata(folder / "cal_tran.dat", SIGNALS, single_scale=True)
+    t = data.scale
+
+    # decide what the logic did
+    t_enable = calloss.enable_edge_time(t, data["v(en)"], vdd)
+    done_us = calloss.done_time_us(t, data["v(done)"], t_enable, vdd)
+    chosen = code_at(data, -1, vdd)
+    levels = strobe_levels(t, data["v(strobe)"], data["v(xdut.vdet)"], vdd)
+    if len(levels) != len(CODES):
+        raise MeasureError(f"{len(levels)} strobes seen, expected one for each of {len(CODES)} codes")
+    gain = tone.tone_gain_db(t, data["v(rfout)"], F_CENTER,
+                             t_enable + done_us * 1e-6 + SETTLE_AFTER_DONE, TONE_DBM)
+
+    # sweep every code in AC, same sample
+    print("cal: AC sweep of every code", file=sys.stderr, flush=True)
+    deck = write_deck(root / "benches" / "cal_ac.sp", folder, "cal_ac.sp", fields)
+    run_ngspice(deck, folder / "cal_ac.log")
+    ac = read_codes(folder, "ac", ["v(rfout)"], ["v(rfout)"])
+    s21 = [float(sparam.db(2 * d["v(rfout)"][checks.index_at(d.scale, F_CENTER)])) for d in ac]
+    draw_tran = read_log_values(folder / "draw_tran.txt", DRAW)
+    draw_ac = read_log_values(folder / "draw_ac.txt", DRAW)
+    for name in DRAW:
+        if draw_tran[name] != draw_ac[name]:
+            raise MeasureError(f"{name}: the AC deck drew {draw_ac[name]!r}, the transient "
+                               f"{draw_tran[name]!r}: not the same mismatch sample")
+
+    # report
+    emit("done_us", done_us)
+    emit("code", chosen)
+    emit("loss_db", calloss.cal_loss_db(s21, chosen))
+    emit("tone_gain_db", gain)
+    emit("cmp_draw_mv", 1e3 * (draw_tran["draw_cmp_vdet"] - draw_tran["draw_cmp_hold"]))
+    for code, (level, value) in enumerate(zip(levels, s21)):
+        emit(f"vdet_code{code}_mv", 1e3 * level)
+        emit(f"s21_code{code}_db", value)
+    emit("hold_final_mv", 1e3 * float(data["v(xdut.xcmp.vhold)"][-1]))
+    emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+if __name__ == "__main__":
+    main()

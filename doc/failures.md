@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure met while the blocks were brought up at the typical corner, with its cause and the fix now in the circuit.
+
+## M2 had no gate headroom with its body on VSS
+The gm/ID tables give a threshold of 0.80 V for nfet_01v8 at L = 0.15 um with 0.6 V of source-to-body bias at tt, so g2 would sit near 1.5 V at tt and above VDDA at ss_cold. M2 was moved into its own deep n-well with the body on s2, which was the planned fallback. g2 now sits at 1.38 V at tt.
+
+## The stack current came out at 1.5 mA
+The M1 replica runs at Vds = Vgs (about 1.0 V) while M1 sees 0.57 V, and channel-length modulation at L = 0.15 um made the 1/18 replica ratio give 1.5 mA instead of 2.5 mA. The replica was narrowed to 1/24 of M1 and the reference raised to 20 uA. The stack now carries 2.4 mA at tt.
+
+## S11 rose above 0 dB at 10 GHz
+The gate coil resonates with Cgs near 7 GHz, and above that the common-gate input shows a negative resistance (|S11| of +1.5 dB at 10 GHz, K of -195). A 15 ohm series gate resistor alone only moved it to +1.0 dB. A series RC of 96 ohm and 98 fF from the gate to VSS damps it, and K is now above 9 at every corner from 0.1 to 10 GHz.
+
+## S21 at the slow corners fell below 13 dB
+With L1 = 5.5 nH the interstage tank is untrimmed and sharp (Q near 10), and at ss_hot the calibrated-code window gave 12.5 dB. L1 was raised to 6.5 nH (R_d1 near 1 kohm) and Cc and Cg2 scaled down to keep the tank at 2.44 GHz and the divider at 0.37. S21 at the calibrated code is now 13.4 dB at ss_hot, 13.6 dB at ss_cold, 16.7 dB at tt and 18.5 dB at ff_cold, and NF at tt fell from 3.64 to 3.52 dB.
+
+## A width skew gave no comparator threshold
+The first threshold came from an input device 8% wider on the hold side. Its drain capacitance grew by the same 8%, so the StrongARM discharged both sides at the same rate and the threshold was lost in the kickback offset (about -6 mV, favouring vdet). The threshold now comes from a MIM ratio: a delayed copy of the hold switch's gate edge lifts vhold through Cq once the switch is open.
+
+## The hold switch could not reach vdet
+vdet sits near 1.06 V at tt. A pfet with its body on VDDA has a threshold near 1 V there, so the first update left vhold 200 mV above vdet and the search kept code 0 (loss 2.6 dB). The switch and its dummy now sit in an n-well tied to vdet, which removes the body effect.
+
+## Comparator kickback corrupted the held level
+The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each strobe edge, and the hold update, which starts on the same clock edge as the comparator reset, captured vdet while it was still kicked. The search again kept code 0 (loss 2.5 dB). The comparator now sees vdet through a sampled copy on its own 1 pF, so both inputs float during the decision. The input pair was cut to 10 um x 1 um, and the hold switch closes about 4 ns after upd rises, once the reset kick has returned to vhold.
