@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim gmid plot test signoff clean
+.PHONY: all cosim gmid test flow signoff clean
 
 all: cosim
 
@@ -20,6 +20,10 @@ build/cal_cosim.so: rtl/cal_fsm.sv rtl/cal_cosim.v
 gmid:
 	$(PYTHON) tools/gmid.py sweep
 	$(PYTHON) tools/gmid.py plot
+
+# calibration logic through the stock flow
+flow:
+	$(PYTHON) benches/flow.py
 
 test: cosim
 	$(PYTHON) -m pytest -v tests

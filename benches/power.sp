@@ -2,12 +2,12 @@
 
 .include circuits/arbtunedlna.spice
 
-* supply and enable, EN rises at 100 ns
+* raise EN at 100 ns with the supply up
 Vpkg vdd_pkg 0 {vdd}
 Ven en_src 0 pwl(0 0 100n 0 100.2n {vdd})
 Ren en_src en 50
 
-* logic pins in the done state, code 8
+* hold the logic pins in the done state, code 8
 Vhigh high 0 {vdd}
 Vlow low 0 0
 Rc3 high code3 50
@@ -18,7 +18,7 @@ Rdet low det_en 50
 Rstb low strobe 50
 Rupd low upd 50
 
-* ports terminated, no tone
+* terminate both ports, no tone
 Vrf rf_src 0 0
 Rrf rf_src rfin 50
 Rout rfout 0 50

@@ -48,8 +48,7 @@ def main():
         emit(f"settle_{case}_ns", settle[case])
         emit(f"settle_1pct_{case}_ns", fine)
 
-        # time ready against the stack current at that moment
-        # ready_n is read at half the supply, where the logic input switches
+        # time ready, read at half the supply as the logic reads it
         ready = transient.held_below_from(t, data[f"v(ready_n_{case})"], vdd / 2,
                                           name=f"ready_n_{case}")
         at_ready = transient.value_at(t, current, ready, name=f"stack_{case}")

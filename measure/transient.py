@@ -9,13 +9,14 @@ from .errors import MeasureError
 
 DBV_FLOOR = -300.0
 STEP_RTOL = 1e-6
-WORST = {"max": min, "min": max}
+WORST = {"max": max, "min": min}
 
 
 def record(t, x, name="signal", min_len=2):
     t = checks.real_array("time", t, min_len=min_len)
     x = checks.real_array(name, x, min_len=min_len)
-    checks.same_length(time=t, **{name: x})
+    if len(t) != len(x):
+        raise MeasureError(f"lengths differ: time has {len(t)} values, {name} {len(x)}")
     checks.increasing_grid("time", t)
     return t, x
 
@@ -153,8 +154,8 @@ def peak_to_peak(t, x, t_start, t_stop=None, max_step=None, name="signal"):
 
 
 def dbv(volts, floor=DBV_FLOOR):
-    """20 log10 of a voltage. The floor, 1 fV, stands for an exactly flat waveform
-    and sits below the solver's rounding on any node."""
+    """20 log10 of a voltage. Anything below the floor (1 fV), an exactly flat
+    waveform included, reads as the floor."""
     volts = checks.real_number("voltage", volts)
     if volts < 0:
         raise MeasureError(f"voltage {volts:.6g} V is negative")

@@ -211,7 +211,7 @@ def test_worst_case_refusals(figures, worst, message):
 
 @pytest.mark.parametrize("t,x,message", [
     ([], [], "time: 0 values"),
-    ([0.0, 1e-9, 2e-9], [0.0, 1.0], "lengths differ"),
+    ([0.0, 1e-9, 2e-9], [0.0, 1.0], "lengths differ: time has 3 values, .*signal 2"),
     ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 1.0], "signal: non-finite"),
     ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0], "time: not strictly increasing"),
     ([0.0, 1e-9, 2e-9], ["0", "x", "1"], "signal: not an array of real numbers"),

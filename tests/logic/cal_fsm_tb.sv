@@ -16,6 +16,8 @@ module cal_fsm_tb;
     localparam real MV_PER_DB    = 40.0;
     localparam real TANK_Q       = 4.0;
     localparam real CODE_STEP    = 0.025;
+
+    // Comparator threshold h
     localparam real THRESHOLD_MV = 10.0;
 
     logic       clk = 1'b0;
@@ -153,6 +155,7 @@ module cal_fsm_tb;
         int  expected_codes [$];
         real loss_mv;
         real allowed_mv;
+        logic [3:0] chosen;
         logic [3:0] last_code;
         logic last_strobe;
         logic last_better;
@@ -226,6 +229,7 @@ module cal_fsm_tb;
         end
 
         // Chosen code
+        chosen = code;
         check(int'(code) == expected_pick,
               $sformatf("picked code %0d, the model picks %0d", code, expected_pick));
         loss_mv = peak_mv() - level_mv[code];
@@ -246,7 +250,7 @@ module cal_fsm_tb;
         // Result held
         repeat (HOLD_CYCLES) begin
             @(negedge clk);
-            check(done && int'(code) == expected_pick && !det_en && !strobe && !upd,
+            check(done && code == chosen && !det_en && !strobe && !upd,
                   "outputs moved after done");
         end
 

@@ -1,0 +1,107 @@
+# arbtunedlna
+
+arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless microcontroller, on SKY130. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it through an interstage tank. At start-up a calibration loop steps a 4-bit MIM bank on the output tank through all sixteen codes and keeps the code with the highest detector level. It is supplied from 1.62 to 1.98 V through a 1 nH bond wire and works from -40 to 85 C.
+
+```
+ VDD_PKG --[bond 1 nH]--+ VDDA ==[100 pF]== VSS
+                        |
+                      [L2 4 nH]            +--[Cout]--> RFOUT (50 ohm)
+                        |                  |
+                        d2 ----------------+-- trim bank, 4 bits (MIM + nfet switches)
+                        |                  +-- env_det --> cmp_hold --better_n--> cal_fsm
+          g2 <-Cc--+   M2 (CS, own n-well)                  ^ upd, strobe        | code, det_en
+  vb2 -R-+-Cg2-VSS |    |                                   +--------------------+
+                   |    s2 ==[20 pF]== VSS                 bias_cgm --ready_n--^
+                   |   [L1 6.5 nH]  interstage tank, R_d1 near 1 kohm
+                   +--- d1
+                        |
+                       M1 (CG)  g1 --[Lp 10 nH]-- vb1 ==[10 pF]
+                        |                 k = 0.7, vg = -0.7 vs
+ RFIN (50 ohm) -------- s1 --[Ls 10 nH]-- VSS
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim signoff/arbtunedlna.toml BENCH --corner CORNER` on the commit that adds this table. Figures at the calibrated code are the worst over every code whose S21 at 2.44 GHz lies within 1 dB of the best code's.
+
+| Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz | >= 13 dB | 16.7 dB | 13.4 dB | 13.6 dB | 18.5 dB | sparam |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -18.0 dB | -20.3 dB | -21.2 dB | -14.6 dB | sparam |
+| Rollett K, 0.1 to 10 GHz | > 1 | 16.4 | 24.1 | 25.2 | 9.3 | sparam |
+| Rollett abs(delta) | < 1 | 0.59 | 0.58 | 0.59 | 0.64 | sparam |
+| Noise figure | <= 5.0 dB | 3.52 dB | | | | noise |
+| Supply rejection | >= 25 dB | 43.5 dB | | | | supply |
+| Calibration time | <= 1.5 us | 1.36 us | | | | cal |
+| Calibration loss | <= 1 dB | 0.16 dB | | | | cal |
+| Tone gain after calibration | >= 13 dB | 16.7 dB | | | | cal |
+
+An empty cell was not run at that corner for this table. The sign-off run in CI runs every row at every corner.
+
+## Setup and use
+
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+
+Build the co-simulation library and run the sign-off:
+
+    make all && signoff run signoff/arbtunedlna.toml
+
+Run the tests:
+
+    python3 -m pytest -v tests
+
+`bash .ci/run` installs the Python packages, builds, runs the tests and signs off every configuration in `signoff/`, as CI does.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | in | 50 ohm RF input, the source of M1 |
+| RFOUT | out | 50 ohm RF output, through the series match capacitor |
+| VDD_PKG | supply | package supply, 1.62 to 1.98 V, through the 1 nH bond wire |
+| VSS | supply | ground |
+| EN | in | enables the bias; its rise starts the calibration |
+| CLK | in | 50 MHz calibration clock, used by the logic only |
+| DONE | out | high once the calibrated code is applied |
+
+EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the supply ramps with EN high, EN must then be pulsed low to restart the calibration, because ready shows only that the bias current is up.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| CG stage | circuits/lna_cg.spice | M1, 36 um at L = 0.15 um, gm1 (1 + k) = 20 mS for a 50 ohm input, with gate damping |
+| CS stage | circuits/lna_cs.spice | M2, 120 um in its own n-well, Cc and Cg2 divider, 20 pF source bypass, series output match |
+| Trim bank | circuits/trim_bank.spice | 15 units of 50 fF in binary groups, nfet switches, off drains held at VDDA |
+| Core | circuits/lna_core.spice | both stages, the bank, bias bypass and 100 pF of supply decoupling |
+| Bias | circuits/bias_cgm.spice | 20 uA beta multiplier with start-up, replicas for vb1 and vb2, detector current, ready |
+| Detector | circuits/env_det.spice | nfet source follower on d2, peak hold and a 3 ns filter, off when det_en is low |
+| Comparator and hold | circuits/cmp_hold.spice | sampled StrongARM with a MIM-ratio threshold, SR latch, pfet hold switch with dummy onto 1 pF |
+| Passives | circuits/passives.spice | coils, transformer and bond wire, each with Q = 10 at 2.44 GHz |
+| Top | circuits/arbtunedlna.spice | the blocks, the passives and the kit buffers and inverters at the logic pins |
+| Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
+
+Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make gmid` (tools/gmid.py), with the plot in doc/gmid.png.
+
+## Calibration
+
+The logic is held in reset while EN or ready is low, with code 8 applied. Once both are high it tracks the detector on the hold capacitor for 16 cycles while the stack current settles. Then for each code from 0 to 15 it applies the code, strobes the comparator and, when the detector exceeds the held level by the threshold (always for code 0), updates the hold and records the code. It then applies the best code, raises DONE and drops det_en. DONE rises 68 cycles (1.36 us) after EN.
+
+## Benches
+
+| Bench | Kind | What it runs | Figures |
+|---|---|---|---|
+| sparam | deck and post | AC of both ports, 0.1 to 10 GHz and the band, every code | s21_db, s11_db, k_min, delta_max |
+| noise | deck and post | .noise and AC in the band, every code, source at 290 K | nf_db |
+| supply | deck and post | AC from VDD_PKG and from RFIN, every code | rejection_db |
+| startup | deck and post | EN edge, and a supply ramp with EN high | settle_ns, stack_ma, quiet_dbv |
+| power | deck and post | 1 us transient with the logic pins in the done state | rx_mw |
+| cal | command | the whole circuit with the logic in d_cosim, then AC of every code on the same mismatch sample | done_us, loss_db, tone_gain_db |
+| logic | command | Verilator self-checking bench and Icarus reset test | failures, unknown_outputs |
+| flow | command | the stock OpenROAD flow on the logic, slow and fast corners | flow slacks and violations |
+
+The measurements are product code in `measure/`, tested in `tests/`. Noise figure is referred to a 290 K source: the source resistor is held at 290 K through its dtemp, the load is noiseless, and a noise analysis taken over the wrong port pair is refused.
+
+## Open items
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
