@@ -16,12 +16,12 @@ The plan was reviewed before design work by reading it against the specification
      - Past the peak each code reads only a few mV lower, so a net 5 mV bias towards "better" accepts every later code and the search ends at code 15, up to 1.7 dB down.
      - high
      - The comparator carries a threshold h set by a MIM ratio (Cq against the 1 pF hold), so the held level only rises. The comparator sees a sampled copy of vdet, and the hold tracks vdet during the settle wait, so kickback and the first update add no error.
-     - cal_loss at every corner, cal_loss_mismatch (8 samples at tt). The logic-bench case with a falling tail and a comparator that favours "better" belongs to the logic bench.
+     - cal_loss at every corner, cal_loss_mismatch (8 samples at tt, at most 0.42 dB), and the logic bench's falling-tail cases with a comparator that favours "better". cal_loss still misses at ss_hot and ss_cold, where the detector and hold leave their working range (listed in ``signoff/pending``).
    * - Interstage load too low for the noise budget
      - A 280 ohm load at d1 adds 0.71 to the noise factor, giving 4.7 to 5.1 dB at ss_hot.
      - high
      - L1 is 6.5 nH, so R_d1 is near 1 kohm, with no other resistive load on d1. A Cc to Cg2 divider of 0.37 sets the swing at g2.
-     - nf at every corner (3.52 dB at tt).
+     - nf at every corner (3.52 dB at tt, 4.74 dB at ss_hot).
    * - Headroom of M1 and M2 at the slow corners
      - With d1 at 0.4 V M1 leaves saturation on the tone, and with its body on VSS M2 needs g2 above the supply at ss_cold (the gm/ID tables give a threshold of 0.80 V at 0.6 V of source bias even at tt).
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading it against the specification
      - With EN as the only reset, a slow ramp lets the search end on a dead bias and keep code 0.
      - medium
      - The bias raises ready once its mirror current is up, and the logic is held in reset while EN or ready is low.
-     - The startup bench's supply-ramp case. The logic-bench case for a ready that never rises belongs to the logic bench.
+     - The startup bench's supply-ramp case, and the logic bench's case of a ready that never rises. Note that ready rises before the stack current, which the 16-cycle wait covers at tt but not at ss_cold (listed in ``signoff/pending``).
    * - The model's two stages do not connect
      - Fitting s1 to d1 and g2 to d2 leaves out the divider and both matches, so the model's peak is not S21.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reading it against the specification
      - The whole circuit has about 95 devices and a cal run may take 4 minutes, 12 runs in all.
      - medium
      - One complete cal run is timed at ss_cold and recorded.
-     - The cal bench prints its ngspice CPU time (ngspice_cpu_s).
+     - One complete cal run at ss_cold took 94 s of CPU time, and the cal bench prints its ngspice CPU time (ngspice_cpu_s).
    * - A supply step during the search keeps the wrong code
      - vdet follows VDDA through the detector while the hold does not, so a 30 mV drop after a poor code is held can reject the best code by more than h.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reading it against the specification
      - ready only shows that the mirror current is up, which happens near 1.1 V, so a 1 ms ramp lets the search finish on a starved stack and keep code 0.
      - medium
      - The port contract requires EN to stay low until VDD_PKG has settled between 1.62 and 1.98 V, and a ramp with EN high must be followed by a low pulse on EN. The README states it.
-     - The startup bench shows ready rising only once the bias is up.
+     - The startup bench's supply-ramp case. No bench ramps the supply over 1 ms.
    * - The threshold window is only 1 mV wide
      - A threshold built from device skew moves with overdrive, supply and corner, and at 25 mV/dB it must fall between 7 and 8 mV.
      - medium

@@ -217,10 +217,22 @@ def test_strobe_once_per_code(smoke):
         assert code_at(smoke, fall + PERIOD / 2) == code, fall
 
 
+def test_upd_tracks_during_settle(smoke):
+    time = smoke["time"]
+    det_rise = crossings(time, smoke["det_en"])[0]
+    rise = crossings(time, smoke["upd"])[0]
+    fall = crossings(time, smoke["upd"], rising=False)[0]
+    assert abs(rise - det_rise) < 1e-9, (rise, det_rise)
+    assert abs(fall - rise - SETTLE_CYCLES * PERIOD) < 2e-9, (rise, fall)
+    assert code_at(smoke, rise + PERIOD / 2) == SETTLE_CODE
+
+
 def test_upd_once_per_accepted_code(smoke):
     time = smoke["time"]
-    rises = crossings(time, smoke["upd"])
-    falls = crossings(time, smoke["upd"], rising=False)
+
+    # Skip the tracking pulse of the settle wait
+    rises = crossings(time, smoke["upd"])[1:]
+    falls = crossings(time, smoke["upd"], rising=False)[1:]
     strobe_falls = crossings(time, smoke["strobe"], rising=False)
     assert len(rises) == EXPECTED_BEST + 1 and len(falls) == len(rises), (rises, falls)
 

@@ -22,7 +22,7 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by `signoff sim signoff/arbtunedlna.toml BENCH --corner CORNER` on the commit that adds this table. Figures at the calibrated code are the worst over every code whose S21 at 2.44 GHz lies within 1 dB of the best code's.
+Every figure below is from the schematic (no block is drawn yet), each made by `signoff sim signoff/arbtunedlna.toml BENCH --corner CORNER` on the tree of the commit that adds this table. Figures at the calibrated code are the worst over every code whose S21 at 2.44 GHz lies within 1 dB of the best code's. A figure in bold misses its row and stands in `signoff/pending`.
 
 | Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -30,13 +30,19 @@ Every figure below is from the schematic (no block is drawn yet), simulated by `
 | S11, 2.40 to 2.48 GHz | <= -8 dB | -18.0 dB | -20.3 dB | -21.2 dB | -14.6 dB | sparam |
 | Rollett K, 0.1 to 10 GHz | > 1 | 16.4 | 24.1 | 25.2 | 9.3 | sparam |
 | Rollett abs(delta) | < 1 | 0.59 | 0.58 | 0.59 | 0.64 | sparam |
-| Noise figure | <= 5.0 dB | 3.52 dB | | | | noise |
-| Supply rejection | >= 25 dB | 43.5 dB | | | | supply |
-| Calibration time | <= 1.5 us | 1.36 us | | | | cal |
-| Calibration loss | <= 1 dB | 0.16 dB | | | | cal |
-| Tone gain after calibration | >= 13 dB | 16.7 dB | | | | cal |
+| Noise figure | <= 5.0 dB | 3.52 dB | 4.74 dB | 3.43 dB | 2.72 dB | noise |
+| Supply rejection | >= 25 dB | 44.5 dB | 42.5 dB | 42.1 dB | 43.8 dB | supply |
+| Calibration time | <= 1.5 us | 1.36 us | 1.36 us | 1.36 us | 1.34 us | cal |
+| Calibration loss | <= 1 dB | 0.16 dB | **1.39 dB** | **1.63 dB** | 0.05 dB | cal |
+| Tone gain after calibration | >= 13 dB | 16.7 dB | **12.2 dB** | **11.4 dB** | 18.1 dB | cal |
+| Start-up time | <= 300 ns | 190 ns | 253 ns | **308 ns** | 161 ns | startup |
+| Stack current after start-up | >= 0.5 mA | 2.14 mA | 2.17 mA | 1.40 mA | 1.88 mA | startup |
+| Output with no input | <= -40 dBV | -213 dBV | -190 dBV | -180 dBV | -226 dBV | startup |
+| Receive power, calibration idle | <= 9 mW at tt | 4.29 mW | | | | power |
 
-An empty cell was not run at that corner for this table. The sign-off run in CI runs every row at every corner.
+The mismatch run (8 samples at tt) gave a calibration time of 1.36 us in every sample and a calibration loss of 0 to 0.42 dB. The logic bench reports 0 failed checks and the reset test 0 unknown outputs. The stock OpenROAD flow routes the logic with no violation, with setup and hold slack of 5.82 ns and 0.27 ns at the slow corner and 5.92 ns and 0.10 ns at the fast corner, under a 5% derate. One complete calibration run at ss_cold took 94 s of CPU time.
+
+The misses at ss_hot and ss_cold come from the detector and hold, not from the amplifier: the small-signal S21 of the best code is 14.3 dB at ss_hot and 14.2 dB at ss_cold, but the search keeps code 0 there.
 
 ## Setup and use
 
