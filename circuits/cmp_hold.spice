@@ -26,7 +26,7 @@ XMd1_p upd_d upd_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=
 XMd1_n upd_d upd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMd2_p upd_q upd_d vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd2_n upd_q upd_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCq upd_q vhold sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
+XCq upd_q vhold sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
 
 * detector sample
 * The comparator sees vdet through a sampled copy. Both of its inputs then

@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading it against the specification
    * - A supply step during the search keeps the wrong code
      - vdet follows VDDA through the detector while the hold does not, so a 30 mV drop after a poor code is held can reject the best code by more than h.
      - medium
-     - None yet. The hold capacitor would have to return to a node that tracks VDDA, and the cal bench would need a 30 mV supply step during the search.
+     - None yet. The hold capacitor would have to return to a node that tracks VDDA, and the cal bench would need a 30 mV supply step during the search. One tt run outside CI with VDD_PKG stepped down by 30 mV after the third code showed vdet falling by 28 mV against the hold. That run still chose code 7, 0.02 dB below the best, because the held level then was far below the peak, so the worse case of the finding was not reproduced, but its mechanism holds.
      - Still open, listed in ``signoff/pending``.
    * - With EN high during a slow supply ramp the search runs too early
      - ready only shows that the mirror current is up, which happens near 1.1 V, so a 1 ms ramp lets the search finish on a starved stack and keep code 0.
@@ -70,5 +70,5 @@ The plan was reviewed before design work by reading it against the specification
    * - The threshold window is only 1 mV wide
      - A threshold built from device skew moves with overdrive, supply and corner, and at 25 mV/dB it must fall between 7 and 8 mV.
      - medium
-     - h now comes from a MIM ratio times VDDA, which moves 10% over the supply range. The detector slope at tt is near 16 mV/dB, under the planned 25 mV/dB, so h and the slope must still be measured at every corner.
-     - Still open, listed in ``signoff/pending``. cal_loss at tt is 0.16 dB.
+     - h now comes from a MIM ratio times VDDA, which moves 10% over the supply range, plus a residual offset of the sampled comparator. The cmp_threshold bench, a 2 mV staircase on the comparator alone, gives h = 11 mV at tt and ss_cold, 9 mV at ss_hot and 13 mV at ff_cold. The detector slope at tt is near 16 mV/dB, under the planned 25 mV/dB, so h is about 0.7 dB there and the budget must still be closed at every corner.
+     - The cmp_threshold bench at every corner prints h_mv, which no row holds yet. Still open, listed in ``signoff/pending``. cal_loss is 0.02 dB at tt and at most 0.25 dB over the 8 mismatch samples.

@@ -33,16 +33,17 @@ Every figure below is from the schematic (no block is drawn yet), each made by `
 | Noise figure | <= 5.0 dB | 3.52 dB | 4.74 dB | 3.43 dB | 2.72 dB | noise |
 | Supply rejection | >= 25 dB | 44.5 dB | 42.5 dB | 42.1 dB | 43.8 dB | supply |
 | Calibration time | <= 1.5 us | 1.36 us | 1.36 us | 1.36 us | 1.34 us | cal |
-| Calibration loss | <= 1 dB | 0.16 dB | **1.39 dB** | **1.63 dB** | 0.05 dB | cal |
-| Tone gain after calibration | >= 13 dB | 16.7 dB | **12.2 dB** | **11.4 dB** | 18.1 dB | cal |
+| Calibration loss | <= 1 dB | 0.02 dB | **5.30 dB** | **1.63 dB** | 0 dB | cal |
+| Tone gain after calibration | >= 13 dB | 16.9 dB | **8.2 dB** | **11.4 dB** | 18.2 dB | cal |
+| Comparator threshold h | (no row) | 11 mV | 9 mV | 11 mV | 13 mV | cmp_threshold |
 | Start-up time | <= 300 ns | 190 ns | 253 ns | **308 ns** | 161 ns | startup |
 | Stack current after start-up | >= 0.5 mA | 2.14 mA | 2.17 mA | 1.40 mA | 1.88 mA | startup |
 | Output with no input | <= -40 dBV | -213 dBV | -190 dBV | -180 dBV | -226 dBV | startup |
 | Receive power, calibration idle | <= 9 mW at tt | 4.29 mW | | | | power |
 
-The mismatch run (8 samples at tt) gave a calibration time of 1.36 us in every sample and a calibration loss of 0 to 0.42 dB. The logic bench reports 0 failed checks and the reset test 0 unknown outputs. The stock OpenROAD flow routes the logic with no violation, with setup and hold slack of 5.82 ns and 0.27 ns at the slow corner and 5.92 ns and 0.10 ns at the fast corner, under a 5% derate. One complete calibration run at ss_cold took 94 s of CPU time.
+The mismatch run (8 samples at tt) gave a calibration time of 1.36 us in every sample and a calibration loss of 0 to 0.25 dB. The logic bench reports 0 failed checks and the reset test 0 unknown outputs. The stock OpenROAD flow routes the logic with no violation, with setup and hold slack of 5.82 ns and 0.27 ns at the slow corner and 5.92 ns and 0.10 ns at the fast corner, under a 5% derate. One complete calibration run at ss_cold took 94 s of CPU time.
 
-The misses at ss_hot and ss_cold come from the detector and hold, not from the amplifier: the small-signal S21 of the best code is 14.3 dB at ss_hot and 14.2 dB at ss_cold, but the search keeps code 0 there.
+The misses at ss_hot and ss_cold come from the detector and hold, not from the amplifier: the small-signal S21 of the best code is 14.3 dB at ss_hot and 14.2 dB at ss_cold. At ss_cold the hold switches barely conduct at the detector's 0.80 V and the search keeps code 0. At ss_hot the detector output is clipped near VDDA and the search ends at code 15.
 
 ## Setup and use
 
@@ -69,6 +70,17 @@ Run the tests:
 | EN | in | enables the bias; its rise starts the calibration |
 | CLK | in | 50 MHz calibration clock, used by the logic only |
 | DONE | out | high once the calibrated code is applied |
+
+The analog top level, circuits/arbtunedlna.spice, meets the logic at these pins. Each logic output enters through a kit buffer (sky130_fd_sc_hd__buf_2), and each return leaves through a kit inverter (sky130_fd_sc_hd__inv_1), so it arrives at the logic active low.
+
+| Pin | Direction | Function |
+|---|---|---|
+| code3 to code0 | from logic | trim code of the load tank bank, 8 while in reset |
+| det_en | from logic | enables the detector and its bias current |
+| strobe | from logic | clocks the StrongARM comparator, one cycle for each code |
+| upd | from logic | closes the hold switch (during the settle wait and after each accepted code) |
+| better_n | to logic | low when the detector exceeded the held level by the threshold at the last strobe |
+| ready_n | to logic | low once the bias current is up |
 
 EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the supply ramps with EN high, EN must then be pulsed low to restart the calibration, because ready shows only that the bias current is up.
 
@@ -102,6 +114,7 @@ The logic is held in reset while EN or ready is low, with code 8 applied. Once b
 | supply | deck and post | AC from VDD_PKG and from RFIN, every code | rejection_db |
 | startup | deck and post | EN edge, and a supply ramp with EN high | settle_ns, stack_ma, quiet_dbv |
 | power | deck and post | 1 us transient with the logic pins in the done state | rx_mw |
+| cmp_threshold | deck | the comparator and hold alone, against a 2 mV staircase | h_mv |
 | cal | command | the whole circuit with the logic in d_cosim, then AC of every code on the same mismatch sample | done_us, loss_db, tone_gain_db |
 | logic | command | Verilator self-checking bench and Icarus reset test | failures, unknown_outputs |
 | flow | command | the stock OpenROAD flow on the logic, slow and fast corners | flow slacks and violations |
