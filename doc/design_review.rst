@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - Past the peak each code reads only a few mV lower, so a net 5 mV bias towards "better" accepts every later code and the search ends at code 15, up to 1.7 dB down.
      - high
      - The comparator carries a threshold h set by a MIM ratio (Cq against the 1 pF hold), so the held level only rises. The comparator sees a sampled copy of vdet, and the hold tracks vdet during the settle wait, so kickback and the first update add no error.
-     - cal_loss at every corner, cal_loss_mismatch (8 samples at tt, at most 0.42 dB), and the logic bench's falling-tail cases with a comparator that favours "better". cal_loss still misses at ss_hot and ss_cold, where the detector and hold leave their working range (listed in ``signoff/pending``).
+     - cal_loss at every corner, cal_loss_mismatch (8 samples at tt, at most 0.25 dB), and the logic bench's falling-tail cases with a comparator that favours "better". cal_loss still misses at ss_hot and ss_cold, where the detector and hold leave their working range (listed in ``signoff/pending``).
    * - Interstage load too low for the noise budget
      - A 280 ohm load at d1 adds 0.71 to the noise factor, giving 4.7 to 5.1 dB at ss_hot.
      - high
