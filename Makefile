@@ -7,13 +7,19 @@ PYTHON ?= python3
 all: cosim
 
 # calibration logic for d_cosim
-# vlnggen exits 0 even when Verilator fails, so the library is removed first
-# and its presence checked after.
+# The model is built by Verilator and wrapped by the project's own shim,
+# because the shim that vlnggen compiles frees the model's context early.
+NGSPICE_SHIM_INCLUDE ?= /usr/local/share/ngspice/scripts/src
+VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include
+COSIM_OBJ := build/cal_cosim_obj
+
 cosim: build/cal_cosim.so
 
-build/cal_cosim.so: rtl/cal_fsm.sv rtl/cal_cosim.v
-	mkdir -p build
-	cd build && rm -f cal_cosim.so && ngspice vlnggen -- --top-module cal_cosim ../rtl/cal_fsm.sv ../rtl/cal_cosim.v
+build/cal_cosim.so: rtl/cal_fsm.sv rtl/cal_cosim.v cosim/cal_shim.cpp
+	rm -rf $(COSIM_OBJ) build/cal_cosim.so
+	verilator --cc --build -j 2 -Wno-fatal --CFLAGS -fpic --Mdir $(COSIM_OBJ) --prefix Vcal_cosim --top-module cal_cosim rtl/cal_fsm.sv rtl/cal_cosim.v
+	g++ -O2 -fpic -c cosim/cal_shim.cpp -I$(COSIM_OBJ) -I$(VERILATOR_INCLUDE) -I$(VERILATOR_INCLUDE)/vltstd -I$(NGSPICE_SHIM_INCLUDE) -o $(COSIM_OBJ)/cal_shim.o
+	g++ --shared $(COSIM_OBJ)/cal_shim.o $(COSIM_OBJ)/Vcal_cosim__ALL.a $(COSIM_OBJ)/verilated.o $(COSIM_OBJ)/verilated_threads.o -pthread -o build/cal_cosim.so
 	test -f build/cal_cosim.so
 
 # gm/ID tables and their plot (committed, regenerated here)

@@ -9,15 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "cal_cosim_smoke.cir"
 LIBRARY = ROOT / "build" / "cal_cosim.so"
-SOURCES = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "rtl" / "cal_cosim.v"]
-
-# vlnggen exits with status 0 even when Verilator fails, so the library
-# itself is checked.
-BUILD_COMMAND = (
-    "mkdir -p build && cd build && rm -f cal_cosim.so && "
-    "ngspice vlnggen -- --top-module cal_cosim "
-    "../rtl/cal_fsm.sv ../rtl/cal_cosim.v && test -f cal_cosim.so"
-)
+SOURCES = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "rtl" / "cal_cosim.v",
+           ROOT / "cosim" / "cal_shim.cpp"]
+BUILD_COMMAND = ["make", "cosim"]
 
 HALF = 0.9
 PERIOD = 20e-9
@@ -47,9 +41,7 @@ def library():
     )
     if stale:
         print(f"building {LIBRARY.relative_to(ROOT)}")
-        result = subprocess.run(
-            BUILD_COMMAND, shell=True, cwd=ROOT, capture_output=True, text=True
-        )
+        result = subprocess.run(BUILD_COMMAND, cwd=ROOT, capture_output=True, text=True)
         assert result.returncode == 0 and LIBRARY.exists(), (
             result.stdout[-3000:] + result.stderr[-3000:]
         )

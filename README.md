@@ -49,7 +49,7 @@ The misses at ss_hot and ss_cold come from the detector and hold, not from the a
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-Build the co-simulation library and run the sign-off:
+`make all` builds the co-simulation library, build/cal_cosim.so, from Verilator's model of the logic and the project's own shim. ngspice's vlnggen is not used, because its shim frees the model's context at the end of set-up. Build it and run the sign-off:
 
     make all && signoff run signoff/arbtunedlna.toml
 
@@ -98,6 +98,7 @@ EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the suppl
 | Passives | circuits/passives.spice | coils, transformer and bond wire, each with Q = 10 at 2.44 GHz |
 | Top | circuits/arbtunedlna.spice | the blocks, the passives and the kit buffers and inverters at the logic pins |
 | Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
+| Co-simulation shim | cosim/cal_shim.cpp | loads the Verilator model of rtl/cal_cosim.v into d_cosim |
 
 Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make gmid` (tools/gmid.py), with the plot in doc/gmid.png.
 
