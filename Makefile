@@ -17,6 +17,7 @@ cosim: build/cal_cosim.so
 
 build/cal_cosim.so: rtl/cal_fsm.sv rtl/cal_cosim.v cosim/cal_shim.cpp
 	rm -rf $(COSIM_OBJ) build/cal_cosim.so
+	mkdir -p $(COSIM_OBJ)
 	verilator --cc --build -j 2 -Wno-fatal --CFLAGS -fpic --Mdir $(COSIM_OBJ) --prefix Vcal_cosim --top-module cal_cosim rtl/cal_fsm.sv rtl/cal_cosim.v
 	g++ -O2 -fpic -c cosim/cal_shim.cpp -I$(COSIM_OBJ) -I$(VERILATOR_INCLUDE) -I$(VERILATOR_INCLUDE)/vltstd -I$(NGSPICE_SHIM_INCLUDE) -o $(COSIM_OBJ)/cal_shim.o
 	g++ --shared $(COSIM_OBJ)/cal_shim.o $(COSIM_OBJ)/Vcal_cosim__ALL.a $(COSIM_OBJ)/verilated.o $(COSIM_OBJ)/verilated_threads.o -pthread -o build/cal_cosim.so
