@@ -35,5 +35,5 @@ ready follows the bias mirror, which is up about 125 ns after EN, while vb1 then
 ## The threshold came out at 21 mV
 Once the comparator worked on a sampled copy of vdet, its own offset no longer cancelled part of the Cq step, and a 2 mV staircase showed h near 21 mV at tt, about 1.3 dB at the detector's 16 mV/dB. Cq was cut from 2.1 um to 1.4 um square (the MIM model adds 0.15 um to each side), which gives h of 9 to 13 mV over the corners in the cmp_threshold bench. The calibration loss at tt fell from 0.16 dB to 0.02 dB, and the worst of the 8 mismatch samples from 0.42 dB to 0.25 dB.
 
-## Every mismatch sample lost its first strobe in one sign-off run
-In the first whole sign-off run, all 8 mismatch samples of the cal bench showed 15 strobes, the one for code 0 missing, while the typical run and every rerun of the same decks outside that run showed 16. The shim that ngspice's vlnggen compiles creates its VerilatedContext in a unique_ptr that is freed when Cosim_setup returns, and the model keeps evaluating against that freed context, so its behaviour can depend on the heap layout of the run. The co-simulation library is now built by the Makefile from Verilator's model and the project's own shim (cosim/cal_shim.cpp), which owns the context for the whole run. The failure could not be reproduced outside the sign-off run, so the fix is confirmed only by the sign-off run that follows it.
+## Every mismatch sample lost its first strobe in the sign-off run
+In the first whole sign-off runs, 7 or 8 of the 8 mismatch samples of the cal bench showed 15 strobes, the one for code 0 missing, while the typical run, and every rerun of the same decks by hand or through `signoff sim`, showed 16. The same deck gave 85087 time points in the sign-off run and 85099 in the reruns, so the timestep sequence differs between them in the last bits. d_cosim cannot take back a co-simulation step, so when ngspice rejects a timestep that holds a clock edge, XSPICE withdraws the output events of that step while the Verilator model keeps the state it reached. The replayed edge then changes nothing, and a shim that reports only changed bits never sends the strobe again. The co-simulation library is now built by the Makefile from Verilator's model and the project's own shim (cosim/cal_shim.cpp), which reports every output bit after each input change, so d_cosim resends whatever it withdrew. The shim also owns the model's VerilatedContext for the whole run, where the vlnggen shim frees it at the end of set-up. The lost strobe was not reproduced outside the sign-off run, so the fix is confirmed only by the sign-off run that follows it.
