@@ -8,7 +8,8 @@ all: cosim
 
 # calibration logic for d_cosim
 # The model is built by Verilator and wrapped by the project's own shim,
-# because the shim that vlnggen compiles frees the model's context early.
+# because the shim that vlnggen compiles frees the model's context early and
+# loses an output event when ngspice rejects a timestep.
 NGSPICE_SHIM_INCLUDE ?= /usr/local/share/ngspice/scripts/src
 VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT)/include
 COSIM_OBJ := build/cal_cosim_obj

@@ -1,6 +1,8 @@
 """Helpers shared by the bench post-scripts: the run folder, per-code files, figures."""
 
 import os
+import re
+import subprocess
 from pathlib import Path
 
 from .errors import MeasureError
@@ -58,9 +60,6 @@ def write_deck(template, folder, name, fields):
 def run_ngspice(deck, log):
     """Run a deck in its own folder. A non-zero exit, an error line or a library
     that failed to load makes the run worthless, so each raises."""
-    import re
-    import subprocess
-
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)

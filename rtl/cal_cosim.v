@@ -1,7 +1,7 @@
 // Calibration co-simulation wrapper
 
-// Pack the ports into one input and one output vector, because vlnggen
-// reorders separate ports. The d_cosim instance lists the bits most
+// Pack the ports into one input and one output vector, which the d_cosim
+// shim maps bit by bit. The d_cosim instance lists the bits most
 // significant first, as [clk en ready_n better_n] and
 // [done upd strobe det_en code3 code2 code1 code0]. ready and better come
 // back from the analog blocks through one kit inverter each, so they arrive

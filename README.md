@@ -49,7 +49,7 @@ The misses at ss_hot and ss_cold come from the detector and hold, not from the a
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-`make all` builds the co-simulation library, build/cal_cosim.so, from Verilator's model of the logic and the project's own shim. ngspice's vlnggen is not used, because its shim frees the model's context at the end of set-up. Build it and run the sign-off:
+`make all` builds the co-simulation library, build/cal_cosim.so, from Verilator's model of the logic and the project's own shim. ngspice's vlnggen is not used, because its shim frees the model's context at the end of set-up and can lose an output event when ngspice rejects a timestep. Build it and run the sign-off:
 
     make all && signoff run signoff/arbtunedlna.toml
 
