@@ -13,7 +13,8 @@ Rupd upd_src upd 50
 Vstr strobe_src 0 PULSE(0 {vdd} 130n 200p 200p 19.8n 60n)
 Rstr strobe_src strobe 50
 
-Xcmp vdda 0 vdet strobe upd better cmp_hold
+Vbh vbh 0 0.8
+Xcmp vdda 0 vdet vbh strobe upd better cmp_hold
 
 .control
 set num_threads=1

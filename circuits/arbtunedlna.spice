@@ -16,9 +16,9 @@ XL2 vdda d2 coil l=4n
 
 * analog blocks
 Xcore rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda vss lna_core
-Xbias vdda vss en vb1 vb2 ib_det det_en_a ready bias_cgm
-Xdet vdda vss d2 det_en_a ib_det vdet env_det
-Xcmp vdda vss vdet strobe_a upd_a better cmp_hold
+Xbias vdda vss en vb1 vb2 ib_det vbdet vbh det_en_a ready bias_cgm
+Xdet vdda vss d2 det_en_a ib_det vbdet vdet env_det
+Xcmp vdda vss vdet vbh strobe_a upd_a better cmp_hold
 
 * logic to analog
 Xbuf3 code3 vss vss vdda vdda trim3 sky130_fd_sc_hd__buf_2

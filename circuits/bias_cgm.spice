@@ -1,6 +1,8 @@
 * Constant-gm bias with start-up, replicas and ready
 
-.subckt bias_cgm vdda vss en vb1 vb2 ib_det det_en ready
+.include det_ref.spice
+
+.subckt bias_cgm vdda vss en vb1 vb2 ib_det vbdet vbh det_en ready
 * enable inverters
 XMie_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMie_n en_b en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -41,6 +43,9 @@ XRr1 r1 vss vss sky130_fd_pr__res_high_po W=1 L=17.8
 * detector bias, 20 uA while det_en is high
 XMp_det pdet pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 XMsw_det ib_det det_b pdet vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* detector and threshold levels, off with the detector
+Xdref vdda vss pb det_b vbdet vbh det_ref
 
 * ready, 10 uA into 130 kohm
 * crosses the buffer threshold once the mirror current passes about 70%

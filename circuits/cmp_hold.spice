@@ -1,6 +1,6 @@
 * StrongARM comparator with threshold, SR latch and level hold
 
-.subckt cmp_hold vdda vss vdet strobe upd better
+.subckt cmp_hold vdda vss vdet vbh strobe upd better
 * update inverter, slow to close the switch
 * upd rises on the clock edge that resets the comparator. The long pull-down
 * and Cu hold the switch open for about 4 ns, until the reset kick has

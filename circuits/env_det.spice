@@ -1,6 +1,6 @@
 * Source-follower envelope detector on the load tank
 
-.subckt env_det vdda vss d2 det_en ib_det vdet
+.subckt env_det vdda vss d2 det_en ib_det vbdet vdet
 * enable inverter
 XMi_p det_b det_en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi_n det_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
