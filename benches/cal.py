@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Calibration run: the whole circuit and its logic in transient, then AC of every code."""
 
+import math
+import os
 import resource
 import sys
 from pathlib import Path
@@ -17,9 +19,10 @@ from measure.spicedata import read_log_values, read_wrdata  # noqa: E402
 
 TONE_DBM = -25.0
 SETTLE_AFTER_DONE = 20e-9
-SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(rfout)", "v(code3)", "v(code2)", "v(code1)",
-           "v(code0)", "v(xdut.vdet)", "v(xdut.xcmp.vhold)"]
+SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(step)", "v(vdd_pkg)", "v(rfout)", "v(code3)",
+           "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet)", "v(xdut.xcmp.vhold)"]
 DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_m1"]
+STEP_LEAD_MAX = 10e-9
 
 
 def code_at(data, index, vdd):
@@ -29,26 +32,55 @@ def code_at(data, index, vdd):
 
 def strobe_levels(t, strobe, vdet, vdd):
     """Detector level at each rising strobe edge."""
-    high = strobe > vdd / 2
-    edges = np.flatnonzero(~high[:-1] & high[1:]) + 1
-    return [float(np.interp(t[i], t, vdet)) for i in edges]
+    return [float(np.interp(edge, t, vdet)) for edge in calloss.rising_edges(t, strobe, vdd / 2)]
+
+
+def tone_amplitude(dbm, source_ohm=50.0):
+    """Peak EMF of a source that makes `dbm` available into a matched load."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
+
+
+def step_match(code):
+    """Digital input vector that is all high while the search applies `code`."""
+    if not 0 <= code < len(CODES):
+        raise MeasureError(f"code {code} outside 0..{len(CODES) - 1}")
+    bits = [f"{'' if code >> bit & 1 else '~'}code{bit}_d" for bit in (3, 2, 1, 0)]
+    return "[det_en_d ~upd_d " + " ".join(bits) + "]"
 
 
 def main():
     folder = run_dir()
     root = project_root()
     vdd = float(environment_value("SIGNOFF_VDD"))
+    tone_dbm = float(os.environ.get("SIGNOFF_TONE_DBM", TONE_DBM))
     fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
               "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root}
     if not (root / "build" / "cal_cosim.so").is_file():
         raise MeasureError("build/cal_cosim.so is missing: run make first")
 
-    # run the whole circuit
-    print("cal: transient of the whole circuit", file=sys.stderr, flush=True)
+    # sweep every code in AC
+    print("cal: AC sweep of every code", file=sys.stderr, flush=True)
+    deck = write_deck(root / "benches" / "cal_ac.sp", folder, "cal_ac.sp", fields)
+    run_ngspice(deck, folder / "cal_ac.log")
+    ac = read_codes(folder, "ac", ["v(rfout)"], ["v(rfout)"])
+    s21 = [float(sparam.db(2 * d["v(rfout)"][checks.index_at(d.scale, F_CENTER)])) for d in ac]
+    peak = int(np.argmax(s21))
+
+    # run the whole circuit, same sample, step before the peak code's strobe
+    print(f"cal: transient of the whole circuit, supply step at code {peak}", file=sys.stderr,
+          flush=True)
+    fields["STEP_MATCH"] = step_match(peak)
+    fields["TONE_AMPLITUDE"] = f"{tone_amplitude(tone_dbm):.6g}"
     deck = write_deck(root / "benches" / "cal_tran.sp", folder, "cal_tran.sp", fields)
     run_ngspice(deck, folder / "cal_tran.log")
     data = read_wrdata(folder / "cal_tran.dat", SIGNALS, single_scale=True)
     t = data.scale
+    draw_tran = read_log_values(folder / "draw_tran.txt", DRAW)
+    draw_ac = read_log_values(folder / "draw_ac.txt", DRAW)
+    for name in DRAW:
+        if draw_tran[name] != draw_ac[name]:
+            raise MeasureError(f"{name}: the AC deck drew {draw_ac[name]!r}, the transient "
+                               f"{draw_tran[name]!r}: not the same mismatch sample")
 
     # decide what the logic did
     t_enable = calloss.enable_edge_time(t, data["v(en)"], vdd)
@@ -57,27 +89,19 @@ def main():
     levels = strobe_levels(t, data["v(strobe)"], data["v(xdut.vdet)"], vdd)
     if len(levels) != len(CODES):
         raise MeasureError(f"{len(levels)} strobes seen, expected one for each of {len(CODES)} codes")
+    lead = calloss.step_lead(t, data["v(step)"], data["v(strobe)"], vdd, peak, STEP_LEAD_MAX)
     gain = tone.tone_gain_db(t, data["v(rfout)"], F_CENTER,
-                             t_enable + done_us * 1e-6 + SETTLE_AFTER_DONE, TONE_DBM)
-
-    # sweep every code in AC, same sample
-    print("cal: AC sweep of every code", file=sys.stderr, flush=True)
-    deck = write_deck(root / "benches" / "cal_ac.sp", folder, "cal_ac.sp", fields)
-    run_ngspice(deck, folder / "cal_ac.log")
-    ac = read_codes(folder, "ac", ["v(rfout)"], ["v(rfout)"])
-    s21 = [float(sparam.db(2 * d["v(rfout)"][checks.index_at(d.scale, F_CENTER)])) for d in ac]
-    draw_tran = read_log_values(folder / "draw_tran.txt", DRAW)
-    draw_ac = read_log_values(folder / "draw_ac.txt", DRAW)
-    for name in DRAW:
-        if draw_tran[name] != draw_ac[name]:
-            raise MeasureError(f"{name}: the AC deck drew {draw_ac[name]!r}, the transient "
-                               f"{draw_tran[name]!r}: not the same mismatch sample")
+                             t_enable + done_us * 1e-6 + SETTLE_AFTER_DONE, tone_dbm)
 
     # report
     emit("done_us", done_us)
     emit("code", chosen)
+    emit("peak_code", peak)
     emit("loss_db", calloss.cal_loss_db(s21, chosen))
     emit("tone_gain_db", gain)
+    emit("tone_dbm", tone_dbm)
+    emit("step_lead_ns", 1e9 * lead)
+    emit("supply_min_v", float(np.min(data["v(vdd_pkg)"])))
     emit("cmp_draw_mv", 1e3 * (draw_tran["draw_cmp_vdet"] - draw_tran["draw_cmp_hold"]))
     for code, (level, value) in enumerate(zip(levels, s21)):
         emit(f"vdet_code{code}_mv", 1e3 * level)

@@ -5,8 +5,15 @@
 .include @NETLIST@
 .include @ROOT@/circuits/arbtunedlna.spice
 
-* supply, enable and clock
-Vpkg vdd_pkg 0 {vdd}
+* package supply with ripple and a step
+* The ripple runs at 37 MHz, no multiple of the clock, so that it differs at
+* every sample and hold capture. The step lands 6 ns before the strobe of the
+* code that the AC sweep of this sample found best.
+Vpkg vdd_pkg pkg_ripple {vdd}
+Vripple pkg_ripple pkg_step PULSE(-5m 5m 0 1n 1n 12.5n 27n)
+Bstep pkg_step 0 V = -0.03*v(step)
+
+* enable and clock
 Ven en_src 0 PULSE(0 {vdd} 50n 200p 200p 10u 20u)
 Ren en_src en 50
 Vclk clk_src 0 PULSE(0 {vdd} 10n 200p 200p 9.8n 20n)
@@ -15,8 +22,8 @@ Rclk clk_src clk 50
 Cen en 0 20f
 Cclk clk 0 20f
 
-* tone, -25 dBm available from 50 ohm
-Vrf rf_src 0 SIN(0 35.57m 2.44e9)
+* tone, -25 dBm available from 50 ohm unless the corner sets tone_dbm
+Vrf rf_src 0 SIN(0 @TONE_AMPLITUDE@ 2.44e9)
 Rrf rf_src rfin 50
 Rload rfout 0 50
 
@@ -34,12 +41,24 @@ Acal [clk_d en_d ready_n_d better_n_d]
 Aout [done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d]
 + [done upd strobe det_en code3 code2 code1 code0] cal_dac
 
+* step trigger
+* The latch is set when the search applies the best code (det_en high, upd
+* low), and its output follows 14 ns later, 6 ns before that code's strobe.
+.model step_match d_and rise_delay=100p fall_delay=100p
+.model step_latch d_dff clk_delay=14n set_delay=100p reset_delay=100p
+.model step_high d_pullup
+.model step_dac dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1n t_fall=1n
+Astep_match @STEP_MATCH@ step_hit step_match
+Astep_high step_one step_high
+Astep_latch step_one step_hit null null step_d step_nd step_latch
+Astep_out [step_d] [step] step_dac
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(en) v(done) v(strobe) v(rfout) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
+save v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
 
 * mismatch draw of the comparator pair and M1
 op
@@ -50,6 +69,6 @@ print draw_cmp_vdet draw_cmp_hold draw_m1 > draw_tran.txt
 
 * 20 ps steps resolve the tone at the output and in the detector
 tran 20p 1.6u 0 20p
-wrdata cal_tran.dat v(en) v(done) v(strobe) v(rfout) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
+wrdata cal_tran.dat v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
 .endc
 .end

@@ -49,9 +49,9 @@ def write_deck(template, folder, name, fields):
     text = Path(template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line for line in text.splitlines() if line.startswith(".include")
-                      or "simulation=" in line):
-        raise MeasureError(f"{template}: a @FIELD@ marker was left unfilled")
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise MeasureError(f"{template}: the marker {left[0]} was left unfilled")
     deck = folder / name
     deck.write_text(text)
     return deck

@@ -70,3 +70,34 @@ def done_time_us(t, done, t_enable, vdd):
         raise MeasureError(f"vdd must be positive, got {vdd}")
     t_done = rising_crossing(t, done, vdd / 2, t_enable, "done")
     return (t_done - float(t_enable)) * 1e6
+
+
+def rising_edges(t, signal, level):
+    """Times of the samples at which signal first stands above level."""
+    t = checks.real_array("time", t, min_len=2)
+    signal = checks.real_array("signal", signal, min_len=2)
+    checks.same_length(time=t, signal=signal)
+    high = signal > level
+    return t[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+
+
+def step_lead(t, step, strobe, vdd, code, lead_max):
+    """Seconds from the one supply step (step rising through 0.5) to the next
+    strobe, which must be the strobe of `code` (strobes count from code 0) and
+    follow within lead_max."""
+    vdd = checks.real_number("vdd", vdd)
+    steps = rising_edges(t, step, 0.5)
+    if len(steps) != 1:
+        raise MeasureError(f"{len(steps)} supply steps seen, expected one")
+    strobes = rising_edges(t, strobe, vdd / 2)
+    later = np.flatnonzero(strobes > steps[0])
+    if later.size == 0:
+        raise MeasureError(f"no strobe follows the supply step at {steps[0]:.6g} s")
+    if int(later[0]) != code:
+        raise MeasureError(f"the supply step came before the strobe of code {int(later[0])}, "
+                           f"not of code {code}")
+    lead = float(strobes[later[0]] - steps[0])
+    if lead > lead_max:
+        raise MeasureError(f"the supply step came {lead * 1e9:.3g} ns before the strobe of code "
+                           f"{code}, over {lead_max * 1e9:.3g} ns")
+    return lead
