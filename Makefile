@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim gmid test flow signoff clean
+.PHONY: all cosim gmid test flow layout signoff clean
 
 all: cosim
 
@@ -28,6 +28,12 @@ build/cal_cosim.so: rtl/cal_fsm.sv rtl/cal_cosim.v cosim/cal_shim.cpp
 gmid:
 	$(PYTHON) tools/gmid.py sweep
 	$(PYTHON) tools/gmid.py plot
+
+# core layout (GDS is built, never committed)
+layout: build/lna_core.gds
+
+build/lna_core.gds: layout/lna_core.py
+	$(PYTHON) layout/lna_core.py build/lna_core.gds
 
 # calibration logic through the stock flow
 flow:

@@ -22,9 +22,4 @@ XCout d2 rfout sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * load tank centring, puts 2.44 GHz near code 8
 XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=6.7 L=6.7
-
-* estimated wire loads
-Cw_g2 g2 vss 10f
-Cw_d2 d2 vss 30f
-Cw_out rfout vss 20f
 .ends lna_cs

@@ -26,7 +26,4 @@ Xb3e d2 trim3 vdda vss trim_unit
 Xb3f d2 trim3 vdda vss trim_unit
 Xb3g d2 trim3 vdda vss trim_unit
 Xb3h d2 trim3 vdda vss trim_unit
-
-* estimated wire loads
-Cw_bank d2 vss 20f
 .ends trim_bank
