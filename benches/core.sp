@@ -1,0 +1,63 @@
+* lna_core with its lumped coils, S21 over every trim code
+
+.include circuits/passives.spice
+
+* package supply
+Vpkg vdd_pkg 0 {vdd}
+Xbond vdd_pkg vdda bondwire
+
+* coils and transformer, as in the top level
+Xxfmr rfin 0 g1 vb1 transformer l=10n k=0.7
+XL1 d1 s2 coil l=6.5n
+XL2 vdda d2 coil l=4n
+
+* bias pins, through about the bias block's output resistance
+* The levels are the bias block's operating point at each corner (whole circuit,
+* schematic), picked by the corner's supply and temperature. Any other supply
+* gets 0 V, so the row fails rather than run on a wrong bias.
+Bvb1 vb1_src 0 V = abs({vdd}-1.98) < 0.01 ? 0.9415 : (abs({vdd}-1.8) < 0.01 ? 1.0213 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.1055 : 1.0399) : 0))
+Bvb2 vb2_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.2060 : (abs({vdd}-1.8) < 0.01 ? 1.3774 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4131 : 1.3004) : 0))
+Rvb1 vb1_src vb1 1k
+Rvb2 vb2_src vb2 1k
+
+* trim pins follow the sel sources scaled to the supply
+Vsel3 sel3 0 0
+Vsel2 sel2 0 0
+Vsel1 sel1 0 0
+Vsel0 sel0 0 0
+Bt3 trim3 0 V = {vdd}*v(sel3)
+Bt2 trim2 0 V = {vdd}*v(sel2)
+Bt1 trim1 0 V = {vdd}*v(sel1)
+Bt0 trim0 0 V = {vdd}*v(sel0)
+
+* ports
+Vp1 p1 0 dc 0 ac 1
+Rp1 p1 rfin 50
+Rp2 rfout 0 50
+
+Xdut rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda 0 lna_core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save v(rfin) v(rfout) v(vb1) v(vb2)
+
+* step every code
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let b3 = floor($code/8)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  alter vsel3 dc = $&b3
+  alter vsel2 dc = $&b2
+  alter vsel1 dc = $&b1
+  alter vsel0 dc = $&b0
+  ac lin 17 2.40e9 2.48e9
+  wrdata band_{$code}.dat v(rfin) v(rfout)
+end
+op
+print v(vb1) v(vb2)
+.endc
+.end
