@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all cosim gmid test flow layout signoff clean
+.PHONY: all cosim gmid test flow layout layout-png signoff clean
 
 all: cosim
 
@@ -34,6 +34,10 @@ layout: build/lna_core.gds
 
 build/lna_core.gds: layout/lna_core.py
 	$(PYTHON) layout/lna_core.py build/lna_core.gds
+
+# layout plot (committed, regenerated here)
+layout-png: build/lna_core.gds
+	$(PYTHON) tools/layout_png.py build/lna_core.gds doc/lna_core_layout.png
 
 # calibration logic through the stock flow
 flow:
