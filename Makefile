@@ -4,7 +4,7 @@ PYTHON ?= python3
 
 .PHONY: all cosim gmid test flow layout layout-png signoff clean
 
-all: cosim
+all: cosim layout
 
 # calibration logic for d_cosim
 # The model is built by Verilator and wrapped by the project's own shim,
