@@ -42,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfin) v(rfout) v(vb1) v(vb2)
+save v(rfin) v(rfout) v(vb1) v(vb2) v(vdda) v(d2) v(d1) v(s2)
 
 * step every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -58,6 +58,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   wrdata band_{$code}.dat v(rfin) v(rfout)
 end
 op
-print v(vb1) v(vb2)
+print v(vb1) v(vb2) v(d1) v(s2)
+let stack_ma = 1000*(v(vdda)-v(d2))/(2*3.14159265*2.44e9*4e-9/10)
+print stack_ma
 .endc
 .end

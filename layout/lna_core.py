@@ -484,11 +484,12 @@ def build(half_unit=None):
     dr.rect(MET2, Box(vss_x, PLANE.y1 - 2.0, vss_x + 1.0, top_ring))
     plane_via(dr, vss_x, PLANE.y1 - 1.2)
 
-    # trim and vdda pins at the collectors
+    # trim pins at the collectors, staggered so that the labels stay apart
     for index, name in enumerate(["vdda", "trim0", "trim1", "trim2", "trim3"]):
         column = collectors[index]
         if index:
-            dr.label(MET2, Box(column.x0, column.y0, column.x1, column.y0 + 1.0), name)
+            y0 = column.y0 + 2.5 * (index - 1)
+            dr.label(MET2, Box(column.x0, y0, column.x1, y0 + 1.0), name)
     vdda_col = collectors[0]
     stack = Box(vdda_col.x0, PLANE.y1 + 1.5, vdda_col.x1, PLANE.y1 + 3.0)
     dr.stack(stack, MET2, MET4)
