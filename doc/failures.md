@@ -37,3 +37,12 @@ Once the comparator worked on a sampled copy of vdet, its own offset no longer c
 
 ## Every mismatch sample lost its first strobe in the sign-off run
 In the first whole sign-off runs, 7 or 8 of the 8 mismatch samples of the cal bench showed 15 strobes, the one for code 0 missing, while the typical run, and every rerun of the same decks by hand or through `signoff sim`, showed 16. The same deck gave 85087 time points in the sign-off run and 85099 in the reruns, so the timestep sequence differs between them in the last bits. d_cosim cannot take back a co-simulation step, so when ngspice rejects a timestep that holds a clock edge, XSPICE withdraws the output events of that step while the Verilator model keeps the state it reached. The replayed edge then changes nothing, and a shim that reports only changed bits never sends the strobe again. The co-simulation library is now built by the Makefile from Verilator's model and the project's own shim (cosim/cal_shim.cpp), which reports every output bit after each input change, so d_cosim resends whatever it withdrew. The shim also owns the model's VerilatedContext for the whole run, where the vlnggen shim frees it at the end of set-up. The lost strobe was not reproduced outside the sign-off run, so the fix is confirmed only by the sign-off run that follows it.
+
+## The first core layout extracted without a single nfet
+Each guard ring drew its p+ implant as one rectangle over the whole ring, so PSDM covered the nfet diffusion inside it. Magic then read no nfet at all, the diffusion became one conductor, and LVS found s1 shorted to d1 and to the substrate, and s2 shorted to d2. The implant is now drawn on each side of the ring only.
+
+## The trim pull-up gates were open
+The met1 link from each pull-up's gate contact ended at the edge of the via pad on the gate riser, so the 15 pfet gates came out as 15 nets of their own. The link now covers the via pad, and LVS matches.
+
+## Extraction costs 1.5 dB of S21 at the slow corners
+The drawn core (layout/lna_core.py, `signoff extract signoff/lna_core.toml lna_core`) adds 45 fF between d1 and g2, 95 fF from g2 to VSS, 13 fF from d1 to s1 and VSS, and about 90 fF on d2. Most of the d1 and g2 part is met4 over met3 inside Cc and Cg2: Magic's extraction keeps capm on a plane of its own, so it does not screen the top plate's met4 from the bottom plate, and every MIM gains about 84 aF/um2 (4.2%) in parallel. The interstage tank at d1 is not trimmed, so the extra capacitance detunes it. In `signoff sim signoff/arbtunedlna.toml sparam` with the extracted core, S21 at the calibrated code fell from 14.34 to 12.68 dB at ss_hot and from 14.05 to 12.57 dB at ss_cold against the schematic, and the best trim code moved from 5 to 3. Removing the d1 and g2 wiring capacitance from the extracted netlist by hand gave back about 2 dB of peak S21 at ss_hot. The core bench alone, with the bias pins fed from sources, still gives 14.2 dB at ss_hot (`signoff run signoff/lna_core.toml`). Not fixed: the interstage tank needs its capacitance re-centred for the extracted core, or more margin.
