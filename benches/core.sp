@@ -2,16 +2,16 @@
 
 .include circuits/passives.spice
 
-* package supply
+* feed the package supply
 Vpkg vdd_pkg 0 {vdd}
 Xbond vdd_pkg vdda bondwire
 
-* coils and transformer, as in the top level
+* add the coils and transformer, as in the top level
 Xxfmr rfin 0 g1 vb1 transformer l=10n k=0.7
 XL1 d1 s2 coil l=6.5n
 XL2 vdda d2 coil l=4n
 
-* bias pins, through about the bias block's output resistance
+* feed the bias pins through about the bias block's output resistance
 * The levels are the bias block's operating point at each corner (whole circuit,
 * schematic), picked by the corner's supply and temperature. Any other supply
 * gets 0 V, so the row fails rather than run on a wrong bias.
@@ -20,7 +20,7 @@ Bvb2 vb2_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.2060 : (abs({vdd}-1.8) < 0.01 ? 1.
 Rvb1 vb1_src vb1 1k
 Rvb2 vb2_src vb2 1k
 
-* trim pins follow the sel sources scaled to the supply
+* drive the trim pins from the sel sources, scaled to the supply
 Vsel3 sel3 0 0
 Vsel2 sel2 0 0
 Vsel1 sel1 0 0
@@ -57,6 +57,8 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   ac lin 17 2.40e9 2.48e9
   wrdata band_{$code}.dat v(rfin) v(rfout)
 end
+
+* report the bias point, with the stack current from the drop across L2's loss resistance
 op
 print v(vb1) v(vb2) v(d1) v(s2)
 let stack_ma = 1000*(v(vdda)-v(d2))/(2*3.14159265*2.44e9*4e-9/10)

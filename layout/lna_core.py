@@ -36,7 +36,7 @@ C_VB1 = 72.0
 C_VB2 = 40.0
 C_DEC = 224.0
 
-# trim bank map, bottom row first: bit number, or None for the dummy
+# trim bank map, bottom row first, with each unit's bit (None is the dummy)
 BANK = [
     [3, 2, 3, 3],
     [2, 1, 2, 3],
@@ -70,7 +70,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 METALS = [LI, MET1, MET2, MET3, MET4]
-# cut between a metal and the next: layer, size, spacing, margin to the metal edge
+# cut from each metal to the next (layer, size, spacing, margin to the metal edge)
 CUTS = {
     LI: (MCON, 0.17, 0.19, 0.06),
     MET1: (VIA1, 0.15, 0.17, 0.085),
@@ -193,7 +193,7 @@ def nfet(dr, x, y, w, l, nf, ring=True):
     diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
     dr.rect(NSDM, diff.grow(0.125))
 
-    # gates and their strap
+    # draw the gates and their strap
     for k in range(nf):
         gx = x + SD + k * pitch
         dr.rect(POLY, Box(gx, y - 0.13, gx + l, y + w + 0.32))
@@ -206,7 +206,7 @@ def nfet(dr, x, y, w, l, nf, ring=True):
     dr.cuts(VIA1, gate_li, 0.15, 0.17, 0.085)
     gate = dr.rect(MET2, gate_li)
 
-    # sources and drains
+    # contact the sources and drains
     src_bus = dr.rect(MET2, Box(x, y - 1.2, x + dw, y - 0.35))
     drn_bus = dr.rect(MET3, Box(x, y, x + dw, y + w))
     for i in range(nf + 1):
@@ -267,7 +267,7 @@ def pfet_pullup(dr, x, y, w, l):
 # poly resistors
 
 def res_generic(dr, x, y, w, l):
-    """res_generic_po along y: returns the met1 pads at the low and high ends."""
+    """res_generic_po along y, returning the met1 pads at its low and high ends."""
     head = 0.6
     body = Box(x, y, x + w, y + l)
     dr.rect(POLY, Box(x, y - head, x + w, y + l + head))
@@ -303,8 +303,8 @@ def res_high(dr, x, y, w, l):
 # MIM capacitor
 
 def mim(dr, x, y, side, plate=0.5):
-    """cap_mim_m3_1: capm with its met4 top plate and via3 rows; the met3 bottom
-    plate is drawn grown by plate unless plate is None."""
+    """cap_mim_m3_1 as capm under a met4 top plate with via3 rows. The met3
+    bottom plate is drawn grown by plate, or left to the caller with None."""
     capm = dr.rect(CAPM, Box(x, y, x + side, y + side))
     top = dr.rect(MET4, capm)
     rows = None if side < 20 else 15
@@ -328,7 +328,7 @@ def trim_unit(dr, x, y, bit):
     cap = mim(dr, x + sw_dw + 2 * (RING_GAP + RING_W) + 2.2, dy - 1.0, C_UNIT)
     result["cap"] = cap
     if bit is None:
-        # dummy: bottom plate tied to the top plate
+        # tie the dummy's bottom plate to its top plate
         tie = Box(cap["capm"].x0, cap["capm"].y0 - 1.3, cap["capm"].x1, cap["capm"].y0 - 0.3)
         dr.rect(MET3, Box(cap["bottom"].x0, tie.y0, cap["bottom"].x1, cap["bottom"].y0))
         dr.stack(tie, MET3, MET4)
@@ -337,15 +337,15 @@ def trim_unit(dr, x, y, bit):
 
     sw = nfet(dr, dx, dy, SW_W, SW_L, SW_NF)
     result["switch"] = sw
-    # sources to the ring
+    # tie the sources to the ring
     bottom = sw["ring_sides"][0]
     dr.rect(MET2, Box(sw["src"].x0, bottom.y0, sw["src"].x1, sw["src"].y1))
     dr.cuts(VIA1, Box(sw["src"].x0, bottom.y0, sw["src"].x1, bottom.y1), 0.15, 0.17, 0.085)
 
-    # drain bus to the bottom plate
+    # run the drain bus into the bottom plate
     dr.rect(MET3, Box(sw["drn"].x0, sw["drn"].y0, cap["bottom"].x0 + 0.5, sw["drn"].y1))
 
-    # pull-up above the ring
+    # place the pull-up above the ring
     up = pfet_pullup(dr, dx + 0.8, sw["ring"].y1 + 1.0, UP_W, UP_L)
     result["pullup"] = up
     via = Box(up["drain"].x0, up["drain"].y0, up["drain"].x0 + 0.5, up["drain"].y1)
@@ -353,7 +353,7 @@ def trim_unit(dr, x, y, bit):
     dr.rect(MET3, Box(via.x0, sw["drn"].y0, via.x0 + 0.6, via.y1))
     dr.rect(MET3, Box(via.x0, sw["drn"].y0, sw["drn"].x1, sw["drn"].y0 + 1.0))
 
-    # gate riser to the trim buses
+    # raise the gate to the trim buses
     riser_x = sw["gate"].x1 - 0.45
     riser = Box(riser_x, sw["gate"].y0, riser_x + 0.45, y + UNIT_Y - 0.2)
     dr.rect(MET2, riser)
@@ -366,7 +366,7 @@ def trim_unit(dr, x, y, bit):
 
 
 def bus_y(y, index):
-    """Row bus centre: vdda is index 0, trim bit k is index k + 1."""
+    """Centre of a row bus, with vdda at index 0 and trim bit k at index k + 1."""
     return y + UNIT_Y - 5.2 + index * 1.0
 
 
@@ -379,7 +379,7 @@ def trim_bank(dr, x, y):
             units.append((row, col, bit, unit))
     width = len(BANK[0]) * UNIT_X
 
-    # row buses on met1: vdda then trim0..trim3
+    # run the row buses on met1 (vdda, then trim0 to trim3)
     for row in range(len(BANK)):
         uy = y + row * UNIT_Y
         for index in range(5):
@@ -393,18 +393,18 @@ def trim_bank(dr, x, y):
         riser = unit["riser"]
         cy = bus_y(uy, bit + 1)
         dr.cuts(VIA1, Box(riser.x0, cy - 0.25, riser.x1, cy + 0.25), 0.15, 0.17, 0.085)
-        # pull-up source to the vdda bus
+        # tie the pull-up source to the vdda bus
         source = unit["vdda"]
         dr.rect(MET1, Box(source.x1 - 0.5, source.y0, source.x1, bus_y(uy, 0)))
 
-    # row rings joined on met1
+    # join the rings of each row on met1
     for row, col, bit, unit in units:
         if bit is None or col == len(BANK[0]) - 1:
             continue
         ring = unit["switch"]["ring"]
         dr.rect(MET1, Box(ring.x1 - 0.2, ring.y0, ring.x1 + UNIT_X - ring.w + 0.2, ring.y0 + RING_W))
 
-    # column collectors at the left edge: trim3..trim0 and vdda on met2
+    # collect the row buses on met2 at the left edge
     collectors = {}
     for index in range(5):
         cx = x - 5.5 + index * 1.0
@@ -426,7 +426,7 @@ M1_AT = (292.0, 240.0)
 
 
 def deep_well(dr, ring_outer):
-    """Deep n-well around an isolated p-well ring: nwell ring with an n-tap ring."""
+    """Deep n-well around an isolated p-well ring, with its nwell and n-tap rings."""
     hole = ring_outer.grow(0.6)
     dnw = dr.rect(DNWELL, hole.grow(1.1))
     outer = dnw.grow(0.45)
@@ -448,7 +448,7 @@ def build(half_unit=None):
     dr = Drawing("lna_core")
     c = dr.cell
 
-    # bypass and decoupling caps on the vss plane
+    # place the bypass and decoupling caps on the vss plane
     dr.rect(MET3, PLANE)
     dec = mim(dr, 1.5, 1.5, C_DEC, plate=None)
     vb1 = mim(dr, 229.0, 1.5, C_VB1, plate=None)
@@ -458,7 +458,7 @@ def build(half_unit=None):
     cin = mim(dr, 290.0, 212.0, C_IN, plate=None)
     csn = mim(dr, 302.0, 212.0, C_SN, plate=None)
 
-    # trim bank
+    # draw the trim bank and its met4 mesh
     units, collectors = trim_bank(dr, *BANK_AT)
     bank_x, bank_y = BANK_AT
     caps = {(row, col): unit["cap"] for row, col, bit, unit in units}
@@ -471,7 +471,7 @@ def build(half_unit=None):
         dr.rect(MET4, Box(first.cx - 1.0, first.cy, first.cx + 1.0, last.cy))
     d2_label = caps[(len(BANK) - 1, 1)]["top"]
 
-    # bank vss: ring chains to a met2 collector at the right edge, into the plane
+    # take the bank's rings to the vss plane through a met2 collector
     vss_x = bank_x + len(BANK[0]) * UNIT_X + 1.5
     top_ring = None
     for row, col, bit, unit in units:
@@ -484,7 +484,7 @@ def build(half_unit=None):
     dr.rect(MET2, Box(vss_x, PLANE.y1 - 2.0, vss_x + 1.0, top_ring))
     plane_via(dr, vss_x, PLANE.y1 - 1.2)
 
-    # trim pins at the collectors, staggered so that the labels stay apart
+    # label the trim pins, staggered so that they stay apart
     for index, name in enumerate(["vdda", "trim0", "trim1", "trim2", "trim3"]):
         column = collectors[index]
         if index:
@@ -496,24 +496,24 @@ def build(half_unit=None):
     dr.rect(MET4, Box(stack.x0, dec["capm"].y1 - 2.0, stack.x1, stack.y1))
     dr.rect(MET2, Box(vdda_col.x0, stack.y0, vdda_col.x1, vdda_col.y1))
 
-    # M2 in its deep n-well
+    # place M2 in its deep n-well
     m2 = nfet(dr, *M2_AT, M2_W, M2_L, M2_NF)
     well = deep_well(dr, m2["ring"])
     ring_bottom = m2["ring_sides"][0]
     dr.rect(MET2, Box(m2["src"].x0, ring_bottom.y0, m2["src"].x1, m2["src"].y1))
     dr.cuts(VIA1, Box(m2["src"].x0, ring_bottom.y0, m2["src"].x1, ring_bottom.y1), 0.15, 0.17, 0.085)
 
-    # d2: drain bus up to met4, joined to the bank's row strap
+    # join the d2 drain bus to the bank's met4 strap
     dr.stack(m2["drn"], MET3, MET4)
     dr.rect(MET4, Box(m2["drn"].x0 - 1.0, m2["drn"].y0, m2["drn"].x1, m2["drn"].y1))
 
-    # s2: source bus down past the wells to the Cs top plate
+    # take s2 past the wells to the Cs top plate
     s2_drop = Box(m2["src"].x0, well["well"].y0 - 3.5, m2["src"].x0 + 4.0, m2["src"].y1)
     dr.rect(MET2, s2_drop)
     s2_stack = dr.stack(Box(s2_drop.x0, s2_drop.y0, s2_drop.x1, s2_drop.y0 + 2.0), MET2, MET4)
     dr.rect(MET4, Box(s2_stack.x0, cs["capm"].y1 - 2.0, s2_stack.x1, s2_stack.y1))
 
-    # vdda: n-tap ring to the Cdec top plate
+    # tie the n-tap ring to the Cdec top plate
     ntap_left = well["sides"][2]
     vdda_stack = Box(well["well"].x0 - 4.0, PLANE.y1 + 1.5, well["well"].x0 - 2.0, PLANE.y1 + 3.5)
     dr.rect(MET2, Box(vdda_stack.x0, vdda_stack.y0, ntap_left.x1, vdda_stack.y1))
@@ -522,20 +522,20 @@ def build(half_unit=None):
     dr.stack(vdda_stack, MET2, MET4)
     dr.rect(MET4, Box(vdda_stack.x0, dec["capm"].y1 - 2.0, vdda_stack.x1, vdda_stack.y1))
 
-    # g2: gate bar up to a met4 spine from the Cg2 top plate
+    # join the g2 gate bar to the met4 spine from Cg2
     g2_rise = Box(m2["gate"].x1 - 2.0, m2["gate"].y0, m2["gate"].x1, well["well"].y1 + 2.0)
     dr.rect(MET2, g2_rise)
     g2_stack = dr.stack(Box(g2_rise.x0, g2_rise.y1 - 2.0, g2_rise.x1, g2_rise.y1), MET2, MET4)
     spine = dr.rect(MET4, Box(cg2["capm"].x0 + 1.0, cg2["capm"].cy, cg2["capm"].x0 + 3.0, g2_stack.y1))
     dr.rect(MET4, Box(g2_stack.x0, g2_stack.y0, spine.x1, g2_stack.y1))
 
-    # Cc: top plate d1, bottom plate g2 with a via3 tab on the spine's side
+    # place Cc, with a via3 tab on its g2 plate beside the spine
     cc_x = spine.x1 + 4.0
     cc = mim(dr, cc_x, M1_AT[1] - 4.0, C_C)
     tab = dr.rect(MET3, Box(spine.x0, cc["capm"].y0, cc_x - 0.5, cc["capm"].y0 + 4.0))
     dr.stack(Box(spine.x0, tab.y0, spine.x1 + 0.8, tab.y1), MET3, MET4)
 
-    # output match and tank centring caps, beside the bank
+    # place Cout and Cfix beside the bank
     out_x = vss_x + 3.0
     cout = mim(dr, out_x, bank_y + 9.0, C_OUT)
     cfix = mim(dr, out_x, bank_y + 28.0, C_FIX)
@@ -545,7 +545,7 @@ def build(half_unit=None):
     dr.rect(MET2, Box(vss_x, PLANE.y1 - 2.0, vss_x + 1.0, cfix_tie.y1))
     dr.stack(Box(cfix["bottom"].x0, cfix_tie.y0, cfix["bottom"].x0 + 0.45, cfix_tie.y1), MET2, MET3)
 
-    # Rg2 from vb2 to g2, beside the Cc tab
+    # place Rg2 beside Cc and feed it from Cvb2
     rg2_x = cc["bottom"].x1 + 3.0
     rg2 = res_high(dr, rg2_x, cc["capm"].y0 + 2.5, RG2_W, RG2_L)
     low = rg2[0]
@@ -561,7 +561,7 @@ def build(half_unit=None):
     dr.rect(MET1, Box(high.x0, high.y0, high.x1, vb2_stack.y1))
     dr.rect(MET4, Box(vb2_stack.x0, vb2_stack.y0, vb2_route.x1, vb2_stack.y1))
 
-    # M1 and its gate network
+    # place M1 and its gate network
     m1 = nfet(dr, *M1_AT, M1_W, M1_L, M1_NF)
     dr.stack(m1["drn"], MET3, MET4)
     dr.rect(MET4, Box(cc["capm"].cx, m1["drn"].y0, m1["drn"].x1, m1["drn"].y1))
@@ -591,7 +591,7 @@ def build(half_unit=None):
     dr.rect(MET4, gsn_route)
     dr.rect(MET4, Box(gsn_stack.x0, gsn_stack.y0, gsn_route.x1, gsn_stack.y1))
 
-    # pins
+    # label the pins
     def pin(layer, box, name):
         dr.label(layer, Box(box.cx - 0.5, box.cy - 0.5, box.cx + 0.5, box.cy + 0.5), name)
 
