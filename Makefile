@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all cosim gmid test flow signoff crossings mismatch clean
+.PHONY: all cosim gmid test flow layout layout-png signoff crossings mismatch clean
 
-all: cosim
+all: cosim layout
 
 # calibration logic for d_cosim
 # The model is built by Verilator and wrapped by the project's own shim,
@@ -29,6 +29,16 @@ build/cal_cosim.so: rtl/cal_fsm.sv rtl/cal_cosim.v cosim/cal_shim.cpp
 gmid:
 	$(PYTHON) tools/gmid.py sweep
 	$(PYTHON) tools/gmid.py plot
+
+# core layout (GDS is built, never committed)
+layout: build/lna_core.gds
+
+build/lna_core.gds: layout/lna_core.py
+	$(PYTHON) layout/lna_core.py build/lna_core.gds
+
+# layout plot (committed, regenerated here)
+layout-png: build/lna_core.gds
+	$(PYTHON) tools/layout_png.py build/lna_core.gds doc/lna_core_layout.png
 
 # calibration logic through the stock flow
 flow:
