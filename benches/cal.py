@@ -21,7 +21,7 @@ TONE_DBM = -25.0
 SETTLE_AFTER_DONE = 20e-9
 SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(step)", "v(vdd_pkg)", "v(rfout)", "v(code3)",
            "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet)", "v(xdut.xcmp.vhold)"]
-DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_m1"]
+DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_inv"]
 STEP_LEAD_MAX = 10e-9
 
 

@@ -38,8 +38,8 @@ save v(rfout)
 op
 let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__nfet_01v8[delvto]
 let draw_cmp_hold = @m.xdut.xcmp.xmin.msky130_fd_pr__nfet_01v8[delvto]
-let draw_m1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[delvto]
-print draw_cmp_vdet draw_cmp_hold draw_m1 > draw_ac.txt
+let draw_inv = @m.xdut.xinvb.x0.msky130_fd_pr__nfet_01v8[delvto]
+print draw_cmp_vdet draw_cmp_hold draw_inv > draw_ac.txt
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($code/8)

@@ -60,12 +60,12 @@ set wr_vecnames
 option noinit
 save v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
 
-* mismatch draw of the comparator pair and M1
+* mismatch draw of the comparator pair and a kit inverter
 op
 let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__nfet_01v8[delvto]
 let draw_cmp_hold = @m.xdut.xcmp.xmin.msky130_fd_pr__nfet_01v8[delvto]
-let draw_m1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[delvto]
-print draw_cmp_vdet draw_cmp_hold draw_m1 > draw_tran.txt
+let draw_inv = @m.xdut.xinvb.x0.msky130_fd_pr__nfet_01v8[delvto]
+print draw_cmp_vdet draw_cmp_hold draw_inv > draw_tran.txt
 
 * 20 ps steps resolve the tone at the output and in the detector
 tran 20p 1.6u 0 20p
