@@ -14,7 +14,7 @@ module cal_fsm (
 
     localparam logic [3:0] RESET_CODE = 4'd8;
     localparam logic [3:0] LAST_CODE  = 4'd15;
-    localparam logic [3:0] LAST_COUNT = 4'd15;
+    localparam logic [3:0] LAST_COUNT = 4'd3;
 
     // States
     localparam logic [2:0] IDLE   = 3'd0;
@@ -62,8 +62,8 @@ module cal_fsm (
             done         <= 1'b0;
         end else begin
             case (state)
-                // Track the detector on the hold while the stack settles, so
-                // that the first update starts from a nearby level.
+                // Track the detector on the hold while vb1 settles, so that
+                // the first update starts from a nearby level.
                 IDLE: begin
                     det_en       <= 1'b1;
                     upd          <= 1'b1;
@@ -71,7 +71,7 @@ module cal_fsm (
                     state        <= SETTLE;
                 end
 
-                // Wait 16 cycles for the stack current
+                // Wait 4 cycles for the hold
                 SETTLE: begin
                     if (settle_count == LAST_COUNT) begin
                         code  <= 4'd0;

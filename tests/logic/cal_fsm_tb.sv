@@ -7,7 +7,8 @@ module cal_fsm_tb;
 
     localparam int CODE_COUNT   = 16;
     localparam int RESET_CODE   = 8;
-    localparam int DONE_CYCLES  = 67;
+    localparam int DONE_CYCLES  = 55;
+    localparam int TRACK_CYCLES = 4;
     localparam int DONE_LIMIT   = 200;
     localparam int HOLD_CYCLES  = 20;
 
@@ -148,6 +149,7 @@ module cal_fsm_tb;
     task automatic follow_search(int stop_after = 0);
         int  cycle;
         int  done_cycle;
+        int  track_cycles;
         int  next_code;
         int  expected_pick;
         int  strobes [CODE_COUNT];
@@ -164,6 +166,7 @@ module cal_fsm_tb;
 
         expected_pick = model_pick();
         done_cycle = 0;
+        track_cycles = 0;
         next_code = 0;
         sweeping = 1'b0;
         foreach (strobes[k])
@@ -206,6 +209,8 @@ module cal_fsm_tb;
             end else begin
                 check(!upd || (det_en && code == 4'(RESET_CODE)),
                       $sformatf("upd high before the sweep at code %0d with det_en %0b", code, det_en));
+                if (upd)
+                    track_cycles++;
             end
 
             // Done
@@ -227,6 +232,10 @@ module cal_fsm_tb;
             check(1'b0, $sformatf("done still low after %0d cycles", DONE_LIMIT));
             return;
         end
+
+        // Hold tracking before the sweep
+        check(track_cycles == TRACK_CYCLES,
+              $sformatf("hold tracked the detector for %0d cycles, expected %0d", track_cycles, TRACK_CYCLES));
 
         // Chosen code
         chosen = code;
@@ -341,7 +350,7 @@ module cal_fsm_tb;
         set_resonance(9.0);
         en = 1'b1;
         ready = 1'b1;
-        follow_search(55);
+        follow_search(30);
         ready = 1'b0;
         #1;
         check_reset_outputs("just after ready fell");
