@@ -18,10 +18,10 @@ XMp1 nb pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9
 XMp2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 
 * start-up
-* a weak pull-up raises su while nb is dead; su then drags pb low
-XMsu_up su en_b vdda vdda sky130_fd_pr__pfet_01v8 L=10 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* a pull-up raises su while nb is dead; su then drags pb low
+XMsu_up su en_b vdda vdda sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsu_off su nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsu_inj pb su vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsu_inj pb su vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * disable
 XMen_p pb en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,16 +29,25 @@ XMen_n nb en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMoff1 vb1 en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff2 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* M1 replica, 1/24 of M1 at 139 uA
-XMp_b1 vb1 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=56 nf=8 ad=14 as=14.6 pd=4 ps=18.2
-XMr1 vb1 vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* M1 replica, one 3 um finger of M1's twelve
+* Mc1 copies M2 at M2's current density, so x1 sits at d1 and Mr1 sees
+* M1's own Vds. Rdeg copies the DC drop of the input coil and the source.
+XMp_b1 vb1 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=22 as=23.2 pd=11 ps=24.2
+XMc1 vb1 vb2 c1 c1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.6
+XRl1_c1 c1 x1 sky130_fd_pr__res_generic_po W=2 L=5
+XMr1 x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=5.8
 
-* M2 replica on the d1 reference, 1/24 of M2 at 104 uA
-* r1 = 104 uA x 5.8 kohm sets d1 near 0.6 V; its 1/(mu R) drift lowers d1 when cold,
-* where M2 needs the most gate headroom
-XMp_b2 vb2 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=42 nf=6 ad=10.5 as=11.2 pd=3 ps=15.2
-XMr2 vb2 vb2 r1 r1 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XRr1 r1 vss vss sky130_fd_pr__res_high_po W=1 L=17.8
+* M2 replica on the d1 reference, 1/24 of M2
+* r1 mixes a diode drop through Rmix with the IR drop on Rr1, so that their
+* opposite drifts cancel and d1 stays near 0.6 V from cold to hot
+XMp_b2 vb2 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=12 as=12.58 pd=6 ps=19.16
+XMr2 vb2 vb2 r2 r2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XRl1_r2 r2 r1 sky130_fd_pr__res_generic_po W=1 L=5
+XRr1 r1 vss vss sky130_fd_pr__res_high_po W=1 L=11.5
+XRmix vd r1 vss sky130_fd_pr__res_high_po W=1 L=3
+XMp_d vd pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=64 nf=16 ad=16 as=17.16 pd=8 ps=20.58
+XMd vd vd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=15 as=17.9 pd=3 ps=22.58
 
 * detector bias, 20 uA while det_en is high
 XMp_det pdet pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
@@ -47,14 +56,22 @@ XMsw_det ib_det det_b pdet vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 
 * detector and threshold levels, off with the detector
 Xdref vdda vss pb det_b vbdet vbh det_ref
 
-* ready, 10 uA into 130 kohm
-* crosses the buffer threshold once the mirror current passes about 70%
-XMp_rdy ready pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRrdy ready vss vss sky130_fd_pr__res_high_po W=0.35 L=140
+* ready
+* Mrd, a third of Mr1, outgrows its 55 uA pull-up once vb1 is within a few
+* percent of its final level. EN low holds rdy_n high.
+XMp_rdy rdy_n pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=24 nf=6 ad=6 as=6.58 pd=3 ps=12.58
+XMrd rdy_n vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrd_off rdy_n en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMri_p ready rdy_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMri_n ready rdy_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire loads
 Cw_vb1 vb1 vss 20f
 Cw_vb2 vb2 vss 20f
 Cw_pb pb vss 10f
 Cw_nb nb vss 10f
+Cw_x1 x1 vss 5f
+Cw_rdy rdy_n vss 5f
+Cw_vd vd vss 5f
+Cw_r1 r1 vss 5f
 .ends bias_cgm

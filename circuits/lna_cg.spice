@@ -18,5 +18,5 @@ XCin s1 vss sky130_fd_pr__cap_mim_m3_1 W=6.5 L=6.5
 * estimated wire loads
 Cw_s1 s1 vss 25f
 Cw_g1 g1 vss 10f
-Cw_d1 d1 vss 20f
+Cw_d1 d1 vss 50f
 .ends lna_cg

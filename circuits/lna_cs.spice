@@ -7,11 +7,11 @@
 XM2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=30 as=30.4 pd=12 ps=22.2
 
 * interstage coupling and divider into g2
-XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4
+XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=21 L=21
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
 
-* gate bias feed, 20 kohm of res_high_po (0.35 um wide)
-XRg2 vb2 g2 vss sky130_fd_pr__res_high_po W=0.35 L=21
+* gate bias feed, 10 kohm of res_high_po (0.35 um wide)
+XRg2 vb2 g2 vss sky130_fd_pr__res_high_po W=0.35 L=10.5
 
 * source bypass, 20 pF
 XCs s2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
@@ -21,10 +21,10 @@ XCs s2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XCout d2 rfout sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * load tank centring, puts 2.44 GHz near code 8
-XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=6.7 L=6.7
+XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 
 * estimated wire loads
-Cw_g2 g2 vss 10f
-Cw_d2 d2 vss 30f
+Cw_g2 g2 vss 30f
+Cw_d2 d2 vss 60f
 Cw_out rfout vss 20f
 .ends lna_cs
