@@ -37,3 +37,18 @@ Once the comparator worked on a sampled copy of vdet, its own offset no longer c
 
 ## Every mismatch sample lost its first strobe in the sign-off run
 In the first whole sign-off runs, 7 or 8 of the 8 mismatch samples of the cal bench showed 15 strobes, the one for code 0 missing, while the typical run, and every rerun of the same decks by hand or through `signoff sim`, showed 16. The same deck gave 85087 time points in the sign-off run and 85099 in the reruns, so the timestep sequence differs between them in the last bits. d_cosim cannot take back a co-simulation step, so when ngspice rejects a timestep that holds a clock edge, XSPICE withdraws the output events of that step while the Verilator model keeps the state it reached. The replayed edge then changes nothing, and a shim that reports only changed bits never sends the strobe again. The co-simulation library is now built by the Makefile from Verilator's model and the project's own shim (cosim/cal_shim.cpp), which reports every output bit after each input change, so d_cosim resends whatever it withdrew. The shim also owns the model's VerilatedContext for the whole run, where the vlnggen shim frees it at the end of set-up. The lost strobe was not reproduced outside the sign-off run, so the fix is confirmed only by the sign-off run that follows it.
+
+## d1 followed the reference current
+d1 was set by the M2 replica sitting on the IR drop of the mirror current in a poly resistor. The beta multiplier's current falls at cold, so d1 fell with it, to 0.42 V at ss_cold and 0.48 V at ff_cold against 0.57 V at tt, and M1 had only 0.26 V above Vdsat at ss_cold. r1 now mixes a diode level (Md, 60 um at L = 0.15 um) through Rmix with the IR drop on Rr1, so that the diode's rise at cold cancels the fall of the IR drop. A copy of the L1 drop (Rl1_r2) sits under the replica, because M2's source is s2, not d1. The oppoint bench gives d1 of 0.614 V at tt, 0.580 V at ss_hot, 0.592 V at ss_cold and 0.621 V at ff_cold.
+
+## The M2 replica's mirror ran out of headroom at 1.62 V
+With vb2 near 1.43 V, the pfet feeding the M2 replica has only about 0.17 V across it at VDDA = 1.62 V, under its Vdsat of 0.24 V at ss_hot. Its current falls to 82 uA against 106 uA at tt, so the replica reads low and d1 sits 20 mV under 0.60 V at ss_hot. The replica also runs at Vds = Vgs (0.8 V) while M2 sees 0.9 to 1.3 V, and drain-induced barrier lowering at L = 0.15 um moves d1 up at 1.98 V. Rr1 was set to centre the two errors, so d1 stays within 21 mV of 0.60 V. A longer M2 (L = 0.18 um) halves the second error, but it raises M2's threshold by 30 to 90 mV and costs gain, so it was not taken.
+
+## The start-up injector overdrove the mirror
+The start-up pull-up was shortened from L = 10 um to 4 um and the injector widened to speed up the bias. The stronger injector pulled pb to 0.43 V at ff_cold, so every mirror delivered too much current for about 50 ns, vb1 overshot to 1.07 V (final 0.99 V), the stack current peaked at 3.2 mA and ready rose during the overshoot. The injector is back at W = 0.42 um, L = 1 um, with the shorter pull-up kept. The stack current now peaks at 2.61 mA at ff_cold, and start-up takes 92 to 153 ns over the corners.
+
+## The interstage tank sat low
+The untrimmed tank at d1 peaked at 2.39 GHz at tt and at 2.28 GHz at ss_hot with code 8, so at ss_hot the best code gave only 14.8 dB and the calibrated-code window 14.0 dB. Cc and Cg2 were cut from 22.3 and 27.4 um square to 21 and 25.6 um square, which keeps the divider and puts the d1 peak at 2.46 GHz at tt, 2.34 GHz at ss_hot and 2.56 GHz at ff_cold, above centre at tt so that the wiring of the drawn core moves it down. The estimated wire loads were raised at the same time (d1 50 fF, g2 30 fF, d2 60 fF) and Cfix cut from 6.7 to 5.5 um square to keep the load tank's range. The sparam bench gives S21 at the calibrated code of 17.6 dB at tt, 15.8 dB at ss_hot, 16.5 dB at ss_cold and 17.9 dB at ff_cold.
+
+## The stack current falls at ss_cold (open)
+The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner is needed. Gain, noise and start-up still meet their rows at ss_cold, because the constant-gm bias holds gm1 near its typical value, and the -25 dBm tone compresses by 0.77 dB there.
