@@ -48,7 +48,7 @@ With vb2 near 1.43 V, the pfet feeding the M2 replica has only about 0.17 V acro
 The start-up pull-up was shortened from L = 10 um to 4 um and the injector widened to speed up the bias. The stronger injector pulled pb to 0.43 V at ff_cold, so every mirror delivered too much current for about 50 ns, vb1 overshot to 1.07 V (final 0.99 V), the stack current peaked at 3.2 mA and ready rose during the overshoot. The injector is back at W = 0.42 um, L = 1 um, with the shorter pull-up kept. The stack current now peaks at 2.61 mA at ff_cold, and start-up takes 92 to 153 ns over the corners.
 
 ## The interstage tank sat low
-The untrimmed tank at d1 peaked at 2.39 GHz at tt and at 2.28 GHz at ss_hot with code 8, so at ss_hot the best code gave only 14.8 dB and the calibrated-code window 14.0 dB. Cc and Cg2 were cut from 22.3 and 27.4 um square to 21 and 25.6 um square, which keeps the divider and puts the d1 peak at 2.46 GHz at tt, 2.34 GHz at ss_hot and 2.56 GHz at ff_cold, above centre at tt so that the wiring of the drawn core moves it down. The estimated wire loads were raised at the same time (d1 50 fF, g2 30 fF, d2 60 fF) and Cfix cut from 6.7 to 5.5 um square to keep the load tank's range. The sparam bench gives S21 at the calibrated code of 17.6 dB at tt, 15.8 dB at ss_hot, 16.5 dB at ss_cold and 17.9 dB at ff_cold.
+In an AC sweep of the whole circuit at code 8, the untrimmed tank at d1 peaked at 2.39 GHz at tt and at 2.28 GHz at ss_hot, and the same sweep over every code at ss_hot gave 14.8 dB at the best code and 14.0 dB at the calibrated code. Cc and Cg2 were cut from 22.3 and 27.4 um square to 21 and 25.6 um square, which keeps the divider and, in the same sweep, puts the d1 peak at 2.46 GHz at tt, 2.34 GHz at ss_hot and 2.56 GHz at ff_cold, above centre at tt so that the wiring of the drawn core moves it down. The estimated wire loads were raised at the same time (d1 50 fF, g2 30 fF, d2 60 fF) and Cfix cut from 6.7 to 5.5 um square to keep the load tank's range. The sparam bench gives S21 at the calibrated code of 17.6 dB at tt, 15.8 dB at ss_hot, 16.5 dB at ss_cold and 17.9 dB at ff_cold.
 
 ## The stack current falls at ss_cold (open)
-The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner is needed. Gain, noise and start-up still meet their rows at ss_cold, because the constant-gm bias holds gm1 near its typical value, and the -25 dBm tone compresses by 0.77 dB there.
+The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner is needed. Gain, noise and start-up still meet their rows at ss_cold, because the constant-gm bias holds gm1 near its typical value.
