@@ -104,7 +104,7 @@ Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make 
 
 ## Calibration
 
-The logic is held in reset while EN or ready is low, with code 8 applied. Once both are high it tracks the detector on the hold capacitor for 16 cycles while the stack current settles. Then for each code from 0 to 15 it applies the code, strobes the comparator and, when the detector exceeds the held level by the threshold (always for code 0), updates the hold and records the code. It then applies the best code, raises DONE and drops det_en. DONE rises 68 cycles (1.36 us) after EN.
+The logic is held in reset while EN or ready is low, with code 8 applied. ready rises once vb1, the gate level of the input device, is within a few percent of its final level. Once EN and ready are both high, the logic tracks the detector on the hold capacitor for 4 cycles while the stack current settles. Then for each code from 0 to 15 it applies the code, strobes the comparator and, when the detector exceeds the held level by the threshold (always for code 0), updates the hold and records the code. It then applies the best code, raises DONE and drops det_en. DONE rises 55 or 56 cycles after ready, depending on its phase to CLK (1.22 us after EN at ss_cold in the cal bench).
 
 ## Benches
 
@@ -113,6 +113,7 @@ The logic is held in reset while EN or ready is low, with code 8 applied. Once b
 | sparam | deck and post | AC of both ports, 0.1 to 10 GHz and the band, every code | s21_db, s11_db, k_min, delta_max |
 | noise | deck and post | .noise and AC in the band, every code, source at 290 K | nf_db |
 | supply | deck and post | AC from VDD_PKG and from RFIN, every code | rejection_db |
+| oppoint | deck and post | 1 us transient at code 8, levels averaged over the last 100 ns, Vdsat from the gm/ID tables | stack_ma, d1_v, m1_margin_mv, m2_margin_mv, g2_headroom_mv |
 | startup | deck and post | EN edge, and a supply ramp with EN high | settle_ns, stack_ma, quiet_dbv |
 | power | deck and post | 1 us transient with the logic pins in the done state | rx_mw |
 | cmp_threshold | deck | the comparator and hold alone, against a 2 mV staircase | h_mv |

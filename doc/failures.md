@@ -24,7 +24,7 @@ vdet sits near 1.06 V at tt. A pfet with its body on VDDA has a threshold near 1
 The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each strobe edge, and the hold update, which starts on the same clock edge as the comparator reset, captured vdet while it was still kicked. The search again kept code 0 (loss 2.5 dB). The comparator now sees vdet through a sampled copy on its own 1 pF, so both inputs float during the decision. The input pair was cut to 10 um x 1 um, and the hold switch closes about 4 ns after upd rises, once the reset kick has returned to vhold.
 
 ## The first hold update started from a stale level
-Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the 16-cycle settle wait, so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
+Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the settle wait (16 cycles then, 4 now), so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
 
 ## The search keeps code 0 at the slow corners (open)
 At ss_cold vdet sits near 0.80 V, where the pfet sample and hold switches barely conduct even with their n-well on vdet, and the first update leaves vhold 30 mV above vdet. At ss_hot the follower's output sits at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With the first threshold (21 mV) both kept code 0, with losses of 1.63 dB and 1.39 dB. With h cut to 9 mV, small drifts of the flat detector output pass the threshold at ss_hot, and the search there ended at code 15 (5.3 dB) in `signoff sim` and at code 8 (1.18 dB) in the whole sign-off run. The detector and hold must be moved to a level where one switch type conducts at every corner, for example a follower biased from a replica so that vdet sits a fixed step above VSS, with nfet switches and a pfet-input comparator. This is not done yet and stands in the pending list.
