@@ -7,10 +7,13 @@
 XM2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=30 as=30.4 pd=12 ps=22.2
 
 * interstage coupling and divider into g2
+* The d1 tank peaks near 2.46 GHz at tt, above the band centre, because the
+* drawn core's wiring and the slow corners both pull it down.
 XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=21 L=21
 XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
 
 * gate bias feed, 10 kohm of res_high_po (0.35 um wide)
+* short enough that g2 follows vb2 well inside the start-up time
 XRg2 vb2 g2 vss sky130_fd_pr__res_high_po W=0.35 L=10.5
 
 * source bypass, 20 pF
@@ -20,7 +23,7 @@ XCs s2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 * one series capacitor lifts 50 ohm to the tank's loss resistance
 XCout d2 rfout sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
-* load tank centring, puts 2.44 GHz near code 8
+* load tank centring, best code near 6 at tt, 4 at the slow corners, 10 at ff_cold
 XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
 
 * estimated wire loads
