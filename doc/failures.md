@@ -30,7 +30,7 @@ Before the search vhold floats near 1.46 V, and the detector can pull its filter
 At ss_cold vdet sits near 0.80 V, where the pfet sample and hold switches barely conduct even with their n-well on vdet, and the first update leaves vhold 30 mV above vdet. At ss_hot the follower's output sits at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With the first threshold (21 mV) both kept code 0, with losses of 1.63 dB and 1.39 dB. With h cut to 9 mV, small drifts of the flat detector output pass the threshold at ss_hot, and the search there ended at code 15 (5.3 dB) in `signoff sim` and at code 8 (1.18 dB) in the whole sign-off run. The detector and hold must be moved to a level where one switch type conducts at every corner, for example a follower biased from a replica so that vdet sits a fixed step above VSS, with nfet switches and a pfet-input comparator. This is not done yet and stands in the pending list.
 
 ## ready rose before the stack current
-ready followed the bias mirror, which was up about 125 ns after EN, while vb1 then charged its 10 pF bypass through the M1 replica and M1 conducted only from about 190 ns. At ss_cold the stack took 308 ns to settle within 5%, over the 300 ns start-up row. The M1 replica branch now carries 11 mirror units (200 uA at tt) instead of 7, so vb1 charges faster, and Rg2 was halved to 10 kohm so that g2 follows vb2 sooner. ready now comes from Mrd, a third of the replica device on vb1, which outgrows a 55 uA pull-up once vb1 is within a few percent of its final level. The logic then waits 4 cycles with the hold tracking the detector, instead of 16.
+ready followed the bias mirror, which was up about 125 ns after EN, while vb1 then charged its 10 pF bypass through the M1 replica and M1 conducted only from about 190 ns. At ss_cold the stack took 308 ns to settle within 5%, over the 300 ns start-up row. The M1 replica branch now carries 11 mirror units (200 uA at tt) instead of 7, so vb1 charges faster, and Rg2 was halved to 10 kohm so that g2 follows vb2 sooner. ready now comes from Mrd, a third of the replica device on vb1, which outgrows a 55 uA pull-up once vb1 is within a few percent of its final level. The logic then waits 4 cycles with the hold tracking the detector, instead of 16. The startup bench (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER`) gives a start-up time of 97 ns at tt, 153 ns at ss_hot, 142 ns at ss_cold and 92 ns at ff_cold, with ready 50 to 131 ns after EN, and the cal bench gives DONE at 1.18 us at tt and 1.22 us at ss_hot and ss_cold.
 
 ## The threshold came out at 21 mV
 Once the comparator worked on a sampled copy of vdet, its own offset no longer cancelled part of the Cq step, and a 2 mV staircase showed h near 21 mV at tt, about 1.3 dB at the detector's 16 mV/dB. Cq was cut from 2.1 um to 1.4 um square (the MIM model adds 0.15 um to each side), which gives h of 9 to 13 mV over the corners in the cmp_threshold bench. The calibration loss at tt fell from 0.16 dB to 0.02 dB, and the worst of the 8 mismatch samples from 0.42 dB to 0.25 dB.
