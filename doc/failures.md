@@ -24,13 +24,13 @@ vdet sits near 1.06 V at tt. A pfet with its body on VDDA has a threshold near 1
 The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each strobe edge, and the hold update, which starts on the same clock edge as the comparator reset, captured vdet while it was still kicked. The search again kept code 0 (loss 2.5 dB). The comparator now sees vdet through a sampled copy on its own 1 pF, so both inputs float during the decision. The input pair was cut to 10 um x 1 um, and the hold switch closes about 4 ns after upd rises, once the reset kick has returned to vhold.
 
 ## The first hold update started from a stale level
-Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the 16-cycle settle wait, so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
+Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the settle wait (16 cycles then, 4 now), so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
 
 ## The search keeps code 0 at the slow corners (open)
 At ss_cold vdet sits near 0.80 V, where the pfet sample and hold switches barely conduct even with their n-well on vdet, and the first update leaves vhold 30 mV above vdet. At ss_hot the follower's output sits at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With the first threshold (21 mV) both kept code 0, with losses of 1.63 dB and 1.39 dB. With h cut to 9 mV, small drifts of the flat detector output pass the threshold at ss_hot, and the search there ended at code 15 (5.3 dB) in `signoff sim` and at code 8 (1.18 dB) in the whole sign-off run. The detector and hold must be moved to a level where one switch type conducts at every corner, for example a follower biased from a replica so that vdet sits a fixed step above VSS, with nfet switches and a pfet-input comparator. This is not done yet and stands in the pending list.
 
-## ready rises before the stack current (open)
-ready follows the bias mirror, which is up about 125 ns after EN, while vb1 then charges its 10 pF bypass through the M1 replica and M1 conducts only from about 190 ns. The 16-cycle wait covers this at tt, but at ss_cold the stack takes 308 ns to settle within 5%, over the 300 ns start-up row.
+## ready rose before the stack current
+ready followed the bias mirror, which was up about 125 ns after EN, while vb1 then charged its 10 pF bypass through the M1 replica and M1 conducted only from about 190 ns. At ss_cold the stack took 308 ns to settle within 5%, over the 300 ns start-up row. The M1 replica branch now carries 11 mirror units (200 uA at tt) instead of 7, so vb1 charges faster, and Rg2 was halved to 10 kohm so that g2 follows vb2 sooner. ready now comes from Mrd, a third of the replica device on vb1, which outgrows a 55 uA pull-up once vb1 is within a few percent of its final level. The logic then waits 4 cycles with the hold tracking the detector, instead of 16. The startup bench (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER`) gives a start-up time of 97 ns at tt, 153 ns at ss_hot, 142 ns at ss_cold and 92 ns at ff_cold, with ready 50 to 131 ns after EN, and the cal bench gives DONE at 1.18 us at tt and 1.22 us at ss_hot and ss_cold.
 
 ## The threshold came out at 21 mV
 Once the comparator worked on a sampled copy of vdet, its own offset no longer cancelled part of the Cq step, and a 2 mV staircase showed h near 21 mV at tt, about 1.3 dB at the detector's 16 mV/dB. Cq was cut from 2.1 um to 1.4 um square (the MIM model adds 0.15 um to each side), which gives h of 9 to 13 mV over the corners in the cmp_threshold bench. The calibration loss at tt fell from 0.16 dB to 0.02 dB, and the worst of the 8 mismatch samples from 0.42 dB to 0.25 dB.
@@ -46,3 +46,18 @@ The met1 link from each pull-up's gate contact ended at the edge of the via pad 
 
 ## Extraction costs 1.5 dB of S21 at the slow corners
 The drawn core (layout/lna_core.py, `signoff extract signoff/lna_core.toml lna_core`) adds 45 fF between d1 and g2, 95 fF from g2 to VSS, 13 fF from d1 to s1 and VSS, and about 90 fF on d2. Most of the d1 and g2 part is met4 over met3 inside Cc and Cg2: Magic's extraction keeps capm on a plane of its own, so it does not screen the top plate's met4 from the bottom plate, and every MIM gains about 84 aF/um2 (4.2%) in parallel. The interstage tank at d1 is not trimmed, so the extra capacitance detunes it. In `signoff sim signoff/arbtunedlna.toml sparam`, run with the core's layout key added to that configuration, S21 at the calibrated code fell from 14.34 to 12.68 dB at ss_hot and from 14.05 to 12.57 dB at ss_cold against the schematic, and the best trim code moved from 5 to 3. Removing the d1 and g2 wiring capacitance from the extracted netlist by hand gave back about 2 dB of peak S21 at ss_hot. The core bench alone, with the bias pins fed from sources, still gives 14.2 dB at ss_hot (`signoff run signoff/lna_core.toml`). Not fixed: the interstage tank needs its capacitance re-centred for the extracted core, or more margin.
+
+## d1 followed the reference current
+d1 was set by the M2 replica sitting on the IR drop of the mirror current in a poly resistor. The beta multiplier's current falls at cold, so d1 fell with it, to 0.42 V at ss_cold and 0.48 V at ff_cold against 0.57 V at tt, and M1 had only 0.26 V above Vdsat at ss_cold. r1 now mixes a diode level (Md, 60 um at L = 0.15 um) through Rmix with the IR drop on Rr1, so that the diode's rise at cold cancels the fall of the IR drop. A copy of the L1 drop (Rl1_r2) sits under the replica, because M2's source is s2, not d1. The oppoint bench gives d1 of 0.614 V at tt, 0.580 V at ss_hot, 0.592 V at ss_cold and 0.621 V at ff_cold.
+
+## The M2 replica's mirror ran out of headroom at 1.62 V
+With vb2 near 1.43 V, the pfet feeding the M2 replica has only about 0.17 V across it at VDDA = 1.62 V, under its Vdsat of 0.24 V at ss_hot. Its current falls to 82 uA against 106 uA at tt, so the replica reads low and d1 sits 20 mV under 0.60 V at ss_hot. The replica also runs at Vds = Vgs (0.8 V) while M2 sees 0.9 to 1.3 V, and drain-induced barrier lowering at L = 0.15 um moves d1 up at 1.98 V. Rr1 was set to centre the two errors, so d1 stays within 21 mV of 0.60 V. A longer M2 (L = 0.18 um) halves the second error, but it raises M2's threshold by 30 to 90 mV and costs gain, so it was not taken.
+
+## The start-up injector overdrove the mirror
+The start-up pull-up was shortened from L = 10 um to 4 um and the injector widened to speed up the bias. The stronger injector pulled pb to 0.43 V at ff_cold, so every mirror delivered too much current for about 50 ns, vb1 overshot to 1.07 V (final 0.99 V), the stack current peaked at 3.2 mA and ready rose during the overshoot. The injector is back at W = 0.42 um, L = 1 um, with the shorter pull-up kept. The stack current now peaks at 2.61 mA at ff_cold, and start-up takes 92 to 153 ns over the corners.
+
+## The interstage tank sat low
+In an AC sweep of the whole circuit at code 8, the untrimmed tank at d1 peaked at 2.39 GHz at tt and at 2.28 GHz at ss_hot, and the same sweep over every code at ss_hot gave 14.8 dB at the best code and 14.0 dB at the calibrated code. Cc and Cg2 were cut from 22.3 and 27.4 um square to 21 and 25.6 um square, which keeps the divider and, in the same sweep, puts the d1 peak at 2.46 GHz at tt, 2.34 GHz at ss_hot and 2.56 GHz at ff_cold, above centre at tt so that the wiring of the drawn core moves it down. The estimated wire loads were raised at the same time (d1 50 fF, g2 30 fF, d2 60 fF) and Cfix cut from 6.7 to 5.5 um square to keep the load tank's range. The sparam bench gives S21 at the calibrated code of 17.6 dB at tt, 15.8 dB at ss_hot, 16.5 dB at ss_cold and 17.9 dB at ff_cold.
+
+## The stack current falls at ss_cold (open)
+The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner is needed. Gain, noise and start-up still meet their rows at ss_cold, because the constant-gm bias holds gm1 near its typical value.
