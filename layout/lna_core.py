@@ -22,6 +22,7 @@ UP_L = 4.0
 RG_W, RG_L = 4.0, 1.25        # res_generic_po, M1 gate
 RSN_W, RSN_L = 1.0, 2.0       # res_generic_po, gate snubber
 RG2_W, RG2_L = 0.35, 10.5     # res_high_po, g2 feed
+RG2_ROOM = 21.0               # length kept free for Rg2
 
 # MIM sides (square, W = L)
 C_UNIT = 5.0
@@ -555,9 +556,12 @@ def build(half_unit=None):
     dr.stack(Box(low.x1 - 0.05, tab.y0 - 1.6, low.x1 + 0.6, low.y1), MET1, MET2)
     dr.stack(Box(spine.x0, tab.y0 - 1.6, spine.x1, tab.y0 - 0.8), MET2, MET4)
     high = rg2[1]
-    vb2_route = Box(vb2["capm"].x1 - 6.0, vb2["capm"].cy, vb2["capm"].x1 - 3.0, high.y1 + 4.0)
+    vb2_route = Box(vb2["capm"].x1 - 6.0, vb2["capm"].cy, vb2["capm"].x1 - 3.0,
+                    high.y1 + max(0.0, RG2_ROOM - RG2_L) + 4.0)
     dr.rect(MET4, vb2_route)
-    vb2_stack = dr.stack(Box(high.x0, high.y1 + 1.0, high.x1 + 1.0, high.y1 + 4.0), MET1, MET4)
+    # keep the vb2 strip above the snubber route whatever the length of Rg2
+    vb2_y = high.y1 + max(0.0, RG2_ROOM - RG2_L)
+    vb2_stack = dr.stack(Box(high.x0, vb2_y + 1.0, high.x1 + 1.0, vb2_y + 4.0), MET1, MET4)
     dr.rect(MET1, Box(high.x0, high.y0, high.x1, vb2_stack.y1))
     dr.rect(MET4, Box(vb2_stack.x0, vb2_stack.y0, vb2_route.x1, vb2_stack.y1))
 
