@@ -34,7 +34,9 @@ def vdsat_at(corner, vgs, name):
 
 
 def main():
-    corner = environment_value("SIGNOFF_CORNER")
+    # read Vdsat from the table of this corner's process and temperature
+    corner = gmid.corner_of(environment_value("SIGNOFF_PROCESS"),
+                            float(environment_value("SIGNOFF_TEMP")))
     data = read_wrdata(run_dir() / "oppoint.dat", NAMES, single_scale=True)
     t = data.scale
     start = t[-1] - WINDOW

@@ -141,3 +141,13 @@ def test_project_tables():
                     assert 0.2 < row["vgs"] < 1.8
                     assert 1e-9 < row["id_per_w"] < 1e-3
                     assert 1e8 < row["ft_hz"] < 2e11
+
+
+def test_corner_of_process_and_temperature():
+    assert gmid.corner_of("ss", 85) == "ss_hot"
+    assert gmid.corner_of("FF", -40.0) == "ff_cold"
+    assert gmid.corner_of("tt", 27) == "tt"
+    with pytest.raises(gmid.GmidError, match="no table for process 'tt' at 85"):
+        gmid.corner_of("tt", 85)
+    with pytest.raises(gmid.GmidError, match="no table"):
+        gmid.corner_of("nokit", 27)

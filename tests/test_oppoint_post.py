@@ -13,6 +13,7 @@ ROOT = HERE.parent
 sys.path[:0] = [str(ROOT)]
 
 from measure import MeasureError  # noqa: E402
+from tools import gmid  # noqa: E402
 from tools.gmid import GmidError  # noqa: E402
 
 NAMES = ["stack", "v(rfin)", "v(xdut.vb1)", "v(xdut.d1)", "v(xdut.s2)", "v(xdut.vb2)",
@@ -55,7 +56,10 @@ def write_run(folder, levels, ramp=None):
 
 def run_post(folder, corner, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    process, temperature = gmid.CORNERS.get(corner, (corner, 27.0))
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_TEMP", f"{temperature:g}")
     load_post().main()
     values = {}
     for line in capsys.readouterr().out.splitlines():
@@ -117,5 +121,5 @@ def test_gate_drive_off_the_table_is_refused(tmp_path, monkeypatch, capsys):
 
 def test_unknown_corner_is_refused(tmp_path, monkeypatch, capsys):
     write_run(tmp_path, LEVELS)
-    with pytest.raises(GmidError, match="unknown corner"):
+    with pytest.raises(GmidError, match="no table for process 'nokit'"):
         run_post(tmp_path, "nokit", monkeypatch, capsys)

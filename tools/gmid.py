@@ -27,6 +27,7 @@ CORNERS = {
     "ss_hot": ("ss", 85.0),
     "ss_cold": ("ss", -40.0),
     "ff_cold": ("ff", -40.0),
+    "ff_hot": ("ff", 85.0),
 }
 
 DEVICES = {
@@ -71,6 +72,15 @@ def canon_device(device: str) -> str:
         raise GmidError(f"unknown device {device!r}, expected one of "
                         f"{', '.join(sorted(DEVICE_NAMES))}")
     return DEVICE_NAMES[key]
+
+
+def corner_of(process: str, temp_c: float) -> str:
+    """The project corner of a model section and temperature, such as ss at 85 C."""
+    for name, (section, temperature) in CORNERS.items():
+        if section == str(process).strip().lower() and abs(temperature - float(temp_c)) < 0.5:
+            return name
+    raise GmidError(f"no table for process {process!r} at {temp_c} C; the tables hold "
+                    + ", ".join(f"{s} at {t:g} C" for s, t in CORNERS.values()))
 
 
 def canon_corner(corner: str) -> str:
