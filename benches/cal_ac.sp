@@ -36,8 +36,8 @@ option noinit
 save v(rfout)
 
 op
-let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__nfet_01v8[delvto]
-let draw_cmp_hold = @m.xdut.xcmp.xmin.msky130_fd_pr__nfet_01v8[delvto]
+let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[delvto]
+let draw_cmp_hold = @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[delvto]
 let draw_m1 = @m.xdut.xcore.xcg.xm1.msky130_fd_pr__nfet_01v8[delvto]
 print draw_cmp_vdet draw_cmp_hold draw_m1 > draw_ac.txt
 

@@ -1,72 +1,87 @@
 * StrongARM comparator with threshold, SR latch and level hold
 
 .subckt cmp_hold vdda vss vdet vbh strobe upd better
-* update inverter, slow to close the switch
-* upd rises on the clock edge that resets the comparator. The long pull-down
-* and Cu hold the switch open for about 4 ns, until the reset kick has
-* returned to vhold, so that none of it is shared with vdet.
+* hold switch drive
+* upd rises on the clock edge that resets the comparator. The slow first
+* inverter holds the switch open for about 4 ns, until the reset kick has left
+* vhold, so that none of it is shared with vdet.
 XMu_p upd_b upd vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu_n upd_b upd vss vss sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCu upd_b vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XMg_p hold_on upd_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg_n hold_on upd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMgb_p hold_off hold_on vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgb_n hold_off hold_on vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold switch and dummy
-* vdet sits near 1.05 V, where an nfet with its body at VSS and a pfet with
-* its body at VDDA are both nearly off. The pfet therefore sits in its own
-* n-well tied to vdet, which removes its body effect. The half-size dummy on
-* the opposite phase takes back the channel charge released at turn-off.
-XMh vdet upd_b vhold vdet sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.5 as=1.74 pd=1 ps=7.16
-XMhd vhold upd vhold vdet sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* vdet sits between 0.1 and 0.4 V, where an nfet has over 0.4 V of overdrive
+* at every corner. The half-size dummy on the opposite phase takes back the
+* channel charge released at turn-off.
+XMh vdet hold_on vhold vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhd vhold hold_off vhold vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1 pF, equal to the sample capacitor
 XCh vhold vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-
-* threshold
-* Once the switch is open, a delayed copy of its gate edge lifts vhold through
-* Cq by VDDA Cq / Ch. This sets h by a MIM ratio rather than by device skew.
-XMd1_p upd_d upd_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd1_n upd_d upd_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMd2_p upd_q upd_d vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd2_n upd_q upd_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCq upd_q vhold sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
 
 * detector sample
 * The comparator sees vdet through a sampled copy. Both of its inputs then
 * float on equal capacitors while it decides, so its kickback is common mode
 * and returns when it resets, and vdet itself is never kicked.
-XMs_p strobe_b strobe vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMs vdet strobe vsamp vdet sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=1.5 as=1.74 pd=1 ps=7.16
-XMsd vsamp strobe_b vsamp vdet sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMs_p strobe_b strobe vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs_n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMs vdet strobe_b vsamp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd vsamp strobe vsamp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCs vsamp vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
+* threshold
+* Once the sample switch is open, Cq's plate falls from vbh to VSS and lowers
+* the sampled copy by h = vbh Cq / Cs. vbh is referred to VSS, so that h does
+* not follow VDDA. The plate is precharged through an nfet, which passes vbh
+* at every corner because vbh sits well below VDDA less a threshold.
+XMd1_p strobe_d strobe_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1_n strobe_d strobe_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMq_up lift strobe_b vbh vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMq_dn lift strobe_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCq lift vsamp sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+
+* evaluate after the threshold step
+* The tail waits one more gate delay, so that the step has landed on vsamp
+* before the pair starts to integrate.
+XMd2_p eval_b strobe_d vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2_n eval_b strobe_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * StrongARM tail and inputs
-* 10 um x 1 um, offset sigma near 1.5 mV for the pair; larger devices kick
-* the 1 pF inputs by over 100 mV
-XMt tail strobe vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMip xp vsamp tail vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.2
-XMin xn vhold tail vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.2
+* pfet inputs, because vdet sits too close to VSS for an nfet pair.
+* 20 um x 1 um gives an offset sigma near 1.5 mV for the pair.
+XMt tail eval_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMip xp vsamp tail vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=12 ps=18
+XMin xn vhold tail vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=12 ps=18
 
 * regeneration
-XMnp outp outn xp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnn outn outp xn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpp outp outn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpn outn outp vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpp outp outn xp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpn outn outp xn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnp outp outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnn outn outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset while strobe is low
-XMr1 outp strobe vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr2 outn strobe vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr3 xp strobe vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMr4 xn strobe vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reset to VSS while idle
+XMr1 outp eval_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMr2 outn eval_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMr3 xp eval_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMr4 xn eval_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Holding the tail at VSS makes every strobe start from the same state, so
+* that the kick through the pair's Cgs returns exactly at reset. A floating
+* tail decays between strobes and drags the floating hold with it.
+XMr5 tail eval_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SR latch, NAND pair
-* outp falls when vdet wins, which sets better
-XMa1 better outp vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa2 better better_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa3 better outp na vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa4 na better_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb1 better_b outn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb2 better_b better vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb3 better_b outn nb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb4 nb better vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SR latch, NOR pair
+* outn rises when vdet wins, which sets better
+XMa1 na outp vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa2 better better_b na vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMa3 better outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMa4 better better_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb1 nb outn vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2 better_b better nb vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb3 better_b outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMb4 better_b better vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * estimated wire loads
 Cw_vhold vhold vss 10f

@@ -5,23 +5,33 @@
 XMi_p det_b det_en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi_n det_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* gate coupling and bias
+* The gate is AC-coupled so that vdet is referred to VSS through vbdet, not to
+* VDDA through L2. 105 fF against about 6 fF on the gate passes 0.95 of d2's
+* swing. 27 kohm x 105 fF = 2.8 ns: short, so that a supply step on d2 has
+* mostly decayed by the next strobe, yet the 27 kohm loads d2 by under 1%.
+XCac d2 g sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XRg vbdet g vss sky130_fd_pr__res_high_po W=0.35 L=25
+
 * follower
-* small, so that its gate adds only a few fF to the tank; the light sink
-* makes it follow the positive peaks of d2
-XMsf vdda d2 vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W = 4 um keeps the gate near 6 fF; it only has to follow the positive peaks
+XMsf vdda g vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * sink, 20 uA from ib_det
-XMdi ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsk vs ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W = 8 at L = 1 keeps the sink saturated down to vs near 0.12 V
+XMdi ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMsk vs ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 XMoff ib_det det_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * peak hold and ripple filter
-* 3 ns: ripple at 2.44 GHz falls by 46, and a code step settles in a strobe period
-XCpk vs vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+* 0.4 pF droops 20 mV a tone cycle at 20 uA. 3.3 kohm with Cf and the 1 pF
+* sample capacitor settles a code step well inside a strobe period.
+XCpk vs vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 XRf vs vdet vss sky130_fd_pr__res_high_po W=1 L=9
 XCf vdet vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * estimated wire loads
+Cw_g g vss 2f
 Cw_vs vs vss 10f
 Cw_vdet vdet vss 20f
 .ends env_det
