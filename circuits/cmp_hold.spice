@@ -51,16 +51,19 @@ XMd2_n eval_b strobe_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 
 * StrongARM tail and inputs
 * pfet inputs, because vdet sits too close to VSS for an nfet pair.
-* 20 um x 1 um gives an offset sigma near 1.5 mV for the pair.
-XMt tail eval_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMip xp vsamp tail vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=12 ps=18
-XMin xn vhold tail vdda sky130_fd_pr__pfet_01v8 L=1 W=20 nf=4 ad=2.9 as=4.35 pd=12 ps=18
+* 40 um x 1 um gives a pair offset sigma near 1.1 mV from the kit's mismatch.
+* The weak tail makes the pair integrate for a few ns before the latch
+* regenerates, so the pair's match, not the latch's, sets the offset.
+XMt tail eval_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMip xp vsamp tail vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=23.2 ps=29
+XMin xn vhold tail vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=23.2 ps=29
 
 * regeneration
-XMpp outp outn xp vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpn outn outp xn vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnp outp outn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnn outn outp vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* L = 0.3 um keeps the latch's own mismatch small once referred to the input
+XMpp outp outn xp vdda sky130_fd_pr__pfet_01v8 L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpn outn outp xn vdda sky130_fd_pr__pfet_01v8 L=0.3 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnp outp outn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnn outn outp vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset to VSS while idle
 XMr1 outp eval_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -26,8 +26,8 @@ The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each
 ## The first hold update started from a stale level
 Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the 16-cycle settle wait, so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
 
-## The search keeps code 0 at the slow corners (open)
-At ss_cold vdet sits near 0.80 V, where the pfet sample and hold switches barely conduct even with their n-well on vdet, and the first update leaves vhold 30 mV above vdet. At ss_hot the follower's output sits at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With the first threshold (21 mV) both kept code 0, with losses of 1.63 dB and 1.39 dB. With h cut to 9 mV, small drifts of the flat detector output pass the threshold at ss_hot, and the search there ended at code 15 (5.3 dB) in `signoff sim` and at code 8 (1.18 dB) in the whole sign-off run. The detector and hold must be moved to a level where one switch type conducts at every corner, for example a follower biased from a replica so that vdet sits a fixed step above VSS, with nfet switches and a pfet-input comparator. This is not done yet and stands in the pending list.
+## The search kept code 0 at the slow corners
+At ss_cold vdet sat near 0.80 V, where the pfet sample and hold switches barely conducted even with their n-well on vdet, and the first update left vhold 30 mV above vdet. At ss_hot the follower's output sat at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With h at 9 mV the search kept code 8 (1.18 dB) at ss_hot and code 0 (1.63 dB) at ss_cold. The follower's gate is now AC-coupled from d2 and biased from vbdet, a replica level referred to VSS, so vdet sits 0.1 to 0.3 V above VSS at every corner. The sample and hold switches are nfets and the StrongARM has a pfet input pair, each with over 150 mV of overdrive at that level.
 
 ## ready rises before the stack current (open)
 ready follows the bias mirror, which is up about 125 ns after EN, while vb1 then charges its 10 pF bypass through the M1 replica and M1 conducts only from about 190 ns. The 16-cycle wait covers this at tt, but at ss_cold the stack takes 308 ns to settle within 5%, over the 300 ns start-up row.
@@ -37,3 +37,15 @@ Once the comparator worked on a sampled copy of vdet, its own offset no longer c
 
 ## Every mismatch sample lost its first strobe in the sign-off run
 In the first whole sign-off runs, 7 or 8 of the 8 mismatch samples of the cal bench showed 15 strobes, the one for code 0 missing, while the typical run, and every rerun of the same decks by hand or through `signoff sim`, showed 16. The same deck gave 85087 time points in the sign-off run and 85099 in the reruns, so the timestep sequence differs between them in the last bits. d_cosim cannot take back a co-simulation step, so when ngspice rejects a timestep that holds a clock edge, XSPICE withdraws the output events of that step while the Verilator model keeps the state it reached. The replayed edge then changes nothing, and a shim that reports only changed bits never sends the strobe again. The co-simulation library is now built by the Makefile from Verilator's model and the project's own shim (cosim/cal_shim.cpp), which reports every output bit after each input change, so d_cosim resends whatever it withdrew. The shim also owns the model's VerilatedContext for the whole run, where the vlnggen shim frees it at the end of set-up. The lost strobe was not reproduced outside the sign-off run, so the fix is confirmed only by the sign-off run that follows it.
+
+## A floating StrongARM tail dragged the hold
+With the pfet-input StrongARM the tail node floated between strobes and decayed through the input pair, and its Cgs coupling moved the floating vhold by up to 4 mV between strobes, while the sampled copy stayed on vdet. The tail is now held at VSS while the comparator is idle, so every strobe starts from the same state and its kick on vhold returns exactly at reset.
+
+## The detector recovered too slowly for the hold update
+With 20 uA in the follower, 3.3 kohm and 2 pF after the peak capacitor, vdet was still 10 mV from its level 20 ns after a 1 dB code step, and the hold, which shares its charge with vdet when it closes, captured a level 5 to 7 mV low. The sink now runs at 40 uA, the follower is 24 um wide so that it conducts near weak inversion at the peaks, and the filter is 1 kohm into the 1 pF sample capacitor. The residue at the strobe fell to under 2 mV at tt.
+
+## A supply return for the hold unbalanced the comparator
+A supply step reaches vdet through the gate coupling, high-passed at about 3 ns, while the hold is referred to VSS. Returning Ch to a high-passed copy of VDDA cut the step's error from 6 mV to 3 mV, but the return network added capacitance in series with Ch, so the comparator's kick lifted vhold more than the sampled copy, and h rose from 11.5 mV to 28 mV. Enlarging Ch to 2.3 pF to restore the balance made the hold's charge-sharing dip worse (a capture error of 9 mV). The return was removed, and the supply step stands as a term of the threshold budget.
+
+## A strong StrongARM tail raised the offset spread
+With an 8 um tail the comparator resolved within 1 ns of the threshold step, while its inputs were still being kicked, and the latch's own mismatch reached the decision. Twelve mismatch copies at tt gave an offset sigma of 3.1 mV. A 1 um x 1 um tail lets the pair integrate first, and the same twelve draws give 1.2 mV.
