@@ -7,14 +7,15 @@ XMi_n det_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 a
 
 * gate coupling and bias
 * The gate is AC-coupled so that vdet is referred to VSS through vbdet, not to
-* VDDA through L2. 210 fF against about 12 fF on the gate passes 0.95 of
-* d2's swing. 27 kohm x 210 fF = 5.7 ns, so that a supply step on d2 has
-* mostly decayed within a code, while 27 kohm loads d2 by about 1%.
+* VDDA through L2. 105 fF against about 16 fF on the gate passes 0.87 of
+* d2's swing. 27 kohm x 105 fF = 2.8 ns, short so that a supply step on d2
+* has mostly decayed by the next strobe, while 27 kohm loads d2 by about 1%.
 XCac d2 g sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XRg vbdet g vss sky130_fd_pr__res_high_po W=0.35 L=25
 
 * follower
-* W = 8 um recharges the peak capacitor within a few ns after a code step
+* 24 um wide, so that it conducts near weak inversion at the tone's peaks and
+* recharges the peak capacitor within a few ns after a code step
 XMsf vdda g vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=13.74 ps=20.61
 
 * sink, 40 uA, twice ib_det
@@ -25,8 +26,8 @@ XMsk vs ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=
 XMoff ib_det det_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * peak hold and ripple filter
-* 0.8 pF droops 20 mV a tone cycle at 40 uA. 3.3 kohm into the 1 pF sample
-* capacitor takes out the tone's ripple; Cf only smooths vdet while the
+* 0.8 pF droops 20 mV a tone cycle at 40 uA. 1 kohm into the 1 pF sample
+* capacitor takes out most of that ripple. Cf only smooths vdet while the
 * sample switch is open.
 XCpk vs vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XRf vs vdet vss sky130_fd_pr__res_high_po W=1 L=2.6
