@@ -25,6 +25,7 @@ STAIR_START_MV = -2.0
 STAIR_STEP_MV = 1.0
 STAIR_FIRST_STROBE = 210e-9
 STAIR_STEPS = 26
+STAIR_HOLD_READ = 175e-9
 COPIES = 12
 
 # Once the outputs have parted by a tenth of the supply the latch has taken
@@ -170,8 +171,11 @@ def spread_run(folder, root, fields, vdd, level):
                       dict(fields, HEADER=mismatch, LEVEL=f"{level:.6f}"))
     run_ngspice(deck, folder / "threshold_mc.log")
     names = [f"v(better{copy})" for copy in range(COPIES)]
-    data = read_wrdata(folder / "mc_trips.dat", ["v(stair)", "v(strobe)"] + names,
+    holds = [f"v(xcmp{copy}.vhold)" for copy in range(COPIES)]
+    data = read_wrdata(folder / "mc_trips.dat", ["v(stair)", "v(strobe)"] + holds + names,
                        single_scale=True)
+    captured = float(np.mean([at(data, hold, STAIR_HOLD_READ) for hold in holds])
+                     - at(data, "v(stair)", STAIR_HOLD_READ))
     trips = []
     for name in names:
         decided = [at(data, name, STAIR_FIRST_STROBE + step * CODE_PERIOD + 15e-9) > vdd / 2
@@ -184,7 +188,7 @@ def spread_run(folder, root, fields, vdd, level):
         trips.append(STAIR_START_MV + STAIR_STEP_MV * (first - 0.5))
     for copy, value in enumerate(trips):
         emit(f"trip_copy{copy}_mv", value)
-    return float(np.mean(trips)), threshold.offset_sigma_mv(trips)
+    return float(np.mean(trips)), threshold.offset_sigma_mv(trips), captured
 
 
 def main():
@@ -199,8 +203,13 @@ def main():
 
     amplitude, peak_code, offset_db = tone_level(folder, root, fields)
     level, slope, errors = detector_run(folder, root, dict(fields, AMP=f"{amplitude:.6f}"), vdd)
-    h_mv, sigma_mv = spread_run(folder, root, fields, vdd, level)
+    h_mv, sigma_mv, stair_capture = spread_run(folder, root, fields, vdd, level)
 
+    # The staircase's trip points already hold the pedestal of a clean update,
+    # so only the detector's extra capture error counts as a decision error.
+    emit("hold_capture_tone_mv", 1e3 * errors["hold_capture"])
+    emit("hold_capture_stair_mv", 1e3 * stair_capture)
+    errors["hold_capture"] -= stair_capture
     errors_mv = {name: 1e3 * value for name, value in errors.items()}
     e_mv = threshold.error_sum_mv(errors_mv)
     margin, bound = threshold.budget(h_mv, sigma_mv, e_mv, slope, offset_db)

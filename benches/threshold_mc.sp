@@ -80,8 +80,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(stair) v(strobe) v(better0) v(better1) v(better2) v(better3) v(better4) v(better5) v(better6) v(better7) v(better8) v(better9) v(better10) v(better11)
+save v(stair) v(strobe) v(xcmp0.vhold) v(xcmp1.vhold) v(xcmp2.vhold) v(xcmp3.vhold) v(xcmp4.vhold) v(xcmp5.vhold) v(xcmp6.vhold) v(xcmp7.vhold) v(xcmp8.vhold) v(xcmp9.vhold) v(xcmp10.vhold) v(xcmp11.vhold) v(better0) v(better1) v(better2) v(better3) v(better4) v(better5) v(better6) v(better7) v(better8) v(better9) v(better10) v(better11)
 tran 0.2n 1.74u
-wrdata mc_trips.dat v(stair) v(strobe) v(better0) v(better1) v(better2) v(better3) v(better4) v(better5) v(better6) v(better7) v(better8) v(better9) v(better10) v(better11)
+wrdata mc_trips.dat v(stair) v(strobe) v(xcmp0.vhold) v(xcmp1.vhold) v(xcmp2.vhold) v(xcmp3.vhold) v(xcmp4.vhold) v(xcmp5.vhold) v(xcmp6.vhold) v(xcmp7.vhold) v(xcmp8.vhold) v(xcmp9.vhold) v(xcmp10.vhold) v(xcmp11.vhold) v(better0) v(better1) v(better2) v(better3) v(better4) v(better5) v(better6) v(better7) v(better8) v(better9) v(better10) v(better11)
 .endc
 .end

@@ -20,9 +20,9 @@ XMsf vdda g vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=1
 
 * sink, 40 uA, twice ib_det
 * 40 uA sets the detector's recovery after a code step or a hold update to
-* about 2 ns. The long, wide devices stay saturated down to vs near 0.12 V.
-XMdi ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XMsk vs ib_det vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
+* about 2 ns. L = 0.5 um keeps the sink saturated down to vs near 0.12 V.
+XMdi ib_det ib_det vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
+XMsk vs ib_det vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 XMoff ib_det det_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * peak hold and ripple filter
