@@ -121,3 +121,43 @@ def test_budget_refuses_a_negative_slope_or_error():
         threshold.budget(10.0, 1.5, -3.0, 25.0, 0.1)
     with pytest.raises(MeasureError):
         threshold.budget(10.0, float("inf"), 3.0, 25.0, 0.1)
+
+
+# helpers of the threshold bench
+
+def load_bench():
+    import importlib.util
+    path = HERE.parent / "benches" / "threshold.py"
+    spec = importlib.util.spec_from_file_location("threshold_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def wrdata(t, **vectors):
+    from measure.spicedata import WrData
+    return WrData("synthetic", np.asarray(t), {f"v({k})": np.asarray(v) for k, v in vectors.items()})
+
+
+def test_bench_counts_its_strobes_and_refuses_too_few():
+    bench = load_bench()
+    t = np.linspace(0, 200e-9, 20001)
+    strobe = np.where((t > 50e-9) & ((t - 50e-9) % 60e-9 < 20e-9), 1.8, 0.0)
+    data = wrdata(t, strobe=strobe)
+    edges = bench.strobe_times(data, 1.8, 3)
+    print("strobes", edges)
+    assert edges == pytest.approx([50e-9, 110e-9, 170e-9], abs=0.02e-9)
+    with pytest.raises(MeasureError):
+        bench.strobe_times(data, 1.8, 4)
+
+
+def test_bench_lead_is_vdet_less_the_hold():
+    bench = load_bench()
+    t = np.linspace(0, 10e-9, 101)
+    data = {"v(vdet)": np.full_like(t, 0.250), "v(xcmp.vhold)": np.full_like(t, 0.238)}
+    from measure.spicedata import WrData
+    lead = bench.lead(WrData("synthetic", t, data), 5e-9)
+    assert lead == pytest.approx(0.012)
+    swapped = WrData("synthetic", t, {"v(vdet)": data["v(xcmp.vhold)"],
+                                       "v(xcmp.vhold)": data["v(vdet)"]})
+    assert bench.lead(swapped, 5e-9) == pytest.approx(-0.012)

@@ -48,4 +48,7 @@ With 20 uA in the follower, 3.3 kohm and 2 pF after the peak capacitor, vdet was
 A supply step reaches vdet through the gate coupling, high-passed at about 3 ns, while the hold is referred to VSS. Returning Ch to a high-passed copy of VDDA cut the step's error from 6 mV to 3 mV, but the return network added capacitance in series with Ch, so the comparator's kick lifted vhold more than the sampled copy, and h rose from 11.5 mV to 28 mV. Enlarging Ch to 2.3 pF to restore the balance made the hold's charge-sharing dip worse (a capture error of 9 mV). The return was removed, and the supply step stands as a term of the threshold budget.
 
 ## A strong StrongARM tail raised the offset spread
-With an 8 um tail the comparator resolved within 1 ns of the threshold step, while its inputs were still being kicked, and the latch's own mismatch reached the decision. Twelve mismatch copies at tt gave an offset sigma of 3.1 mV. A 1 um x 1 um tail lets the pair integrate first, and the same twelve draws give 1.2 mV.
+With an 8 um tail the comparator resolved within 1 ns of the threshold step, while its inputs were still being kicked, and the latch's own mismatch reached the decision. Twelve mismatch copies at tt gave an offset sigma of 3.1 mV. A 2 um x 0.5 um tail lets the pair integrate first, and the threshold bench now gives 1.2 to 2.4 mV over the corners. A 1 um x 1 um tail gave 1.2 mV at tt but took 10 ns to decide, too close to the 20 ns strobe, so it was not kept.
+
+## The detector's sink left saturation at ss_hot
+At ss_hot and 1.62 V the tone's peak level put vdet near 0.14 V, and the 1 um long sink sat 7 mV inside triode, which cut the detector slope. The sink and its diode are now 0.5 um long, which leaves 20 mV of margin there.
