@@ -27,7 +27,7 @@ The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each
 Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the 16-cycle settle wait, so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
 
 ## The search kept code 0 at the slow corners
-At ss_cold vdet sat near 0.80 V, where the pfet sample and hold switches barely conducted even with their n-well on vdet, and the first update left vhold 30 mV above vdet. At ss_hot the follower's output sat at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With h at 9 mV the search kept code 8 (1.18 dB) at ss_hot and code 0 (1.63 dB) at ss_cold. The follower's gate is now AC-coupled from d2 and biased from vbdet, a replica level referred to VSS, so vdet sits 0.1 to 0.3 V above VSS at every corner. The sample and hold switches are nfets and the StrongARM has a pfet input pair, each with over 150 mV of overdrive at that level.
+At ss_cold vdet sat near 0.80 V, where the pfet sample and hold switches barely conducted even with their n-well on vdet, and the first update left vhold 30 mV above vdet. At ss_hot the follower's output sat at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With h at 9 mV the search kept code 8 (1.18 dB) at ss_hot and code 0 (1.63 dB) at ss_cold. The follower's gate is now AC-coupled from d2 and biased from vbdet, a replica level referred to VSS, so vdet sits 0.1 to 0.3 V above VSS at every corner. The sample and hold switches are nfets and the StrongARM has a pfet input pair, each with over 150 mV of overdrive at that level. With these blocks, `signoff sim signoff/arbtunedlna.toml cal --corner CORNER --samples 0` keeps code 4 at tt (0.31 dB below the best), code 3 at ss_hot (0.10 dB), code 4 at ss_cold (0 dB) and code 8 at ff_cold (0.11 dB), with tone gains of 16.5, 13.6, 13.2 and 17.9 dB. The pfet pair still has only 115 mV of overdrive at ff_cold and 1.62 V (open).
 
 ## ready rises before the stack current (open)
 ready follows the bias mirror, which is up about 125 ns after EN, while vb1 then charges its 10 pF bypass through the M1 replica and M1 conducts only from about 190 ns. The 16-cycle wait covers this at tt, but at ss_cold the stack takes 308 ns to settle within 5%, over the 300 ns start-up row.
