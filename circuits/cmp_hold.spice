@@ -51,12 +51,13 @@ XMd2_n eval_b strobe_d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 
 * StrongARM tail and inputs
 * pfet inputs, because vdet sits too close to VSS for an nfet pair.
-* 40 um x 1 um gives a pair offset sigma near 1.1 mV from the kit's mismatch.
+* 40 um x 0.5 um: a shorter channel lowers |Vth| by about 35 mV when cold,
+* which the pair needs at ff_cold and 1.62 V, for a pair sigma near 1.6 mV.
 * The weak tail lets the pair integrate for a few ns before the latch
 * regenerates, so the pair's match, not the latch's, sets the offset.
 XMt tail eval_b vdda vdda sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMip xp vsamp tail vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=23.2 ps=29
-XMin xn vhold tail vdda sky130_fd_pr__pfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=23.2 ps=29
+XMip xp vsamp tail vdda sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=23.2 ps=29
+XMin xn vhold tail vdda sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=23.2 ps=29
 
 * regeneration
 * L = 0.3 um keeps the latch's own mismatch small once referred to the input
