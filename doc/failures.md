@@ -27,7 +27,7 @@ The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each
 Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the 16-cycle settle wait, so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
 
 ## The search kept code 0 at the slow corners
-At ss_cold vdet sat near 0.80 V, where the pfet sample and hold switches barely conducted even with their n-well on vdet, and the first update left vhold 30 mV above vdet. At ss_hot the follower's output sat at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With h at 9 mV the search kept code 8 (1.18 dB) at ss_hot and code 0 (1.63 dB) at ss_cold. The follower's gate is now AC-coupled from d2 and biased from vbdet, a replica level referred to VSS, so vdet sits 0.1 to 0.3 V above VSS at every corner. The sample and hold switches are nfets and the StrongARM has a pfet input pair, each with over 150 mV of overdrive at that level. With these blocks, `signoff sim signoff/arbtunedlna.toml cal --corner CORNER --samples 0` keeps code 4 at tt (0.31 dB below the best), code 3 at ss_hot (0.10 dB), code 4 at ss_cold (0 dB) and code 8 at ff_cold (0.11 dB), with tone gains of 16.5, 13.6, 13.2 and 17.9 dB. The pfet pair still has only 115 mV of overdrive at ff_cold and 1.62 V (open).
+At ss_cold vdet sat near 0.80 V, where the pfet sample and hold switches barely conducted even with their n-well on vdet, and the first update left vhold 30 mV above vdet. At ss_hot the follower's output sat at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With h at 9 mV the search kept code 8 (1.18 dB) at ss_hot and code 0 (1.63 dB) at ss_cold. The follower's gate is now AC-coupled from d2 and biased from vbdet, a replica level referred to VSS, so vdet sits 0.1 to 0.3 V above VSS at every corner. The sample and hold switches are nfets and the StrongARM has a pfet input pair, each with over 150 mV of overdrive at that level. With these blocks, `signoff sim signoff/arbtunedlna.toml cal --corner CORNER --samples 0` keeps code 4 at tt (0.31 dB below the best), code 3 at ss_hot (0.10 dB), code 4 at ss_cold (0 dB) and code 8 at ff_cold (0.11 dB), with tone gains of 16.5, 13.6, 13.2 and 17.9 dB.
 
 ## ready rises before the stack current (open)
 ready follows the bias mirror, which is up about 125 ns after EN, while vb1 then charges its 10 pF bypass through the M1 replica and M1 conducts only from about 190 ns. The 16-cycle wait covers this at tt, but at ss_cold the stack takes 308 ns to settle within 5%, over the 300 ns start-up row.
@@ -48,7 +48,10 @@ With 20 uA in the follower, 3.3 kohm and 2 pF after the peak capacitor, vdet was
 A supply step reaches vdet through the gate coupling, high-passed at about 3 ns, while the hold is referred to VSS. Returning Ch to a high-passed copy of VDDA cut the step's error from 6 mV to 3 mV, but the return network added capacitance in series with Ch, so the comparator's kick lifted vhold more than the sampled copy, and h rose from 11.5 mV to 28 mV. Enlarging Ch to 2.3 pF to restore the balance made the hold's charge-sharing dip worse (a capture error of 9 mV). The return was removed, and the supply step stands as a term of the threshold budget.
 
 ## A strong StrongARM tail raised the offset spread
-With an 8 um tail the comparator resolved within 1 ns of the threshold step, while its inputs were still being kicked, and the latch's own mismatch reached the decision. Twelve mismatch copies at tt gave an offset sigma of 3.1 mV. A 2 um x 0.5 um tail lets the pair integrate first, and the threshold bench now gives 1.2 to 2.4 mV over the corners. A 1 um x 1 um tail gave 1.2 mV at tt but took 10 ns to decide, too close to the 20 ns strobe, so it was not kept.
+With an 8 um tail the comparator resolved within 1 ns of the threshold step, while its inputs were still being kicked, and the latch's own mismatch reached the decision. Twelve mismatch copies at tt gave an offset sigma of 3.1 mV. A 2 um x 0.5 um tail lets the pair integrate first, and with the 1 um long pair the threshold bench gave 1.2 to 2.4 mV over the corners. A 1 um x 1 um tail gave 1.2 mV at tt but took 10 ns to decide, too close to the 20 ns strobe, so it was not kept.
 
 ## The detector's sink left saturation at ss_hot
 At ss_hot and 1.62 V the tone's peak level put vdet near 0.14 V, and the 1 um long sink sat 7 mV inside triode, which cut the detector slope. The sink and its diode are now 0.5 um long, which leaves 20 mV of margin there.
+
+## The comparator pair lacked overdrive at ff_cold and 1.62 V
+On the threshold bench the tone's peak put vdet near 0.31 V at ff_cold and 1.62 V, where the 1 um long pfet pair has a threshold near 1.12 V, so the pair had only 115 mV of overdrive with the tail on. The pair is now 0.5 um long, which gives 184 mV there. Its offset sigma at that corner rose from 1.2 to 2.0 mV (2.0 to 3.9 mV over every corner and supply), and its kickback imbalance fell from 5.6 to 3.4 mV.
