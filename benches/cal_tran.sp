@@ -62,8 +62,8 @@ save v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout) v(code3) v(code2) v(cod
 
 * mismatch draw of the comparator pair and a kit inverter
 op
-let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__nfet_01v8[delvto]
-let draw_cmp_hold = @m.xdut.xcmp.xmin.msky130_fd_pr__nfet_01v8[delvto]
+let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[delvto]
+let draw_cmp_hold = @m.xdut.xcmp.xmin.msky130_fd_pr__pfet_01v8[delvto]
 let draw_inv = @m.xdut.xinvb.x0.msky130_fd_pr__nfet_01v8[delvto]
 print draw_cmp_vdet draw_cmp_hold draw_inv > draw_tran.txt
 

@@ -26,8 +26,8 @@ The StrongARM inputs (40 um x 1 um) kicked vdet and vhold by over 100 mV at each
 ## The first hold update started from a stale level
 Before the search vhold floats near 1.46 V, and the detector can pull its filter node down by only 9 mV/ns (20 uA into 2.2 pF), so the code-0 update left vhold 77 mV above vdet and no later code could beat it. The logic now holds the hold switch closed during the settle wait (16 cycles then, 4 now), so the hold tracks the detector at code 8 and every later update is small. The search then kept code 5 at tt, 0.16 dB below the best.
 
-## The search keeps code 0 at the slow corners (open)
-At ss_cold vdet sits near 0.80 V, where the pfet sample and hold switches barely conduct even with their n-well on vdet, and the first update leaves vhold 30 mV above vdet. At ss_hot the follower's output sits at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With the first threshold (21 mV) both kept code 0, with losses of 1.63 dB and 1.39 dB. With h cut to 9 mV, small drifts of the flat detector output pass the threshold at ss_hot, and the search there ended at code 15 (5.3 dB) in `signoff sim` and at code 8 (1.18 dB) in the whole sign-off run. The detector and hold must be moved to a level where one switch type conducts at every corner, for example a follower biased from a replica so that vdet sits a fixed step above VSS, with nfet switches and a pfet-input comparator. This is not done yet and stands in the pending list.
+## The search kept code 0 at the slow corners
+At ss_cold vdet sat near 0.80 V, where the pfet sample and hold switches barely conducted even with their n-well on vdet, and the first update left vhold 30 mV above vdet. At ss_hot the follower's output sat at 1.30 V for every code, clipped by its drain at VDDA = 1.62 V. With h at 9 mV the search kept code 8 (1.18 dB) at ss_hot and code 0 (1.63 dB) at ss_cold. The follower's gate is now AC-coupled from d2 and biased from vbdet, a replica level referred to VSS, so vdet sits 0.1 to 0.3 V above VSS at every corner. The sample and hold switches are nfets and the StrongARM has a pfet input pair, each with over 150 mV of overdrive at that level. With these blocks, `signoff sim signoff/arbtunedlna.toml cal --corner CORNER --samples 0` keeps code 4 at tt (0.31 dB below the best), code 3 at ss_hot (0.10 dB), code 4 at ss_cold (0 dB) and code 8 at ff_cold (0.11 dB), with tone gains of 16.5, 13.6, 13.2 and 17.9 dB.
 
 ## ready rose before the stack current
 ready followed the bias mirror, which was up about 125 ns after EN, while vb1 then charged its 10 pF bypass through the M1 replica and M1 conducted only from about 190 ns. At ss_cold the stack took 308 ns to settle within 5%, over the 300 ns start-up row. The M1 replica branch now carries 11 mirror units (200 uA at tt) instead of 7, so vb1 charges faster, and Rg2 was halved to 10 kohm so that g2 follows vb2 sooner. ready now comes from Mrd, a third of the replica device on vb1, which outgrows a 55 uA pull-up once vb1 is within a few percent of its final level. The logic then waits 4 cycles with the hold tracking the detector, instead of 16. The startup bench (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER`) gives a start-up time of 97 ns at tt, 153 ns at ss_hot, 142 ns at ss_cold and 92 ns at ff_cold, with ready 50 to 131 ns after EN, and the cal bench gives DONE at 1.18 us at tt and 1.22 us at ss_hot and ss_cold.
@@ -61,3 +61,21 @@ In an AC sweep of the whole circuit at code 8, the untrimmed tank at d1 peaked a
 
 ## The stack current falls at ss_cold (open)
 The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner is needed. Gain, noise and start-up still meet their rows at ss_cold, because the constant-gm bias holds gm1 near its typical value.
+
+## A floating StrongARM tail dragged the hold
+With the pfet-input StrongARM the tail node floated between strobes and decayed through the input pair, and its Cgs coupling moved the floating vhold by up to 4 mV between strobes, while the sampled copy stayed on vdet. The tail is now held at VSS while the comparator is idle, so every strobe starts from the same state and its kick on vhold returns exactly at reset.
+
+## The detector recovered too slowly for the hold update
+With 20 uA in the follower, 3.3 kohm and 2 pF after the peak capacitor, vdet was still 10 mV from its level 20 ns after a 1 dB code step, and the hold, which shares its charge with vdet when it closes, captured a level 5 to 7 mV low. The sink now runs at 40 uA, the follower is 24 um wide so that it conducts near weak inversion at the peaks, and the filter is 1 kohm into the 1 pF sample capacitor. The residue at the strobe fell to under 2 mV at tt.
+
+## A supply return for the hold unbalanced the comparator
+A supply step reaches vdet through the gate coupling, high-passed at about 3 ns, while the hold is referred to VSS. Returning Ch to a high-passed copy of VDDA cut the step's error from 6 mV to 3 mV, but the return network added capacitance in series with Ch, so the comparator's kick lifted vhold more than the sampled copy, and h rose from 11.5 mV to 28 mV. Enlarging Ch to 2.3 pF to restore the balance made the hold's charge-sharing dip worse (a capture error of 9 mV). The return was removed, and the supply step stands as a term of the threshold budget.
+
+## A strong StrongARM tail raised the offset spread
+With an 8 um tail the comparator resolved within 1 ns of the threshold step, while its inputs were still being kicked, and the latch's own mismatch reached the decision. Twelve mismatch copies at tt gave an offset sigma of 3.1 mV. A 2 um x 0.5 um tail lets the pair integrate first, and with the 1 um long pair the threshold bench gave 1.2 to 2.4 mV over the corners. A 1 um x 1 um tail gave 1.2 mV at tt but took 10 ns to decide, too close to the 20 ns strobe, so it was not kept.
+
+## The detector's sink left saturation at ss_hot
+At ss_hot and 1.62 V the tone's peak level put vdet near 0.14 V, and the 1 um long sink sat 7 mV inside triode, which cut the detector slope. The sink and its diode are now 0.5 um long, which leaves 20 mV of margin there.
+
+## The comparator pair lacked overdrive at ff_cold and 1.62 V
+On the threshold bench the tone's peak put vdet near 0.31 V at ff_cold and 1.62 V, where the 1 um long pfet pair has a threshold near 1.12 V, so the pair had only 115 mV of overdrive with the tail on. The pair is now 0.5 um long, which gives 184 mV there. Its offset sigma at that corner rose from 1.2 to 2.0 mV (2.0 to 3.9 mV over every corner and supply), and its kickback imbalance fell from 5.6 to 3.4 mV.
