@@ -8,10 +8,10 @@ XMi_n det_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 a
 * gate coupling and bias
 * The gate is AC-coupled so that vdet is referred to VSS through vbdet, not to
 * VDDA through L2. 105 fF against about 16 fF on the gate passes 0.87 of
-* d2's swing. 27 kohm x 105 fF = 2.8 ns, short so that a supply step on d2
-* has mostly decayed by the next strobe, while 27 kohm loads d2 by about 1%.
+* d2's swing. 9 kohm x 105 fF = 1 ns, so that a supply step on d2 has decayed
+* within a few ns of a strobe, while 9 kohm loads d2 by about 3%.
 XCac d2 g sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-XRg vbdet g vss sky130_fd_pr__res_high_po W=0.35 L=25
+XRg vbdet g vss sky130_fd_pr__res_high_po W=0.35 L=8.3
 
 * follower
 * 24 um wide, so that it conducts near weak inversion at the tone's peaks and

@@ -79,3 +79,6 @@ At ss_hot and 1.62 V the tone's peak level put vdet near 0.14 V, and the 1 um lo
 
 ## The comparator pair lacked overdrive at ff_cold and 1.62 V
 On the threshold bench the tone's peak put vdet near 0.31 V at ff_cold and 1.62 V, where the 1 um long pfet pair has a threshold near 1.12 V, so the pair had only 115 mV of overdrive with the tail on. The pair is now 0.5 um long, which gives 184 mV there. Its offset sigma at that corner rose from 1.2 to 2.0 mV (2.0 to 3.9 mV over every corner and supply), and its kickback imbalance fell from 5.6 to 3.4 mV.
+
+## A supply step lingered on the follower's gate
+With 27 kohm of gate bias the coupling from d2 decayed over about 3 ns, and the threshold bench found 5.5 to 6.6 mV of the 30 mV step still on vdet 5 ns before a strobe, the largest term of e. The bias resistor was cut to 9 kohm, so the gate settles within about 1 ns, and the step term at ss_hot fell from 5.9 to 3.2 mV while S21 there stayed at 16.7 dB (`signoff sim signoff/arbtunedlna.toml threshold --corner ss_hot`, then sparam). What remains of the step comes from the stack's own transient, not the gate. The threshold margin at ss_hot and 1.62 V rose from -8.7 to -5.4 mV and the loss bound fell from 1.31 to 1.19 dB, both still short of their rows.
