@@ -46,17 +46,17 @@ flow:
 
 # records outside CI, logs under build/verify
 CROSSING_CORNERS := ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh
-CROSSING_BENCHES := sparam noise supply startup power oppoint
+CROSSING_BENCHES := sparam noise supply startup power oppoint threshold det_idle
 VERIFY := build/verify
 
 crossings: cosim
 	mkdir -p $(VERIFY)
-	set -o pipefail; signoff sim verify/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 4 --out $(VERIFY)/crossings 2>&1 | tee $(VERIFY)/crossings.log
+	set -o pipefail; signoff sim verify/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out $(VERIFY)/crossings 2>&1 | tee $(VERIFY)/crossings.log
 	set -o pipefail; signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0 --out $(VERIFY)/tone35 2>&1 | tee $(VERIFY)/tone35.log
 
 mismatch: cosim
 	mkdir -p $(VERIFY)
-	set -o pipefail; signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 8 --out $(VERIFY)/mismatch 2>&1 | tee $(VERIFY)/mismatch.log
+	set -o pipefail; signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5 --out $(VERIFY)/mismatch 2>&1 | tee $(VERIFY)/mismatch.log
 
 test: cosim
 	$(PYTHON) -m pytest -v tests
