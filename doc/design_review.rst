@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked limits, and a second set of cases was raised later against the plan and the specification. Each finding below gives its failing case, its severity, the fix now in the design (or the reason there is none) and the test or run that covers it. A covering part that is not built yet is named as such, and its item stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and the locked limits. The first cut was then reviewed by reading its netlists and waveforms, and the revised plan by reading it again (findings 10 to 18). Each finding below gives its failing case, its severity, the fix now in the design (or the reason there is none) and the test or run that covers it. A covering part that is not built yet is named as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,60 +15,90 @@ The plan was reviewed before design work by reading it against the specification
    * - Decision errors accumulate through the hold
      - Past the peak each code reads only a few mV lower, so a net 5 mV bias towards "better" accepts every later code and the search ends at code 15, up to 1.7 dB down.
      - high
-     - The comparator carries a threshold h set by a MIM ratio (Cq against the 1 pF hold), so the held level only rises. The comparator sees a sampled copy of vdet, and the hold tracks vdet during the settle wait, so kickback and the first update add no error.
-     - cal_loss at every corner, cal_loss_mismatch (8 samples at tt, at most 0.25 dB), and the logic bench's falling-tail cases with a comparator that favours "better". cal_loss still misses at ss_hot and ss_cold, where the detector and hold leave their working range (listed in ``signoff/pending``).
+     - The comparator carries a threshold h set by a MIM ratio, so the held level only rises. The comparator sees a sampled copy of vdet, and the hold tracks vdet during the wait after ready.
+     - cal_loss at every corner, cal_loss_mismatch (8 samples at tt), the 30-sample mismatch record at ss_cold, and the logic bench's falling-tail cases with a comparator that favours "better".
    * - Interstage load too low for the noise budget
      - A 280 ohm load at d1 adds 0.71 to the noise factor, giving 4.7 to 5.1 dB at ss_hot.
      - high
-     - L1 is 6.5 nH, so R_d1 is near 1 kohm, with no other resistive load on d1. A Cc to Cg2 divider of 0.37 sets the swing at g2.
-     - nf at every corner (3.52 dB at tt, 4.74 dB at ss_hot).
+     - L1 is 6.5 nH, so R_d1 is near 1 kohm, with no other resistive load on d1. A Cc to Cg2 divider sets the swing at g2.
+     - nf at every corner on the extracted core.
    * - Headroom of M1 and M2 at the slow corners
-     - With d1 at 0.4 V M1 leaves saturation on the tone, and with its body on VSS M2 needs g2 above the supply at ss_cold (the gm/ID tables give a threshold of 0.80 V at 0.6 V of source bias even at tt).
+     - With d1 at 0.4 V M1 leaves saturation on the tone, and with its body on VSS M2 needs g2 above the supply at ss_cold.
      - high
-     - d1 is set near 0.57 V by an M2 replica sitting on r1 = 104 uA x 5.8 kohm. M2 is in its own deep n-well with its body on s2, the planned fallback. The vb2 replica is fed by a pfet mirror, and its headroom at ss_cold is still to be shown.
-     - s21, nf and function at ss_cold and ss_hot. The crossing runs outside CI are not done yet.
+     - d1 is held near 0.60 V by an M2 replica on a mix of an IR drop and a diode level. M2 sits in its own deep n-well with its body on s2. vb2 comes from a replica fed by a pfet mirror.
+     - The project's rows d1_level, m1_headroom, m2_headroom and g2_headroom (oppoint bench) at every corner, s21, nf and function at the slow corners, and the crossing record.
    * - No reset while the supply ramps with EN high
      - With EN as the only reset, a slow ramp lets the search end on a dead bias and keep code 0.
      - medium
-     - The bias raises ready once its mirror current is up, and the logic is held in reset while EN or ready is low.
-     - The startup bench's supply-ramp case, and the logic bench's case of a ready that never rises. Note that ready rises before the stack current, which the 16-cycle wait covers at tt but not at ss_cold (listed in ``signoff/pending``).
+     - ready rises once vb1 is near its final level, and the logic is held in reset while EN or ready is low. The port contract requires EN low until VDD_PKG has settled.
+     - The startup bench's supply-ramp case, and the logic bench's case of a ready that never rises. No bench ramps the supply over 1 ms.
    * - The model's two stages do not connect
      - Fitting s1 to d1 and g2 to d2 leaves out the divider and both matches, so the model's peak is not S21.
      - medium
      - Stage 1 is to be fitted from the source EMF to d1 and stage 2 from d1 to RFOUT, each with the other in place.
-     - Not built yet: model_agreement and the coupling-capacitor fault.
+     - Not built yet: model_agreement and the coupling-capacitor fault (listed in ``signoff/pending``).
    * - Cubic terms from DC curves are wrong
      - DC curves miss the transformer boost and the stack's fixed average current.
      - medium
      - The cubic terms are to come from 2.44 GHz transients of the core.
-     - Not built yet: the model bench.
+     - Not built yet: the model bench (listed in ``signoff/pending``).
    * - The calibration tone compresses the amplifier
      - At 18 dB of S21 the -25 dBm tone is about 1 dB compressed at ff_cold.
      - medium
-     - S21 is held near 17.6 dB at the best code at tt, and the choice is checked against a small-signal AC sweep.
-     - function at every corner and cal_loss. The -35 dBm run at ff_cold outside CI is not done yet.
+     - The choice is checked against a small-signal AC sweep of the same sample.
+     - function at every corner, cal_loss, and the -35 dBm cal run at ff_cold in the crossing record.
    * - Trim range does not fit the corner spread
      - A range of plus or minus 8% leaves 2.44 GHz one step from the end of the bank at ss.
      - medium
-     - The bank spans about 2.1 to 2.9 GHz at tt in steps near 2%, and the peak code is 4 at ss_hot, 6 at tt.
-     - cal_loss at every corner.
+     - The bank spans about 2.1 to 2.9 GHz at tt in steps near 2%. Cfix was cut once the wiring of the drawn core was known.
+     - cal_loss at every corner (the cal bench prints the peak code) and the crossing record.
    * - CI time undercounted
      - The whole circuit has about 95 devices and a cal run may take 4 minutes, 12 runs in all.
      - medium
-     - One complete cal run is timed at ss_cold and recorded.
-     - One complete cal run at ss_cold took 94 s of CPU time, and the cal bench prints its ngspice CPU time (ngspice_cpu_s).
-   * - A supply step during the search keeps the wrong code
-     - vdet follows VDDA through the detector while the hold does not, so a 30 mV drop after a poor code is held can reject the best code by more than h.
+     - The cal bench prints its ngspice CPU time, and CI's wall time is recorded in the README.
+     - The ngspice_cpu_s figure of every cal run.
+   * - The detector's level follows VDDA
+     - The follower's gate sat on d2, so vdet clipped near VDDA at ss_hot and sat where the pfet switches barely conducted at ss_cold.
+     - high
+     - The follower's gate is AC-coupled from d2 and biased from vbdet, a replica level of the bias block referred to VSS. The sample and hold switches are nfets, and the StrongARM has a pfet input pair.
+     - cal_loss and function at every corner, and the project's rows detector_level_supply, detector_follower_margin, hold_switch_overdrive, sample_switch_overdrive and comparator_pair_overdrive (threshold bench) at every corner and at 1.62 and 1.98 V.
+   * - Decision errors at the strobe exceed the budget
+     - vdet settles slowly after a code change, the sample reconnection dips it, and the StrongARM kick is imbalanced.
+     - high
+     - A faster detector (40 uA sink, 1 kohm into the sample capacitor), a weak comparator tail that lets the pair integrate first, and a tail held at VSS between strobes. Each remaining error is a term of e.
+     - The project's rows threshold_margin and threshold_loss_bound (threshold bench), which still miss and stand in ``signoff/pending``.
+   * - Too little margin before extraction
+     - At ss_hot the schematic gave S21 13.43 dB and NF 4.74 dB, and the drawn core adds capacitance to d1, d2 and g2.
      - medium
-     - None yet. The hold capacitor would have to return to a node that tracks VDDA, and the cal bench would need a 30 mV supply step during the search. One tt run outside CI with VDD_PKG stepped down by 30 mV after the third code showed vdet falling by 28 mV against the hold. That run still chose code 7, 0.02 dB below the best, because the held level then was far below the peak, so the worse case of the finding was not reproduced, but its mechanism holds.
-     - Still open, listed in ``signoff/pending``.
-   * - With EN high during a slow supply ramp the search runs too early
-     - ready only shows that the mirror current is up, which happens near 1.1 V, so a 1 ms ramp lets the search finish on a starved stack and keep code 0.
+     - The interstage tank was re-centred above the band at tt for the wiring of the drawn core, and Cfix cut. Every whole-circuit bench runs on the extracted core.
+     - s21, nf and core_s21 at every corner on the extracted core.
+   * - ready rises before the stack current
+     - ready followed the bias mirror, so the stack settled only after 308 ns at ss_cold.
      - medium
-     - The port contract requires EN to stay low until VDD_PKG has settled between 1.62 and 1.98 V, and a ramp with EN high must be followed by a low pulse on EN. The README states it.
-     - The startup bench's supply-ramp case. No bench ramps the supply over 1 ms.
-   * - The threshold window is only 1 mV wide
-     - A threshold built from device skew moves with overdrive, supply and corner, and at 25 mV/dB it must fall between 7 and 8 mV.
+     - ready now comes from the M1 replica once vb1 is near its final level, and the start-up pull-up is stronger.
+     - startup_time at every corner.
+   * - Calibration overruns 1.5 us once ready waits for the stack
+     - With ready from the stack and a 16-cycle wait, DONE would come at 1.64 us at ss_cold.
+     - high
+     - The wait after ready is 4 cycles, so DONE comes 55 or 56 cycles after ready.
+     - cal_time at every corner and cal_time_mismatch, and the logic bench's timing checks.
+   * - The loss rule leaves out the comparator offset
+     - A part with 4.5 mV of offset can lose 0.95 dB where the old rule allowed 0.73 dB.
+     - high
+     - The rule is (h + 3 sigma + e)/s plus the peak-code offset, with sigma measured on twelve mismatch copies of the comparator.
+     - threshold_loss_bound at every corner and at 1.62 and 1.98 V. It still misses (listed in ``signoff/pending``).
+   * - The threshold follows VDDA, and a slow die at 1.98 V is never run
+     - h was VDDA Cq / Ch, so it grew 22% from 1.62 to 1.98 V.
      - medium
-     - h now comes from a MIM ratio times VDDA, which moves 10% over the supply range, plus a residual offset of the sampled comparator. The cmp_threshold bench, a 2 mV staircase on the comparator alone, gives h = 11 mV at tt and ss_cold, 9 mV at ss_hot and 13 mV at ff_cold. The detector slope at tt is near 16 mV/dB, under the planned 25 mV/dB, so h is about 0.7 dB there and the budget must still be closed at every corner.
-     - The cmp_threshold bench at every corner prints h_mv, which no row holds yet. Still open, listed in ``signoff/pending``. cal_loss is 0.02 dB at tt and at most 0.25 dB over the 8 mismatch samples.
+     - Cq's plate is precharged to vbh, a level referred to VSS, so h moves with vbh (about 7% over the supply range) rather than with VDDA. The threshold rows run at 1.62 and 1.98 V at every corner, and the crossing record runs slow devices at 1.98 V.
+     - threshold_margin, threshold_loss_bound and the crossing record.
+   * - The cal bench's supply disturbances never reach a deciding strobe
+     - A step after the third code decays before the peak code's strobe, and a 50 MHz ripple cancels at every capture.
+     - medium
+     - The cal bench runs the sample's AC sweep first and steps VDD_PKG down by 30 mV 4.4 ns before the strobe of the peak code, checked by the bench. A 10 mV peak-to-peak ripple at 37 MHz with 1 ns edges runs for the whole transient. The threshold bench measures each disturbance's residue at leads of 2 to 10 ns. The upward step at every code is not swept yet.
+     - cal_loss and function at every corner and in every mismatch sample, and the step and ripple terms of e.
+   * - The stack current and d1 drift at ss_cold
+     - At ss_cold the first cut carried 1.71 mA against 2.50 mA at tt, with d1 at 0.42 V.
+     - medium
+     - The M1 replica runs at M1's own Vds and d1's reference mixes a diode level into the IR drop, so d1 holds within 30 mV of 0.60 V. The reference current itself still falls at ss_cold, because a constant-gm bias holds gm rather than current.
+     - The project's rows stack_current and d1_level (oppoint bench). stack_current misses at ss_cold and stands in ``signoff/pending``.

@@ -49,15 +49,15 @@ The misses at ss_hot and ss_cold come from the detector and hold, not from the a
 
 The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-`make all` builds the co-simulation library, build/cal_cosim.so, from Verilator's model of the logic and the project's own shim. ngspice's vlnggen is not used, because its shim frees the model's context at the end of set-up and can lose an output event when ngspice rejects a timestep. Build it and run the sign-off:
+`make all` builds the co-simulation library, build/cal_cosim.so, from Verilator's model of the logic and the project's own shim, and draws the core into build/lna_core.gds. ngspice's vlnggen is not used, because its shim frees the model's context at the end of set-up and can lose an output event when ngspice rejects a timestep. Build it and run the sign-off of the whole IP:
 
     make all && signoff run signoff/arbtunedlna.toml
 
-Run the tests:
+The drawn core has its own sign-off, signoff/lna_core.toml, with DRC, LVS, extraction and the core bench. Run the tests:
 
     python3 -m pytest -v tests
 
-`bash .ci/run` installs the Python packages, builds, runs the tests and signs off every configuration in `signoff/`, as CI does.
+`bash .ci/run` installs what it uses, builds, runs the tests and signs off every configuration in `signoff/`, as CI does.
 
 ## Pins
 
@@ -80,7 +80,7 @@ The analog top level, circuits/arbtunedlna.spice, meets the logic at these pins.
 | strobe | from logic | clocks the StrongARM comparator, one cycle for each code |
 | upd | from logic | closes the hold switch (during the settle wait and after each accepted code) |
 | better_n | to logic | low when the detector exceeded the held level by the threshold at the last strobe |
-| ready_n | to logic | low once the bias current is up |
+| ready_n | to logic | low once vb1, and so the stack current, is near its final level |
 
 EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the supply ramps with EN high, EN must then be pulsed low to restart the calibration, because ready shows only that the bias current is up.
 
@@ -89,18 +89,25 @@ EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the suppl
 | Block | File | Function |
 |---|---|---|
 | CG stage | circuits/lna_cg.spice | M1, 36 um at L = 0.15 um, gm1 (1 + k) = 20 mS for a 50 ohm input, with gate damping |
-| CS stage | circuits/lna_cs.spice | M2, 120 um in its own n-well, Cc and Cg2 divider, 20 pF source bypass, series output match |
+| CS stage | circuits/lna_cs.spice | M2, 120 um in a deep n-well with its body on s2, Cc and Cg2 divider, 20 pF source bypass, series output match |
 | Trim bank | circuits/trim_bank.spice | 15 units of 50 fF in binary groups, nfet switches, off drains held at VDDA |
-| Core | circuits/lna_core.spice | both stages, the bank, bias bypass and 100 pF of supply decoupling |
-| Bias | circuits/bias_cgm.spice | 20 uA beta multiplier with start-up, replicas for vb1 and vb2, detector current, ready |
-| Detector | circuits/env_det.spice | nfet source follower on d2, peak hold and a 3 ns filter, off when det_en is low |
-| Comparator and hold | circuits/cmp_hold.spice | sampled StrongARM with a MIM-ratio threshold, SR latch, pfet hold switch with dummy onto 1 pF |
+| Core | circuits/lna_core.spice | both stages, the bank, bias bypass and 100 pF of supply decoupling; drawn by layout/lna_core.py |
+| Bias | circuits/bias_cgm.spice | beta multiplier with start-up, the M1 replica at M1's own Vds, the vb2 replica that holds d1 near 0.60 V, detector current, ready from the M1 replica |
+| Detector references | circuits/det_ref.spice | vbdet from a replica of the detector follower and vbh for the threshold, both referred to VSS and off with the detector |
+| Detector | circuits/env_det.spice | nfet source follower AC-coupled from d2 and biased from vbdet, peak hold and a 1 kohm filter into the sample capacitor, off when det_en is low |
+| Comparator and hold | circuits/cmp_hold.spice | StrongARM with a pfet input pair and a weak tail, threshold from a MIM ratio precharged to vbh, NOR latch, nfet sample and hold switches with dummies onto 1 pF |
 | Passives | circuits/passives.spice | coils, transformer and bond wire, each with Q = 10 at 2.44 GHz |
 | Top | circuits/arbtunedlna.spice | the blocks, the passives and the kit buffers and inverters at the logic pins |
 | Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
 | Co-simulation shim | cosim/cal_shim.cpp | loads the Verilator model of rtl/cal_cosim.v into d_cosim |
 
 Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make gmid` (tools/gmid.py), with the plot in doc/gmid.png.
+
+## Layout
+
+layout/lna_core.py draws lna_core with gdstk (`make layout`), and `make layout-png` renders doc/lna_core_layout.png from it. The cell is 346 um by 316 um. The bypass and decoupling MIMs share one met3 plate on VSS along the bottom. M1 (12 fingers) sits in a VSS guard ring, M2 (24 fingers) in a deep n-well tied to VDDA with its isolated p-well on s2, and the trim bank is a 4 x 4 array of unit MIMs (15 units and a dummy with both plates on d2) with the 8-unit bit spread over the array and each unit's switch beside it. Every port is labelled on metal in the top cell. Every whole-circuit bench of signoff/arbtunedlna.toml simulates the core as Magic extracts it (capacitance only), so the core's schematics carry no estimated wire loads. Note that Magic's extraction counts met4 over met3 inside every MIM, about 4% more than the MIM's own capacitance, and the untrimmed interstage tank is centred for that.
+
+![lna_core layout](doc/lna_core_layout.png)
 
 ## Calibration
 
@@ -117,11 +124,23 @@ The logic is held in reset while EN or ready is low, with code 8 applied. ready 
 | startup | deck and post | EN edge, and a supply ramp with EN high | settle_ns, stack_ma, quiet_dbv |
 | power | deck and post | 1 us transient with the logic pins in the done state | rx_mw |
 | cmp_threshold | deck | the comparator and hold alone, against a 2 mV staircase | h_mv |
-| cal | command | the whole circuit with the logic in d_cosim, then AC of every code on the same mismatch sample | done_us, loss_db, tone_gain_db |
+| threshold | command | twelve mismatch copies of the comparator against a staircase, the detector on a tone at each code's level, supply steps at leads of 2 to 10 ns and ripple, AC of every code, at 1.62 and 1.98 V | h_mv, sigma_mv, e and its terms, slope_mv_db, h_margin_mv, loss_bound_db, levels and overdrives |
+| det_idle | deck | detector and comparator on their own supply pin, enabled and idle | currents |
+| cal | command | AC of every code, then the whole circuit with the logic in d_cosim, supply ripple and a 30 mV step before the peak code's strobe, on the same mismatch sample | done_us, loss_db, tone_gain_db, step_lead_ns |
+| core | deck and post | AC of the drawn core alone with its lumped coils, bias pins fed through 1 kohm (signoff/lna_core.toml) | s21_db |
 | logic | command | Verilator self-checking bench and Icarus reset test | failures, unknown_outputs |
 | flow | command | the stock OpenROAD flow on the logic, slow and fast corners | flow slacks and violations |
 
 The measurements are product code in `measure/`, tested in `tests/`. Noise figure is referred to a 290 K source: the source resistor is held at 290 K through its dtemp, the load is noiseless, and a noise analysis taken over the wrong port pair is refused.
+
+## Records outside CI
+
+Runs too long for CI are make targets whose logs go to build/verify/, and their results, failures too, are recorded in doc/verification.md:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | sparam, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
+| `make mismatch` | 30 fixed-seed mismatch samples of the cal bench at ss_cold |
 
 ## Open items
 
