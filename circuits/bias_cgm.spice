@@ -57,10 +57,14 @@ XMsw_det ib_det det_b pdet vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 
 Xdref vdda vss pb det_b vbdet vbh det_ref
 
 * ready
-* Mrd, a third of Mr1, outgrows its 55 uA pull-up once vb1 is within a few
-* percent of its final level. EN low holds rdy_n high.
-XMp_rdy rdy_n pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=24 nf=6 ad=6 as=6.58 pd=3 ps=12.58
-XMrd rdy_n vb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Mrd and Rrd copy Mr1 and Rdeg, and their current outgrows a pull-up of half
+* the replica current once vb1 is within about 30 mV of its final level. The
+* factor of two leaves about 4 sigma of Mrd's threshold mismatch, where a
+* minimum-size Mrd balanced its pull-up in one sample of thirty at ss_cold.
+* EN low holds rdy_n high.
+XMp_rdy rdy_n pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=44 nf=11 ad=11 as=12.1 pd=5.5 ps=12.1
+XMrd rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRrd srd vss sky130_fd_pr__res_generic_po W=2 L=5.8
 XMrd_off rdy_n en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMri_p ready rdy_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMri_n ready rdy_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

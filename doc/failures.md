@@ -82,3 +82,6 @@ On the threshold bench the tone's peak put vdet near 0.31 V at ff_cold and 1.62 
 
 ## A supply step lingered on the follower's gate
 With 27 kohm of gate bias the coupling from d2 decayed over about 3 ns, and the threshold bench found 5.5 to 6.6 mV of the 30 mV step still on vdet 5 ns before a strobe, the largest term of e. The bias resistor was cut to 9 kohm, so the gate settles within about 1 ns, and the step term at ss_hot fell from 5.9 to 3.2 mV while S21 there stayed at 16.7 dB (`signoff sim signoff/arbtunedlna.toml threshold --corner ss_hot`, then sparam). What remains of the step comes from the stack's own transient, not the gate. The threshold margin at ss_hot and 1.62 V rose from -8.7 to -5.4 mV and the loss bound fell from 1.31 to 1.19 dB, both still short of their rows.
+
+## ready stayed low in one mismatch sample in six at ss_cold
+In the 30-sample mismatch record of the cal bench at ss_cold (`make mismatch`), 5 samples never left reset. In sample 8 the minimum-size ready device (1 um x 0.15 um) drew a threshold 49 mV high, and its current balanced its 55 uA pull-up at 31.1 uA each, so rdy_n sat at the inverter's threshold and ready never rose. The device is now a copy of the M1 replica finger (3 um x 0.15 um) with a copy of its degeneration resistor, against a pull-up of half the replica current. A short transient of the whole circuit at ss_cold for seeds 1 to 30 then held rdy_n at 72 to 109 mV in every seed, with ready 106 to 122 ns after EN.
