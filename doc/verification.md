@@ -1,0 +1,59 @@
+# Verification records
+
+These runs are too long for CI, so they are make targets whose logs go to build/verify/. Each result below is copied from the run named beside it, failures too. In every run the core is the netlist that Magic extracts from the drawn layout, and the other blocks are their schematics.
+
+## Crossings of the specification's ranges
+
+`make crossings` runs the shortest bench of each block at six crossings that the sign-off corners leave out, from verify/crossings.toml:
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_rclow | ss | 1.62 V | -40 C | low |
+| ss_hot_rclow | ss | 1.62 V | 85 C | low |
+| ss_hot_high | ss | 1.98 V | 85 C | high |
+| ss_cold_high | ss | 1.98 V | -40 C | high |
+| ff_hot_low | ff | 1.62 V | 85 C | low |
+| ff_cold_rchigh | ff | 1.98 V | -40 C | high |
+
+The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3`, on the tree of commit 809c832. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
+
+| Row | Limit | ss_cold_rclow | ss_hot_rclow | ss_hot_high | ss_cold_high | ff_hot_low | ff_cold_rchigh |
+|---|---|---|---|---|---|---|---|
+| s21 (dB) | >= 13 | 16.6 | 15.4 | 16.9 | 17.7 | 13.6 | 18.3 |
+| nf (dB) | <= 5.0 | 2.91 | 4.30 | 4.26 | 2.93 | 4.02 | 2.79 |
+| s11 (dB) | <= -8 | -13.2 | -12.6 | -18.4 | -25.4 | -12.4 | -22.2 |
+| supply_rejection (dB) | >= 25 | 42.5 | 41.7 | 46.1 | 46.9 | 41.9 | 47.8 |
+| stability_k | > 1 | 9.34 | 7.56 | 15.5 | 16.8 | 9.40 | 12.4 |
+| stability_delta | < 1 | 0.597 | 0.588 | 0.586 | 0.592 | 0.594 | 0.594 |
+| rx_power (mW) | <= 9 at tt | 4.75 | 6.79 | 6.03 | 4.37 | 6.45 | 4.14 |
+| startup_time (ns) | <= 300 | 110 | 145 | 124 | 153 | 115 | 108 |
+| startup_current (mA) | >= 0.5 | 2.40 | 3.44 | 2.50 | 1.81 | 3.25 | 1.72 |
+| quiet_output (dBV) | <= -40 | -252 | -246 | -248 | -252 | -254 | -252 |
+| stack_current (mA) | 2.2 to 2.7 | 2.40 | **3.44** | 2.50 | **1.81** | **3.25** | **1.72** |
+| d1_level (V) | 0.57 to 0.63 | 0.588 | **0.559** | **0.638** | 0.630 | 0.581 | 0.593 |
+| m1_headroom (mV) | >= 300 | 401 | **268** | 386 | 465 | **298** | 446 |
+| m2_headroom (mV) | >= 500 | 898 | 849 | 1170 | 1240 | 858 | 1310 |
+| g2_headroom (mV) | >= 100 | 134 | 152 | 487 | 491 | 235 | 656 |
+| threshold_margin (mV) | >= 0 | **-6.2 / -6.5** | **-2.8 / -2.6** | **-5.4 / -4.7** | **-7.5 / -7.2** | **-1.7 / -0.5** | **-6.6 / -6.0** |
+| threshold_loss_bound (dB) | <= 0.8 | **0.85 / 0.84** | **1.22 / 1.14** | **1.19 / 1.14** | **0.90 / 0.85** | **1.40 / 1.24** | **0.85** / 0.75 |
+| detector_level_supply (mV) | <= 20 | 8.3 / 8.5 | 7.7 / 7.9 | 8.3 / 8.4 | 8.4 / 8.5 | 9.9 / 10.4 | 8.7 / 9.1 |
+| detector_follower_margin (mV) | >= 100 | 1300 / 1620 | 1310 / 1630 | 1330 / 1670 | 1330 / 1660 | 1350 / 1660 | 1310 / 1620 |
+| hold_switch_overdrive (mV) | >= 150 | 499 / 816 | 658 / 973 | 668 / 999 | 526 / 852 | 730 / 1040 | 556 / 860 |
+| sample_switch_overdrive (mV) | >= 150 | 496 / 814 | 654 / 970 | 662 / 993 | 520 / 847 | 729 / 1030 | 551 / 855 |
+| comparator_pair_overdrive (mV) | >= 150 | 204 / 495 | 438 / 728 | 456 / 766 | 231 / 537 | 481 / 758 | 238 / 520 |
+
+Every row of the specification holds at every crossing. The amplifier keeps at least 13.6 dB of S21 (ff_hot_low) and at most 4.30 dB of noise figure (ss_hot_rclow).
+
+The bias misses the project's own operating-point rows where the resistors move against the transistors. The beta multiplier's current follows 1/(mu R^2), so the stack carries 3.44 mA with the resistors low at ss_hot and 1.72 mA with them high at ff_cold. At ss_hot_rclow the larger current lifts M1's Vdsat to 251 mV, and d1 falls to 0.559 V, so M1 keeps 268 mV above Vdsat against the 300 mV that the row asks. S21, noise figure and start-up still hold there. These misses stand in `signoff/pending` (crossing_bias).
+
+The threshold rows miss at every crossing, as they do at the sign-off corners (see `signoff/pending`).
+
+The ready circuit was changed after this run (commit 0bbb709). None of the figures above depends on it, because the startup bench times the stack current and not ready.
+
+## Calibration with a -35 dBm tone at ff_cold
+
+TONE35
+
+## Mismatch at ss_cold
+
+MISMATCH
