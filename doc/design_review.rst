@@ -75,8 +75,8 @@ The plan was reviewed before design work by reading it against the specification
    * - ready rises before the stack current
      - ready followed the bias mirror, so the stack settled only after 308 ns at ss_cold.
      - medium
-     - ready now comes from the M1 replica once vb1 is near its final level, and the start-up pull-up is stronger.
-     - startup_time at every corner.
+     - ready now comes from a copy of the M1 replica finger once vb1 is within about 30 mV of its final level, and the start-up pull-up is stronger. ready still rises 35 to 70 ns before the stack current is within 5% (startup bench), while the first strobe follows ready by at least 120 ns (synchroniser and 4-cycle wait).
+     - startup_time at every corner, cal_time, and the 30-sample mismatch record at ss_cold, in which a minimum-size ready device once kept the logic in reset.
    * - Calibration overruns 1.5 us once ready waits for the stack
      - With ready from the stack and a 16-cycle wait, DONE would come at 1.64 us at ss_cold.
      - high
