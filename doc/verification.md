@@ -52,8 +52,25 @@ The ready circuit was changed after this run (commit 0bbb709). None of the figur
 
 ## Calibration with a -35 dBm tone at ff_cold
 
-TONE35
+The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`, on the tree of commit 0bbb709). The search kept code 7, the same code as with the -25 dBm tone in the cal bench at ff_cold, and the AC sweep of that sample put the peak at code 8, so the compression of the -25 dBm tone does not move the choice.
+
+| Tone | Code kept | Peak code (AC) | cal_loss | Tone gain | DONE |
+|---|---|---|---|---|---|
+| -35 dBm | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
 
 ## Mismatch at ss_cold
 
-MISMATCH
+`make mismatch` runs 30 fixed-seed mismatch samples of the cal bench at ss_cold, with the supply ripple and the step before the peak code's strobe in every sample (`signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5`, on the tree of commit 0bbb709).
+
+| Figure | Limit | Least | Greatest |
+|---|---|---|---|
+| cal_time (us) | <= 1.5 | 1.200 | 1.200 |
+| cal_loss (dB) | <= 1 | 0.19 | 0.26 |
+| Tone gain after calibration (dB) | >= 13 | 15.67 | 17.15 |
+| Code kept | | 1 | 1 |
+| Peak code of the AC sweep | | 2 | 3 |
+| Comparator pair's drawn offset (mV) | | -3.6 | 2.9 |
+
+Every sample holds every calibration row. The search keeps code 1 in every sample, one or two codes below the peak, because the supply step lands just before the peak code's strobe and the threshold then refuses the codes after it. The loss of that choice is at most 0.26 dB.
+
+The first run of this record, on commit 809c832, failed 5 of the 30 samples: the logic never left reset, because a minimum-size ready device balanced its pull-up (doc/failures.md). The run above follows the fix.
