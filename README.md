@@ -22,28 +22,49 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Each was made by `signoff sim signoff/arbtunedlna.toml BENCH --corner CORNER` on the tree of the commit that adds this table, and the whole sign-off run of `.ci/run` on that tree gave the same figures, except at ss_hot as noted below. Figures at the calibrated code are the worst over every code whose S21 at 2.44 GHz lies within 1 dB of the best code's. A figure in bold misses its row and stands in `signoff/pending`.
+Every figure below is from the whole sign-off run of `.ci/run` on a clean clone of commit d44cccd, which took 12.4 minutes on 8 cores and ended `SIGNOFF OPEN` for arbtunedlna and `SIGNOFF PASS` for lna_core. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Figures at the calibrated code are the worst over every code whose S21 at 2.44 GHz lies within 1 dB of the best code's. A figure in bold misses its row and stands in `signoff/pending`.
 
-| Row | Specification | tt | ss_hot | ss_cold | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 13 dB | 16.7 dB | 13.4 dB | 13.6 dB | 18.5 dB | sparam |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -18.0 dB | -20.3 dB | -21.2 dB | -14.6 dB | sparam |
-| Rollett K, 0.1 to 10 GHz | > 1 | 16.4 | 24.1 | 25.2 | 9.3 | sparam |
-| Rollett abs(delta) | < 1 | 0.59 | 0.58 | 0.59 | 0.64 | sparam |
-| Noise figure | <= 5.0 dB | 3.52 dB | 4.74 dB | 3.43 dB | 2.72 dB | noise |
-| Supply rejection | >= 25 dB | 44.5 dB | 42.5 dB | 42.1 dB | 43.8 dB | supply |
-| Calibration time | <= 1.5 us | 1.36 us | 1.36 us | 1.36 us | 1.34 us | cal |
-| Calibration loss | <= 1 dB | 0.02 dB | **1.18 dB** | **1.63 dB** | 0 dB | cal |
-| Tone gain after calibration | >= 13 dB | 16.9 dB | **12.4 dB** | **11.4 dB** | 18.2 dB | cal |
-| Comparator threshold h | (no row) | 11 mV | 9 mV | 11 mV | 13 mV | cmp_threshold |
-| Start-up time | <= 300 ns | 190 ns | 253 ns | **308 ns** | 161 ns | startup |
-| Stack current after start-up | >= 0.5 mA | 2.14 mA | 2.17 mA | 1.40 mA | 1.88 mA | startup |
-| Output with no input | <= -40 dBV | -213 dBV | -190 dBV | -180 dBV | -226 dBV | startup |
-| Receive power, calibration idle | <= 9 mW at tt | 4.29 mW | | | | power |
+| S21 at 2.44 GHz | >= 13 dB | 17.65 dB | 16.71 dB | 17.08 dB | 17.83 dB | sparam |
+| S21 of the core alone | >= 13 dB | 17.97 dB | 16.91 dB | 17.77 dB | 17.95 dB | core |
+| S11, 2.40 to 2.48 GHz | <= -8 dB | -14.8 dB | -17.3 dB | -23.9 dB | -12.2 dB | sparam |
+| Rollett K, 0.1 to 10 GHz | > 1 | 11.5 | 15.9 | 17.8 | 7.3 | sparam |
+| Rollett abs(delta) | < 1 | 0.59 | 0.58 | 0.59 | 0.60 | sparam |
+| Noise figure | <= 5.0 dB | 3.44 dB | 4.36 dB | 3.00 dB | 2.66 dB | noise |
+| Supply rejection | >= 25 dB | 44.9 dB | 45.6 dB | 46.3 dB | 44.6 dB | supply |
+| Calibration time | <= 1.5 us | 1.16 us | 1.20 us | 1.20 us | 1.14 us | cal |
+| Calibration loss | <= 1 dB | 0.01 dB | 0.03 dB | 0.22 dB | 0.03 dB | cal |
+| Tone gain after calibration | >= 13 dB | 18.18 dB | 16.42 dB | 16.47 dB | 18.09 dB | cal |
+| Start-up time | <= 300 ns | 110 ns | 159 ns | 183 ns | 102 ns | startup |
+| Stack current after start-up | >= 0.5 mA | 2.45 mA | 2.33 mA | 1.67 mA | 2.47 mA | startup |
+| Output with no input | <= -40 dBV | -251 dBV | -247 dBV | -234 dBV | -251 dBV | startup |
+| Receive power, calibration idle | <= 9 mW at tt | 5.48 mW | | | | power |
+| Stack current at code 8 (own row) | 2.2 to 2.7 mA | 2.45 mA | 2.33 mA | **1.67 mA** | 2.47 mA | oppoint |
+| d1 (own row) | 0.57 to 0.63 V | 0.614 V | 0.580 V | 0.592 V | 0.621 V | oppoint |
+| M1 Vds less Vdsat (own row) | >= 300 mV | 401 mV | 333 mV | 432 mV | 448 mV | oppoint |
+| M2 Vds less Vdsat (own row) | >= 500 mV | 1041 mV | 869 mV | 920 mV | 1260 mV | oppoint |
+| VDDA less g2 (own row) | >= 100 mV | 356 mV | 186 mV | 166 mV | 595 mV | oppoint |
 
-The mismatch run (8 samples at tt) gave a calibration time of 1.36 us in every sample and a calibration loss of 0 to 0.25 dB. The logic bench reports 0 failed checks and the reset test 0 unknown outputs. The stock OpenROAD flow routes the logic with no violation, with setup and hold slack of 5.82 ns and 0.27 ns at the slow corner and 5.92 ns and 0.10 ns at the fast corner, under a 5% derate. One complete calibration run at ss_cold took 94 s of CPU time.
+The threshold budget of the search is held by the project's own rows at 1.62 and 1.98 V at each corner (threshold bench, figures given as 1.62 V / 1.98 V):
 
-The misses at ss_hot and ss_cold come from the detector and hold, not from the amplifier: the small-signal S21 of the best code is 14.3 dB at ss_hot and 14.2 dB at ss_cold. At ss_cold the hold switches barely conduct at the detector's 0.80 V and the search keeps code 0. At ss_hot the detector output is clipped near VDDA, so the choice there rests on millivolt drifts: the whole sign-off run kept code 8 (1.18 dB, shown in the table), and `signoff sim` on the same tree kept code 15 (5.30 dB, tone gain 8.2 dB).
+| Row or term | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Threshold h | | 9.8 / 10.7 mV | 9.8 / 10.5 mV | 7.2 / 7.8 mV | 8.3 / 9.2 mV |
+| Comparator offset sigma | | 2.1 / 2.0 mV | 2.0 / 2.6 mV | 1.9 / 2.1 mV | 1.8 / 1.9 mV |
+| Decision errors e | | 12.4 / 12.7 mV | 13.1 / 12.6 mV | 12.7 / 12.8 mV | 11.3 / 12.1 mV |
+| Detector slope s | | 31 / 35 mV/dB | 24 / 26 mV/dB | 28 / 30 mV/dB | 29 / 37 mV/dB |
+| h - 3 sigma - e | >= 0 | **-8.8 / -8.0 mV** | **-9.3 / -9.8 mV** | **-11.1 / -11.2 mV** | **-8.5 / -8.6 mV** |
+| (h + 3 sigma + e) / s + peak-code offset | <= 0.8 dB | **0.91 / 0.84 dB** | **1.21 / 1.18 dB** | **0.91 / 0.88 dB** | **0.86** / 0.73 dB |
+| Detector level, 1.62 to 1.98 V | <= 20 mV | 10.1 / 10.4 mV | 8.3 / 8.4 mV | 8.4 / 8.5 mV | 8.9 / 10.0 mV |
+| Follower Vds less Vdsat | >= 100 mV | 1279 / 1599 mV | 1333 / 1669 mV | 1326 / 1658 mV | 1303 / 1590 mV |
+| Hold switch overdrive | >= 150 mV | 570 / 883 mV | 668 / 998 mV | 526 / 852 mV | 546 / 825 mV |
+| Sample switch overdrive | >= 150 mV | 565 / 878 mV | 662 / 993 mV | 520 / 847 mV | 544 / 823 mV |
+| Comparator pair overdrive | >= 150 mV | 317 / 606 mV | 456 / 766 mV | 231 / 537 mV | 223 / 479 mV |
+
+The mismatch run (8 samples at tt) gave a calibration time of 1.16 us in every sample and a calibration loss of 0 to 0.49 dB. The logic bench reports 0 failed checks and the reset test 0 unknown outputs. The stock OpenROAD flow routes the logic with no violation, with setup and hold slack of 5.80 ns and 0.27 ns at the slow corner and 5.92 ns and 0.10 ns at the fast corner, under a 5% derate. The drawn core is 346 um by 316 um, clean in KLayout's and Magic's DRC, and matches its schematic in LVS. Both planted faults of the whole IP and the layout fault of the core were caught. The stretch noise figure (4.0 dB) is missed at ss_hot (4.36 dB), and the stretch S11 (-10 dB) is met at every corner.
+
+The search keeps a code within 0.5 dB of the best at every corner and in every mismatch sample, yet the threshold rows miss. The decision errors come to 11 to 13 mV against the 5 mV that the budget assumed, led by the hold's capture after an update (up to 4.5 mV), what the 30 mV supply step leaves at the strobe (about 3.3 mV) and the kickback imbalance (up to 4.5 mV).
 
 ## Setup and use
 
@@ -111,7 +132,7 @@ layout/lna_core.py draws lna_core with gdstk (`make layout`), and `make layout-p
 
 ## Calibration
 
-The logic is held in reset while EN or ready is low, with code 8 applied. ready rises once vb1, the gate level of the input device, is within a few percent of its final level. Once EN and ready are both high, the logic tracks the detector on the hold capacitor for 4 cycles while the stack current settles. Then for each code from 0 to 15 it applies the code, strobes the comparator and, when the detector exceeds the held level by the threshold (always for code 0), updates the hold and records the code. It then applies the best code, raises DONE and drops det_en. DONE rises 55 or 56 cycles after ready, depending on its phase to CLK (1.22 us after EN at ss_cold in the cal bench).
+The logic is held in reset while EN or ready is low, with code 8 applied. ready rises once vb1, the gate level of the input device, is within a few percent of its final level. Once EN and ready are both high, the logic tracks the detector on the hold capacitor for 4 cycles while the stack current settles. Then for each code from 0 to 15 it applies the code, strobes the comparator and, when the detector exceeds the held level by the threshold (always for code 0), updates the hold and records the code. It then applies the best code, raises DONE and drops det_en. DONE rises 55 or 56 cycles after ready, depending on its phase to CLK (1.20 us after EN at ss_hot and ss_cold in the sign-off run above).
 
 ## Benches
 
@@ -144,4 +165,4 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 ## Open items
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
+What is not met or not built yet stands in `signoff/pending`, which CI prints: the Verilog-A model, its agreement row, the datasheet and the coupling-capacitor fault, the stack current at ss_cold, the two threshold-budget rows, the upward supply step, and the bias's misses at the crossings. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.

@@ -45,7 +45,7 @@ Each guard ring drew its p+ implant as one rectangle over the whole ring, so PSD
 The met1 link from each pull-up's gate contact ended at the edge of the via pad on the gate riser, so the 15 pfet gates came out as 15 nets of their own. The link now covers the via pad, and LVS matches.
 
 ## Extraction costs 1.5 dB of S21 at the slow corners
-The drawn core (layout/lna_core.py, `signoff extract signoff/lna_core.toml lna_core`) adds 45 fF between d1 and g2, 95 fF from g2 to VSS, 13 fF from d1 to s1 and VSS, and about 90 fF on d2. Most of the d1 and g2 part is met4 over met3 inside Cc and Cg2: Magic's extraction keeps capm on a plane of its own, so it does not screen the top plate's met4 from the bottom plate, and every MIM gains about 84 aF/um2 (4.2%) in parallel. The interstage tank at d1 is not trimmed, so the extra capacitance detunes it. In `signoff sim signoff/arbtunedlna.toml sparam`, run with the core's layout key added to that configuration, S21 at the calibrated code fell from 14.34 to 12.68 dB at ss_hot and from 14.05 to 12.57 dB at ss_cold against the schematic, and the best trim code moved from 5 to 3. Removing the d1 and g2 wiring capacitance from the extracted netlist by hand gave back about 2 dB of peak S21 at ss_hot. The core bench alone, with the bias pins fed from sources, still gives 14.2 dB at ss_hot (`signoff run signoff/lna_core.toml`). Not fixed: the interstage tank needs its capacitance re-centred for the extracted core, or more margin.
+The drawn core (layout/lna_core.py, `signoff extract signoff/lna_core.toml lna_core`) adds 45 fF between d1 and g2, 95 fF from g2 to VSS, 13 fF from d1 to s1 and VSS, and about 90 fF on d2. Most of the d1 and g2 part is met4 over met3 inside Cc and Cg2: Magic's extraction keeps capm on a plane of its own, so it does not screen the top plate's met4 from the bottom plate, and every MIM gains about 84 aF/um2 (4.2%) in parallel. The interstage tank at d1 is not trimmed, so the extra capacitance detunes it. In `signoff sim signoff/arbtunedlna.toml sparam`, run with the core's layout key added to that configuration, S21 at the calibrated code fell from 14.34 to 12.68 dB at ss_hot and from 14.05 to 12.57 dB at ss_cold against the schematic, and the best trim code moved from 5 to 3. Removing the d1 and g2 wiring capacitance from the extracted netlist by hand gave back about 2 dB of peak S21 at ss_hot. The core bench alone, with the bias pins fed from sources, still gives 14.2 dB at ss_hot (`signoff run signoff/lna_core.toml`). The interstage tank was then re-centred above the band at tt (see the note on the interstage tank below), and in the sign-off run of `.ci/run` on commit d44cccd the extracted core gives S21 at the calibrated code of 16.7 dB at ss_hot and 17.1 dB at ss_cold.
 
 ## d1 followed the reference current
 d1 was set by the M2 replica sitting on the IR drop of the mirror current in a poly resistor. The beta multiplier's current falls at cold, so d1 fell with it, to 0.42 V at ss_cold and 0.48 V at ff_cold against 0.57 V at tt, and M1 had only 0.26 V above Vdsat at ss_cold. r1 now mixes a diode level (Md, 60 um at L = 0.15 um) through Rmix with the IR drop on Rr1, so that the diode's rise at cold cancels the fall of the IR drop. A copy of the L1 drop (Rl1_r2) sits under the replica, because M2's source is s2, not d1. The oppoint bench gives d1 of 0.614 V at tt, 0.580 V at ss_hot, 0.592 V at ss_cold and 0.621 V at ff_cold.
