@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the blocks were brought up at the typical corner, with its cause and the fix now in the circuit.
+Each entry is a failure met while the blocks were brought up, closed over the corners and drawn, with its cause and the fix now in the circuit. An entry marked open has no fix yet and stands in `signoff/pending`.
 
 ## M2 had no gate headroom with its body on VSS
 The gm/ID tables give a threshold of 0.80 V for nfet_01v8 at L = 0.15 um with 0.6 V of source-to-body bias at tt, so g2 would sit near 1.5 V at tt and above VDDA at ss_cold. M2 was moved into its own deep n-well with the body on s2, which was the planned fallback. g2 now sits at 1.38 V at tt.
