@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Model bench: fit the two-tank model to the transistors, then simulate it."""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import modelfit, tone, vamodel  # noqa: E402
+from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
+                           read_codes, run_dir, run_ngspice, write_deck)
+from measure.spicedata import read_wrdata  # noqa: E402
+
+F_START = 1.0e9
+F_STOP = 6.0e9
+POINTS = 201
+LEVELS_DBM = (-40.0, -35.0, -30.0, -27.0, -24.0)
+STEP = 10e-12
+STOP = 30e-9
+SETTLE = 12e-9
+SOURCE_OHM = 50.0
+
+
+def emf_peak(dbm):
+    """Peak EMF that makes `dbm` available from a 50-ohm source."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def code_levels(code, vdd):
+    return {f"CODE{bit}": f"{vdd if code >> bit & 1 else 0:g}" for bit in range(4)}
+
+
+def main():
+    folder = run_dir()
+    root = project_root()
+    vdd = float(environment_value("SIGNOFF_VDD"))
+    fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
+              "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root}
+
+    # sweep every code, d1 and the output
+    print("model: AC sweep of every code", file=sys.stderr, flush=True)
+    fields.update(POINTS=POINTS, F_START=f"{F_START:g}", F_STOP=f"{F_STOP:g}")
+    deck = write_deck(root / "benches" / "model_ac.sp", folder, "model_ac.sp", fields)
+    run_ngspice(deck, folder / "model_ac.log")
+    sweeps = read_codes(folder, "ac", ["v(xdut.d1)", "v(rfout)"], ["v(xdut.d1)", "v(rfout)"])
+    freq = sweeps[0].scale
+    d1 = [sweep["v(xdut.d1)"] for sweep in sweeps]
+    out = [sweep["v(rfout)"] for sweep in sweeps]
+    s21 = [2 * v for v in out]
+    at_center = int(np.argmin(abs(freq - F_CENTER)))
+    peak = int(np.argmax([abs(s[at_center]) for s in s21]))
+
+    # drive the peak code at several levels
+    print(f"model: 2.44 GHz transients at code {peak}", file=sys.stderr, flush=True)
+    amplitudes = [emf_peak(dbm) for dbm in LEVELS_DBM]
+    fields.update(code_levels(peak, vdd), STEP=f"{STEP:g}", STOP=f"{STOP:g}",
+                  AMPLITUDES=" ".join(f"{a:.6g}" for a in amplitudes))
+    deck = write_deck(root / "benches" / "model_tran.sp", folder, "model_tran.sp", fields)
+    run_ngspice(deck, folder / "model_tran.log")
+    d1_levels, out_levels = [], []
+    for level in range(len(amplitudes)):
+        data = read_wrdata(folder / f"tran_{level}.dat", ["v(xdut.d1)", "v(rfout)"],
+                           single_scale=True)
+        d1_levels.append(tone.tone_amplitude(data.scale, data["v(xdut.d1)"], F_CENTER,
+                                             SETTLE).amplitude_v)
+        out_levels.append(tone.tone_amplitude(data.scale, data["v(rfout)"], F_CENTER,
+                                              SETTLE).amplitude_v)
+
+    # fit both stages, the shared load tank, then the cubic terms
+    print("model: fit", file=sys.stderr, flush=True)
+    stage1 = modelfit.fit_tank(freq, d1[peak], what="stage 1 (EMF to d1)")
+    stage2 = modelfit.fit_stage2(freq, [o / v for o, v in zip(out, d1)])
+    cubic1 = modelfit.fit_cubic(amplitudes, d1_levels)
+    cubic2 = modelfit.fit_cubic(d1_levels, out_levels)
+
+    # simulate the model at every code
+    print("model: Verilog-A model in ngspice", file=sys.stderr, flush=True)
+    osdi = vamodel.compile_model(root / "model" / "lna.va", folder)
+    params = modelfit.model_parameters(stage1, cubic1, stage2, cubic2, peak)
+    model = vamodel.model_s21(osdi, params, CODES, freq, folder)
+    linearity = vamodel.model_iip3_p1db(osdi, params, peak, folder)
+
+    # compare peak gains
+    transistor_peaks = [modelfit.peak_db(freq, s) for s in s21]
+    model_peaks = [modelfit.peak_db(freq, model[code]) for code in CODES]
+    transistor_peak = max(transistor_peaks)
+    model_peak = max(model_peaks)
+    write_table(folder / "model_s21.csv", freq, s21, model)
+
+    # report
+    emit("k1", stage1.k)
+    emit("f01_ghz", stage1.f0 / 1e9)
+    emit("q1", stage1.q)
+    emit("c31_per_v2", cubic1.c3)
+    emit("k2", stage2.k)
+    emit("q2", stage2.q)
+    emit("c32_per_v2", cubic2.c3)
+    for code, centre in enumerate(stage2.f0):
+        emit(f"f02_code{code}_ghz", centre / 1e9)
+    emit("stage1_residual_db", stage1.residual_db)
+    emit("stage2_residual_db", stage2.residual_db)
+    emit("cubic1_residual_db", cubic1.residual_db)
+    emit("cubic2_residual_db", cubic2.residual_db)
+    emit("fit_code", peak)
+    emit("transistor_peak_s21_db", transistor_peak)
+    emit("peak_s21_db", model_peak)
+    emit("peak_error_db", abs(model_peak - transistor_peak))
+    emit("fit_code_error_db", model_peaks[peak] - transistor_peaks[peak])
+    emit("worst_code_error_db", max((m - t for m, t in zip(model_peaks, transistor_peaks)), key=abs))
+    emit("iip3_dbm", linearity.iip3_dbm)
+    emit("p1db_dbm", linearity.p1db_dbm)
+    emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+def write_table(path, freq, transistors, model):
+    """S21 of every code from the transistors and the model, for the datasheet's plot."""
+    with open(path, "w") as handle:
+        handle.write("freq_hz,code,s21_db_transistors,s21_db_model\n")
+        for code in CODES:
+            for f, t, m in zip(freq, transistors[code], model[code]):
+                handle.write(f"{f:.6g},{code},{20 * math.log10(abs(t)):.4f},"
+                             f"{20 * math.log10(abs(m)):.4f}\n")
+
+
+if __name__ == "__main__":
+    main()
