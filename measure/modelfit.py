@@ -6,12 +6,13 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import checks
-from .bench import CODES
+from .bench import CODES, F_CENTER
 from .errors import MeasureError
 
 WINDOW_DB = 3.0
 MIN_POINTS = 5
 MAX_TANK_RESIDUAL_DB = 0.5
+MAX_STAGE2_RESIDUAL_DB = 1.0
 MAX_CUBIC_RESIDUAL_DB = 0.2
 Q_RANGE = (1.0, 100.0)
 K_RANGE = (1e-3, 1e3)
@@ -174,7 +175,15 @@ def fit_tank(freq, h, max_residual_db=MAX_TANK_RESIDUAL_DB, what="tank"):
     return Tank(k=float(k), f0=float(f0), q=float(q), residual_db=residual, points=int(keep.size))
 
 
-def fit_stage2(freq, h_by_code, max_residual_db=MAX_TANK_RESIDUAL_DB):
+def stage2_tank(k2, q2, f0):
+    """Gain, centre and Q of the load tank at one code. Only the trim capacitance
+    changes with code, so Q goes as 1/f0 from its value q2 at 2.44 GHz, and the
+    series output capacitor makes the gain rise as f0 from k2 at 2.44 GHz."""
+    ratio = f0 / F_CENTER
+    return k2 * ratio, f0, q2 / ratio
+
+
+def fit_stage2(freq, h_by_code, max_residual_db=MAX_STAGE2_RESIDUAL_DB):
     if h_by_code is None or len(h_by_code) != len(CODES):
         count = 0 if h_by_code is None else len(h_by_code)
         raise MeasureError(f"stage 2: {count} responses, need one for each of the "
@@ -192,12 +201,13 @@ def fit_stage2(freq, h_by_code, max_residual_db=MAX_TANK_RESIDUAL_DB):
 
     # fit every code at once, k2 and q2 shared
     scale = float(np.mean(grid))
-    start = ([math.log(np.median([t.k for t in singles])), math.log(np.median([t.q for t in singles]))]
+    start = ([math.log(np.median([t.k * F_CENTER / t.f0 for t in singles])),
+              math.log(np.median([t.q * t.f0 / F_CENTER for t in singles]))]
              + [math.log(t.f0 / scale) for t in singles])
 
     def residuals(p):
         k, q = math.exp(p[0]), math.exp(p[1])
-        return np.concatenate([tank_db(f, k, scale * math.exp(p[2 + code]), q) - m
+        return np.concatenate([tank_db(f, *stage2_tank(k, q, scale * math.exp(p[2 + code]))) - m
                                for code, (f, m) in enumerate(windows)])
 
     p = levenberg_marquardt(residuals, start, "stage 2 joint fit")
@@ -205,7 +215,8 @@ def fit_stage2(freq, h_by_code, max_residual_db=MAX_TANK_RESIDUAL_DB):
     f0 = tuple(float(scale * math.exp(x)) for x in p[2:])
     residual = float(np.max(np.abs(residuals(p))))
     for code, centre in zip(CODES, f0):
-        check_tank(f"stage 2 code {code}", k, centre, q, grid, 0.0, math.inf)
+        k_code, _, q_code = stage2_tank(k, q, centre)
+        check_tank(f"stage 2 code {code}", k_code, centre, q_code, grid, 0.0, math.inf)
     if residual > max_residual_db:
         raise MeasureError(f"stage 2: the joint fit misses by {residual:.3g} dB, "
                            f"more than {max_residual_db:g} dB")

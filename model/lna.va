@@ -40,6 +40,7 @@ module lna_model(rfin, rfout);
     // never shows at the ports.
     localparam real r_tank = 1.0e3;
     localparam real r_port = 50.0;
+    localparam real f_ref = 2.44e9;
 
     real f02, gm1, c1, l1, gm2, c2, l2, emf, v1;
 
@@ -68,9 +69,12 @@ module lna_model(rfin, rfout);
         gm1 = k1 / r_tank;
         c1 = q1 / (2 * `M_PI * f01 * r_tank);
         l1 = 1 / (pow(2 * `M_PI * f01, 2) * c1);
-        gm2 = k2 / r_tank;
-        c2 = q2 / (2 * `M_PI * f02 * r_tank);
-        l2 = 1 / (pow(2 * `M_PI * f02, 2) * c2);
+        // The trim changes only C2, so L2 and the loss stay put and Q falls as
+        // 1/f02. The series output capacitor into 50 ohm passes in proportion
+        // to frequency, so the gain at each centre rises as f02.
+        l2 = r_tank / (2 * `M_PI * f_ref * q2);
+        c2 = 1 / (pow(2 * `M_PI * f02, 2) * l2);
+        gm2 = k2 * (f02 / f_ref) / r_tank;
 
         // load the input with 50 ohm
         I(rfin) <+ V(rfin) / r_port;

@@ -28,7 +28,8 @@ def stage1(freq=FREQ):
 
 
 def stage2_by_code(k=1.6, q=4.3, centres=TRIM_F0):
-    return [tank(k, f0, q) for f0 in centres]
+    # fixed L and loss, so Q falls as 1/f0; the output capacitor lifts the gain as f0
+    return [tank(k * f0 / 2.44e9, f0, q * 2.44e9 / f0) for f0 in centres]
 
 
 def test_known_tank_is_recovered():
