@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: fit the two-tank model to the transistors, then simulate it."""
 
+import json
 import math
 import resource
 import sys
@@ -52,12 +53,12 @@ def main():
     out = [sweep["v(rfout)"] for sweep in sweeps]
     s21 = [2 * v for v in out]
     at_center = int(np.argmin(abs(freq - F_CENTER)))
-    peak = int(np.argmax([abs(s[at_center]) for s in s21]))
+    best = int(np.argmax([abs(s[at_center]) for s in s21]))
 
     # drive the peak code at several levels
-    print(f"model: 2.44 GHz transients at code {peak}", file=sys.stderr, flush=True)
+    print(f"model: 2.44 GHz transients at code {best}", file=sys.stderr, flush=True)
     amplitudes = [emf_peak(dbm) for dbm in LEVELS_DBM]
-    fields.update(code_levels(peak, vdd), STEP=f"{STEP:g}", STOP=f"{STOP:g}",
+    fields.update(code_levels(best, vdd), STEP=f"{STEP:g}", STOP=f"{STOP:g}",
                   AMPLITUDES=" ".join(f"{a:.6g}" for a in amplitudes))
     deck = write_deck(root / "benches" / "model_tran.sp", folder, "model_tran.sp", fields)
     run_ngspice(deck, folder / "model_tran.log")
@@ -72,7 +73,7 @@ def main():
 
     # fit both stages, the shared load tank, then the cubic terms
     print("model: fit", file=sys.stderr, flush=True)
-    stage1 = modelfit.fit_tank(freq, d1[peak], what="stage 1 (EMF to d1)")
+    stage1 = modelfit.fit_tank(freq, d1[best], what="stage 1 (EMF to d1)")
     stage2 = modelfit.fit_stage2(freq, [o / v for o, v in zip(out, d1)])
     cubic1 = modelfit.fit_cubic(amplitudes, d1_levels)
     cubic2 = modelfit.fit_cubic(d1_levels, out_levels)
@@ -80,16 +81,16 @@ def main():
     # simulate the model at every code
     print("model: Verilog-A model in ngspice", file=sys.stderr, flush=True)
     osdi = vamodel.compile_model(root / "model" / "lna.va", folder)
-    params = modelfit.model_parameters(stage1, cubic1, stage2, cubic2, peak)
+    params = modelfit.model_parameters(stage1, cubic1, stage2, cubic2, best)
     model = vamodel.model_s21(osdi, params, CODES, freq, folder)
-    linearity = vamodel.model_iip3_p1db(osdi, params, peak, folder)
+    linearity = vamodel.model_iip3_p1db(osdi, params, best, folder)
 
-    # compare peak gains
+    # compare peak gains at the calibrated code, where stage 1 was fitted
     transistor_peaks = [modelfit.peak_db(freq, s) for s in s21]
     model_peaks = [modelfit.peak_db(freq, model[code]) for code in CODES]
-    transistor_peak = max(transistor_peaks)
-    model_peak = max(model_peaks)
+    errors = [m - t for m, t in zip(model_peaks, transistor_peaks)]
     write_table(folder / "model_s21.csv", freq, s21, model)
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # report
     emit("k1", stage1.k)
@@ -98,6 +99,8 @@ def main():
     emit("c31_per_v2", cubic1.c3)
     emit("k2", stage2.k)
     emit("q2", stage2.q)
+    emit("k2_tilt", stage2.k_tilt)
+    emit("q2_tilt", stage2.q_tilt)
     emit("c32_per_v2", cubic2.c3)
     for code, centre in enumerate(stage2.f0):
         emit(f"f02_code{code}_ghz", centre / 1e9)
@@ -105,12 +108,12 @@ def main():
     emit("stage2_residual_db", stage2.residual_db)
     emit("cubic1_residual_db", cubic1.residual_db)
     emit("cubic2_residual_db", cubic2.residual_db)
-    emit("fit_code", peak)
-    emit("transistor_peak_s21_db", transistor_peak)
-    emit("peak_s21_db", model_peak)
-    emit("peak_error_db", abs(model_peak - transistor_peak))
-    emit("fit_code_error_db", model_peaks[peak] - transistor_peaks[peak])
-    emit("worst_code_error_db", max((m - t for m, t in zip(model_peaks, transistor_peaks)), key=abs))
+    emit("fit_code", best)
+    emit("transistor_peak_s21_db", transistor_peaks[best])
+    emit("peak_s21_db", model_peaks[best])
+    emit("peak_error_db", abs(errors[best]))
+    emit("worst_code_error_db", max(errors, key=abs))
+    emit("all_codes_peak_error_db", max(model_peaks) - max(transistor_peaks))
     emit("iip3_dbm", linearity.iip3_dbm)
     emit("p1db_dbm", linearity.p1db_dbm)
     emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)

@@ -13,6 +13,7 @@ WINDOW_DB = 3.0
 MIN_POINTS = 5
 MAX_TANK_RESIDUAL_DB = 0.5
 MAX_STAGE2_RESIDUAL_DB = 1.0
+MAX_TILT = 3.0
 MAX_CUBIC_RESIDUAL_DB = 0.2
 Q_RANGE = (1.0, 100.0)
 K_RANGE = (1e-3, 1e3)
@@ -35,6 +36,8 @@ class Tank:
 class Stage2:
     k: float
     q: float
+    k_tilt: float
+    q_tilt: float
     f0: tuple
     residual_db: float
     points: int
@@ -175,12 +178,11 @@ def fit_tank(freq, h, max_residual_db=MAX_TANK_RESIDUAL_DB, what="tank"):
     return Tank(k=float(k), f0=float(f0), q=float(q), residual_db=residual, points=int(keep.size))
 
 
-def stage2_tank(k2, q2, f0):
-    """Gain, centre and Q of the load tank at one code. Only the trim capacitance
-    changes with code, so Q goes as 1/f0 from its value q2 at 2.44 GHz, and the
-    series output capacitor makes the gain rise as f0 from k2 at 2.44 GHz."""
+def stage2_tank(k2, q2, k2_tilt, q2_tilt, f0):
+    """Gain, centre and Q of the load tank at one code. k2 and q2 hold at
+    2.44 GHz and follow the code's centre as powers of f0 / 2.44 GHz."""
     ratio = f0 / F_CENTER
-    return k2 * ratio, f0, q2 / ratio
+    return k2 * ratio ** k2_tilt, f0, q2 * ratio ** q2_tilt
 
 
 def fit_stage2(freq, h_by_code, max_residual_db=MAX_STAGE2_RESIDUAL_DB):
@@ -199,30 +201,39 @@ def fit_stage2(freq, h_by_code, max_residual_db=MAX_STAGE2_RESIDUAL_DB):
         singles.append(fit_tank(grid, h, max_residual_db=math.inf, what=what))
     check_trim_order([tank.f0 for tank in singles], "stage 2 single fits")
 
-    # fit every code at once, k2 and q2 shared
+    # start the tilts from straight lines through the single fits
     scale = float(np.mean(grid))
-    start = ([math.log(np.median([t.k * F_CENTER / t.f0 for t in singles])),
-              math.log(np.median([t.q * t.f0 / F_CENTER for t in singles]))]
-             + [math.log(t.f0 / scale) for t in singles])
+    x = np.log(np.array([t.f0 for t in singles]) / F_CENTER)
+    k_tilt, log_k = np.polyfit(x, np.log([t.k for t in singles]), 1)
+    q_tilt, log_q = np.polyfit(x, np.log([t.q for t in singles]), 1)
+    start = [log_k, log_q, k_tilt, q_tilt] + [math.log(t.f0 / scale) for t in singles]
+
+    # fit every code at once, gain, Q and their tilts shared
+    def tanks(p):
+        return [stage2_tank(math.exp(p[0]), math.exp(p[1]), p[2], p[3], scale * math.exp(x))
+                for x in p[4:]]
 
     def residuals(p):
-        k, q = math.exp(p[0]), math.exp(p[1])
-        return np.concatenate([tank_db(f, *stage2_tank(k, q, scale * math.exp(p[2 + code]))) - m
-                               for code, (f, m) in enumerate(windows)])
+        return np.concatenate([tank_db(f, *tank) - m
+                               for tank, (f, m) in zip(tanks(p), windows)])
 
     p = levenberg_marquardt(residuals, start, "stage 2 joint fit")
-    k, q = math.exp(p[0]), math.exp(p[1])
-    f0 = tuple(float(scale * math.exp(x)) for x in p[2:])
+    k, q, k_tilt, q_tilt = math.exp(p[0]), math.exp(p[1]), float(p[2]), float(p[3])
+    f0 = tuple(float(scale * math.exp(x)) for x in p[4:])
     residual = float(np.max(np.abs(residuals(p))))
-    for code, centre in zip(CODES, f0):
-        k_code, _, q_code = stage2_tank(k, q, centre)
+    for code, (k_code, centre, q_code) in enumerate(tanks(p)):
         check_tank(f"stage 2 code {code}", k_code, centre, q_code, grid, 0.0, math.inf)
+    for name, tilt in (("gain", k_tilt), ("Q", q_tilt)):
+        if abs(tilt) > MAX_TILT:
+            raise MeasureError(f"stage 2: the {name} tilt {tilt:.3g} is beyond +-{MAX_TILT:g}, "
+                               f"more than a tank with a fixed inductor and a frequency-dependent "
+                               f"match can give")
     if residual > max_residual_db:
         raise MeasureError(f"stage 2: the joint fit misses by {residual:.3g} dB, "
                            f"more than {max_residual_db:g} dB")
     check_trim_order(f0, "stage 2")
-    return Stage2(k=float(k), q=float(q), f0=f0, residual_db=residual,
-                  points=sum(f.size for f, _ in windows))
+    return Stage2(k=float(k), q=float(q), k_tilt=k_tilt, q_tilt=q_tilt, f0=f0,
+                  residual_db=residual, points=sum(f.size for f, _ in windows))
 
 
 def check_trim_order(f0, what):
@@ -292,6 +303,7 @@ def model_parameters(stage1, cubic1, stage2, cubic2, code):
     if code not in CODES:
         raise MeasureError(f"code {code} outside 0..{len(CODES) - 1}")
     params = {"k1": stage1.k, "f01": stage1.f0, "q1": stage1.q, "c31": cubic1.c3,
-              "k2": stage2.k, "q2": stage2.q, "c32": cubic2.c3, "code": int(code)}
+              "k2": stage2.k, "q2": stage2.q, "k2_tilt": stage2.k_tilt, "q2_tilt": stage2.q_tilt,
+              "c32": cubic2.c3, "code": int(code)}
     params.update({f"f02_{index}": centre for index, centre in enumerate(stage2.f0)})
     return params

@@ -15,7 +15,7 @@ from .spicedata import read_wrdata
 from .tone import cubic_resample, tone_amplitude
 
 R_PORT = 50.0
-STAGE_NAMES = ("k1", "f01", "q1", "c31", "k2", "q2", "c32")
+STAGE_NAMES = ("k1", "f01", "q1", "c31", "k2", "q2", "k2_tilt", "q2_tilt", "c32")
 PARAMETER_NAMES = STAGE_NAMES + tuple(f"f02_{code}" for code in CODES)
 
 TWO_TONES = (2.435e9, 2.445e9)

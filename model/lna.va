@@ -17,6 +17,8 @@ module lna_model(rfin, rfout);
     // stage 2, d1 to RFOUT into 50 ohm
     parameter real k2 = 1.0 from (0:inf);
     parameter real q2 = 4.0 from [1:100];
+    parameter real k2_tilt = 0.0;
+    parameter real q2_tilt = 0.0;
     parameter real c32 = 0.0;
     parameter real f02_0 = 2.44e9 from (0:inf);
     parameter real f02_1 = 2.44e9 from (0:inf);
@@ -42,7 +44,7 @@ module lna_model(rfin, rfout);
     localparam real r_port = 50.0;
     localparam real f_ref = 2.44e9;
 
-    real f02, gm1, c1, l1, gm2, c2, l2, emf, v1;
+    real f02, k2_code, q2_code, gm1, c1, l1, gm2, c2, l2, emf, v1;
 
     analog begin
         // pick the trim code's centre
@@ -69,12 +71,14 @@ module lna_model(rfin, rfout);
         gm1 = k1 / r_tank;
         c1 = q1 / (2 * `M_PI * f01 * r_tank);
         l1 = 1 / (pow(2 * `M_PI * f01, 2) * c1);
-        // The trim changes only C2, so L2 and the loss stay put and Q falls as
-        // 1/f02. The series output capacitor into 50 ohm passes in proportion
-        // to frequency, so the gain at each centre rises as f02.
-        l2 = r_tank / (2 * `M_PI * f_ref * q2);
-        c2 = 1 / (pow(2 * `M_PI * f02, 2) * l2);
-        gm2 = k2 * (f02 / f_ref) / r_tank;
+        // Gain and Q at each code follow the code's centre by a power law, because
+        // the trim changes C2 alone while the Cc divider and the output match
+        // change with frequency. k2 and q2 hold at 2.44 GHz.
+        k2_code = k2 * pow(f02 / f_ref, k2_tilt);
+        q2_code = q2 * pow(f02 / f_ref, q2_tilt);
+        gm2 = k2_code / r_tank;
+        c2 = q2_code / (2 * `M_PI * f02 * r_tank);
+        l2 = 1 / (pow(2 * `M_PI * f02, 2) * c2);
 
         // load the input with 50 ohm
         I(rfin) <+ V(rfin) / r_port;

@@ -27,9 +27,8 @@ def stage1(freq=FREQ):
     return tank(2.1, 2.47e9, 2.2, freq) * (1 + 0.05 * (freq / 2.44e9 - 1))
 
 
-def stage2_by_code(k=1.6, q=4.3, centres=TRIM_F0):
-    # fixed L and loss, so Q falls as 1/f0; the output capacitor lifts the gain as f0
-    return [tank(k * f0 / 2.44e9, f0, q * 2.44e9 / f0) for f0 in centres]
+def stage2_by_code(k=1.6, q=4.3, centres=TRIM_F0, k_tilt=0.8, q_tilt=-1.1):
+    return [tank(k * (f0 / 2.44e9) ** k_tilt, f0, q * (f0 / 2.44e9) ** q_tilt) for f0 in centres]
 
 
 def test_known_tank_is_recovered():
@@ -58,11 +57,19 @@ def test_leaning_tank_reports_its_residual():
 
 def test_stage2_joint_fit_recovers_shared_gain_q_and_each_centre():
     fit = fit_stage2(FREQ, stage2_by_code())
-    print(f"stage 2 fit: k2 {fit.k:.5g}, q2 {fit.q:.5g}, residual {fit.residual_db:.2g} dB")
+    print(f"stage 2 fit: k2 {fit.k:.5g}, q2 {fit.q:.5g}, tilts {fit.k_tilt:.3g} {fit.q_tilt:.3g}, "
+          f"residual {fit.residual_db:.2g} dB")
     assert fit.k == pytest.approx(1.6, rel=0.01)
     assert fit.q == pytest.approx(4.3, rel=0.05)
+    assert fit.k_tilt == pytest.approx(0.8, abs=0.02)
+    assert fit.q_tilt == pytest.approx(-1.1, abs=0.05)
     assert len(fit.f0) == 16
     assert np.allclose(fit.f0, TRIM_F0, rtol=0.001)
+
+
+def test_stage2_tilt_beyond_a_tank_fails():
+    with pytest.raises(MeasureError, match="tilt"):
+        fit_stage2(FREQ, stage2_by_code(k_tilt=4.0))
 
 
 @pytest.mark.parametrize("c3", [-0.8, 0.3])

@@ -22,7 +22,7 @@ TRIM_F0 = 2.44e9 * np.linspace(1.13, 0.88, 16)
 
 def parameters(**changes):
     params = {"k1": 2.0, "f01": 2.44e9, "q1": 3.0, "c31": 0.0,
-              "k2": 1.5, "q2": 5.0, "c32": 0.0}
+              "k2": 1.5, "q2": 5.0, "k2_tilt": 0.8, "q2_tilt": -1.1, "c32": 0.0}
     params.update({f"f02_{code}": float(f0) for code, f0 in enumerate(TRIM_F0)})
     params.update(changes)
     return params
@@ -31,8 +31,8 @@ def parameters(**changes):
 def closed_form(params, code, freq=FREQ):
     h1 = params["k1"] / (1 + 1j * params["q1"] * (freq / params["f01"] - params["f01"] / freq))
     f02 = params[f"f02_{code}"]
-    k2 = params["k2"] * f02 / 2.44e9
-    q2 = params["q2"] * 2.44e9 / f02
+    k2 = params["k2"] * (f02 / 2.44e9) ** params["k2_tilt"]
+    q2 = params["q2"] * (f02 / 2.44e9) ** params["q2_tilt"]
     h2 = k2 / (1 + 1j * q2 * (freq / f02 - f02 / freq))
     return 2 * h1 * h2
 
@@ -43,14 +43,14 @@ def osdi(tmp_path_factory):
 
 
 def test_peak_is_twice_k1_k2_at_a_shared_centre(osdi, tmp_path):
-    # stage 2's gain scales as f02 / 2.44 GHz
+    # stage 2's gain follows (f02 / 2.44 GHz) ** k2_tilt
     for code in (0, 9, 15):
         params = parameters(f01=float(TRIM_F0[code]))
         s21 = model_s21(osdi, params, [code], FREQ, tmp_path)[code]
         top = int(np.argmax(np.abs(s21)))
         print(f"code {code}: peak {peak_db(FREQ, s21):.4f} dB at {FREQ[top] / 1e9:.4f} GHz, "
               f"centre {TRIM_F0[code] / 1e9:.4f} GHz")
-        k2 = 1.5 * TRIM_F0[code] / 2.44e9
+        k2 = 1.5 * (TRIM_F0[code] / 2.44e9) ** 0.8
         assert peak_db(FREQ, s21) == pytest.approx(20 * math.log10(2 * 2.0 * k2), abs=0.1)
         assert FREQ[top] == pytest.approx(TRIM_F0[code], rel=0.005)
         # check the sign at resonance
