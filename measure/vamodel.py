@@ -26,7 +26,7 @@ STEPS_PER_CYCLE = 40
 SETTLE_TIME_CONSTANTS = 15
 TONE_CYCLES = 20
 P1DB_REFERENCE_DB = -20.0
-P1DB_SWEEP_DB = (-10.0, 8.0)
+P1DB_SWEEP_DB = (-10.0, 20.0)
 P1DB_STEP_DB = 0.5
 IIP3_TO_P1DB_DB = 10 * math.log10(1 - 10 ** (-1 / 20))
 MIN_IM3_RATIO = 1e-7
@@ -137,9 +137,11 @@ def model_s21(osdi, params, codes, freq, folder):
 
 
 def iip3_estimate_dbm(params):
-    """Closed-form IIP3 of the cascade at resonance, with the two cubic terms
+    """Closed-form IIP3 of the cascade at 2.44 GHz, with the two cubic terms
     added in magnitude. It only places the levels of the transients."""
-    cubic = abs(params["c31"]) + abs(params["c32"]) * params["k1"] ** 2
+    detune = F_CENTER / params["f01"] - params["f01"] / F_CENTER
+    gain1 = params["k1"] / math.sqrt(1 + (params["q1"] * detune) ** 2)
+    cubic = abs(params["c31"]) + abs(params["c32"]) * gain1 ** 2
     if cubic == 0:
         raise MeasureError("c31 and c32 are both zero, so the model has no IIP3 or P1dB")
     return dbm_available(math.sqrt(4 / (3 * cubic)))
