@@ -35,13 +35,13 @@ The plan was reviewed before design work by reading it against the specification
    * - The model's two stages do not connect
      - Fitting s1 to d1 and g2 to d2 leaves out the divider and both matches, so the model's peak is not S21.
      - medium
-     - Stage 1 is to be fitted from the source EMF to d1 and stage 2 from d1 to RFOUT, each with the other in place.
-     - Not built yet: model_agreement and the coupling-capacitor fault (listed in ``signoff/pending``).
+     - Stage 1 is fitted from the source EMF to d1 and stage 2 from d1 to RFOUT into 50 ohm, both from AC sweeps of the whole circuit on the extracted core, so the model's S21 is their product.
+     - model_agreement and the project's row model_peak_s21 at every corner (model bench), and the coupling-capacitor fault, whose two entries fail s21 and model_peak_s21.
    * - Cubic terms from DC curves are wrong
      - DC curves miss the transformer boost and the stack's fixed average current.
      - medium
-     - The cubic terms are to come from 2.44 GHz transients of the core.
-     - Not built yet: the model bench (listed in ``signoff/pending``).
+     - c31 and c32 come from the fundamental at d1 and at RFOUT in 2.44 GHz transients of the whole circuit at five levels from -40 to -24 dBm, at the calibrated code.
+     - The model bench at every corner (the fit refuses a cubic residual above 0.2 dB), and the modelled IIP3 and P1dB in the datasheet and in ``make linearity``.
    * - The calibration tone compresses the amplifier
      - At 18 dB of S21 the -25 dBm tone is about 1 dB compressed at ff_cold.
      - medium
