@@ -23,15 +23,10 @@ LEVELS_DBM = (-40.0, -35.0, -30.0, -27.0, -24.0)
 STEP = 10e-12
 STOP = 30e-9
 SETTLE = 12e-9
-SOURCE_OHM = 50.0
-
-
-def emf_peak(dbm):
-    """Peak EMF that makes `dbm` available from a 50-ohm source."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (dbm / 10))
 
 
 def code_levels(code, vdd):
+    """Levels of the code pins, CODE3 to CODE0, for one code."""
     return {f"CODE{bit}": f"{vdd if code >> bit & 1 else 0:g}" for bit in range(4)}
 
 
@@ -57,7 +52,7 @@ def main():
 
     # drive the peak code at several levels
     print(f"model: 2.44 GHz transients at code {best}", file=sys.stderr, flush=True)
-    amplitudes = [emf_peak(dbm) for dbm in LEVELS_DBM]
+    amplitudes = [vamodel.emf_from_dbm(dbm) for dbm in LEVELS_DBM]
     fields.update(code_levels(best, vdd), STEP=f"{STEP:g}", STOP=f"{STOP:g}",
                   AMPLITUDES=" ".join(f"{a:.6g}" for a in amplitudes))
     deck = write_deck(root / "benches" / "model_tran.sp", folder, "model_tran.sp", fields)
