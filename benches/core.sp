@@ -15,8 +15,8 @@ XL2 vdda d2 coil l=4n
 * The levels are the bias block's operating point at each corner (whole circuit,
 * schematic), picked by the corner's supply and temperature. Any other supply
 * gets 0 V, so the row fails rather than run on a wrong bias.
-Bvb1 vb1_src 0 V = abs({vdd}-1.98) < 0.01 ? 0.9925 : (abs({vdd}-1.8) < 0.01 ? 1.0255 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0553 : 1.0097) : 0))
-Bvb2 vb2_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.3804 : (abs({vdd}-1.8) < 0.01 ? 1.4389 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4299 : 1.4506) : 0))
+Bvb1 vb1_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.0052 : (abs({vdd}-1.8) < 0.01 ? 1.0267 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0544 : 1.0711) : 0))
+Bvb2 vb2_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.3886 : (abs({vdd}-1.8) < 0.01 ? 1.4358 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4248 : 1.4877) : 0))
 Rvb1 vb1_src vb1 1k
 Rvb2 vb2_src vb2 1k
 

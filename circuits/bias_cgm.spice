@@ -10,10 +10,13 @@ XMid_p det_b det_en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as
 XMid_n det_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * beta multiplier, 20 uA
-* L = 1 for mirror accuracy; K = 4 sets gm = 1 / Rs at gm/ID near 10
-XMn1 nb nb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2 pb nb ns vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=4 as=4.32 pd=2 ps=10.2
-XRs ns vss vss sky130_fd_pr__res_high_po W=1 L=13.2
+* Mn1 is short, so its threshold sits about 80 mV above Mn2's at every
+* corner. That step is the larger part of the drop on Rs, and the current it
+* sets goes as 1/R rather than 1/(mu R^2), so cold mobility no longer cuts it
+* by a third. Rs is n+ diffusion, whose resistance falls at cold.
+XMn1 nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2 pb nb ns vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=8 as=8.64 pd=4 ps=19.2
+XRs ns vss vss sky130_fd_pr__res_generic_nd W=1 L=44.5
 XMp1 nb pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 XMp2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 
@@ -44,8 +47,8 @@ XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=5.8
 XMp_b2 vb2 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=12 as=12.58 pd=6 ps=19.16
 XMr2 vb2 vb2 r2 r2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XRl1_r2 r2 r1 sky130_fd_pr__res_generic_po W=1 L=5
-XRr1 r1 vss vss sky130_fd_pr__res_high_po W=1 L=11.5
-XRmix vd r1 vss sky130_fd_pr__res_high_po W=1 L=3
+XRr1 r1 vss vss sky130_fd_pr__res_high_po W=1 L=12.5
+XRmix vd r1 vss sky130_fd_pr__res_high_po W=1 L=6
 XMp_d vd pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=64 nf=16 ad=16 as=17.16 pd=8 ps=20.58
 XMd vd vd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=15 as=17.9 pd=3 ps=22.58
 
