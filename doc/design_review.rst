@@ -100,5 +100,5 @@ The plan was reviewed before design work by reading it against the specification
    * - The stack current and d1 drift at ss_cold
      - At ss_cold the first cut carried 1.71 mA against 2.50 mA at tt, with d1 at 0.42 V.
      - medium
-     - The M1 replica runs at M1's own Vds and d1's reference mixes a diode level into the IR drop, so d1 holds within 30 mV of 0.60 V. The reference current itself still falls at ss_cold, because a constant-gm bias holds gm rather than current.
-     - The project's rows stack_current and d1_level (oppoint bench). stack_current misses at ss_cold and stands in ``signoff/pending``.
+     - The M1 replica runs at M1's own Vds and d1's reference mixes a diode level into the IR drop, so d1 holds within 30 mV of 0.60 V. The beta multiplier's resistor is n+ diffusion, and its short Mn1 puts a threshold step across that resistor, so part of the reference current goes as 1/R and no longer falls with the cold mobility.
+     - The project's rows stack_current and d1_level (oppoint bench) at every corner, and the crossing record.

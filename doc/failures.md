@@ -59,9 +59,15 @@ The start-up pull-up was shortened from L = 10 um to 4 um and the injector widen
 ## The interstage tank sat low
 In an AC sweep of the whole circuit at code 8, the untrimmed tank at d1 peaked at 2.39 GHz at tt and at 2.28 GHz at ss_hot, and the same sweep over every code at ss_hot gave 14.8 dB at the best code and 14.0 dB at the calibrated code. Cc and Cg2 were cut from 22.3 and 27.4 um square to 21 and 25.6 um square, which keeps the divider and, in the same sweep, puts the d1 peak at 2.46 GHz at tt, 2.34 GHz at ss_hot and 2.56 GHz at ff_cold, above centre at tt so that the wiring of the drawn core moves it down. The estimated wire loads were raised at the same time (d1 50 fF, g2 30 fF, d2 60 fF) and Cfix cut from 6.7 to 5.5 um square to keep the load tank's range. The sparam bench gives S21 at the calibrated code of 17.6 dB at tt, 15.8 dB at ss_hot, 16.5 dB at ss_cold and 17.9 dB at ff_cold.
 
-## The stack current falls at ss_cold (open)
-The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner is needed. Gain, noise and start-up still meet their rows at ss_cold, because the constant-gm bias holds gm1 near its typical value.
+## The stack current fell at ss_cold
+Attempt 1. The first cut ran the M1 replica at Vds = Vgs while M1 sees about 0.55 V. The replica now sits under Mc1, a copy of M2 at M2's current density with a copy of the L1 drop, and over Rdeg, a copy of the input coil's DC drop, so M1 carries 12.1 to 12.7 times the replica's current at every corner. The stack current still falls to 1.71 mA at ss_cold against 2.45 mA at tt (2.37 mA at ss_hot, 2.41 mA at ff_cold), because the reference itself falls. The beta multiplier's current goes as 1/(mu R^2), and at -40 C with the high-resistance corner the replica branch carries 135 uA against 200 uA at tt. Mixing in a current with the opposite temperature drift (the current in Rmix, or a diode level over a poly resistor) was worked through with the operating points of every corner. Each such current also rises at ff_cold, where the resistor is low, so no mix holds all four corners within 10%. A reference whose current does not follow the resistor's process corner was needed.
 
+
+Attempt 2. The beta multiplier's resistor Rs was moved from res_high_po to n+ diffusion (res_generic_nd, 1 um wide), which has the narrowest corner spread of the kit's resistors. In ngspice it reads 4% low at ss_cold and 14% high at ss_hot against tt, where res_high_po reads 9.5% and 16% high. Every resistor of the kit moves the same way with the corner, so none cancels it outright. The oppoint bench gave 2.45 mA at tt, 2.39 mA at ss_hot, 2.02 mA at ss_cold and 2.41 mA at ff_cold, so ss_cold still missed, because the current still went as 1/(mu R^2).
+
+Attempt 3 (kept). Mn1 was shortened to 0.25 um (4 um wide) and Mn2 widened to 32 um at 1 um, with the diffusion Rs 44.5 um long. The short Mn1's threshold sits 80 to 85 mV above Mn2's at every corner, and that step is most of the voltage across Rs, so that share of the current goes as 1/R and does not follow the cold mobility. With more replica current at cold, d1 rose to 0.632 V at ff_cold, so Rmix was lengthened from 3 to 6 um and Rr1 from 11.5 to 12.5 um, and the IR drop now weighs more than the diode level. The oppoint bench on the extracted core gives 2.46 mA at tt, 2.32 mA at ss_hot, 2.35 mA at ss_cold and 2.63 mA at ff_cold, with d1 from 0.575 to 0.624 V. The M2 replica's own offset (+35 mV at ff_cold, -16 mV at ss_cold) leaves about 5 mV of margin at each end of the d1 window. Mn1 is now 1 um2 against 4 um2 before, so the reference current spreads more between mismatch samples.
+
+Note that signoff runs ngspice with `set ngbehavior=hsa`, and scratch decks for tuning the bias need the same line, because without it the current ratios at the corners came out different.
 ## A floating StrongARM tail dragged the hold
 With the pfet-input StrongARM the tail node floated between strobes and decayed through the input pair, and its Cgs coupling moved the floating vhold by up to 4 mV between strobes, while the sampled copy stayed on vdet. The tail is now held at VSS while the comparator is idle, so every strobe starts from the same state and its kick on vhold returns exactly at reset.
 
