@@ -1,0 +1,184 @@
+"""Level and trim sweeps of the LNA model."""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .bench import CODES, F_CENTER
+from .errors import MeasureError
+from .spicedata import read_wrdata
+from .tone import cubic_resample, dbm_from_peak, tone_amplitude
+from .vamodel import (COMMON_HZ, PARAMETER_NAMES, R_PORT, SETTLE_TIME_CONSTANTS,
+                      STEPS_PER_CYCLE, TONE_CYCLES, TWO_TONES, WINDOW_SAMPLES, deck_head,
+                      emf_from_dbm, model_card, run_deck)
+
+TRANSIENT_OPTIONS = ".options reltol=1e-6 vntol=1e-12 abstol=1e-15"
+# The time step follows the two-tone beat, and at reltol=1e-6 that leaves a floor
+# near -67 dBc in the IM3 bins of a linear model. reltol=1e-8 puts it near -93 dBc,
+# below the -72 dBc that a -50 dBm tone makes.
+TWO_TONE_OPTIONS = ".options reltol=1e-8 vntol=1e-14 abstol=1e-17"
+
+
+@dataclass(frozen=True)
+class TwoTone:
+    levels_dbm: tuple
+    fundamentals_dbm: tuple
+    products_dbm: tuple
+
+
+def read_model_params(path):
+    """The fitted parameters of one corner, with the calibrated code."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no model parameters (did the model bench run?)")
+    try:
+        params = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: not JSON ({error})") from None
+    if not isinstance(params, dict):
+        raise MeasureError(f"{path}: expected an object of parameters, got {type(params).__name__}")
+    code = params.get("code")
+    if isinstance(code, bool) or not isinstance(code, int):
+        raise MeasureError(f"{path}: the calibrated code is {code!r}, not an integer")
+    try:
+        model_card("lna_check", params, code)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    for key in PARAMETER_NAMES:
+        if key.startswith("f0") and params[key] <= 0:
+            raise MeasureError(f"{path}: {key} = {params[key]!r} is not a positive frequency")
+    return params
+
+
+def offset_centres(params, offset):
+    """The parameters with every trim centre f02_N scaled by (1 + offset)."""
+    if not -1 < offset < 1:
+        raise MeasureError(f"tank offset {offset:g} is outside -1..1")
+    scaled = dict(params)
+    for code in CODES:
+        scaled[f"f02_{code}"] = params[f"f02_{code}"] * (1 + offset)
+    return scaled
+
+
+def settle_time(params):
+    """Settling of the slowest code, with stage 2's Q tilted to each code's centre."""
+    slowest = 0.0
+    for code in CODES:
+        f02 = params[f"f02_{code}"]
+        q2 = params["q2"] * (f02 / F_CENTER) ** params["q2_tilt"]
+        slowest = max(slowest, q2 / (math.pi * f02))
+    return SETTLE_TIME_CONSTANTS * (params["q1"] / (math.pi * params["f01"]) + slowest)
+
+
+def tran_lines(step, start, stop, names, data_file, options=TRANSIENT_OPTIONS):
+    return [options, ".control", "set wr_singlescale", "set wr_vecnames",
+            f"tran {step:.6g} {stop * (1 + 1e-6):.12g} {start * (1 - 1e-3):.12g} {step:.6g}",
+            f"wrdata {data_file} " + " ".join(names), ".endc"]
+
+
+def two_tone_sweep(osdi, params, code, levels_dbm, folder):
+    """Fundamental and IM3 output powers at each level per tone, one copy of the model
+    a level, each taken over one common period of every tone."""
+    folder = Path(folder).resolve()
+    levels = [float(level) for level in levels_dbm]
+    f_low, f_high = TWO_TONES
+    period = 1 / COMMON_HZ
+    step = 1 / (STEPS_PER_CYCLE * (2 * f_high - f_low))
+    start = settle_time(params)
+    stop = start + period
+
+    # place two sources, a model and a load for each level
+    lines = deck_head("lna_model two-tone level sweep", osdi)
+    lines += model_card("lna_probe", params, code)
+    for index, level in enumerate(levels):
+        amplitude = emf_from_dbm(level)
+        lines += [f"Vlow{index} src{index} mid{index} 0 sin(0 {amplitude:.12g} {f_low:.12g})",
+                  f"Vhigh{index} mid{index} 0 0 sin(0 {amplitude:.12g} {f_high:.12g})",
+                  f"Rs{index} src{index} in{index} {R_PORT:g}",
+                  f"N{index} in{index} out{index} lna_probe",
+                  f"Rl{index} out{index} 0 {R_PORT:g}"]
+    names = [f"v(out{index})" for index in range(len(levels))]
+    lines += tran_lines(step, start, stop, names, "two_tone_sweep.dat", TWO_TONE_OPTIONS)
+    run_deck(folder, "model_two_tone_sweep", lines)
+    data = read_wrdata(folder / "two_tone_sweep.dat", names, single_scale=True)
+    time = data.scale
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"two_tone_sweep.dat: the record {time[0]:.6g}..{time[-1]:.6g} s "
+                           f"does not cover {start:.6g}..{stop:.6g} s")
+
+    # take the tone bins of each copy over the common period
+    uniform = start + np.arange(WINDOW_SAMPLES) * (period / WINDOW_SAMPLES)
+    bins = [int(round(f / COMMON_HZ)) for f in (f_low, f_high, 2 * f_low - f_high,
+                                                  2 * f_high - f_low)]
+    fundamentals, products = ([], []), ([], [])
+    for name in names:
+        spectrum = np.fft.rfft(cubic_resample(time, data[name], uniform)) * 2 / WINDOW_SAMPLES
+        low, high, im3_low, im3_high = (abs(spectrum[index]) for index in bins)
+        for side, (fundamental, product) in enumerate(((low, im3_low), (high, im3_high))):
+            fundamentals[side].append(dbm_from_peak(fundamental, R_PORT))
+            products[side].append(dbm_from_peak(product, R_PORT))
+    return TwoTone(levels_dbm=tuple(levels), fundamentals_dbm=tuple(map(tuple, fundamentals)),
+                   products_dbm=tuple(map(tuple, products)))
+
+
+def single_tone_sweep(osdi, params, code, levels_dbm, folder):
+    """Transducer gain at 2.44 GHz at each level, one copy of the model a level."""
+    folder = Path(folder).resolve()
+    levels = [float(level) for level in levels_dbm]
+    period = 1 / F_CENTER
+    start = settle_time(params)
+    stop = start + TONE_CYCLES * period
+
+    # place a source, a model and a load for each level
+    lines = deck_head("lna_model single-tone level sweep", osdi)
+    lines += model_card("lna_probe", params, code)
+    for index, level in enumerate(levels):
+        lines += [f"V{index} src{index} 0 0 sin(0 {emf_from_dbm(level):.12g} {F_CENTER:.12g})",
+                  f"Rs{index} src{index} in{index} {R_PORT:g}",
+                  f"N{index} in{index} out{index} lna_probe",
+                  f"Rl{index} out{index} 0 {R_PORT:g}"]
+    names = [f"v(out{index})" for index in range(len(levels))]
+    lines += tran_lines(period / STEPS_PER_CYCLE, start, stop, names, "single_tone_sweep.dat")
+    run_deck(folder, "model_single_tone_sweep", lines)
+    data = read_wrdata(folder / "single_tone_sweep.dat", names, single_scale=True)
+
+    # turn each copy's tone into a gain
+    gains = []
+    for level, name in zip(levels, names):
+        tone = tone_amplitude(data.scale, data[name], F_CENTER, start, min_cycles=TONE_CYCLES - 1)
+        gains.append(dbm_from_peak(tone.amplitude_v, R_PORT) - level)
+    return gains
+
+
+def code_tone_levels(osdi, params, p_dbm, folder, name="model_code_tones"):
+    """Output amplitude at 2.44 GHz of every code for one tone level, in dBV,
+    with each code a copy of the model in the same deck."""
+    folder = Path(folder).resolve()
+    period = 1 / F_CENTER
+    start = settle_time(params)
+    stop = start + TONE_CYCLES * period
+    amplitude = emf_from_dbm(p_dbm)
+
+    # place a source, a model and a load for each code
+    lines = deck_head("lna_model tone at every code", osdi)
+    for code in CODES:
+        lines += model_card(f"lna_c{code}", params, code)
+        lines += [f"V{code} src{code} 0 0 sin(0 {amplitude:.12g} {F_CENTER:.12g})",
+                  f"Rs{code} src{code} in{code} {R_PORT:g}",
+                  f"N{code} in{code} out{code} lna_c{code}",
+                  f"Rl{code} out{code} 0 {R_PORT:g}"]
+    names = [f"v(out{code})" for code in CODES]
+    lines += tran_lines(period / STEPS_PER_CYCLE, start, stop, names, f"{name}.dat")
+    run_deck(folder, name, lines)
+    data = read_wrdata(folder / f"{name}.dat", names, single_scale=True)
+
+    # take each code's tone
+    levels = []
+    for code_name in names:
+        tone = tone_amplitude(data.scale, data[code_name], F_CENTER, start,
+                              min_cycles=TONE_CYCLES - 1)
+        levels.append(20 * math.log10(tone.amplitude_v))
+    return levels
