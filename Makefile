@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all cosim gmid test flow layout layout-png signoff crossings mismatch clean
+.PHONY: all cosim gmid test flow layout layout-png signoff crossings mismatch linearity clean
 
 all: cosim layout
 
@@ -57,6 +57,11 @@ crossings: cosim
 mismatch: cosim
 	mkdir -p $(VERIFY)
 	set -o pipefail; signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5 --out $(VERIFY)/mismatch 2>&1 | tee $(VERIFY)/mismatch.log
+
+# model linearity and calibration over wide tank offsets, two corners at a time
+linearity: layout
+	mkdir -p $(VERIFY)/linearity
+	set -o pipefail; $(PYTHON) tools/linearity.py --out $(VERIFY)/linearity 2>&1 | tee $(VERIFY)/linearity/run.log
 
 test: cosim
 	$(PYTHON) -m pytest -v tests
