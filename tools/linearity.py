@@ -74,22 +74,23 @@ def run_bench(corner, folder, skip):
         say(corner, f"model bench not rerun, reading {params_path}")
         return read_model_params(params_path), "not rerun"
 
-    # clear the folder so that no earlier fit is read
+    # Clear the folder so that no earlier fit is read. signoff refuses an --out
+    # folder with files of its own, so the log goes beside it.
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log_path = folder.parent / "bench.log"
     say(corner, "model bench: " + " ".join(bench_command(corner, folder)))
     start = time.monotonic()
-    with open(folder / "bench.log", "w") as log:
+    with open(log_path, "w") as log:
         done = subprocess.run(bench_command(corner, folder), cwd=ROOT, stdout=log,
                               stderr=subprocess.STDOUT, check=False)
-    rows = [line for line in (folder / "bench.log").read_text().splitlines()
-            if line.startswith("row ")]
+    rows = [line for line in log_path.read_text().splitlines() if line.startswith("row ")]
     for row in rows:
         say(corner, row)
     if done.returncode != 0:
         raise MeasureError(f"the model bench at {corner} exited with {done.returncode} "
-                           f"(see {folder / 'bench.log'})")
+                           f"(see {log_path})")
     say(corner, f"model bench done in {time.monotonic() - start:.0f} s")
     return read_model_params(params_path), "; ".join(rows)
 
