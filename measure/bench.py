@@ -58,10 +58,10 @@ def write_deck(template, folder, name, fields):
 
 
 def run_ngspice(deck, log):
-    """Run a deck in its own folder. A non-zero exit, an error line or a library
+    """Run a deck in its own folder, by name so that a relative folder works. A non-zero exit, an error line or a library
     that failed to load makes the run worthless, so each raises."""
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=handle,
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)
     text = Path(log).read_text()
     bad = [line.strip() for line in text.splitlines()

@@ -100,3 +100,9 @@ The transistors' gain from the EMF to d1 falls from about 7.8 at code 0 to 6.4 a
 
 ## Later tone transients started from a wrong state
 The model bench's transient deck first ran its five tone levels one after another in one ngspice run. Only the first started from the operating point. Each later one started with s2 about 160 mV high and spent tens of ns recovering, so the gain of the stage from the EMF to d1 at -40 dBm came out 1% above its value at -35 dBm. The deck now resets the circuit before each level, and the gain falls monotonically with level at every corner.
+
+## The model ranks the codes one or two codes high
+In `make linearity` the model's best code at 2.44 GHz with no tank offset sat two codes above the transistors' calibrated code at every corner (6 against 4 at tt, 4 against 2 at ss_hot and ss_cold, 9 against 7 at ff_cold), and its gain against code is flatter (14.96 dB against 13.73 dB at code 15 at tt). The transistors' stage 1 loses gain as the code rises, and the model's stage 1 is the calibrated code's, so the model's S21 at 2.44 GHz is up to 1.3 dB high at the top codes. Fitting stage 2 over a fixed band around 2.44 GHz fitted stage 2 itself to 0.1 dB but left the ranking as it was, and dividing each code's output by the calibrated code's d1 gave responses that were no longer tanks. The model stays as it is, with its peak gain compared at the calibrated code, and the offset table of `make linearity` is read with the transistors near -4% rather than at 0%.
+
+## IM3 of the model was buried in ngspice's own error
+The first two-tone sweep of the model gave an IM3 slope of 2.1 at -50 dBm. At reltol = 1e-6 the time-step control follows the two-tone beat and put products of -67 to -77 dBc into the IM3 bins even for a linear model. The sweep runs at reltol = 1e-8 (a floor near -93 dBc), and the slope is 2.97 to 3.04 from -50 dBm.
