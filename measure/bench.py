@@ -58,8 +58,9 @@ def write_deck(template, folder, name, fields):
 
 
 def run_ngspice(deck, log):
-    """Run a deck in its own folder, by name so that a relative folder works. A non-zero exit, an error line or a library
-    that failed to load makes the run worthless, so each raises."""
+    """Run a deck in its own folder, named relative to it. A non-zero exit, an
+    error line or a library that failed to load makes the run worthless, so
+    each raises."""
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)
