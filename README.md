@@ -80,31 +80,6 @@ The drawn core has its own sign-off, signoff/lna_core.toml, with DRC, LVS, extra
 
 `bash .ci/run` installs what it uses, builds, runs the tests and signs off every configuration in `signoff/`, as CI does.
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| RFIN | in | 50 ohm RF input, the source of M1 |
-| RFOUT | out | 50 ohm RF output, through the series match capacitor |
-| VDD_PKG | supply | package supply, 1.62 to 1.98 V, through the 1 nH bond wire |
-| VSS | supply | ground |
-| EN | in | enables the bias; its rise starts the calibration |
-| CLK | in | 50 MHz calibration clock, used by the logic only |
-| DONE | out | high once the calibrated code is applied |
-
-The analog top level, circuits/arbtunedlna.spice, meets the logic at these pins. Each logic output enters through a kit buffer (sky130_fd_sc_hd__buf_2), and each return leaves through a kit inverter (sky130_fd_sc_hd__inv_1), so it arrives at the logic active low.
-
-| Pin | Direction | Function |
-|---|---|---|
-| code3 to code0 | from logic | trim code of the load tank bank, 8 while in reset |
-| det_en | from logic | enables the detector and its bias current |
-| strobe | from logic | clocks the StrongARM comparator, one cycle for each code |
-| upd | from logic | closes the hold switch (during the settle wait and after each accepted code) |
-| better_n | to logic | low when the detector exceeded the held level by the threshold at the last strobe |
-| ready_n | to logic | low once vb1, and so the stack current, is near its final level |
-
-EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the supply ramps with EN high, EN must then be pulsed low to restart the calibration, because ready shows only that the bias current is up.
-
 ## Blocks
 
 | Block | File | Function |
@@ -121,6 +96,7 @@ EN must stay low until VDD_PKG has settled between 1.62 and 1.98 V. If the suppl
 | Top | circuits/arbtunedlna.spice | the blocks, the passives and the kit buffers and inverters at the logic pins |
 | Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
 | Co-simulation shim | cosim/cal_shim.cpp | loads the Verilator model of rtl/cal_cosim.v into d_cosim |
+| Model | model/lna.va | Verilog-A model of the two tanks with their cubic terms, fitted by benches/model.py and simulated through OSDI |
 
 Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make gmid` (tools/gmid.py), with the plot in doc/gmid.png.
 
@@ -129,10 +105,6 @@ Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make 
 layout/lna_core.py draws lna_core with gdstk (`make layout`), and `make layout-png` renders doc/lna_core_layout.png from it. The cell is 346 um by 316 um. The bypass and decoupling MIMs share one met3 plate on VSS along the bottom. M1 (12 fingers) sits in a VSS guard ring, M2 (24 fingers) in a deep n-well tied to VDDA with its isolated p-well on s2, and the trim bank is a 4 x 4 array of unit MIMs (15 units and a dummy with both plates on d2) with the 8-unit bit spread over the array and each unit's switch beside it. Every port is labelled on metal in the top cell. Every whole-circuit bench of signoff/arbtunedlna.toml simulates the core as Magic extracts it (capacitance only), so the core's schematics carry no estimated wire loads. Note that Magic's extraction counts met4 over met3 inside every MIM, about 4% more than the MIM's own capacitance, and the untrimmed interstage tank is centred for that.
 
 ![lna_core layout](doc/lna_core_layout.png)
-
-## Calibration
-
-The logic is held in reset while EN or ready is low, with code 8 applied. ready rises once vb1, the gate level of the input device, is within a few percent of its final level. Once EN and ready are both high, the logic tracks the detector on the hold capacitor for 4 cycles while the stack current settles. Then for each code from 0 to 15 it applies the code, strobes the comparator and, when the detector exceeds the held level by the threshold (always for code 0), updates the hold and records the code. It then applies the best code, raises DONE and drops det_en. DONE rises 55 or 56 cycles after ready, depending on its phase to CLK (1.20 us after EN at ss_hot and ss_cold in the sign-off run above).
 
 ## Benches
 
@@ -148,6 +120,7 @@ The logic is held in reset while EN or ready is low, with code 8 applied. ready 
 | threshold | command | twelve mismatch copies of the comparator against a staircase, the detector on a tone at each code's level, supply steps at leads of 2 to 10 ns and ripple, AC of every code, at 1.62 and 1.98 V | h_mv, sigma_mv, e and its terms, slope_mv_db, h_margin_mv, loss_bound_db, levels and overdrives |
 | det_idle | deck | detector and comparator on their own supply pin, enabled and idle | currents |
 | cal | command | AC of every code, then the whole circuit with the logic in d_cosim, supply ripple and a 30 mV step before the peak code's strobe, on the same mismatch sample | done_us, loss_db, tone_gain_db, step_lead_ns |
+| model | command | AC of every code with d1 probed, 2.44 GHz transients at five levels, the fit, then the Verilog-A model in ngspice through OSDI | peak_error_db, peak_s21_db, fitted parameters, iip3_dbm, p1db_dbm |
 | core | deck and post | AC of the drawn core alone with its lumped coils, bias pins fed through 1 kohm (signoff/lna_core.toml) | s21_db |
 | logic | command | Verilator self-checking bench and Icarus reset test | failures, unknown_outputs |
 | flow | command | the stock OpenROAD flow on the logic, slow and fast corners | flow slacks and violations |
@@ -162,6 +135,7 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 |---|---|
 | `make crossings` | sparam, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
 | `make mismatch` | 30 fixed-seed mismatch samples of the cal bench at ss_cold |
+| `make linearity` | the model bench at every corner, then two-tone IIP3 and P1dB over input level and the calibration search across tank offsets of -15% to +15%, from the model alone |
 
 ## Open items
 
