@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Threshold budget: detector slope, comparator threshold and spread, decision errors."""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -21,6 +22,8 @@ CODE_PERIOD = 60e-9
 CODES_BETWEEN_UPDATES = 15
 STROBES = 6
 STEP_LEADS_NS = (2, 3, 5, 10)
+STEP_DIRECTIONS = ("down", "up")
+HOLD_BEFORE = 0.3e-9
 STAIR_START_MV = -2.0
 STAIR_STEP_MV = 1.0
 STAIR_FIRST_STROBE = 210e-9
@@ -62,16 +65,30 @@ def strobe_times(data, vdd, count):
 
 
 def lead(data, time):
-    """vdet less the held level at a strobe: what the comparator is asked."""
-    return at(data, "v(vdet)", time) - at(data, "v(xcmp.vhold)", time - 0.3e-9)
+    return threshold.strobe_lead(data.scale, data["v(vdet)"], data["v(xcmp.vhold)"], time,
+                                 HOLD_BEFORE)
+
+
+def step_residues(folder, stems, reference, strobe):
+    """Residue of each step run at the strobe, against the undisturbed lead there."""
+    residues = {}
+    for direction, stem in stems.items():
+        for lead_ns in STEP_LEADS_NS:
+            run = read_wrdata(folder / f"{stem}_{lead_ns}.dat", SHORT, single_scale=True)
+            residues[(direction, lead_ns)] = lead(run, strobe) - reference
+    return residues
+
+
+def ac_sweeps(folder, root, fields):
+    print("threshold: AC of every code, whole circuit", file=sys.stderr, flush=True)
+    deck = write_deck(root / "benches" / "threshold_ac.sp", folder, "threshold_ac.sp", fields)
+    run_ngspice(deck, folder / "threshold_ac.log")
+    return read_codes(folder, "tac", ["v(rfout)", "v(xdut.d2)"], ["v(rfout)", "v(xdut.d2)"])
 
 
 def tone_level(folder, root, fields):
     """Tone amplitude at d2 at the detector's peak code, and the peak-code offset."""
-    print("threshold: AC of every code, whole circuit", file=sys.stderr, flush=True)
-    deck = write_deck(root / "benches" / "threshold_ac.sp", folder, "threshold_ac.sp", fields)
-    run_ngspice(deck, folder / "threshold_ac.log")
-    sweeps = read_codes(folder, "tac", ["v(rfout)", "v(xdut.d2)"], ["v(rfout)", "v(xdut.d2)"])
+    sweeps = ac_sweeps(folder, root, fields)
     d2 = [abs(complex(sweep["v(xdut.d2)"][0])) for sweep in sweeps]
     s21 = [float(sparam.db(2 * sweep["v(rfout)"][0] / TONE_EMF)) for sweep in sweeps]
     peak = int(np.argmax(d2))
@@ -116,11 +133,11 @@ def detector_run(folder, root, fields, vdd):
 
     # supply step and ripple, against the undisturbed run
     reference = {index: lead(base, strobes[index]) for index in range(STROBES)}
-    steps = []
-    for lead_ns in STEP_LEADS_NS:
-        run = read_wrdata(folder / f"det_step_{lead_ns}.dat", SHORT, single_scale=True)
-        steps.append(lead(run, strobes[PEAK]) - reference[PEAK])
-        emit(f"e_step_{lead_ns}ns_mv", 1e3 * steps[-1])
+    steps = step_residues(folder, {"down": "det_step", "up": "det_up"}, reference[PEAK],
+                          strobes[PEAK])
+    for (direction, lead_ns), value in steps.items():
+        emit(f"e_step_{lead_ns}ns_mv" if direction == "down" else f"e_step_up_{lead_ns}ns_mv",
+             1e3 * value)
     ripple_run = read_wrdata(folder / "det_ripple.dat", SHORT, single_scale=True)
     ripple = max((lead(ripple_run, strobes[index]) - reference[index]
                   for index in range(AFTER_RISE, STROBES)), key=abs)
@@ -154,7 +171,7 @@ def detector_run(folder, root, fields, vdd):
     emit("vdet_supply_mv", 1e3 * abs(other_level - level[PEAK]))
 
     errors = {"residue": max(residue.values(), key=abs), "hold_capture": captured - level[PEAK],
-              "droop": droop, "kick": kick, "supply_step": max(steps, key=abs),
+              "droop": droop, "kick": kick, "supply_step": threshold.worst_residue(steps)[1],
               "ripple": ripple}
     return level[PEAK], slope, errors
 
@@ -191,6 +208,38 @@ def spread_run(folder, root, fields, vdd, level):
     return float(np.mean(trips)), threshold.offset_sigma_mv(trips), captured
 
 
+def every_code(folder, root, fields, vdd):
+    """Supply steps of both directions before the strobe, at each code's tone level."""
+    d2 = [abs(complex(sweep["v(xdut.d2)"][0])) for sweep in ac_sweeps(folder, root, fields)]
+    records = []
+    for code in CODES:
+        print(f"threshold: supply steps at code {code}, d2 {1e3 * d2[code]:.1f} mV",
+              file=sys.stderr, flush=True)
+        place = folder / f"code_{code}"
+        place.mkdir(exist_ok=True)
+        deck = write_deck(root / "benches" / "threshold_step.sp", place, "threshold_step.sp",
+                          dict(fields, AMP=f"{d2[code]:.6f}"))
+        run_ngspice(deck, place / "threshold_step.log")
+        base = read_wrdata(place / "det_base.dat", SHORT, single_scale=True)
+        strobe = strobe_times(base, vdd, PEAK + 1)[PEAK]
+        steps = step_residues(place, {"down": "det_down", "up": "det_up"}, lead(base, strobe),
+                              strobe)
+        for (direction, lead_ns), value in steps.items():
+            emit(f"{direction}_code{code}_{lead_ns}ns_mv", 1e3 * value)
+            records.append((code, lead_ns, direction, 1e3 * value))
+        key, value = threshold.worst_residue(steps)
+        emit(f"worst_code{code}_mv", 1e3 * value)
+
+    # table for the summary over corners
+    with open(folder / "steps.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "lead_ns", "direction", "residue_mv"])
+        writer.writerows(records)
+    emit("peak_code", int(np.argmax(d2)))
+    emit("worst_mv", threshold.worst_residue(
+        {(code, lead_ns, direction): value for code, lead_ns, direction, value in records})[1])
+
+
 def main():
     folder = run_dir()
     root = project_root()
@@ -200,6 +249,13 @@ def main():
     fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
               "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root,
               "VDD_OTHER": other}
+
+    # The sweep over every code runs outside CI and leaves the budget to the CI bench.
+    if sys.argv[1:] == ["--every-code"]:
+        every_code(folder, root, fields, vdd)
+        return
+    if sys.argv[1:]:
+        raise MeasureError(f"unknown arguments {sys.argv[1:]}: only --every-code is known")
 
     amplitude, peak_code, offset_db = tone_level(folder, root, fields)
     level, slope, errors = detector_run(folder, root, dict(fields, AMP=f"{amplitude:.6f}"), vdd)

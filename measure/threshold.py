@@ -85,3 +85,47 @@ def budget(h_mv, sigma_mv, error_mv, slope_mv_db, offset_db):
     if not (math.isfinite(margin) and math.isfinite(bound)):
         raise MeasureError("the budget is not finite")
     return margin, bound
+
+
+def strobe_lead(t, vdet, vhold, strobe, hold_before):
+    """vdet less the held level just before a strobe: what the comparator is asked."""
+    t = checks.real_array("time", t, min_len=2)
+    vdet = checks.real_array("vdet", vdet, min_len=2)
+    vhold = checks.real_array("vhold", vhold, min_len=2)
+    checks.same_length(time=t, vdet=vdet, vhold=vhold)
+    strobe = checks.real_number("strobe", strobe)
+    if not (t[0] <= strobe - hold_before and strobe <= t[-1]):
+        raise MeasureError(f"strobe at {strobe:.4g} s lies outside the run "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    return float(np.interp(strobe, t, vdet) - np.interp(strobe - hold_before, t, vhold))
+
+
+def worst_residue(residues):
+    """Key and value of the residue of largest magnitude; the first wins a tie."""
+    if not residues:
+        raise MeasureError("no residues given")
+    worst = None
+    for key, value in residues.items():
+        checks.real_number(f"residue {key}", value)
+        if worst is None or abs(value) > abs(worst[1]):
+            worst = (key, float(value))
+    return worst
+
+
+def worst_per_case(records):
+    """Worst residue over the corners of each (code, lead, direction).
+    records holds (corner, code, lead_ns, direction, residue_mv) rows."""
+    table = {}
+    for record in records:
+        if len(record) != 5:
+            raise MeasureError(f"a residue record needs 5 fields, got {record!r}")
+        corner, code, lead_ns, direction, residue = record
+        if direction not in ("up", "down"):
+            raise MeasureError(f"direction {direction!r} is neither up nor down")
+        checks.real_number("residue", residue)
+        case = (int(code), float(lead_ns), direction)
+        if case not in table or abs(residue) > abs(table[case][1]):
+            table[case] = (corner, float(residue))
+    if not table:
+        raise MeasureError("no residue records given")
+    return table

@@ -161,3 +161,65 @@ def test_bench_lead_is_vdet_less_the_hold():
     swapped = WrData("synthetic", t, {"v(vdet)": data["v(xcmp.vhold)"],
                                        "v(xcmp.vhold)": data["v(vdet)"]})
     assert bench.lead(swapped, 5e-9) == pytest.approx(-0.012)
+
+
+# supply-step residues
+
+def test_strobe_lead_reads_the_hold_just_before_the_strobe():
+    t = np.linspace(0, 10e-9, 1001)
+    vdet = np.full_like(t, 0.300)
+    vhold = np.where(t < 5e-9, 0.280, 0.340)
+    lead = threshold.strobe_lead(t, vdet, vhold, 5.2e-9, 0.3e-9)
+    print("lead", lead)
+    assert lead == pytest.approx(0.020, abs=1e-6)
+    swapped = threshold.strobe_lead(t, vhold, vdet, 5.2e-9, 0.3e-9)
+    assert swapped == pytest.approx(0.040, abs=1e-6)
+
+
+def test_strobe_lead_refuses_a_strobe_outside_the_run_and_garbled_input():
+    t = np.linspace(0, 10e-9, 11)
+    level = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        threshold.strobe_lead(t, level, level, 12e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        threshold.strobe_lead(t, level[:-1], level, 5e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        threshold.strobe_lead(t, np.full_like(t, np.nan), level, 5e-9, 0.3e-9)
+
+
+def test_worst_residue_in_both_orders():
+    down_first = {("down", 2): -3.2e-3, ("up", 2): 4.1e-3}
+    up_first = {("up", 2): 4.1e-3, ("down", 2): -3.2e-3}
+    assert threshold.worst_residue(down_first) == (("up", 2), 4.1e-3)
+    assert threshold.worst_residue(up_first) == (("up", 2), 4.1e-3)
+    negative = {("up", 3): 1.0e-3, ("down", 3): -2.5e-3}
+    assert threshold.worst_residue(negative) == (("down", 3), -2.5e-3)
+    assert threshold.worst_residue(dict(reversed(negative.items()))) == (("down", 3), -2.5e-3)
+
+
+def test_worst_residue_refuses_empty_and_garbled_input():
+    with pytest.raises(MeasureError):
+        threshold.worst_residue({})
+    with pytest.raises(MeasureError):
+        threshold.worst_residue({("up", 2): float("nan")})
+    with pytest.raises(MeasureError):
+        threshold.worst_residue({("up", 2): "3 mV"})
+
+
+def test_worst_per_case_over_corners_in_both_orders():
+    records = [("tt", 4, 2, "up", 2.0), ("ss_hot", 4, 2, "up", -3.5), ("tt", 4, 2, "down", -1.0),
+               ("ff_cold", 4, 2, "down", 0.5)]
+    for rows in (records, list(reversed(records))):
+        table = threshold.worst_per_case(rows)
+        print("worst", table)
+        assert table[(4, 2.0, "up")] == ("ss_hot", -3.5)
+        assert table[(4, 2.0, "down")] == ("tt", -1.0)
+
+
+def test_worst_per_case_refuses_a_bad_direction_or_a_short_record():
+    with pytest.raises(MeasureError):
+        threshold.worst_per_case([("tt", 4, 2, "sideways", 1.0)])
+    with pytest.raises(MeasureError):
+        threshold.worst_per_case([("tt", 4, 2, 1.0)])
+    with pytest.raises(MeasureError):
+        threshold.worst_per_case([])

@@ -1,0 +1,36 @@
+* Supply steps of both directions before the strobe, one code's tone level
+
+* models and cells (paths filled in by benches/threshold.py)
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/passives.spice
+
+* tone amplitude at d2 (V)
+.param amp=@AMP@
+.include @ROOT@/benches/threshold_tone.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+save v(vdet) v(xcmp.vhold) v(strobe)
+
+* sequence without disturbance, up to the strobe at 310 ns
+tran 20p 315n 0 20p
+wrdata det_base.dat v(vdet) v(xcmp.vhold) v(strobe)
+
+* 30 mV supply step down, then up, 2 to 10 ns before that strobe
+foreach lead 2 3 5 10
+  alterparam tstep = {310e-9 - $lead*1e-9}
+  alterparam step = -30m
+  reset
+  tran 20p 315n 0 20p
+  wrdata det_down_{$lead}.dat v(vdet) v(xcmp.vhold) v(strobe)
+  alterparam step = 30m
+  reset
+  tran 20p 315n 0 20p
+  wrdata det_up_{$lead}.dat v(vdet) v(xcmp.vhold) v(strobe)
+end
+.endc
+.end
