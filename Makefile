@@ -3,7 +3,10 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all cosim gmid test flow layout layout-png signoff crossings mismatch clean
+# commit of the tree that runs a record, marked when the tree has changes
+TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)
+
+.PHONY: all cosim gmid test flow layout layout-png signoff crossings upstep mismatch clean
 
 all: cosim layout
 
@@ -53,6 +56,15 @@ crossings: cosim
 	mkdir -p $(VERIFY)
 	-set -o pipefail; signoff sim verify/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out $(VERIFY)/crossings 2>&1 | tee $(VERIFY)/crossings.log
 	set -o pipefail; signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0 --out $(VERIFY)/tone35 2>&1 | tee $(VERIFY)/tone35.log
+
+UPSTEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+upstep: cosim layout
+	mkdir -p $(VERIFY)
+	set -o pipefail; command="signoff sim verify/upstep.toml upstep --corner $(UPSTEP_CORNERS) -j 2 --out $(VERIFY)/upstep"; \
+	echo "$$command (commit $(TREE))" | tee $(VERIFY)/upstep.log; \
+	$$command 2>&1 | tee -a $(VERIFY)/upstep.log
+	set -o pipefail; $(PYTHON) tools/upstep_table.py $(VERIFY)/upstep $(UPSTEP_CORNERS) 2>&1 | tee $(VERIFY)/upstep_worst.log
 
 mismatch: cosim
 	mkdir -p $(VERIFY)
