@@ -6,7 +6,7 @@ SHELL := /bin/bash
 # commit of the tree that runs a record, marked when the tree has changes
 TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)
 
-.PHONY: all cosim gmid test flow layout layout-png signoff crossings upstep mismatch clean
+.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch clean FORCE
 
 all: cosim layout
 
@@ -42,6 +42,31 @@ build/lna_core.gds: layout/lna_core.py
 # layout plot (committed, regenerated here)
 layout-png: build/lna_core.gds
 	$(PYTHON) tools/layout_png.py build/lna_core.gds doc/lna_core_layout.png
+
+# datasheet plots (committed, regenerated here from sign-off runs)
+# Each run is recorded beside its folder with its command, corner and the
+# commit of the tree that ran it, because the plots print that in their footers.
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_RUNS := sparam_tt noise_tt noise_ss_hot noise_ss_cold noise_ff_cold cal_tt
+bench_of = $(firstword $(subst _, ,$(1)))
+corner_of = $(patsubst $(call bench_of,$(1))_%,%,$(1))
+
+datasheet-plots: cosim layout
+	$(MAKE) -j $(DATASHEET_JOBS) $(DATASHEET_RUNS:%=$(DATASHEET)/%.run)
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET) doc/plots
+
+$(DATASHEET)/%.run: FORCE
+	mkdir -p $(DATASHEET)
+	rm -f $@
+	command="signoff sim signoff/arbtunedlna.toml $(call bench_of,$*) --corner $(call corner_of,$*)$(if $(filter cal,$(call bench_of,$*)), --samples 0) --out $(DATASHEET)/$*"; \
+	tree="$(TREE)"; \
+	echo "$$command"; \
+	$$command > $(DATASHEET)/$*.log 2>&1; status=$$?; \
+	printf 'command = %s\ncorner = %s\ncommit = %s\nexit = %s\n' "$$command" "$(call corner_of,$*)" "$$tree" "$$status" > $@; \
+	tail -n 3 $(DATASHEET)/$*.log
+
+FORCE:
 
 # calibration logic through the stock flow
 flow:

@@ -1,0 +1,152 @@
+"""Tests of the datasheet plots' readers."""
+
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent)]
+
+from measure import MeasureError  # noqa: E402
+
+
+def load_plots():
+    spec = importlib.util.spec_from_file_location("datasheet_plots",
+                                                  HERE.parent / "tools" / "datasheet_plots.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+plots = load_plots()
+
+RECORD = ("command = signoff sim signoff/arbtunedlna.toml sparam --corner tt "
+          "--out build/datasheet/sparam_tt\ncorner = tt\ncommit = 04de912\nexit = 0\n")
+
+
+def write_run(base, record=RECORD, folder=True):
+    (base / "sparam_tt.run").write_text(record)
+    if folder:
+        (base / "sparam_tt" / "spec" / "sparam" / "tt").mkdir(parents=True)
+
+
+# run records
+
+def test_record_gives_command_corner_commit_and_folder(tmp_path):
+    write_run(tmp_path)
+    run = plots.read_run(tmp_path, "sparam_tt")
+    print("footer:", run.footer())
+    assert run.bench == "sparam" and run.corner == "tt" and run.commit == "04de912"
+    assert run.folder == tmp_path / "sparam_tt" / "spec" / "sparam" / "tt"
+    assert "signoff sim" in run.footer() and "04de912" in run.footer()
+
+
+def test_record_of_a_dirty_tree_keeps_its_mark(tmp_path):
+    write_run(tmp_path, RECORD.replace("04de912", "04de912+changes"))
+    assert plots.read_run(tmp_path, "sparam_tt").commit == "04de912+changes"
+
+
+def test_missing_record_or_folder_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        plots.read_run(tmp_path, "sparam_tt")
+    write_run(tmp_path, folder=False)
+    with pytest.raises(MeasureError, match="no run folder"):
+        plots.read_run(tmp_path, "sparam_tt")
+
+
+@pytest.mark.parametrize("record, message", [
+    (RECORD.replace("exit = 0", "exit = 1"), "exited with 1"),
+    (RECORD.replace("commit = 04de912\n", ""), "no commit"),
+    (RECORD.replace("commit = 04de912", "commit = unknown"), "not a hash"),
+    (RECORD.replace("corner = tt", "corner = ss_hot"), "names no bench"),
+    (RECORD + "garbage\n", "unreadable line"),
+])
+def test_garbled_record_fails(tmp_path, record, message):
+    write_run(tmp_path, record)
+    with pytest.raises(MeasureError, match=message):
+        plots.read_run(tmp_path, "sparam_tt")
+
+
+# S-parameter files
+
+def test_sparam_reader_known_answer(tmp_path):
+    write_run(tmp_path)
+    run = plots.read_run(tmp_path, "sparam_tt")
+    freq = np.array([1e9, 2.44e9, 5e9])
+    for code in range(16):
+        # v(rfin) = 0.55 makes S11 = 0.1 (-20 dB), v(rfout) = 2.5 makes S21 = 5 (13.98 dB)
+        rows = [f"{f:.6e} 0.55 0.0 {2.5 + 0.1 * code:.6e} 0.0" for f in freq]
+        (run.folder / f"fwd_{code}.dat").write_text(
+            "frequency v(rfin) v(rfin) v(rfout) v(rfout)\n" + "\n".join(rows) + "\n")
+    got_freq, s21, s11 = plots.read_sparam(run)
+    print("S21 of code 0:", s21[0])
+    assert got_freq == pytest.approx(freq)
+    assert s21[0] == pytest.approx(20 * np.log10(5.0), abs=1e-6)
+    assert s21[15][1] > s21[0][1]
+    assert s11 == pytest.approx(np.full((16, 3), -20.0), abs=1e-6)
+
+
+def test_sparam_reader_refuses_a_missing_or_garbled_file(tmp_path):
+    write_run(tmp_path)
+    run = plots.read_run(tmp_path, "sparam_tt")
+    with pytest.raises(MeasureError, match="fwd_0.dat"):
+        plots.read_sparam(run)
+    (run.folder / "fwd_0.dat").write_text("frequency v(rfin) v(rfin) v(rfout) v(rfout)\n1e9 x 0 1 0\n")
+    with pytest.raises(MeasureError, match="non-numeric"):
+        plots.read_sparam(run)
+
+
+# model against transistors
+
+MODEL_HEADER = "freq_hz,code,s21_db_transistors,s21_db_model\n"
+
+
+def test_model_reader_groups_codes_and_sorts_frequency(tmp_path):
+    path = tmp_path / "model_s21.csv"
+    path.write_text(MODEL_HEADER + "2.44e9,3,18.0,17.6\n2.40e9,3,17.5,17.2\n"
+                    "2.40e9,7,16.0,16.4\n2.44e9,7,16.8,16.9\n")
+    curves = plots.read_model_s21(path)
+    print("codes:", sorted(curves))
+    assert sorted(curves) == [3, 7]
+    freq, transistors, model = curves[3]
+    assert freq == pytest.approx([2.40e9, 2.44e9])
+    assert transistors == pytest.approx([17.5, 18.0])
+    assert model == pytest.approx([17.2, 17.6])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("freq_hz,code,s21_db_model,s21_db_transistors\n2.4e9,3,1,2\n2.44e9,3,1,2\n", "columns"),
+    (MODEL_HEADER, "no rows"),
+    (MODEL_HEADER + "2.4e9,3,17.0\n", "unreadable row"),
+    (MODEL_HEADER + "2.4e9,3,17.0,abc\n", "unreadable row"),
+    (MODEL_HEADER + "2.4e9,16,17.0,17.1\n2.44e9,16,17.0,17.1\n", "outside"),
+    (MODEL_HEADER + "2.4e9,3,17.0,17.1\n", "single frequency"),
+    (MODEL_HEADER + "2.4e9,3,nan,17.1\n2.44e9,3,17.0,17.1\n", "non-finite"),
+])
+def test_model_reader_refuses_garbled_files(tmp_path, text, message):
+    path = tmp_path / "model_s21.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        plots.read_model_s21(path)
+
+
+def test_model_reader_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        plots.read_model_s21(tmp_path / "model_s21.csv")
+
+
+def test_model_plot_is_small(tmp_path):
+    folder = tmp_path / "model_tt" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    rows = [f"{f:.6e},{code},{18 - abs(code - 5) * 0.3:.3f},{17.8 - abs(code - 5) * 0.3:.3f}"
+            for code in range(16) for f in np.linspace(2.3e9, 2.6e9, 7)]
+    (folder / "model_s21.csv").write_text(MODEL_HEADER + "\n".join(rows) + "\n")
+    (tmp_path / "model_tt.run").write_text(
+        RECORD.replace("sparam --corner tt --out build/datasheet/sparam_tt",
+                       "model --corner tt --out build/datasheet/model_tt"))
+    png = tmp_path / "plots" / "model_s21.png"
+    plots.plot_model(plots.read_run(tmp_path, "model_tt"), png)
+    assert png.stat().st_size < 100 * 1024
