@@ -60,10 +60,25 @@ def main():
                  for direction in ("up", "down") for lead in leads]
         print(f"| {code} | " + " | ".join(cells) + " |")
 
+    # worst of each code and direction over the leads and corners
+    print()
+    print("| code | up (mV) | lead, corner | down (mV) | lead, corner |")
+    print("|---|---|---|---|---|")
+    for code in CODES:
+        cells = []
+        for direction in ("up", "down"):
+            case, value = threshold.worst_residue(
+                {case: entry[1] for case, entry in table.items()
+                 if case[0] == code and case[2] == direction})
+            cells += [f"{value:+.2f}", f"{case[1]:g} ns, {table[case][0]}"]
+        print(f"| {code} | " + " | ".join(cells) + " |")
+
     # worst of each direction, and where
+    print()
     for direction in ("up", "down"):
-        cases = {case: value for case, value in table.items() if case[2] == direction}
-        (code, lead, _), (corner, value) = max(cases.items(), key=lambda item: abs(item[1][1]))
+        (code, lead, _), value = threshold.worst_residue(
+            {case: entry[1] for case, entry in table.items() if case[2] == direction})
+        corner = table[(code, lead, direction)][0]
         print(f"worst {direction}: {value:+.2f} mV at code {code}, lead {lead:g} ns, {corner}")
 
 
