@@ -99,6 +99,17 @@ def test_sparam_reader_refuses_a_missing_or_garbled_file(tmp_path):
         plots.read_sparam(run)
 
 
+def test_noise_and_cal_readers_refuse_an_empty_run_folder(tmp_path):
+    write_run(tmp_path)
+    run = plots.read_run(tmp_path, "sparam_tt")
+    with pytest.raises(MeasureError, match="run.sp"):
+        plots.read_noise(run)
+    with pytest.raises(MeasureError, match="header.spice"):
+        plots.header_vdd(run)
+    with pytest.raises(MeasureError, match="cal_tran.dat"):
+        plots.read_cal(run, 1.8)
+
+
 # model against transistors
 
 MODEL_HEADER = "freq_hz,code,s21_db_transistors,s21_db_model\n"

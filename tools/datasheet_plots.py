@@ -140,7 +140,7 @@ def read_cal(run, vdd):
         raise MeasureError(f"{run.folder / 'cal_tran.dat'}: DONE never rose")
     return {"time": data.scale, "code": code, "vdet": data["v(xdut.vdet)"],
             "vhold": data["v(xdut.xcmp.vhold)"], "strobe": data["v(strobe)"] > vdd / 2,
-            "done": done, "enable": data["v(en)"] > vdd / 2}
+            "done": done}
 
 
 def header_vdd(run):

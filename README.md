@@ -145,7 +145,7 @@ The logic is held in reset while EN or ready is low, with code 8 applied. ready 
 | startup | deck and post | EN edge, and a supply ramp with EN high | settle_ns, stack_ma, quiet_dbv |
 | power | deck and post | 1 us transient with the logic pins in the done state | rx_mw |
 | cmp_threshold | deck | the comparator and hold alone, against a 2 mV staircase | h_mv |
-| threshold | command | twelve mismatch copies of the comparator against a staircase, the detector on a tone at each code's level, supply steps at leads of 2 to 10 ns and ripple, AC of every code, at 1.62 and 1.98 V | h_mv, sigma_mv, e and its terms, slope_mv_db, h_margin_mv, loss_bound_db, levels and overdrives |
+| threshold | command | twelve mismatch copies of the comparator against a staircase, the detector on a tone at each code's level, 30 mV supply steps down and up at leads of 2 to 10 ns before the peak code's strobe, and ripple, AC of every code, at 1.62 and 1.98 V | h_mv, sigma_mv, e and its terms, slope_mv_db, h_margin_mv, loss_bound_db, levels and overdrives |
 | det_idle | deck | detector and comparator on their own supply pin, enabled and idle | currents |
 | cal | command | AC of every code, then the whole circuit with the logic in d_cosim, supply ripple and a 30 mV step before the peak code's strobe, on the same mismatch sample | done_us, loss_db, tone_gain_db, step_lead_ns |
 | core | deck and post | AC of the drawn core alone with its lumped coils, bias pins fed through 1 kohm (signoff/lna_core.toml) | s21_db |
@@ -162,6 +162,11 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 |---|---|
 | `make crossings` | sparam, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
 | `make mismatch` | 30 fixed-seed mismatch samples of the cal bench at ss_cold |
+| `make upstep` | 30 mV supply steps down and up before the strobe of every code, at leads of 2, 3, 5 and 10 ns, at the four corners (verify/upstep.toml), with the worst residue per code, lead and direction in build/verify/upstep_worst.log |
+
+## Datasheet plots
+
+`make datasheet-plots` runs the sparam bench at tt, the noise bench at each corner and the cal bench at tt with `signoff sim` into build/datasheet/, two at a time, and then tools/datasheet_plots.py, which writes the PNGs in doc/plots/. Each run is recorded beside its folder (NAME.run) with its command, corner and commit, and each figure prints that in its footer. The PNGs are generated, so you regenerate them rather than edit them.
 
 ## Open items
 
