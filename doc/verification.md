@@ -74,3 +74,45 @@ The second part of `make crossings` runs the cal bench at ff_cold with the tone 
 Every sample holds every calibration row. The search keeps code 1 in every sample, one or two codes below the peak, because the supply step lands just before the peak code's strobe and the threshold then refuses the codes after it. The loss of that choice is at most 0.26 dB.
 
 The first run of this record, on commit 809c832, failed 5 of the 30 samples: the logic never left reset, because a minimum-size ready device balanced its pull-up (doc/failures.md). The run above follows the fix.
+
+## Supply steps of both directions at every code
+
+`make upstep` steps VDD_PKG by 30 mV, down and then up, 2, 3, 5 and 10 ns before a strobe, with the detector and comparator of the threshold bench on the tone level of each code in turn (benches/threshold_step.sp, whose circuit is the one the threshold bench uses). Each code's level at d2 comes from the AC of every code at the same corner, and the hold has captured that level before the strobe, because a decision can only go wrong when vdet is near the held level. The residue is vdet less the held level at the strobe, less the same lead in the undisturbed run, so a positive residue favours "better". Every corner runs at its own supply (1.8 V at tt, 1.62 V at ss_hot and ss_cold, 1.98 V at ff_cold).
+
+The command was `signoff sim verify/upstep.toml upstep --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/verify/upstep`, on the tree of commit 1c527ee, followed by tools/upstep_table.py, which writes build/verify/upstep_worst.log. All 512 steps ran (16 codes, 4 leads, 2 directions, 4 corners), and none failed.
+
+Worst residue of each code over the four leads and the four corners:
+
+| Code | Up (mV) | Lead, corner | Down (mV) | Lead, corner |
+|---|---|---|---|---|
+| 0 | +3.75 | 3 ns, tt | -3.38 | 3 ns, tt |
+| 1 | +3.75 | 3 ns, tt | -3.38 | 3 ns, tt |
+| 2 | +3.75 | 3 ns, tt | -3.38 | 3 ns, tt |
+| 3 | +3.75 | 3 ns, tt | -3.38 | 3 ns, tt |
+| 4 | +3.75 | 3 ns, tt | -3.39 | 3 ns, ff_cold |
+| 5 | +3.79 | 3 ns, ff_cold | -3.39 | 3 ns, ff_cold |
+| 6 | +3.84 | 3 ns, ff_cold | -3.46 | 3 ns, ff_cold |
+| 7 | +3.85 | 3 ns, ff_cold | -3.48 | 3 ns, ff_cold |
+| 8 | +3.85 | 3 ns, ff_cold | -3.48 | 3 ns, ff_cold |
+| 9 | +3.85 | 3 ns, ff_cold | -3.47 | 3 ns, ff_cold |
+| 10 | +3.81 | 3 ns, ff_cold | -3.42 | 3 ns, ff_cold |
+| 11 | +3.74 | 3 ns, tt | -3.39 | 3 ns, ff_cold |
+| 12 | +3.74 | 3 ns, tt | -3.38 | 3 ns, ff_cold |
+| 13 | +3.74 | 3 ns, tt | -3.38 | 3 ns, ff_cold |
+| 14 | +3.73 | 3 ns, tt | -3.38 | 3 ns, ff_cold |
+| 15 | +3.72 | 3 ns, ff_cold | -3.38 | 3 ns, ff_cold |
+
+At each corner, the peak code (largest tone at d2) against the worst code:
+
+| Corner | Peak code | Up at the peak code (mV) | Worst up (mV), code | Down at the peak code (mV) | Worst down (mV), code |
+|---|---|---|---|---|---|
+| tt | 5 | +3.746 | +3.747, codes 1 and 8 | -3.385 | -3.385, code 5 |
+| ss_hot | 2 | +3.536 | +3.536, code 2 | -3.243 | -3.243, code 2 |
+| ss_cold | 2 | +3.416 | +3.419, code 7 | -3.039 | -3.039, code 2 |
+| ff_cold | 8 | +3.851 | +3.851, code 8 | -3.483 | -3.483, code 8 |
+
+The upward step leaves more than the downward one at every code and corner, by 0.29 to 0.41 mV, and its residue has the sign that lets a code win. It peaks at a lead of 3 ns at tt and ff_cold and of 5 ns at the slow corners. The residue hardly depends on the code. Over the sixteen codes of one corner it changes by at most 0.5 mV (ss_hot, where it falls with the tone level towards code 15), and near the peak it is flat.
+
+At tt and ss_cold a code other than the peak code gives a larger upward residue than the peak code, by 1.3 uV at tt (codes 1 and 8) and 3.2 uV at ss_cold (code 7). The CI threshold bench steps the supply at the peak code only, so its supply-step term can fall short of the worst code's by that much. This is 0.1% of the term, and the worst code is not the same at every corner, so the CI bench was not given a second code.
+
+The CI threshold bench now takes e's supply-step term as the worst of both directions at the peak code. At tt this term rose from 3.22 to 3.61 mV at 1.62 V and from 3.48 to 3.84 mV at 1.98 V (e_step_up_3ns_mv), so e is 12.78 and 13.06 mV and the margin h - 3 sigma - e is -9.18 and -8.37 mV (`signoff sim signoff/arbtunedlna.toml threshold --corner tt`, on the tree of commit 082e091). The other corners of the CI bench were not rerun with the upward step.
