@@ -249,7 +249,7 @@ def plot_noise(runs, path):
     axes.tick_params(labelsize=7)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, title="corner, code of highest S21 at 2.44 GHz", title_fontsize=7,
-                loc="center right")
+                loc="center", bbox_to_anchor=(0.5, 0.72), ncol=2)
     save(figure, runs, "Noise figure over the band at the calibrated code", path)
 
 
