@@ -22,7 +22,6 @@ CODE_PERIOD = 60e-9
 CODES_BETWEEN_UPDATES = 15
 STROBES = 6
 STEP_LEADS_NS = (2, 3, 5, 10)
-STEP_DIRECTIONS = ("down", "up")
 HOLD_BEFORE = 0.3e-9
 STAIR_START_MV = -2.0
 STAIR_STEP_MV = 1.0
@@ -227,7 +226,7 @@ def every_code(folder, root, fields, vdd):
         for (direction, lead_ns), value in steps.items():
             emit(f"{direction}_code{code}_{lead_ns}ns_mv", 1e3 * value)
             records.append((code, lead_ns, direction, 1e3 * value))
-        key, value = threshold.worst_residue(steps)
+        _, value = threshold.worst_residue(steps)
         emit(f"worst_code{code}_mv", 1e3 * value)
 
     # table for the summary over corners
