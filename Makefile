@@ -3,7 +3,10 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 
-.PHONY: all cosim gmid test flow layout layout-png signoff crossings mismatch linearity clean
+# commit of the tree that runs a record, marked when the tree has changes
+TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)
+
+.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity clean FORCE
 
 all: cosim layout
 
@@ -40,6 +43,31 @@ build/lna_core.gds: layout/lna_core.py
 layout-png: build/lna_core.gds
 	$(PYTHON) tools/layout_png.py build/lna_core.gds doc/lna_core_layout.png
 
+# datasheet plots (committed, regenerated here from sign-off runs)
+# Each run is recorded beside its folder with its command, corner and the
+# commit of the tree that ran it, because the plots print that in their footers.
+DATASHEET := build/datasheet
+DATASHEET_JOBS ?= 2
+DATASHEET_RUNS := sparam_tt noise_tt noise_ss_hot noise_ss_cold noise_ff_cold cal_tt model_tt
+bench_of = $(firstword $(subst _, ,$(1)))
+corner_of = $(patsubst $(call bench_of,$(1))_%,%,$(1))
+
+datasheet-plots: cosim layout
+	$(MAKE) -j $(DATASHEET_JOBS) $(DATASHEET_RUNS:%=$(DATASHEET)/%.run)
+	$(PYTHON) tools/datasheet_plots.py $(DATASHEET) doc/plots
+
+$(DATASHEET)/%.run: FORCE
+	mkdir -p $(DATASHEET)
+	rm -f $@
+	command="signoff sim signoff/arbtunedlna.toml $(call bench_of,$*) --corner $(call corner_of,$*)$(if $(filter cal,$(call bench_of,$*)), --samples 0) --out $(DATASHEET)/$*"; \
+	tree="$(TREE)"; \
+	echo "$$command"; \
+	$$command > $(DATASHEET)/$*.log 2>&1; status=$$?; \
+	printf 'command = %s\ncorner = %s\ncommit = %s\nexit = %s\n' "$$command" "$(call corner_of,$*)" "$$tree" "$$status" > $@; \
+	tail -n 3 $(DATASHEET)/$*.log
+
+FORCE:
+
 # calibration logic through the stock flow
 flow:
 	$(PYTHON) benches/flow.py
@@ -53,6 +81,15 @@ crossings: cosim
 	mkdir -p $(VERIFY)
 	-set -o pipefail; signoff sim verify/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 3 --out $(VERIFY)/crossings 2>&1 | tee $(VERIFY)/crossings.log
 	set -o pipefail; signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0 --out $(VERIFY)/tone35 2>&1 | tee $(VERIFY)/tone35.log
+
+UPSTEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+upstep: cosim layout
+	mkdir -p $(VERIFY)
+	set -o pipefail; command="signoff sim verify/upstep.toml upstep --corner $(UPSTEP_CORNERS) -j 2 --out $(VERIFY)/upstep"; \
+	echo "$$command (commit $(TREE))" | tee $(VERIFY)/upstep.log; \
+	$$command 2>&1 | tee -a $(VERIFY)/upstep.log
+	set -o pipefail; $(PYTHON) tools/upstep_table.py $(VERIFY)/upstep $(UPSTEP_CORNERS) 2>&1 | tee $(VERIFY)/upstep_worst.log
 
 mismatch: cosim
 	mkdir -p $(VERIFY)
