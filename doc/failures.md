@@ -106,3 +106,6 @@ In `make linearity` the model's best code at 2.44 GHz with no tank offset sat tw
 
 ## IM3 of the model was buried in ngspice's own error
 The first two-tone sweep of the model gave an IM3 slope of 2.1 at -50 dBm. At reltol = 1e-6 the time-step control follows the two-tone beat and put products of -67 to -77 dBc into the IM3 bins even for a linear model. The sweep runs at reltol = 1e-8 (a floor near -93 dBc), and the slope is 2.97 to 3.04 from -50 dBm.
+
+## The upward supply step leaves more than the downward one (open)
+`make upstep` stepped VDD_PKG 30 mV down and up 2, 3, 5 and 10 ns before the strobe of every code at the four corners. The upward step left +3.4 to +3.85 mV of vdet over the held level against -3.0 to -3.48 mV for the downward step, 0.29 to 0.41 mV more at every code and corner, with the sign that lets a code win. The residue barely depends on the code (at most 0.5 mV across the codes at ss_hot) and peaks at a 3 ns lead at tt and ff_cold and a 5 ns lead at the slow corners. No fix yet. The threshold bench now takes the worse of both directions at the peak code, which adds about 0.37 mV to e at tt.
