@@ -60,20 +60,20 @@ The second part of `make crossings` runs the cal bench at ff_cold with the tone 
 
 ## Mismatch at ss_cold
 
-`make mismatch` runs 30 fixed-seed mismatch samples of the cal bench at ss_cold, with the supply ripple and the step before the peak code's strobe in every sample (`signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5`, on the tree of commit 0bbb709).
+`make mismatch` runs 30 fixed-seed mismatch samples of the cal bench at ss_cold, with the supply ripple and the step before the peak code's strobe in every sample (`signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5`, on the tree of commit 671aa5c, with the bias whose current holds at every corner).
 
 | Figure | Limit | Least | Greatest |
 |---|---|---|---|
-| cal_time (us) | <= 1.5 | 1.200 | 1.200 |
-| cal_loss (dB) | <= 1 | 0.19 | 0.26 |
-| Tone gain after calibration (dB) | >= 13 | 15.67 | 17.15 |
-| Code kept | | 1 | 1 |
-| Peak code of the AC sweep | | 2 | 3 |
-| Comparator pair's drawn offset (mV) | | -3.6 | 2.9 |
+| cal_time (us) | <= 1.5 | 1.180 | 1.200 |
+| cal_loss (dB) | <= 1 | 0 | 0.45 |
+| Tone gain after calibration (dB) | >= 13 | 17.55 | 18.85 |
+| Code kept | | 0 | 2 |
+| Peak code of the AC sweep | | 2 | 2 |
+| Comparator pair's drawn offset (mV) | | -4.8 | 3.8 |
 
-Every sample holds every calibration row. The search keeps code 1 in every sample, one or two codes below the peak, because the supply step lands just before the peak code's strobe and the threshold then refuses the codes after it. The loss of that choice is at most 0.26 dB.
+Every sample holds every calibration row. The peak code is 2 in every sample, and the search keeps code 2 in 5 samples, code 1 in 23 and code 0 in 2. The supply step lands 4.4 ns before the peak code's strobe, and the threshold then refuses the codes after the one held, so the loss comes from that step and not from the search itself. The loss is at most 0.45 dB.
 
-The first run of this record, on commit 809c832, failed 5 of the 30 samples: the logic never left reset, because a minimum-size ready device balanced its pull-up (doc/failures.md). The run above follows the fix.
+The same record on commit 0bbb709, with the earlier bias, kept code 1 in every sample with a loss of 0.19 to 0.26 dB and a tone gain of 15.7 to 17.2 dB. Its first run, on commit 809c832, failed 5 of the 30 samples, because a minimum-size ready device balanced its pull-up and the logic never left reset (doc/failures.md).
 
 ## Supply steps of both directions at every code
 
