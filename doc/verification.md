@@ -71,7 +71,7 @@ The second part of `make crossings` runs the cal bench at ff_cold with the tone 
 | Peak code of the AC sweep | | 2 | 2 |
 | Comparator pair's drawn offset (mV) | | -4.8 | 3.8 |
 
-Every sample holds every calibration row. The peak code is 2 in every sample, and the search keeps code 2 in 5 samples, code 1 in 23 and code 0 in 2. The supply step lands 4.4 ns before the peak code's strobe, and the threshold then refuses the codes after the one held, so the loss comes from that step and not from the search itself. The loss is at most 0.45 dB.
+Every sample holds every calibration row. The peak code is 2 in every sample, and the search keeps code 2 in 5 samples, code 1 in 23 and code 0 in 2. A code below the peak is kept when the peak code's level does not beat the held level by the threshold, which in this run happens with the supply step 4.4 ns before the peak code's strobe. The loss is at most 0.45 dB. The run does not separate the step's share from the threshold's.
 
 The same record on commit 0bbb709, with the earlier bias, kept code 1 in every sample with a loss of 0.19 to 0.26 dB and a tone gain of 15.7 to 17.2 dB. Its first run, on commit 809c832, failed 5 of the 30 samples, because a minimum-size ready device balanced its pull-up and the logic never left reset (doc/failures.md).
 
