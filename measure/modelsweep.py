@@ -11,9 +11,9 @@ from .bench import CODES, F_CENTER
 from .errors import MeasureError
 from .spicedata import read_wrdata
 from .tone import cubic_resample, dbm_from_peak, tone_amplitude
-from .vamodel import (COMMON_HZ, PARAMETER_NAMES, R_PORT, SETTLE_TIME_CONSTANTS,
+from .vamodel import (COMMON_HZ, code_copies, PARAMETER_NAMES, R_PORT, SETTLE_TIME_CONSTANTS,
                       STEPS_PER_CYCLE, TONE_CYCLES, TWO_TONES, WINDOW_SAMPLES, deck_head,
-                      emf_from_dbm, model_card, run_deck)
+                      emf_from_dbm, model_card, run_deck, single_tone_gains)
 
 TRANSIENT_OPTIONS = ".options reltol=1e-6 vntol=1e-12 abstol=1e-15"
 # The time step follows the two-tone beat, and at reltol=1e-6 that leaves a floor
@@ -126,31 +126,9 @@ def two_tone_sweep(osdi, params, code, levels_dbm, folder):
 
 def single_tone_sweep(osdi, params, code, levels_dbm, folder):
     """Transducer gain at 2.44 GHz at each level, one copy of the model a level."""
-    folder = Path(folder).resolve()
     levels = [float(level) for level in levels_dbm]
-    period = 1 / F_CENTER
-    start = settle_time(params)
-    stop = start + TONE_CYCLES * period
-
-    # place a source, a model and a load for each level
-    lines = deck_head("lna_model single-tone level sweep", osdi)
-    lines += model_card("lna_probe", params, code)
-    for index, level in enumerate(levels):
-        lines += [f"V{index} src{index} 0 0 sin(0 {emf_from_dbm(level):.12g} {F_CENTER:.12g})",
-                  f"Rs{index} src{index} in{index} {R_PORT:g}",
-                  f"N{index} in{index} out{index} lna_probe",
-                  f"Rl{index} out{index} 0 {R_PORT:g}"]
-    names = [f"v(out{index})" for index in range(len(levels))]
-    lines += tran_lines(period / STEPS_PER_CYCLE, start, stop, names, "single_tone_sweep.dat")
-    run_deck(folder, "model_single_tone_sweep", lines)
-    data = read_wrdata(folder / "single_tone_sweep.dat", names, single_scale=True)
-
-    # turn each copy's tone into a gain
-    gains = []
-    for level, name in zip(levels, names):
-        tone = tone_amplitude(data.scale, data[name], F_CENTER, start, min_cycles=TONE_CYCLES - 1)
-        gains.append(dbm_from_peak(tone.amplitude_v, R_PORT) - level)
-    return gains
+    return single_tone_gains(osdi, params, code, levels, settle_time(params), folder,
+                             "single_tone_sweep")
 
 
 def code_tone_levels(osdi, params, p_dbm, folder, name="model_code_tones"):
@@ -164,12 +142,7 @@ def code_tone_levels(osdi, params, p_dbm, folder, name="model_code_tones"):
 
     # place a source, a model and a load for each code
     lines = deck_head("lna_model tone at every code", osdi)
-    for code in CODES:
-        lines += model_card(f"lna_c{code}", params, code)
-        lines += [f"V{code} src{code} 0 0 sin(0 {amplitude:.12g} {F_CENTER:.12g})",
-                  f"Rs{code} src{code} in{code} {R_PORT:g}",
-                  f"N{code} in{code} out{code} lna_c{code}",
-                  f"Rl{code} out{code} 0 {R_PORT:g}"]
+    lines += code_copies(params, CODES, f"0 sin(0 {amplitude:.12g} {F_CENTER:.12g})")
     names = [f"v(out{code})" for code in CODES]
     lines += tran_lines(period / STEPS_PER_CYCLE, start, stop, names, f"{name}.dat")
     run_deck(folder, name, lines)

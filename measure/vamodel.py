@@ -112,12 +112,7 @@ def model_s21(osdi, params, codes, freq, folder):
 
     # place a source, a model and a load for each code
     lines = deck_head("lna_model AC sweep of each code", osdi)
-    for code in codes:
-        lines += model_card(f"lna_c{code}", params, code)
-        lines += [f"V{code} src{code} 0 dc 0 ac 1",
-                  f"Rs{code} src{code} in{code} {R_PORT:g}",
-                  f"N{code} in{code} out{code} lna_c{code}",
-                  f"Rl{code} out{code} 0 {R_PORT:g}"]
+    lines += code_copies(params, codes, "dc 0 ac 1")
 
     # sweep and write each code's output
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
@@ -134,6 +129,18 @@ def model_s21(osdi, params, codes, freq, folder):
         checks.same_grid("model sweep", data.scale, "frequency wanted", freq)
         s21[code] = 2 * data[f"v(out{code})"]
     return s21
+
+
+def code_copies(params, codes, source):
+    """A source with the value `source`, a copy of the model and a load for each code."""
+    lines = []
+    for code in codes:
+        lines += model_card(f"lna_c{code}", params, code)
+        lines += [f"V{code} src{code} 0 {source}",
+                  f"Rs{code} src{code} in{code} {R_PORT:g}",
+                  f"N{code} in{code} out{code} lna_c{code}",
+                  f"Rl{code} out{code} 0 {R_PORT:g}"]
+    return lines
 
 
 def iip3_estimate_dbm(params):
@@ -225,6 +232,16 @@ def compression_point(osdi, params, code, folder, p1db_guess_dbm, settle):
     levels = [p1db_guess_dbm + P1DB_REFERENCE_DB]
     count = int(round((P1DB_SWEEP_DB[1] - P1DB_SWEEP_DB[0]) / P1DB_STEP_DB)) + 1
     levels += [p1db_guess_dbm + P1DB_SWEEP_DB[0] + index * P1DB_STEP_DB for index in range(count)]
+    gains = single_tone_gains(osdi, params, code, levels, settle, folder, "model_levels")
+
+    # find the first 1 dB drop
+    return first_drop(levels[1:], gains[1:], gains[0]), gains[0]
+
+
+def single_tone_gains(osdi, params, code, levels, settle, folder, name):
+    """Transducer gain at 2.44 GHz at each level (dBm available), one copy of the
+    model a level in one transient that starts recording after `settle`."""
+    folder = Path(folder).resolve()
     period = 1 / F_CENTER
     start = settle
     stop = start + TONE_CYCLES * period
@@ -242,16 +259,16 @@ def compression_point(osdi, params, code, folder, p1db_guess_dbm, settle):
     lines += [".options reltol=1e-6 vntol=1e-12 abstol=1e-15",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6g} {stop * (1 + 1e-6):.12g} {start * (1 - 1e-3):.12g} {step:.6g}",
-              "wrdata levels.dat " + " ".join(names), ".endc"]
-    run_deck(folder, "model_levels", lines)
-    data = read_wrdata(Path(folder) / "levels.dat", names, single_scale=True)
+              f"wrdata {name}.dat " + " ".join(names), ".endc"]
+    run_deck(folder, name, lines)
+    data = read_wrdata(folder / f"{name}.dat", names, single_scale=True)
 
-    # find the gain at each level, then the first 1 dB drop
+    # turn each copy's tone into a gain
     gains = []
-    for level, name in zip(levels, names):
-        tone = tone_amplitude(data.scale, data[name], F_CENTER, start, min_cycles=TONE_CYCLES - 1)
+    for level, vector in zip(levels, names):
+        tone = tone_amplitude(data.scale, data[vector], F_CENTER, start, min_cycles=TONE_CYCLES - 1)
         gains.append(20 * math.log10(2 * tone.amplitude_v / emf_from_dbm(level)))
-    return first_drop(levels[1:], gains[1:], gains[0]), gains[0]
+    return gains
 
 
 def first_drop(levels_dbm, gains_db, small_signal_db, drop_db=1.0):

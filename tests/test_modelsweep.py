@@ -10,25 +10,17 @@ import pytest
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path[:0] = [str(ROOT)]
+sys.path[:0] = [str(ROOT), str(HERE)]
 
 from measure import MeasureError  # noqa: E402
+from modelcase import TRIM_F0, parameters  # noqa: E402
 from measure.intercept import input_p1db, worse_intercept  # noqa: E402
 from measure.modelsweep import (code_tone_levels, offset_centres, read_model_params,  # noqa: E402
                                 single_tone_sweep, two_tone_sweep)
 from measure.vamodel import compile_model, dbm_available, emf_from_dbm, model_s21  # noqa: E402
 
-TRIM_F0 = 2.44e9 * np.linspace(1.13, 0.88, 16)
 TWO_TONE_LEVELS = np.arange(-46.0, -29.0, 2.0)
 SINGLE_TONE_LEVELS = np.arange(-50.0, -9.99, 0.5)
-
-
-def parameters(**changes):
-    params = {"k1": 2.0, "f01": 2.44e9, "q1": 3.0, "c31": 0.0,
-              "k2": 1.5, "q2": 5.0, "k2_tilt": 0.8, "q2_tilt": -1.1, "c32": 0.0}
-    params.update({f"f02_{code}": float(f0) for code, f0 in enumerate(TRIM_F0)})
-    params.update(changes)
-    return params
 
 
 @pytest.fixture(scope="module")

@@ -9,23 +9,15 @@ import pytest
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path[:0] = [str(ROOT)]
+sys.path[:0] = [str(ROOT), str(HERE)]
 
 from measure import MeasureError  # noqa: E402
+from modelcase import TRIM_F0, parameters  # noqa: E402
 from measure.modelfit import peak_db  # noqa: E402
 from measure.vamodel import (IIP3_TO_P1DB_DB, compile_model, dbm_available,  # noqa: E402
                              emf_from_dbm, first_drop, iip3_from_tones, model_iip3_p1db, model_s21)
 
 FREQ = np.linspace(2.0e9, 2.9e9, 901)
-TRIM_F0 = 2.44e9 * np.linspace(1.13, 0.88, 16)
-
-
-def parameters(**changes):
-    params = {"k1": 2.0, "f01": 2.44e9, "q1": 3.0, "c31": 0.0,
-              "k2": 1.5, "q2": 5.0, "k2_tilt": 0.8, "q2_tilt": -1.1, "c32": 0.0}
-    params.update({f"f02_{code}": float(f0) for code, f0 in enumerate(TRIM_F0)})
-    params.update(changes)
-    return params
 
 
 def closed_form(params, code, freq=FREQ):
