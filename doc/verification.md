@@ -214,4 +214,4 @@ At ss_hot the largest loss is 0.33 dB, within 1 dB at every offset. The best cod
 At ss_cold the largest loss is 0.30 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -10%, where the best S21 falls to 19.16 dB against 19.38 dB with no offset.
 At ff_cold the largest loss is 0.32 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.59 dB against 18.70 dB with no offset.
 
-Note that the offsets are taken from the model's own centres. At zero offset the model's best code at 2.44 GHz sits one or two codes above the transistors' calibrated code at every corner (for example 6 against 4 at tt in the first run of this record, on commit a94b13d), because the model's stage 1 is the calibrated code's while the transistors' stage 1 loses gain at the higher codes. The transistors therefore sit near -4% in this table, and the trim range keeps less margin on the low side than the table shows.
+Note that the offsets are taken from the model's own centres. At zero offset the model's best code at 2.44 GHz sits two codes above the transistors' calibrated code at every corner in this run (6 against 4 at tt, 4 against 2 at ss_hot and ss_cold, 9 against 7 at ff_cold), because the model's stage 1 is the calibrated code's while the transistors' stage 1 loses gain at the higher codes. The transistors therefore sit near -4% in this table, and the trim range keeps less margin on the low side than the table shows.
