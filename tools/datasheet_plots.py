@@ -33,6 +33,7 @@ NOISE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RECORD_KEYS = ("command", "corner", "commit", "exit")
 MODEL_COLUMNS = ("freq_hz", "code", "s21_db_transistors", "s21_db_model")
 CAL_MARGIN = 40e-9
+MODEL_BAND = (1.5e9, 3.5e9)
 
 
 @dataclass(frozen=True)
@@ -294,13 +295,17 @@ def plot_cal(run, path):
 
 
 def plot_model(run, path):
-    """S21 of every code from the model (dashed) and from the transistors (solid)."""
+    """S21 of every fifth code from the model (dashed) and from the transistors (solid)."""
     curves = read_model_s21(run.folder / "model_s21.csv")
     figure, axes = new_figure(right=0.92)
     colours = code_colours()
     for code, (freq, transistors, model) in curves.items():
-        axes.plot(freq / 1e9, transistors, color=colours[code], linewidth=0.9)
-        axes.plot(freq / 1e9, model, color=colours[code], linewidth=0.9, linestyle="--")
+        if code % 5:
+            continue
+        shown = (freq >= MODEL_BAND[0]) & (freq <= MODEL_BAND[1])
+        axes.plot(freq[shown] / 1e9, transistors[shown], color=colours[code], linewidth=0.9)
+        axes.plot(freq[shown] / 1e9, model[shown], color=colours[code], linewidth=0.9,
+                  linestyle="--")
     axes.plot([], [], color="0.3", label="transistors")
     axes.plot([], [], color="0.3", linestyle="--", label="model")
     axes.legend(fontsize=7)
@@ -309,7 +314,8 @@ def plot_model(run, path):
     axes.tick_params(labelsize=7)
     axes.grid(True, linewidth=0.3)
     code_bar(figure, axes)
-    save(figure, [run], f"S21 of every trim code, model against transistors, {run.corner}", path)
+    save(figure, [run], f"S21 of codes 0, 5, 10 and 15, model against transistors, {run.corner}",
+         path)
 
 
 def main():
@@ -324,12 +330,7 @@ def main():
         plot_noise([read_run(args.runs, f"noise_{corner}") for corner in NOISE_CORNERS],
                    args.out / "noise_figure.png")
         plot_cal(read_run(args.runs, "cal_tt"), args.out / "calibration.png")
-
-        # The model bench is not in the runs yet, so its plot waits for its record.
-        if (args.runs / "model_tt.run").is_file():
-            plot_model(read_run(args.runs, "model_tt"), args.out / "model_s21.png")
-        else:
-            print(f"no {args.runs / 'model_tt.run'}: model plot not made", flush=True)
+        plot_model(read_run(args.runs, "model_tt"), args.out / "model_s21.png")
     except MeasureError as error:
         sys.exit(f"datasheet_plots: {error}")
 
