@@ -15,48 +15,49 @@ These runs are too long for CI, so they are make targets whose logs go to build/
 | ff_hot_low | ff | 1.62 V | 85 C | low |
 | ff_cold_rchigh | ff | 1.98 V | -40 C | high |
 
-The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3`, on the tree of commit 809c832. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
+The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3`, on the tree of commit d8b7c44, with the bias whose current holds at the four sign-off corners. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
 
 | Row | Limit | ss_cold_rclow | ss_hot_rclow | ss_hot_high | ss_cold_high | ff_hot_low | ff_cold_rchigh |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | >= 13 | 16.6 | 15.4 | 16.9 | 17.7 | 13.6 | 18.3 |
-| nf (dB) | <= 5.0 | 2.91 | 4.30 | 4.26 | 2.93 | 4.02 | 2.79 |
-| s11 (dB) | <= -8 | -13.2 | -12.6 | -18.4 | -25.4 | -12.4 | -22.2 |
-| supply_rejection (dB) | >= 25 | 42.5 | 41.7 | 46.1 | 46.9 | 41.9 | 47.8 |
-| stability_k | > 1 | 9.34 | 7.56 | 15.5 | 16.8 | 9.40 | 12.4 |
-| stability_delta | < 1 | 0.597 | 0.588 | 0.586 | 0.592 | 0.594 | 0.594 |
-| rx_power (mW) | <= 9 at tt | 4.75 | 6.79 | 6.03 | 4.37 | 6.45 | 4.14 |
-| startup_time (ns) | <= 300 | 110 | 145 | 124 | 153 | 115 | 108 |
-| startup_current (mA) | >= 0.5 | 2.40 | 3.44 | 2.50 | 1.81 | 3.25 | 1.72 |
-| quiet_output (dBV) | <= -40 | -252 | -246 | -248 | -252 | -254 | -252 |
-| stack_current (mA) | 2.2 to 2.7 | 2.40 | **3.44** | 2.50 | **1.81** | **3.25** | **1.72** |
-| d1_level (V) | 0.57 to 0.63 | 0.588 | **0.559** | **0.638** | 0.630 | 0.581 | 0.593 |
-| m1_headroom (mV) | >= 300 | 401 | **268** | 386 | 465 | **298** | 446 |
-| m2_headroom (mV) | >= 500 | 898 | 849 | 1170 | 1240 | 858 | 1310 |
-| g2_headroom (mV) | >= 100 | 134 | 152 | 487 | 491 | 235 | 656 |
-| threshold_margin (mV) | >= 0 | **-6.2 / -6.5** | **-2.8 / -2.6** | **-5.4 / -4.7** | **-7.5 / -7.2** | **-1.7 / -0.5** | **-6.6 / -6.0** |
-| threshold_loss_bound (dB) | <= 0.8 | **0.85 / 0.84** | **1.22 / 1.14** | **1.19 / 1.14** | **0.90 / 0.85** | **1.40 / 1.24** | **0.85** / 0.75 |
-| detector_level_supply (mV) | <= 20 | 8.3 / 8.5 | 7.7 / 7.9 | 8.3 / 8.4 | 8.4 / 8.5 | 9.9 / 10.4 | 8.7 / 9.1 |
-| detector_follower_margin (mV) | >= 100 | 1300 / 1620 | 1310 / 1630 | 1330 / 1670 | 1330 / 1660 | 1350 / 1660 | 1310 / 1620 |
-| hold_switch_overdrive (mV) | >= 150 | 499 / 816 | 658 / 973 | 668 / 999 | 526 / 852 | 730 / 1040 | 556 / 860 |
-| sample_switch_overdrive (mV) | >= 150 | 496 / 814 | 654 / 970 | 662 / 993 | 520 / 847 | 729 / 1030 | 551 / 855 |
-| comparator_pair_overdrive (mV) | >= 150 | 204 / 495 | 438 / 728 | 456 / 766 | 231 / 537 | 481 / 758 | 238 / 520 |
+| s21 (dB) | >= 13 | 17.1 | 14.7 | 16.7 | 18.9 | 13.1 | 19.2 |
+| nf (dB) | <= 5.0 | 2.83 | 4.49 | 4.29 | 2.74 | 4.24 | 2.63 |
+| s11 (dB) | <= -8 | -12.8 | -13.5 | -18.3 | -22.2 | -13.1 | -21.7 |
+| supply_rejection (dB) | >= 25 | 43.2 | 40.7 | 45.9 | 48.4 | 40.6 | 49.2 |
+| stability_k | > 1 | 8.58 | 8.85 | 15.8 | 14.1 | 10.2 | 11.1 |
+| stability_delta | < 1 | 0.599 | 0.586 | 0.585 | 0.598 | 0.590 | 0.599 |
+| rx_power (mW) | <= 9 at tt | 5.56 | 5.51 | 5.93 | 6.07 | 5.03 | 5.50 |
+| startup_time (ns) | <= 300 | 106 | 123 | 122 | 113 | 102 | 104 |
+| startup_current (mA) | >= 0.5 | 2.76 | 2.74 | 2.42 | 2.47 | 2.50 | 2.24 |
+| quiet_output (dBV) | <= -40 | -250 | -255 | -250 | -252 | -253 | -251 |
+| stack_current (mA) | 2.2 to 2.7 | **2.76** | **2.74** | 2.42 | 2.47 | 2.50 | 2.24 |
+| d1_level (V) | 0.57 to 0.63 | 0.576 | **0.555** | **0.633** | **0.678** | **0.553** | **0.633** |
+| m1_headroom (mV) | >= 300 | 378 | **291** | 385 | 491 | 302 | 467 |
+| m2_headroom (mV) | >= 500 | 897 | 879 | 1177 | 1170 | 914 | 1254 |
+| g2_headroom (mV) | >= 100 | 130 | 190 | 496 | 410 | 302 | 592 |
+| threshold_margin (mV) | >= 0 | **-8.63** / **-9.16** | **-8.08** / **-8.39** | **-8.81** / **-9.53** | **-8.29** / **-8.22** | **-7.26** / **-7.90** | **-7.17** / **-7.74** |
+| threshold_loss_bound (dB) | <= 0.8 | **0.911** / **0.921** | **1.35** / **1.32** | **1.37** / **1.38** | **0.944** / **0.926** | **1.56** / **1.40** | **0.933** / **0.839** |
+| detector_level_supply (mV) | <= 20 | 8.98 / 9.16 | 8.25 / 8.39 | 8.52 / 8.62 | 9.18 / 9.33 | 9.72 / 10.2 | 9.64 / 10.6 |
+| detector_follower_margin (mV) | >= 100 | 1276 / 1603 | 1336 / 1670 | 1334 / 1673 | 1277 / 1610 | 1364 / 1682 | 1282 / 1586 |
+| hold_switch_overdrive (mV) | >= 150 | 482 / 802 | 676 / 1004 | 669 / 1002 | 480 / 805 | 741 / 1053 | 524 / 821 |
+| sample_switch_overdrive (mV) | >= 150 | 478 / 799 | 672 / 1001 | 663 / 997 | 472 / 800 | 739 / 1051 | 519 / 816 |
+| comparator_pair_overdrive (mV) | >= 150 | 192 / 485 | 448 / 748 | 457 / 769 | 197 / 504 | 486 / 768 | 215 / 491 |
 
-Every row of the specification holds at every crossing. The amplifier keeps at least 13.6 dB of S21 (ff_hot_low) and at most 4.30 dB of noise figure (ss_hot_rclow).
+Every row of the specification holds at every crossing. The amplifier keeps at least 13.1 dB of S21 (ff_hot_low, 0.1 dB above its limit) and at most 4.49 dB of noise figure (ss_hot_rclow).
 
-The bias misses the project's own operating-point rows where the resistors move against the transistors. The beta multiplier's current follows 1/(mu R^2), so the stack carries 3.44 mA with the resistors low at ss_hot and 1.72 mA with them high at ff_cold. At ss_hot_rclow the larger current lifts M1's Vdsat to 251 mV, and d1 falls to 0.559 V, so M1 keeps 268 mV above Vdsat against the 300 mV that the row asks. S21, noise figure and start-up still hold there. These misses stand in `signoff/pending` (crossing_bias).
+The bias misses some of the project's own operating-point rows where the resistors move against the transistors. The stack current stays within 2.24 to 2.76 mA (it was 1.72 to 3.44 mA with the earlier bias on commit 809c832), just over its window with the resistors low at the slow corners. d1 leaves its 0.57 to 0.63 V window at five of the six crossings (0.553 V at ff_hot_low, 0.678 V at ss_cold_high), where the replica that sets it, on a mix of an IR drop and a diode level, sees the resistor's corner move against the transistors'. At ss_hot_rclow M1 keeps 291 mV above Vdsat against the 300 mV that the row asks. S21, noise figure and start-up still hold at every crossing. These misses stand in `signoff/pending` (crossing_bias).
 
 The threshold rows miss at every crossing, as they do at the sign-off corners (see `signoff/pending`).
 
-The ready circuit was changed after this run (commit 0bbb709). None of the figures above depends on it, because the startup bench times the stack current and not ready.
-
 ## Calibration with a -35 dBm tone at ff_cold
 
-The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`, on the tree of commit 0bbb709). The search kept code 7, the same code as with the -25 dBm tone in the cal bench at ff_cold, and the AC sweep of that sample put the peak at code 8, so the compression of the -25 dBm tone does not move the choice.
+The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`). On the tree of commit d8b7c44 the search kept code 3 while the AC sweep of the same sample put the peak at code 8, a loss of 1.21 dB, so cal_loss misses its 1 dB limit at this tone level.
 
-| Tone | Code kept | Peak code (AC) | cal_loss | Tone gain | DONE |
-|---|---|---|---|---|---|
-| -35 dBm | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
+| Tone | Commit | Code kept | Peak code (AC) | cal_loss | Tone gain | DONE |
+|---|---|---|---|---|---|---|
+| -35 dBm | d8b7c44 | 3 | 8 | **1.21 dB** | 18.0 dB | 1.14 us |
+| -35 dBm | 0bbb709 (earlier bias) | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
+
+At -35 dBm the detector rises only 110.7 mV to 121.9 mV from code 3 to code 7, and no code after code 3 beat the held level by the comparator's threshold. With the earlier bias the same run kept code 7. The calibration rows hold with the specified -25 dBm tone at every corner, and this miss stands in `signoff/pending` (tone_35dbm) with the threshold budget.
 
 ## Mismatch at ss_cold
 
