@@ -15,7 +15,7 @@ from measure import calloss, checks, sparam, tone  # noqa: E402
 from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
                            read_codes, run_dir, run_ngspice, write_deck)
 from measure.errors import MeasureError  # noqa: E402
-from measure.spicedata import read_log_values, read_wrdata  # noqa: E402
+from measure.spicedata import read_log_values, read_transient  # noqa: E402
 
 TONE_DBM = -25.0
 SETTLE_AFTER_DONE = 20e-9
@@ -73,7 +73,7 @@ def main():
     fields["TONE_AMPLITUDE"] = f"{tone_amplitude(tone_dbm):.6g}"
     deck = write_deck(root / "benches" / "cal_tran.sp", folder, "cal_tran.sp", fields)
     run_ngspice(deck, folder / "cal_tran.log")
-    data = read_wrdata(folder / "cal_tran.dat", SIGNALS, single_scale=True)
+    data = read_transient(folder / "cal_tran.dat", SIGNALS)
     t = data.scale
     draw_tran = read_log_values(folder / "draw_tran.txt", DRAW)
     draw_ac = read_log_values(folder / "draw_ac.txt", DRAW)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import modelfit, tone, vamodel  # noqa: E402
 from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
                            read_codes, run_dir, run_ngspice, write_deck)
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_transient  # noqa: E402
 
 F_START = 1.0e9
 F_STOP = 6.0e9
@@ -59,8 +59,7 @@ def main():
     run_ngspice(deck, folder / "model_tran.log")
     d1_levels, out_levels = [], []
     for level in range(len(amplitudes)):
-        data = read_wrdata(folder / f"tran_{level}.dat", ["v(xdut.d1)", "v(rfout)"],
-                           single_scale=True)
+        data = read_transient(folder / f"tran_{level}.dat", ["v(xdut.d1)", "v(rfout)"])
         d1_levels.append(tone.tone_amplitude(data.scale, data["v(xdut.d1)"], F_CENTER,
                                              SETTLE).amplitude_v)
         out_levels.append(tone.tone_amplitude(data.scale, data["v(rfout)"], F_CENTER,

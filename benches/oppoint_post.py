@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import transient  # noqa: E402
 from measure.bench import emit, environment_value, run_dir  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_transient  # noqa: E402
 from tools import gmid  # noqa: E402
 
 NAMES = ["stack", "v(rfin)", "v(xdut.vb1)", "v(xdut.d1)", "v(xdut.s2)", "v(xdut.vb2)",
@@ -37,7 +37,7 @@ def main():
     # read Vdsat from the table of this corner's process and temperature
     corner = gmid.corner_of(environment_value("SIGNOFF_PROCESS"),
                             float(environment_value("SIGNOFF_TEMP")))
-    data = read_wrdata(run_dir() / "oppoint.dat", NAMES, single_scale=True)
+    data = read_transient(run_dir() / "oppoint.dat", NAMES)
     t = data.scale
     start = t[-1] - WINDOW
 

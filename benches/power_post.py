@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import transient  # noqa: E402
 from measure.bench import emit, run_dir  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_transient  # noqa: E402
 
 NAMES = ["v(vdd_pkg)", "supply_current"]
 WINDOW = 400e-9
@@ -17,7 +17,7 @@ MAX_DRIFT = 0.01
 
 
 def main():
-    data = read_wrdata(run_dir() / "power.dat", NAMES, single_scale=True)
+    data = read_transient(run_dir() / "power.dat", NAMES)
     t = data.scale
     voltage = data["v(vdd_pkg)"]
     current = data["supply_current"]

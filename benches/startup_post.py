@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import transient  # noqa: E402
 from measure.bench import emit, run_dir  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_transient  # noqa: E402
 
 NAMES = ["stack_enable", "stack_ramp", "v(en_enable)", "v(vdd_pkg_ramp)", "v(rfout_enable)",
          "v(rfout_ramp)", "v(ready_n_enable)", "v(ready_n_ramp)"]
@@ -21,7 +21,7 @@ QUIET_STEP = 20e-12
 
 
 def main():
-    data = read_wrdata(run_dir() / "startup.dat", NAMES, single_scale=True)
+    data = read_transient(run_dir() / "startup.dat", NAMES)
     t = data.scale
     vdd = float(data["v(vdd_pkg_ramp)"][-1])
     quiet_start = t[-1] - QUIET_WINDOW

@@ -13,7 +13,7 @@ from measure import checks, sparam, threshold  # noqa: E402
 from measure.bench import (CODES, emit, environment_value, project_root,  # noqa: E402
                            read_codes, run_dir, run_ngspice, write_deck)
 from measure.errors import MeasureError  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_transient  # noqa: E402
 
 TONE_EMF = 35.57e-3
 SUPPLY_RANGE = (1.62, 1.98)
@@ -73,7 +73,7 @@ def step_residues(folder, stems, reference, strobe):
     residues = {}
     for direction, stem in stems.items():
         for lead_ns in STEP_LEADS_NS:
-            run = read_wrdata(folder / f"{stem}_{lead_ns}.dat", SHORT, single_scale=True)
+            run = read_transient(folder / f"{stem}_{lead_ns}.dat", SHORT)
             residues[(direction, lead_ns)] = lead(run, strobe) - reference
     return residues
 
@@ -100,7 +100,7 @@ def detector_run(folder, root, fields, vdd):
     print("threshold: detector and comparator on the tone", file=sys.stderr, flush=True)
     deck = write_deck(root / "benches" / "threshold_det.sp", folder, "threshold_det.sp", fields)
     run_ngspice(deck, folder / "threshold_det.log")
-    base = read_wrdata(folder / "det_base.dat", BASE, single_scale=True)
+    base = read_transient(folder / "det_base.dat", BASE)
     strobes = strobe_times(base, vdd, STROBES)
     level = [at(base, "v(vdet)", time) for time in strobes]
 
@@ -137,10 +137,10 @@ def detector_run(folder, root, fields, vdd):
     for (direction, lead_ns), value in steps.items():
         emit(f"e_step_{lead_ns}ns_mv" if direction == "down" else f"e_step_up_{lead_ns}ns_mv",
              1e3 * value)
-    ripple_run = read_wrdata(folder / "det_ripple.dat", SHORT, single_scale=True)
+    ripple_run = read_transient(folder / "det_ripple.dat", SHORT)
     ripple = max((lead(ripple_run, strobes[index]) - reference[index]
                   for index in range(AFTER_RISE, STROBES)), key=abs)
-    other = read_wrdata(folder / "det_other.dat", SHORT, single_scale=True)
+    other = read_transient(folder / "det_other.dat", SHORT)
     other_level = at(other, "v(vdet)", strobes[PEAK])
 
     # operating margins at the peak
@@ -188,8 +188,7 @@ def spread_run(folder, root, fields, vdd, level):
     run_ngspice(deck, folder / "threshold_mc.log")
     names = [f"v(better{copy})" for copy in range(COPIES)]
     holds = [f"v(xcmp{copy}.vhold)" for copy in range(COPIES)]
-    data = read_wrdata(folder / "mc_trips.dat", ["v(stair)", "v(strobe)"] + holds + names,
-                       single_scale=True)
+    data = read_transient(folder / "mc_trips.dat", ["v(stair)", "v(strobe)"] + holds + names)
     captured = float(np.mean([at(data, hold, STAIR_HOLD_READ) for hold in holds])
                      - at(data, "v(stair)", STAIR_HOLD_READ))
     trips = []
@@ -219,7 +218,7 @@ def every_code(folder, root, fields, vdd):
         deck = write_deck(root / "benches" / "threshold_step.sp", place, "threshold_step.sp",
                           dict(fields, AMP=f"{d2[code]:.6f}"))
         run_ngspice(deck, place / "threshold_step.log")
-        base = read_wrdata(place / "det_base.dat", SHORT, single_scale=True)
+        base = read_transient(place / "det_base.dat", SHORT)
         strobe = strobe_times(base, vdd, PEAK + 1)[PEAK]
         steps = step_residues(place, {"down": "det_down", "up": "det_up"}, lead(base, strobe),
                               strobe)

@@ -141,6 +141,21 @@ def read_wrdata(path, names, complex_names=(), single_scale=False):
     return WrData(path=str(path), scale=scale.copy(), vectors=vectors)
 
 
+def without_repeated_scale(data):
+    """A transient record with each run of equal time points cut to its last
+    sample. ngspice can write two points at one time around an event or a
+    breakpoint, and the later one holds the state after it."""
+    keep = np.append(data.scale[1:] != data.scale[:-1], True)
+    return WrData(path=data.path, scale=data.scale[keep],
+                  vectors={name: vector[keep] for name, vector in data.vectors.items()})
+
+
+def read_transient(path, names):
+    """A transient written by `wrdata` with `set wr_singlescale`, repeated time
+    points cut."""
+    return without_repeated_scale(read_wrdata(path, names, single_scale=True))
+
+
 def describe_layout(names, complex_names, single_scale):
     kinds = ", ".join(f"{n} ({'complex' if n in complex_names else 'real'})" for n in names)
     return f"{kinds}{', single scale' if single_scale else ''}"

@@ -10,7 +10,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
 
 from measure import MeasureError  # noqa: E402
-from measure.spicedata import read_log_series, read_log_values, read_wrdata  # noqa: E402
+from measure.spicedata import read_log_series, read_log_values, read_transient, read_wrdata  # noqa: E402
 from test_measure_ngspice import CASES, run_deck  # noqa: E402
 
 NAMES = ["v(out)", "mag_out", "v(in)"]
@@ -114,3 +114,22 @@ def test_missing_and_empty_log():
         read_log_values(CASES / "no_such.log", ["x"])
     with pytest.raises(MeasureError, match="empty file"):
         read_log_values(CASES / "garbled_empty.dat", ["x"])
+
+
+def test_repeated_time_keeps_the_later_sample(tmp_path):
+    print("transient with a time written twice around an event", file=sys.stderr)
+    path = tmp_path / "event.dat"
+    path.write_text("time v(a) v(b)\n0 0 1\n1e-9 0.2 1\n1e-9 1.8 0\n2e-9 1.8 0\n")
+    data = read_transient(path, ["v(a)", "v(b)"])
+    assert list(data.scale) == [0, 1e-9, 2e-9]
+    assert list(data["v(a)"]) == [0, 1.8, 1.8]
+    assert list(data["v(b)"]) == [1, 0, 0]
+
+
+def test_time_going_back_still_fails_downstream(tmp_path):
+    from measure.checks import increasing_grid
+    path = tmp_path / "back.dat"
+    path.write_text("time v(a)\n0 0\n2e-9 1\n1e-9 1\n")
+    data = read_transient(path, ["v(a)"])
+    with pytest.raises(MeasureError, match="not strictly increasing"):
+        increasing_grid("time", data.scale)

@@ -95,4 +95,9 @@ MODEL_TABLE
 
 ## Limitations
 
-LIMITATIONS
+- The project's own threshold-budget rows miss at every corner: the comparator's threshold h does not cover 3 sigma of its offset plus the decision errors e, and (h + 3 sigma + e) over the detector slope exceeds 0.8 dB. The calibration rows, which judge the code actually kept against an AC sweep of the same sample, hold at every corner and in every mismatch sample. See doc/failures.md for the five attempts made.
+- With a -35 dBm calibration tone at ff_cold the search kept a code 1.21 dB below the best (doc/verification.md). Supply the calibration tone at -25 dBm.
+- At crossings of the ranges that the sign-off corners leave out, the bias's own rows (d1, stack current, M1's headroom) leave their windows, while every row of the specification holds (doc/verification.md).
+- The model is fitted at the calibrated code. At other codes its peak gain is up to about 1.3 dB off the transistors', and its best code at 2.44 GHz sits two codes above theirs.
+- The noise figure is taken from .noise with the logic static, as it is after DONE. ngspice has no periodic noise analysis, so the noise during calibration is not given.
+- No ESD protection is included at RFIN or RFOUT. The coils, transformer and bond wire are lumped models with a Q of 10, and every figure is from simulation.
