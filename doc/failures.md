@@ -112,3 +112,6 @@ The first two-tone sweep of the model gave an IM3 slope of 2.1 at -50 dBm. At re
 
 ## A clamped detector doubled the slope but not the margin
 Attempt 5 at the threshold budget replaced the follower's 9 kohm gate bias with a clamp, an nfet from VDDA whose gate sits on two stacked diodes fed with 10 uA from ib_det, and a high-po bleed to VSS. The clamp holds the gate's lowest point, so the gate's peak rises by twice the tone's amplitude, and the two diodes cancel the clamp's and the follower's thresholds. The threshold bench (`signoff sim signoff/arbtunedlna.toml threshold --corner CORNER`, on the tree of commit d8b7c44 with the clamp in place) gave a slope of 41 to 46 mV/dB at ss_hot and 54 to 69 mV/dB elsewhere, against 24 to 26 mV/dB at ss_hot before. The step term fell to about 1.5 mV and the ripple to 0.5 mV, and the loss bound fell to 0.44 to 0.58 dB at tt, ss_cold and ff_cold but stayed at 0.80 to 0.85 dB at ss_hot. The hold's capture error grew with the slope (-7.3 mV at ss_hot and ss_cold), because the hold opens about 10 ns after it closes, before vdet has recovered from the charge it shares, and the kickback imbalance rose with vdet's level to 3.5 to 7.7 mV. e came to 12.6 to 16.2 mV against an h of 10 to 13 mV, so the margin stayed at -8 to -11 mV. The pfet source that feeds the clamp level sits close to VDDA, so vdet moved 20 to 31 mV between 1.62 and 1.98 V, over the 20 mV row. The clamp was not kept, and the cal, sparam and power benches were not run with it. What remains is a hold that captures a settled vdet (a longer hold window, or a buffer ahead of the hold) together with a larger h, and a clamp level whose current does not follow VDDA.
+
+## A repeated time point voided one mismatch sample
+In the sign-off run of commit 4d61969, sample 4 of the cal bench's mismatch run at tt stopped with "enable time: not strictly increasing", because ngspice wrote the time point at 1.5902 us twice (two points 1e-16 s apart, equal at wrdata's eleven digits). Every transient reader of the benches now cuts a run of equal time points to its last sample, the state after the event, and a time that goes backwards still fails.
