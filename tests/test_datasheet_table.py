@@ -56,3 +56,20 @@ def test_markers_must_be_there(tmp_path):
     document.write_text("no markers\n")
     with pytest.raises(TableError, match="marker"):
         datasheet_table.replace_between_markers(document, ["| x |"])
+
+
+def test_figures_table_reads_each_place(tmp_path):
+    for place, value in (("tt", 1.5), ("ss_hot", 2.5)):
+        (tmp_path / place).mkdir()
+        (tmp_path / place / "command.log").write_text(f"model: fit\nk1 = {value}\nq1 = 7\n")
+    lines = datasheet_table.figures_table(tmp_path, ["tt", "ss_hot"], ["k1", "q1"])
+    print("\n".join(lines))
+    assert lines[2] == "| k1 | 1.5 | 2.5 |"
+    assert lines[3] == "| q1 | 7 | 7 |"
+
+
+def test_figures_table_refuses_a_missing_figure(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("k1 = 1\n")
+    with pytest.raises(TableError, match="no figure q1"):
+        datasheet_table.figures_table(tmp_path, ["tt"], ["q1"])
