@@ -112,7 +112,9 @@ def table(rows, values):
             if len(here) > 1:
                 text += f" (worst of {len(here)})"
             cells.append(text if margin(row, value) >= 0 else f"**{text}**")
-        name = row["about"] + (" (stretch)" if row.get("stretch") else "")
+        name = row["about"].replace("|", "\\|")
+        if row.get("stretch") and "stretch" not in name:
+            name += " (stretch)"
         least = number(min(margins))
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + f" | {least} |")
     return lines
