@@ -22,53 +22,26 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-Every figure below is from the whole sign-off run of `.ci/run` on a clean clone of commit d44cccd, which took 12.4 minutes on 8 cores and ended `SIGNOFF OPEN` for arbtunedlna and `SIGNOFF PASS` for lna_core. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Figures at the calibrated code are the worst over every code whose S21 at 2.44 GHz lies within 1 dB of the best code's. A figure in bold misses its row and stands in `signoff/pending`.
+The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the model's parameters, the modelled IIP3 and P1dB, the calibration's threshold figures and the plots. Its figures come from the whole sign-off run of `.ci/run` on a clean clone of commit a113e03, which took 14.1 minutes on 8 cores and ended `SIGNOFF OPEN` for arbtunedlna (35 of 37 rows met) and `SIGNOFF PASS` for lna_core. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz | >= 13 dB | 17.65 dB | 16.71 dB | 17.08 dB | 17.83 dB | sparam |
-| S21 of the core alone | >= 13 dB | 17.97 dB | 16.91 dB | 17.77 dB | 17.95 dB | core |
-| S11, 2.40 to 2.48 GHz | <= -8 dB | -14.8 dB | -17.3 dB | -23.9 dB | -12.2 dB | sparam |
-| Rollett K, 0.1 to 10 GHz | > 1 | 11.5 | 15.9 | 17.8 | 7.3 | sparam |
-| Rollett abs(delta) | < 1 | 0.59 | 0.58 | 0.59 | 0.60 | sparam |
-| Noise figure | <= 5.0 dB | 3.44 dB | 4.36 dB | 3.00 dB | 2.66 dB | noise |
-| Supply rejection | >= 25 dB | 44.9 dB | 45.6 dB | 46.3 dB | 44.6 dB | supply |
-| Calibration time | <= 1.5 us | 1.16 us | 1.20 us | 1.20 us | 1.14 us | cal |
-| Calibration loss | <= 1 dB | 0.01 dB | 0.03 dB | 0.22 dB | 0.03 dB | cal |
-| Tone gain after calibration | >= 13 dB | 18.18 dB | 16.42 dB | 16.47 dB | 18.09 dB | cal |
-| Start-up time | <= 300 ns | 110 ns | 159 ns | 183 ns | 102 ns | startup |
-| Stack current after start-up | >= 0.5 mA | 2.45 mA | 2.33 mA | 1.67 mA | 2.47 mA | startup |
-| Output with no input | <= -40 dBV | -251 dBV | -247 dBV | -234 dBV | -251 dBV | startup |
-| Receive power, calibration idle | <= 9 mW at tt | 5.48 mW | | | | power |
-| Stack current at code 8 (own row) | 2.2 to 2.7 mA | 2.45 mA | 2.33 mA | **1.67 mA** | 2.47 mA | oppoint |
-| d1 (own row) | 0.57 to 0.63 V | 0.614 V | 0.580 V | 0.592 V | 0.621 V | oppoint |
-| M1 Vds less Vdsat (own row) | >= 300 mV | 401 mV | 333 mV | 432 mV | 448 mV | oppoint |
-| M2 Vds less Vdsat (own row) | >= 500 mV | 1041 mV | 869 mV | 920 mV | 1260 mV | oppoint |
-| VDDA less g2 (own row) | >= 100 mV | 356 mV | 186 mV | 166 mV | 595 mV | oppoint |
+| Figure | Worst over the corners | Limit |
+|---|---|---|
+| S21 at 2.44 GHz, calibrated code | 16.7 dB (ss_hot) | >= 13 dB |
+| Noise figure | 4.36 dB (ss_hot) | <= 5.0 dB |
+| S11, 2.40 to 2.48 GHz | -12.0 dB (ff_cold) | <= -8 dB |
+| Supply rejection | 44.9 dB (ff_cold) | >= 25 dB |
+| Calibration time, corners and 8 mismatch samples | 1.20 us (ss_hot) | <= 1.5 us |
+| Calibration loss, corners and 8 mismatch samples | 0.49 dB (tt, mismatch) | <= 1 dB |
+| Tone gain after calibration | 16.4 dB (ss_hot) | >= 13 dB |
+| Receive power at tt | 5.50 mW | <= 9 mW |
+| Model's peak S21 less the transistors' | 0.24 dB (tt) | <= 1 dB |
+| Input IIP3 (modelled) | -14.7 dBm (ff_cold) | |
 
-The threshold budget of the search is held by the project's own rows at 1.62 and 1.98 V at each corner (threshold bench, figures given as 1.62 V / 1.98 V):
-
-| Row or term | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Threshold h | | 9.8 / 10.7 mV | 9.8 / 10.5 mV | 7.2 / 7.8 mV | 8.3 / 9.2 mV |
-| Comparator offset sigma | | 2.1 / 2.0 mV | 2.0 / 2.6 mV | 1.9 / 2.1 mV | 1.8 / 1.9 mV |
-| Decision errors e | | 12.4 / 12.7 mV | 13.1 / 12.6 mV | 12.7 / 12.8 mV | 11.3 / 12.1 mV |
-| Detector slope s | | 31 / 35 mV/dB | 24 / 26 mV/dB | 28 / 30 mV/dB | 29 / 37 mV/dB |
-| h - 3 sigma - e | >= 0 | **-8.8 / -8.0 mV** | **-9.3 / -9.8 mV** | **-11.1 / -11.2 mV** | **-8.5 / -8.6 mV** |
-| (h + 3 sigma + e) / s + peak-code offset | <= 0.8 dB | **0.91 / 0.84 dB** | **1.21 / 1.18 dB** | **0.91 / 0.88 dB** | **0.86** / 0.73 dB |
-| Detector level, 1.62 to 1.98 V | <= 20 mV | 10.1 / 10.4 mV | 8.3 / 8.4 mV | 8.4 / 8.5 mV | 8.9 / 10.0 mV |
-| Follower Vds less Vdsat | >= 100 mV | 1279 / 1599 mV | 1333 / 1669 mV | 1326 / 1658 mV | 1303 / 1590 mV |
-| Hold switch overdrive | >= 150 mV | 570 / 883 mV | 668 / 998 mV | 526 / 852 mV | 546 / 825 mV |
-| Sample switch overdrive | >= 150 mV | 565 / 878 mV | 662 / 993 mV | 520 / 847 mV | 544 / 823 mV |
-| Comparator pair overdrive | >= 150 mV | 317 / 606 mV | 456 / 766 mV | 231 / 537 mV | 223 / 479 mV |
-
-The mismatch run (8 samples at tt) gave a calibration time of 1.16 us in every sample and a calibration loss of 0 to 0.49 dB. The logic bench reports 0 failed checks and the reset test 0 unknown outputs. The stock OpenROAD flow routes the logic with no violation, with setup and hold slack of 5.80 ns and 0.27 ns at the slow corner and 5.92 ns and 0.10 ns at the fast corner, under a 5% derate. The drawn core is 346 um by 316 um, clean in KLayout's and Magic's DRC, and matches its schematic in LVS. Both planted faults of the whole IP and the layout fault of the core were caught. The stretch noise figure (4.0 dB) is missed at ss_hot (4.36 dB), and the stretch S11 (-10 dB) is met at every corner.
-
-The search keeps a code within 0.5 dB of the best at every corner and in every mismatch sample, yet the threshold rows miss. The decision errors come to 11 to 13 mV against the 5 mV that the budget assumed, led by the hold's capture after an update (up to 4.5 mV), what the 30 mV supply step leaves at the strobe (about 3.3 mV) and the kickback imbalance (up to 4.5 mV).
+The two rows that miss are the project's own threshold-budget rows, which stand in `signoff/pending` with five recorded attempts. The stretch noise figure (4.0 dB) is missed at ss_hot, and the stretch S11 (-10 dB) is met at every corner. Every planted fault was caught, and the drawn core is clean in KLayout's and Magic's DRC and matches its schematic in LVS.
 
 ## Setup and use
 
-The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, OpenVAF, Verilator and the SKY130 PDK under `$PDK_ROOT`. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 `make all` builds the co-simulation library, build/cal_cosim.so, from Verilator's model of the logic and the project's own shim, and draws the core into build/lna_core.gds. ngspice's vlnggen is not used, because its shim frees the model's context at the end of set-up and can lose an output event when ngspice rejects a timestep. Build it and run the sign-off of the whole IP:
 
@@ -140,8 +113,8 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 ## Datasheet plots
 
-`make datasheet-plots` runs the sparam bench at tt, the noise bench at each corner, and the cal and model benches at tt with `signoff sim` into build/datasheet/, two at a time, and then tools/datasheet_plots.py, which writes the PNGs in doc/plots/. Each run is recorded beside its folder (NAME.run) with its command, corner and commit, and each figure prints that in its footer. The PNGs are generated, so you regenerate them rather than edit them.
+`make datasheet-plots` runs the sparam bench at tt, the noise bench at each corner, and the cal and model benches at tt with `signoff sim` into build/datasheet/, two at a time, and then tools/datasheet_plots.py, which writes the PNGs in doc/plots/. Each run is recorded beside its folder (NAME.run) with its command, corner and commit, and each figure prints that in its footer. The PNGs are generated, so you regenerate them rather than edit them. The datasheet's tables are generated too, by tools/datasheet_table.py from the spec/values.csv and the command logs of a whole sign-off run, between marker lines in doc/datasheet.md.
 
 ## Open items
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the Verilog-A model, its agreement row, the datasheet and the coupling-capacitor fault, the stack current at ss_cold, the two threshold-budget rows, the upward supply step, and the bias's misses at the crossings. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
+What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded), the bias's own rows at the crossings of the ranges, and the calibration with a tone 10 dB under its specified level at ff_cold. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
