@@ -96,7 +96,7 @@ In the 30-sample mismatch record of the cal bench at ss_cold (`make mismatch`), 
 The model bench first fitted stage 2 (V(rfout) over V(d1)) with one gain k2 and one Q2 shared by the sixteen codes. On the extracted core at tt the single-code fits gave k2 from 0.69 at code 0 (2.96 GHz) down to 0.53 at code 15 (2.13 GHz) and Q2 from 2.1 up to 3.2, and the shared fit missed by 3.5 dB. The trim changes only the tank's capacitance, so Q2 goes roughly as 1/f02, and the Cc divider and the output match make the gain rise with frequency. A fixed law (gain as f02, Q2 as 1/f02) fitted the normal core to 0.75 dB but missed by 1.6 dB with the coupling-capacitor fault, whose gain no longer rises with f02. Stage 2 now has a gain tilt and a Q tilt, powers of f02 / 2.44 GHz fitted with k2 and Q2, and the joint fit lands within 0.5 to 0.9 dB over the corners (0.2 dB with the fault). The tilts came out at 0.81 to 1.03 for the gain and -0.94 to -1.19 for Q2 (`signoff sim signoff/arbtunedlna.toml model` at each corner).
 
 ## Stage 1 of the model changes with the code
-The transistors' gain from the EMF to d1 falls from about 7.8 at code 0 to 6.4 at code 15 at tt, so the load tank's code reaches d1 back through stage 2. The model has one stage 1, so it is fitted at the calibrated code (the code with the highest S21 at 2.44 GHz), and model_agreement is taken at that code. Taken over every code, the model's peak fell 1.003 dB below the transistors' at ff_cold in the first run, and the model's error at the code farthest from the calibrated one is 1.2 to 1.3 dB at every corner. The bench prints both (all_codes_peak_error_db and worst_code_error_db) beside the row's figure.
+The transistors' gain from the EMF to d1 falls from about 7.8 at code 0 to 6.4 at code 15 at tt, so the load tank's code reaches d1 back through stage 2. The model has one stage 1, so it is fitted at the calibrated code (the code with the highest S21 at 2.44 GHz), and model_agreement is taken at that code. Taken over every code, the model's peak fell 1.003 dB below the transistors' at ff_cold in the first run, and the model's error at the code farthest from the calibrated one is 1.2 to 1.5 dB at every corner (1.23 to 1.46 dB in the sign-off run of commit a113e03). The bench prints both (all_codes_peak_error_db and worst_code_error_db) beside the row's figure.
 
 ## Later tone transients started from a wrong state
 The model bench's transient deck first ran its five tone levels one after another in one ngspice run. Only the first started from the operating point. Each later one started with s2 about 160 mV high and spent tens of ns recovering, so the gain of the stage from the EMF to d1 at -40 dBm came out 1% above its value at -35 dBm. The deck now resets the circuit before each level, and the gain falls monotonically with level at every corner.
