@@ -41,11 +41,17 @@ def read_rows(config):
     return rows
 
 
-def read_values(path):
-    """Figures by row and place, from spec/values.csv."""
+def run_file(path):
+    """A file that the sign-off run leaves, which must be there."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file (run the sign-off first)")
+    return path
+
+
+def read_values(path):
+    """Figures by row and place, from spec/values.csv."""
+    path = run_file(path)
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -122,9 +128,7 @@ def table(rows, values):
 
 def read_figures(log):
     """Figures printed as "name = number" in a command log."""
-    log = Path(log)
-    if not log.is_file():
-        raise TableError(f"{log}: no such file (run the sign-off first)")
+    log = run_file(log)
     figures = {}
     for line in log.read_text().splitlines():
         parts = line.split(" = ")
