@@ -13,10 +13,12 @@ XMid_n det_b det_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 
 * Mn1 is short, so its threshold sits about 80 mV above Mn2's at every
 * corner. That step is the larger part of the drop on Rs, and the current it
 * sets goes as 1/R rather than 1/(mu R^2), so cold mobility no longer cuts it
-* by a third. Rs is n+ diffusion, whose resistance falls at cold.
+* by a third. Rs is n+ diffusion, whose resistance falls at cold. It is 5 um
+* wide, because the edge tolerance of a 1 um strip adds 4% to the +-8% of
+* the sheet, which put the stack current outside +-10% at the resistor corners.
 XMn1 nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMn2 pb nb ns vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=4 ad=8 as=8.64 pd=4 ps=19.2
-XRs ns vss vss sky130_fd_pr__res_generic_nd W=1 L=44.5
+XRs ns vss vss sky130_fd_pr__res_generic_nd W=5 L=222.5
 XMp1 nb pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 XMp2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 
@@ -42,15 +44,37 @@ XMr1 x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6
 XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=5.8
 
 * M2 replica on the d1 reference, 1/24 of M2
-* r1 mixes a diode drop through Rmix with the IR drop on Rr1, so that their
-* opposite drifts cancel and d1 stays near 0.6 V from cold to hot
-XMp_b2 vb2 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=12 as=12.58 pd=6 ps=19.16
+* r1 mixes a pnp's Vbe through Rmix with the IR drop of the replica current
+* on Rr1. The IR drop follows the threshold step of the beta multiplier and
+* rises with temperature, Vbe falls, and both resistors are the diffusion of
+* Rs, so that the mix holds d1 near 0.6 V over temperature and both resistor
+* corners.
+XMp_b2 vb2 p3 vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=1536 nf=192 ad=384 as=384.6 pd=96 ps=112.2
 XMr2 vb2 vb2 r2 r2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XRl1_r2 r2 r1 sky130_fd_pr__res_generic_po W=1 L=5
-XRr1 r1 vss vss sky130_fd_pr__res_high_po W=1 L=12.5
-XRmix vd r1 vss sky130_fd_pr__res_high_po W=1 L=6
-XMp_d vd pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=64 nf=16 ad=16 as=17.16 pd=8 ps=20.58
-XMd vd vd vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=6 ad=15 as=17.9 pd=3 ps=22.58
+XRr1 r1 vss vss sky130_fd_pr__res_generic_nd W=5 L=194
+XRmix vq r1 vss sky130_fd_pr__res_generic_nd W=5 L=489
+XMp_q vq pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=8 as=8.32 pd=4 ps=12.16
+XQq vss vss vq sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* replica source
+* vb2 comes within 0.15 V of VDDA at ss_cold and 1.62 V, so Mp_b2 and its own
+* diode Mp3 run at a sixteenth of the main mirror's current density, where
+* Mp_b2 stays saturated. L = 2 um and the long nfet mirror keep the replica
+* current within a few percent from 1.62 to 1.98 V.
+XMp_x nx pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=48 nf=12 ad=12 as=12.58 pd=6 ps=19.16
+XMnx nx nx vss vss sky130_fd_pr__nfet_01v8 L=4 W=96 nf=24 ad=12 as=12.98 pd=6 ps=19.16
+XMny p3 nx vss vss sky130_fd_pr__nfet_01v8 L=4 W=96 nf=24 ad=12 as=12.98 pd=6 ps=19.16
+XMp3 p3 p3 vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=1536 nf=192 ad=384 as=384.6 pd=96 ps=112.2
+
+* replica source start-up
+* p3 carries about 50 pF of gate and starts near VDDA, so Mny alone would take
+* about 200 ns to bring Mp_b2 into conduction. The kick pulls p3 down while
+* vb2 is still low and lets go once vb2 passes the inverter's threshold.
+XMk_p kb vb2 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMk_n kb vb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk1 p3 kb k1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk2 k1 en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector bias, 20 uA while det_en is high
 XMp_det pdet pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
@@ -79,6 +103,8 @@ Cw_pb pb vss 10f
 Cw_nb nb vss 10f
 Cw_x1 x1 vss 5f
 Cw_rdy rdy_n vss 5f
-Cw_vd vd vss 5f
+Cw_vq vq vss 5f
+Cw_p3 p3 vss 10f
+Cw_kb kb vss 2f
 Cw_r1 r1 vss 5f
 .ends bias_cgm

@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading it against the specification
    * - Headroom of M1 and M2 at the slow corners
      - With d1 at 0.4 V M1 leaves saturation on the tone, and with its body on VSS M2 needs g2 above the supply at ss_cold.
      - high
-     - d1 is held near 0.60 V by an M2 replica on a mix of an IR drop and a diode level. M2 sits in its own deep n-well with its body on s2. vb2 comes from a replica fed by a pfet mirror.
+     - d1 is held near 0.60 V by an M2 replica on a mix of an IR drop and a pnp's Vbe. M2 sits in its own deep n-well with its body on s2. vb2 comes from a replica fed by a low-density pfet mirror that stays saturated within 0.15 V of VDDA.
      - The project's rows d1_level, m1_headroom, m2_headroom and g2_headroom (oppoint bench) at every corner, s21, nf and function at the slow corners, and the crossing record.
    * - No reset while the supply ramps with EN high
      - With EN as the only reset, a slow ramp lets the search end on a dead bias and keep code 0.
@@ -100,5 +100,5 @@ The plan was reviewed before design work by reading it against the specification
    * - The stack current and d1 drift at ss_cold
      - At ss_cold the first cut carried 1.71 mA against 2.50 mA at tt, with d1 at 0.42 V.
      - medium
-     - The M1 replica runs at M1's own Vds and d1's reference mixes a diode level into the IR drop, so d1 holds within 30 mV of 0.60 V. The beta multiplier's resistor is n+ diffusion, and its short Mn1 puts a threshold step across that resistor, so part of the reference current goes as 1/R and no longer falls with the cold mobility.
+     - The M1 replica runs at M1's own Vds and d1's reference mixes a pnp's Vbe into the IR drop on a resistor of the same diffusion as the reference's, so d1 holds within 30 mV of 0.60 V at the corners and at the crossings. The beta multiplier's resistor is 5 um wide n+ diffusion, and its short Mn1 puts a threshold step across that resistor, so part of the reference current goes as 1/R and no longer falls with the cold mobility.
      - The project's rows stack_current and d1_level (oppoint bench) at every corner, and the crossing record.

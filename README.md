@@ -61,7 +61,7 @@ The drawn core has its own sign-off, signoff/lna_core.toml, with DRC, LVS, extra
 | CS stage | circuits/lna_cs.spice | M2, 120 um in a deep n-well with its body on s2, Cc and Cg2 divider, 20 pF source bypass, series output match |
 | Trim bank | circuits/trim_bank.spice | 15 units of 50 fF in binary groups, nfet switches, off drains held at VDDA |
 | Core | circuits/lna_core.spice | both stages, the bank, bias bypass and 100 pF of supply decoupling; drawn by layout/lna_core.py |
-| Bias | circuits/bias_cgm.spice | beta multiplier with start-up, the M1 replica at M1's own Vds, the vb2 replica that holds d1 near 0.60 V, detector current, ready from the M1 replica |
+| Bias | circuits/bias_cgm.spice | beta multiplier with start-up, the M1 replica at M1's own Vds, the vb2 replica on a Vbe and IR-drop reference that holds d1 near 0.60 V, detector current, ready from the M1 replica |
 | Detector references | circuits/det_ref.spice | vbdet from a replica of the detector follower and vbh for the threshold, both referred to VSS and off with the detector |
 | Detector | circuits/env_det.spice | nfet source follower AC-coupled from d2 and biased from vbdet, peak hold and a 1 kohm filter into the sample capacitor, off when det_en is low |
 | Comparator and hold | circuits/cmp_hold.spice | StrongARM with a pfet input pair and a weak tail, threshold from a MIM ratio precharged to vbh, NOR latch, nfet sample and hold switches with dummies onto 1 pF |

@@ -115,3 +115,12 @@ Attempt 5 at the threshold budget replaced the follower's 9 kohm gate bias with 
 
 ## A repeated time point voided one mismatch sample
 In the sign-off run of commit 4d61969, sample 4 of the cal bench's mismatch run at tt stopped with "enable time: not strictly increasing", because ngspice wrote the time point at 1.5902 us twice (two points 1e-16 s apart, equal at wrdata's eleven digits). Every transient reader of the benches now cuts a run of equal time points to its last sample, the state after the event, and a time that goes backwards still fails.
+
+## The bias left its own windows at the crossings
+At the crossings of the specification's ranges (commit d8b7c44), d1 spread from 0.553 to 0.678 V against its 0.57 to 0.63 V window, the stack current reached 2.76 mA against 2.7 mA with the resistors low at the slow corners, and M1 kept 291 mV above Vdsat at ss_hot_rclow. The operating points showed three causes. The pfet that fed the M2 replica had 0.13 V across it at ss_cold and 1.62 V against a Vdsat of 0.21 V, so the replica current rose 32% from 1.62 to 1.98 V and d1 with it (0.596 V at ss_cold, 0.678 V at ss_cold_high). The diode level in r1 (Md) moves 58 mV between ss and ff. The 1 um diffusion strip of Rs moves -11% and +12% at the resistor corners, of which about 4% is its edge tolerance. The attempts below were run with the oppoint bench's deck of each corner, taken from `signoff sim verify/crossings.toml oppoint --corner CORNER` on commit ec80eac and rerun with the bias subcircuit replaced (with `set ngbehavior=hsa`, as signoff runs it), over the four sign-off corners and the six crossings.
+
+Attempt 1. Every pfet of the pb mirror was widened 4 and 16 times at L = 1 um to lower its Vdsat. At 16 times Mp_b2 still had only 0.08 V across it at ss_cold and 1.62 V, because d1 rose with the current it now delivered, and d1 spread from 0.564 to 0.682 V (0.561 to 0.681 V at 4 times). The mirror family would have grown to over 3000 um of pfet width. Not kept.
+
+Attempt 2. r1 was set by the replica current alone on a high-po resistor, with Md, Mp_d and Rmix removed and Mp_b2 fed from its own pfet diode at a sixteenth of the main mirror's density. The IR drop holds over temperature, because the high-po resistor rises 5% from -40 to 85 C while the reference current falls with the diffusion's 20%. But the reference current follows the diffusion's corner while the high-po follows its own, so r1 moved 7.7% between the resistor corners, and the replica current still rose 11% from 1.62 to 1.98 V through channel-length modulation of Mp_b2 and of the nfet mirror that feeds its diode. d1 spread from 0.535 to 0.690 V. Not kept.
+
+Attempt 3 (kept). r1 mixes a pnp's Vbe (sky130_fd_pr__pnp_05v5_W3p40L3p40 at about 60 uA) through Rmix with the replica current's drop on Rr1, and both resistors are the diffusion of Rs, so that their ratio holds at both resistor corners. Vbe falls about 185 mV from -40 to 85 C and the IR drop rises with the threshold step, and Rmix sets the mix. Mp_b2 and its own diode Mp3 run at a sixteenth of the main mirror's density at L = 2 um from a long nfet mirror (L = 4 um), and Rs, Rr1 and Rmix are 5 um wide. In the operating points d1 spread over 50 mV (0.574 to 0.624 V). The oppoint bench then gave a start-up time of 471 ns at tt, because p3 carries about 50 pF of gate and Mny's 17 uA took about 200 ns to bring Mp_b2 into conduction. Feeding Mp3 with the full replica current (108 uA) cut it to 263 to 329 ns, still over 300 ns at ss_hot. A kick now pulls p3 down while vb2 is below an inverter's threshold, gated by EN, and the startup bench gives 59 to 140 ns over the four corners (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER`). The replica costs 0.2 mW more than the diode mix it replaces.
