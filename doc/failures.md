@@ -124,3 +124,12 @@ Attempt 1. Every pfet of the pb mirror was widened 4 and 16 times at L = 1 um to
 Attempt 2. r1 was set by the replica current alone on a high-po resistor, with Md, Mp_d and Rmix removed and Mp_b2 fed from its own pfet diode at a sixteenth of the main mirror's density. The IR drop holds over temperature, because the high-po resistor rises 5% from -40 to 85 C while the reference current falls with the diffusion's 20%. But the reference current follows the diffusion's corner while the high-po follows its own, so r1 moved 7.7% between the resistor corners, and the replica current still rose 11% from 1.62 to 1.98 V through channel-length modulation of Mp_b2 and of the nfet mirror that feeds its diode. d1 spread from 0.535 to 0.690 V. Not kept.
 
 Attempt 3 (kept). r1 mixes a pnp's Vbe (sky130_fd_pr__pnp_05v5_W3p40L3p40 at about 60 uA) through Rmix with the replica current's drop on Rr1, and both resistors are the diffusion of Rs, so that their ratio holds at both resistor corners. Vbe falls about 185 mV from -40 to 85 C and the IR drop rises with the threshold step, and Rmix sets the mix. Mp_b2 and its own diode Mp3 run at a sixteenth of the main mirror's density at L = 2 um from a long nfet mirror (L = 4 um), and Rs, Rr1 and Rmix are 5 um wide. In the operating points d1 spread over 50 mV (0.574 to 0.624 V). The oppoint bench then gave a start-up time of 471 ns at tt, because p3 carries about 50 pF of gate and Mny's 17 uA took about 200 ns to bring Mp_b2 into conduction. Feeding Mp3 with the full replica current (108 uA) cut it to 263 to 329 ns, still over 300 ns at ss_hot. A kick now pulls p3 down while vb2 is below an inverter's threshold, gated by EN, and the startup bench gives 59 to 140 ns over the four corners (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER`). The replica costs 0.2 mW more than the diode mix it replaces.
+
+## The -35 dBm calibration kept a code below the peak
+With a -35 dBm tone at ff_cold the search kept code 3 against the AC peak at code 8, a loss of 1.21 dB (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`, commit 95f686c), because the detector rose only about 11 mV over the codes near the peak, while the threshold h is a fixed step of 10 to 13 mV.
+
+Attempt 1 (not kept). Cq's plate was precharged from vdet instead of vbh, so the sampled copy drops by a fraction of the detector level (near 4.5%, Cq 4.4 um square), and the threshold bench's kickback window read the plate's own level. At -35 dBm the search kept code 7 against 8, a loss of 0.022 dB. At -25 dBm cal_loss was 0.16 to 0.18 dB at ff_cold, ss_hot and ss_cold. threshold_margin rose to -6.0 and -3.6 mV at ff_cold but fell to -12.4 and -12.1 mV at ss_hot, where vdet is lowest (195 mV) and h fell to 9.7 mV, so the change was not kept.
+
+Attempt 2 (not kept). Attempt 1 with the detector's sink at 60 uA and the follower 36 um wide, to cut the hold's capture error. The loss at -35 dBm was 0.001 dB, but at ss_hot the capture error fell by less than 1 mV while the slope fell to 22 to 24 mV/dB, and threshold_margin (-12.0 and -12.4 mV) and threshold_loss_bound (1.40 and 1.43 dB) were both worse than before. The -25 dBm cal bench was not run with it.
+
+A third attempt, the proportional threshold at about 6%, was started on commit 0eb2872 and stopped before it gave figures. A proportional threshold needs a larger detector slope or a hold that captures a settled vdet before it can be kept.
