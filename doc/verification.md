@@ -15,49 +15,48 @@ These runs are too long for CI, so they are make targets whose logs go to build/
 | ff_hot_low | ff | 1.62 V | 85 C | low |
 | ff_cold_rchigh | ff | 1.98 V | -40 C | high |
 
-The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3`, on the tree of commit d8b7c44, with the bias whose current holds at the four sign-off corners. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
+The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3`, on the tree of commit 421a30b, with the bias whose d1 reference mixes a pnp's Vbe into the replica's IR drop. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
 
 | Row | Limit | ss_cold_rclow | ss_hot_rclow | ss_hot_high | ss_cold_high | ff_hot_low | ff_cold_rchigh |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | >= 13 | 17.1 | 14.7 | 16.7 | 18.9 | 13.1 | 19.2 |
-| nf (dB) | <= 5.0 | 2.83 | 4.49 | 4.29 | 2.74 | 4.24 | 2.63 |
-| s11 (dB) | <= -8 | -12.8 | -13.5 | -18.3 | -22.2 | -13.1 | -21.7 |
-| supply_rejection (dB) | >= 25 | 43.2 | 40.7 | 45.9 | 48.4 | 40.6 | 49.2 |
-| stability_k | > 1 | 8.58 | 8.85 | 15.8 | 14.1 | 10.2 | 11.1 |
-| stability_delta | < 1 | 0.599 | 0.586 | 0.585 | 0.598 | 0.590 | 0.599 |
-| rx_power (mW) | <= 9 at tt | 5.56 | 5.51 | 5.93 | 6.07 | 5.03 | 5.50 |
-| startup_time (ns) | <= 300 | 106 | 123 | 122 | 113 | 102 | 104 |
-| startup_current (mA) | >= 0.5 | 2.76 | 2.74 | 2.42 | 2.47 | 2.50 | 2.24 |
-| quiet_output (dBV) | <= -40 | -250 | -255 | -250 | -252 | -253 | -251 |
-| stack_current (mA) | 2.2 to 2.7 | **2.76** | **2.74** | 2.42 | 2.47 | 2.50 | 2.24 |
-| d1_level (V) | 0.57 to 0.63 | 0.576 | **0.555** | **0.633** | **0.678** | **0.553** | **0.633** |
-| m1_headroom (mV) | >= 300 | 378 | **291** | 385 | 491 | 302 | 467 |
-| m2_headroom (mV) | >= 500 | 897 | 879 | 1177 | 1170 | 914 | 1254 |
-| g2_headroom (mV) | >= 100 | 130 | 190 | 496 | 410 | 302 | 592 |
-| threshold_margin (mV) | >= 0 | **-8.63** / **-9.16** | **-8.08** / **-8.39** | **-8.81** / **-9.53** | **-8.29** / **-8.22** | **-7.26** / **-7.90** | **-7.17** / **-7.74** |
-| threshold_loss_bound (dB) | <= 0.8 | **0.911** / **0.921** | **1.35** / **1.32** | **1.37** / **1.38** | **0.944** / **0.926** | **1.56** / **1.40** | **0.933** / **0.839** |
-| detector_level_supply (mV) | <= 20 | 8.98 / 9.16 | 8.25 / 8.39 | 8.52 / 8.62 | 9.18 / 9.33 | 9.72 / 10.2 | 9.64 / 10.6 |
-| detector_follower_margin (mV) | >= 100 | 1276 / 1603 | 1336 / 1670 | 1334 / 1673 | 1277 / 1610 | 1364 / 1682 | 1282 / 1586 |
-| hold_switch_overdrive (mV) | >= 150 | 482 / 802 | 676 / 1004 | 669 / 1002 | 480 / 805 | 741 / 1053 | 524 / 821 |
-| sample_switch_overdrive (mV) | >= 150 | 478 / 799 | 672 / 1001 | 663 / 997 | 472 / 800 | 739 / 1051 | 519 / 816 |
-| comparator_pair_overdrive (mV) | >= 150 | 192 / 485 | 448 / 748 | 457 / 769 | 197 / 504 | 486 / 768 | 215 / 491 |
+| s21 (dB) | >= 13 | 16.9 | 14.6 | 16.5 | 18.7 | 13.1 | 19.3 |
+| nf (dB) | <= 5.0 | 2.86 | 4.52 | 4.34 | 2.77 | 4.21 | 2.62 |
+| s11 (dB) | <= -8 | -12.9 | -14 | -18.2 | -23.1 | -13.1 | -21.5 |
+| supply_rejection (dB) | >= 25 | 43.1 | 40.6 | 45.7 | 48.1 | 40.8 | 49.4 |
+| stability_k | > 1 | 8.8 | 9.53 | 16.4 | 14 | 10.6 | 10.9 |
+| stability_delta | < 1 | 0.598 | 0.585 | 0.584 | 0.597 | 0.591 | 0.6 |
+| rx_power (mW) | <= 9 at tt | 5.6 | 5.53 | 5.91 | 6.05 | 5.41 | 5.89 |
+| startup_time (ns) | <= 300 | 98.4 | 113 | 108 | 99.1 | 92.6 | 87.7 |
+| startup_current (mA) | >= 0.5 | 2.63 | 2.61 | 2.3 | 2.35 | 2.56 | 2.3 |
+| quiet_output (dBV) | <= -40 | -252 | -249 | -226 | -239 | -252 | -245 |
+| stack_current (mA) | 2.2 to 2.7 | 2.63 | 2.61 | 2.3 | 2.35 | 2.56 | 2.3 |
+| d1_level (V) | 0.57 to 0.63 | 0.574 | 0.586 | 0.625 | 0.615 | 0.596 | 0.622 |
+| m1_headroom (mV) | >= 300 | 380 | 328 | 381 | 431 | 344 | 454 |
+| m2_headroom (mV) | >= 500 | 903 | 852 | 1190 | 1237 | 867 | 1264 |
+| g2_headroom (mV) | >= 100 | 137 | 164 | 511 | 479 | 253 | 601 |
+| threshold_margin (mV) | >= 0 | **-9.3** / **-9.58** | **-8.92** / **-8.45** | **-10.1** / **-10.3** | **-9.49** / **-8.72** | **-7.07** / **-8.04** | **-7.9** / **-8.01** |
+| threshold_loss_bound (dB) | <= 0.8 | **0.857** / **0.86** | **1.17** / **1.16** | **1.24** / **1.23** | **0.902** / **0.883** | **1.4** / **1.24** | **0.893** / 0.775 |
+| detector_level_supply (mV) | <= 20 | 8.95 / 9.13 | 8.26 / 8.38 | 8.52 / 8.6 | 9.13 / 9.26 | 9.74 / 10.2 | 9.7 / 10.7 |
+| detector_follower_margin (mV) | >= 100 | 1282 / 1611 | 1340 / 1677 | 1339 / 1680 | 1284 / 1620 | 1364 / 1682 | 1279 / 1583 |
+| hold_switch_overdrive (mV) | >= 150 | 487 / 809 | 678 / 1009 | 672 / 1009 | 487 / 815 | 741 / 1052 | 520 / 817 |
+| sample_switch_overdrive (mV) | >= 150 | 484 / 807 | 675 / 1006 | 667 / 1003 | 480 / 810 | 739 / 1050 | 515 / 812 |
+| comparator_pair_overdrive (mV) | >= 150 | 196 / 491 | 450 / 751 | 459 / 773 | 202 / 511 | 487 / 768 | 212 / 489 |
 
-Every row of the specification holds at every crossing. The amplifier keeps at least 13.1 dB of S21 (ff_hot_low, 0.1 dB above its limit) and at most 4.49 dB of noise figure (ss_hot_rclow).
-
-The bias misses some of the project's own operating-point rows where the resistors move against the transistors. The stack current stays within 2.24 to 2.76 mA (it was 1.72 to 3.44 mA with the earlier bias on commit 809c832), just over its window with the resistors low at the slow corners. d1 leaves its 0.57 to 0.63 V window at five of the six crossings (0.553 V at ff_hot_low, 0.678 V at ss_cold_high), where the replica that sets it, on a mix of an IR drop and a diode level, sees the resistor's corner move against the transistors'. At ss_hot_rclow M1 keeps 291 mV above Vdsat against the 300 mV that the row asks. S21, noise figure and start-up still hold at every crossing. These misses stand in `signoff/pending` (crossing_bias).
+Every row of the specification and every operating-point row of the bias holds at every crossing. The amplifier keeps at least 13.1 dB of S21 (ff_hot_low, 0.1 dB above its limit) and at most 4.52 dB of noise figure (ss_hot_rclow). The stack current stays within 2.30 to 2.63 mA and d1 within 0.574 to 0.625 V, where the bias of commit d8b7c44 gave 2.24 to 2.76 mA and 0.553 to 0.678 V at the same crossings, and M1 keeps at least 328 mV above Vdsat (291 mV before).
 
 The threshold rows miss at every crossing, as they do at the sign-off corners (see `signoff/pending`).
 
 ## Calibration with a -35 dBm tone at ff_cold
 
-The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`). On the tree of commit d8b7c44 the search kept code 3 while the AC sweep of the same sample put the peak at code 8, a loss of 1.21 dB, so cal_loss misses its 1 dB limit at this tone level.
+The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`). On the tree of commit 421a30b the search kept code 3 while the AC sweep of the same sample put the peak at code 8, a loss of 1.19 dB, so cal_loss misses its 1 dB limit at this tone level.
 
 | Tone | Commit | Code kept | Peak code (AC) | cal_loss | Tone gain | DONE |
 |---|---|---|---|---|---|---|
-| -35 dBm | d8b7c44 | 3 | 8 | **1.21 dB** | 18.0 dB | 1.14 us |
-| -35 dBm | 0bbb709 (earlier bias) | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
+| -35 dBm | 421a30b | 3 | 8 | **1.19 dB** | 18.1 dB | 1.14 us |
+| -35 dBm | d8b7c44 (earlier bias) | 3 | 8 | **1.21 dB** | 18.0 dB | 1.14 us |
+| -35 dBm | 0bbb709 (first bias) | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
 
-At -35 dBm the detector rises only 110.7 mV to 121.9 mV from code 3 to code 7, and no code after code 3 beat the held level by the comparator's threshold. With the earlier bias the same run kept code 7. The calibration rows hold with the specified -25 dBm tone at every corner, and this miss stands in `signoff/pending` (tone_35dbm) with the threshold budget.
+At -35 dBm the detector rises only from 111.3 mV at code 3 to 122.5 mV at code 7 (120.6 mV at the peak code 8), and no code after code 3 beat the held level by the comparator's threshold. Three attempts at this case are recorded in doc/failures.md. The third, a threshold of about 5.5% of the detector level, kept code 4 (0.74 dB) but raised the loss bound at the specified tone, so it was not kept. The calibration rows hold with the specified -25 dBm tone at every corner, and this miss stands in `signoff/pending` (tone_35dbm) with the threshold budget.
 
 ## Mismatch at ss_cold
 
