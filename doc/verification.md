@@ -119,16 +119,16 @@ The CI threshold bench now takes e's supply-step term as the worst of both direc
 
 ## Model linearity and calibration over wide tank offsets
 
-`make linearity` fits the model at each sign-off corner with the model bench (`signoff sim signoff/arbtunedlna.toml model --corner CORNER --samples 0 --out build/verify/linearity/CORNER/bench`, two corners at a time) and then simulates the fitted model alone in ngspice (`python3 tools/linearity.py --out build/verify/linearity`). This run was on the tree of commit f8add28 and took 4.4 minutes on two cores.
+`make linearity` fits the model at each sign-off corner with the model bench (`signoff sim signoff/arbtunedlna.toml model --corner CORNER --samples 0 --out build/verify/linearity/CORNER/bench`, two corners at a time) and then simulates the fitted model alone in ngspice (`python3 tools/linearity.py --out build/verify/linearity`). This run was on the tree of commit 421a30b, with changes to documents only, and took 4.0 minutes on two cores.
 
 The two-tone sweep places tones at 2.435 and 2.445 GHz, equal levels from -50 to -10 dBm a tone in 2 dB steps, at the calibrated code. The IIP3 is the mean of the levels' own extrapolations over the lowest run of levels in which the IM3 product rises with a slope of 3 +- 0.2, on the worse side. The P1dB comes from a single tone at 2.44 GHz from -50 to -10 dBm in 0.5 dB steps, against the gain at -50 dBm. Both figures are modelled.
 
 | Corner | Code | Gain (dB) | IIP3 (dBm, modelled) | Slope region (dBm) | IM3 slope | P1dB (dBm, modelled) | IIP3 less P1dB (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 18.36 | -13.9 | -50 to -24 | 2.97 | -23.2 | 9.3 |
-| ss_hot | 2 | 17.11 | -13.7 | -50 to -22 | 2.98 | -22.9 | 9.3 |
-| ss_cold | 2 | 19.21 | -14.2 | -50 to -26 | 3.03 | -23.7 | 9.5 |
-| ff_cold | 7 | 18.57 | -14.6 | -50 to -26 | 2.97 | -24.0 | 9.3 |
+| tt | 4 | 18.30 | -13.9 | -50 to -24 | 2.97 | -23.3 | 9.3 |
+| ss_hot | 2 | 16.97 | -15.9 | -50 to -16 | 2.98 | -23.0 | 7.1 |
+| ss_cold | 2 | 19.02 | -14.4 | -50 to -26 | 3.03 | -23.9 | 9.5 |
+| ff_cold | 7 | 18.63 | -14.6 | -50 to -26 | 2.97 | -23.9 | 9.3 |
 
 The calibration search runs on the model with every trim centre f02_N scaled by 1 + x, for x from -15% to +15% in 1% steps. Each code's output amplitude at 2.44 GHz for the -25 dBm tone comes from one transient of all sixteen codes, so it includes compression. The search keeps code 0, then each later code whose level exceeds the held level by more than the threshold, as the calibration logic does. The detector is not in the model, so the threshold is given in dB of output level. It is 0 dB, and 0.33 dB for the comparator threshold h over the detector slope. The threshold bench at tt at 1.62 V gives 9.75 mV over 31.0 mV/dB (`signoff sim signoff/arbtunedlna.toml threshold --corner tt` on commit e17e2f4), which is 0.31 dB, so 0.33 dB errs on the harsh side. The loss is the best code's small-signal S21 at 2.44 GHz less the kept code's. Each cell gives the kept code, the best code and the loss in dB. A loss above the specification's 1 dB, or a best code of 0 or 15 (the trim range no longer covers the tank), is in bold.
 
@@ -145,7 +145,7 @@ Threshold 0 dB:
 | -9% | 2 / 2, 0.00 | **0 / 0, 0.00** | 1 / 1, 0.00 | 5 / 5, 0.00 |
 | -8% | 3 / 3, 0.00 | 1 / 1, 0.00 | 1 / 1, 0.00 | 5 / 5, 0.00 |
 | -7% | 3 / 3, 0.00 | 1 / 1, 0.00 | 1 / 1, 0.00 | 6 / 6, 0.00 |
-| -6% | 3 / 4, 0.00 | 1 / 1, 0.00 | 2 / 2, 0.00 | 6 / 6, 0.00 |
+| -6% | 4 / 4, 0.00 | 1 / 1, 0.00 | 2 / 2, 0.00 | 6 / 6, 0.00 |
 | -5% | 4 / 4, 0.00 | 2 / 2, 0.00 | 2 / 2, 0.00 | 7 / 7, 0.00 |
 | -4% | 4 / 4, 0.00 | 2 / 2, 0.00 | 2 / 2, 0.00 | 7 / 7, 0.00 |
 | -3% | 5 / 5, 0.00 | 2 / 2, 0.00 | 3 / 3, 0.00 | 8 / 8, 0.00 |
@@ -159,7 +159,7 @@ Threshold 0 dB:
 | +5% | 8 / 8, 0.00 | 6 / 6, 0.00 | 6 / 6, 0.00 | 12 / 12, 0.00 |
 | +6% | 9 / 9, 0.00 | 6 / 6, 0.00 | 6 / 6, 0.00 | 12 / 12, 0.00 |
 | +7% | 9 / 9, 0.00 | 6 / 6, 0.00 | 7 / 7, 0.00 | 13 / 13, 0.00 |
-| +8% | 10 / 10, 0.00 | 7 / 7, 0.00 | 7 / 7, 0.00 | 13 / 14, 0.00 |
+| +8% | 10 / 10, 0.00 | 7 / 7, 0.00 | 7 / 7, 0.00 | 13 / 13, 0.00 |
 | +9% | 10 / 10, 0.00 | 7 / 7, 0.00 | 7 / 7, 0.00 | 14 / 14, 0.00 |
 | +10% | 11 / 11, 0.00 | 8 / 8, 0.00 | 8 / 8, 0.00 | **15 / 15, 0.00** |
 | +11% | 11 / 11, 0.00 | 8 / 8, 0.00 | 8 / 8, 0.00 | **15 / 15, 0.00** |
@@ -168,10 +168,10 @@ Threshold 0 dB:
 | +14% | 13 / 13, 0.00 | 9 / 9, 0.00 | 9 / 9, 0.00 | **15 / 15, 0.00** |
 | +15% | 13 / 13, 0.00 | 10 / 10, 0.00 | 10 / 10, 0.00 | **15 / 15, 0.00** |
 
-At tt the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -14%, where the best S21 falls to 18.53 dB against 18.54 dB with no offset.
-At ss_hot the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -9%, where the best S21 falls to 16.93 dB against 17.24 dB with no offset.
-At ss_cold the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -10%, where the best S21 falls to 19.16 dB against 19.38 dB with no offset.
-At ff_cold the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.59 dB against 18.70 dB with no offset.
+At tt the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -14%, where the best S21 falls to 18.48 dB against 18.49 dB with no offset.
+At ss_hot the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -9%, where the best S21 falls to 16.78 dB against 17.09 dB with no offset.
+At ss_cold the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -10%, where the best S21 falls to 18.96 dB against 19.19 dB with no offset.
+At ff_cold the largest loss is 0.00 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.65 dB against 18.76 dB with no offset.
 
 Threshold 0.33 dB:
 
@@ -182,36 +182,36 @@ Threshold 0.33 dB:
 | -13% | 0 / 1, 0.03 | **0 / 0, 0.00** | **0 / 0, 0.00** | 0 / 3, 0.32 |
 | -12% | 0 / 1, 0.09 | **0 / 0, 0.00** | **0 / 0, 0.00** | 2 / 3, 0.06 |
 | -11% | 0 / 1, 0.13 | **0 / 0, 0.00** | **0 / 0, 0.00** | 2 / 4, 0.11 |
-| -10% | 0 / 2, 0.22 | **0 / 0, 0.00** | **0 / 0, 0.00** | 2 / 4, 0.19 |
-| -9% | 0 / 2, 0.29 | **0 / 0, 0.00** | 0 / 1, 0.02 | 2 / 5, 0.25 |
+| -10% | 0 / 2, 0.22 | **0 / 0, 0.00** | **0 / 0, 0.00** | 2 / 4, 0.18 |
+| -9% | 0 / 2, 0.30 | **0 / 0, 0.00** | 0 / 1, 0.02 | 2 / 5, 0.25 |
 | -8% | 2 / 3, 0.02 | 0 / 1, 0.04 | 0 / 1, 0.07 | 5 / 5, 0.00 |
-| -7% | 2 / 3, 0.07 | 0 / 1, 0.09 | 0 / 1, 0.11 | 5 / 6, 0.00 |
-| -6% | 2 / 4, 0.11 | 0 / 1, 0.13 | 0 / 2, 0.16 | 4 / 6, 0.15 |
+| -7% | 2 / 3, 0.07 | 0 / 1, 0.09 | 0 / 1, 0.11 | 5 / 6, 0.01 |
+| -6% | 2 / 4, 0.11 | 0 / 1, 0.13 | 0 / 2, 0.17 | 4 / 6, 0.15 |
 | -5% | 2 / 4, 0.19 | 0 / 2, 0.20 | 0 / 2, 0.24 | 4 / 7, 0.21 |
-| -4% | 2 / 4, 0.26 | 0 / 2, 0.27 | 0 / 2, 0.29 | 4 / 7, 0.29 |
-| -3% | 5 / 5, 0.00 | 0 / 2, 0.33 | 2 / 3, 0.03 | 7 / 8, 0.00 |
-| -2% | 4 / 5, 0.07 | 2 / 3, 0.05 | 2 / 3, 0.07 | 7 / 8, 0.04 |
+| -4% | 2 / 4, 0.26 | 0 / 2, 0.28 | 0 / 2, 0.30 | 4 / 7, 0.28 |
+| -3% | 5 / 5, 0.00 | 2 / 2, 0.00 | 2 / 3, 0.03 | 7 / 8, 0.00 |
+| -2% | 4 / 5, 0.07 | 2 / 3, 0.04 | 2 / 3, 0.07 | 7 / 8, 0.04 |
 | -1% | 4 / 6, 0.12 | 2 / 3, 0.08 | 2 / 3, 0.10 | 7 / 9, 0.07 |
 | +0% | 4 / 6, 0.18 | 2 / 4, 0.13 | 2 / 4, 0.17 | 6 / 9, 0.26 |
-| +1% | 4 / 7, 0.24 | 2 / 4, 0.20 | 2 / 4, 0.23 | 8 / 10, 0.07 |
-| +2% | 4 / 7, 0.32 | 2 / 4, 0.25 | 2 / 5, 0.28 | 8 / 10, 0.12 |
+| +1% | 4 / 7, 0.25 | 2 / 4, 0.20 | 2 / 4, 0.23 | 6 / 10, 0.32 |
+| +2% | 4 / 7, 0.33 | 2 / 4, 0.25 | 2 / 5, 0.29 | 8 / 10, 0.11 |
 | +3% | 7 / 7, 0.00 | 2 / 5, 0.33 | 5 / 5, 0.00 | 8 / 11, 0.17 |
-| +4% | 6 / 8, 0.14 | 4 / 5, 0.06 | 4 / 5, 0.08 | 8 / 11, 0.23 |
-| +5% | 6 / 8, 0.19 | 4 / 6, 0.09 | 4 / 6, 0.13 | 8 / 12, 0.30 |
-| +6% | 6 / 9, 0.26 | 4 / 6, 0.15 | 4 / 6, 0.18 | 12 / 12, 0.00 |
-| +7% | 9 / 9, 0.00 | 4 / 6, 0.21 | 4 / 7, 0.23 | 11 / 13, 0.08 |
-| +8% | 9 / 10, 0.02 | 4 / 7, 0.27 | 4 / 7, 0.30 | 11 / 14, 0.12 |
-| +9% | 8 / 10, 0.15 | 7 / 7, 0.00 | 7 / 7, 0.00 | 10 / 14, 0.31 |
-| +10% | 10 / 11, 0.01 | 7 / 8, 0.00 | 7 / 8, 0.02 | **14 / 15, 0.01** |
-| +11% | 10 / 11, 0.04 | 6 / 8, 0.14 | 7 / 8, 0.05 | **13 / 15, 0.09** |
-| +12% | 9 / 12, 0.19 | 6 / 8, 0.18 | 6 / 9, 0.21 | **13 / 15, 0.13** |
-| +13% | 9 / 12, 0.26 | 6 / 9, 0.24 | 6 / 9, 0.27 | **14 / 15, 0.07** |
-| +14% | 9 / 13, 0.32 | 6 / 9, 0.30 | 8 / 9, 0.06 | **14 / 15, 0.08** |
-| +15% | 12 / 13, 0.04 | 9 / 10, 0.01 | 8 / 10, 0.10 | **14 / 15, 0.09** |
+| +4% | 6 / 8, 0.14 | 4 / 5, 0.06 | 4 / 5, 0.08 | 10 / 11, 0.04 |
+| +5% | 6 / 8, 0.20 | 4 / 6, 0.09 | 4 / 6, 0.13 | 10 / 12, 0.07 |
+| +6% | 6 / 9, 0.27 | 4 / 6, 0.16 | 4 / 6, 0.19 | 12 / 12, 0.00 |
+| +7% | 9 / 9, 0.00 | 4 / 6, 0.21 | 4 / 7, 0.24 | 11 / 13, 0.08 |
+| +8% | 9 / 10, 0.02 | 4 / 7, 0.27 | 4 / 7, 0.31 | 11 / 13, 0.12 |
+| +9% | 8 / 10, 0.15 | 7 / 7, 0.00 | 7 / 7, 0.00 | 10 / 14, 0.30 |
+| +10% | 10 / 11, 0.02 | 7 / 8, 0.00 | 7 / 8, 0.02 | **14 / 15, 0.01** |
+| +11% | 10 / 11, 0.04 | 6 / 8, 0.14 | 6 / 8, 0.16 | **13 / 15, 0.09** |
+| +12% | 9 / 12, 0.20 | 6 / 8, 0.19 | 6 / 9, 0.21 | **13 / 15, 0.13** |
+| +13% | 9 / 12, 0.26 | 6 / 9, 0.25 | 6 / 9, 0.28 | **13 / 15, 0.16** |
+| +14% | 9 / 13, 0.33 | 6 / 9, 0.31 | 8 / 9, 0.06 | **14 / 15, 0.08** |
+| +15% | 12 / 13, 0.04 | 9 / 10, 0.01 | 7 / 10, 0.24 | **14 / 15, 0.09** |
 
-At tt the largest loss is 0.32 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -14%, where the best S21 falls to 18.53 dB against 18.54 dB with no offset.
-At ss_hot the largest loss is 0.33 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -9%, where the best S21 falls to 16.93 dB against 17.24 dB with no offset.
-At ss_cold the largest loss is 0.30 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -10%, where the best S21 falls to 19.16 dB against 19.38 dB with no offset.
-At ff_cold the largest loss is 0.32 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.59 dB against 18.70 dB with no offset.
+At tt the largest loss is 0.33 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -14%, where the best S21 falls to 18.48 dB against 18.49 dB with no offset.
+At ss_hot the largest loss is 0.33 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -9%, where the best S21 falls to 16.78 dB against 17.09 dB with no offset.
+At ss_cold the largest loss is 0.31 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of -15% to -10%, where the best S21 falls to 18.96 dB against 19.19 dB with no offset.
+At ff_cold the largest loss is 0.32 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.65 dB against 18.76 dB with no offset.
 
 Note that the offsets are taken from the model's own centres. At zero offset the model's best code at 2.44 GHz sits two codes above the transistors' calibrated code at every corner in this run (6 against 4 at tt, 4 against 2 at ss_hot and ss_cold, 9 against 7 at ff_cold), because the model's stage 1 is the calibrated code's while the transistors' stage 1 loses gain at the higher codes. The transistors therefore sit near -4% in this table, and the trim range keeps less margin on the low side than the table shows.
