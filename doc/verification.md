@@ -60,20 +60,20 @@ At -35 dBm the detector rises only from 111.3 mV at code 3 to 122.5 mV at code 7
 
 ## Mismatch at ss_cold
 
-`make mismatch` runs 30 fixed-seed mismatch samples of the cal bench at ss_cold, with the supply ripple and the step before the peak code's strobe in every sample (`signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5`, on the tree of commit 671aa5c, with the bias whose current holds at every corner).
+`make mismatch` runs 30 fixed-seed mismatch samples of the cal bench at ss_cold, with the supply ripple and the step before the peak code's strobe in every sample (`signoff sim signoff/arbtunedlna.toml cal --corner ss_cold --samples 30 -j 5`, on the tree of commit 421a30b, with the present bias).
 
 | Figure | Limit | Least | Greatest |
 |---|---|---|---|
-| cal_time (us) | <= 1.5 | 1.180 | 1.200 |
+| cal_time (us) | <= 1.5 | 1.180 | 1.180 |
 | cal_loss (dB) | <= 1 | 0 | 0.45 |
-| Tone gain after calibration (dB) | >= 13 | 17.55 | 18.85 |
+| Tone gain after calibration (dB) | >= 13 | 17.21 | 18.53 |
 | Code kept | | 0 | 2 |
 | Peak code of the AC sweep | | 2 | 2 |
-| Comparator pair's drawn offset (mV) | | -4.8 | 3.8 |
+| Comparator pair's drawn offset (mV) | | -4.2 | 4.7 |
 
-Every sample holds every calibration row. The peak code is 2 in every sample, and the search keeps code 2 in 5 samples, code 1 in 23 and code 0 in 2. A code below the peak is kept when the peak code's level does not beat the held level by the threshold, which in this run happens with the supply step 4.4 ns before the peak code's strobe. The loss is at most 0.45 dB. The run does not separate the step's share from the threshold's.
+Every sample holds every calibration row. The peak code is 2 in every sample, and the search keeps code 2 in 2 samples, code 1 in 27 and code 0 in 1. A code below the peak is kept when the peak code's level does not beat the held level by the threshold, which in this run happens with the supply step 4.4 ns before the peak code's strobe. The loss is at most 0.45 dB. The run does not separate the step's share from the threshold's.
 
-The same record on commit 0bbb709, with the earlier bias, kept code 1 in every sample with a loss of 0.19 to 0.26 dB and a tone gain of 15.7 to 17.2 dB. Its first run, on commit 809c832, failed 5 of the 30 samples, because a minimum-size ready device balanced its pull-up and the logic never left reset (doc/failures.md).
+The same record on commit 671aa5c, with the bias before its d1 reference was rewritten, kept code 2 in 5 samples, code 1 in 23 and code 0 in 2, also with a loss of at most 0.45 dB. On commit 0bbb709, with the first bias, it kept code 1 in every sample with a loss of 0.19 to 0.26 dB. Its first run, on commit 809c832, failed 5 of the 30 samples, because a minimum-size ready device balanced its pull-up and the logic never left reset (doc/failures.md).
 
 ## Supply steps of both directions at every code
 
