@@ -10,6 +10,7 @@ from .vamodel import first_drop
 
 IM3_SLOPE = 3.0
 SLOPE_TOLERANCE = 0.2
+FUNDAMENTAL_TOLERANCE = 0.1
 MIN_REGION_LEVELS = 3
 MIN_P1DB_HEADROOM_DB = 15.0
 SPACING_RTOL = 1e-6
@@ -48,10 +49,15 @@ def slopes(levels_dbm, powers_dbm):
 
 
 def cubic_region(levels_dbm, im3_dbm, slope=IM3_SLOPE, tolerance=SLOPE_TOLERANCE,
-                 min_levels=MIN_REGION_LEVELS):
+                 min_levels=MIN_REGION_LEVELS, fundamental_dbm=None):
     """First and last index of the lowest run of at least min_levels levels in which
-    every step of the IM3 power rises with a slope within tolerance of `slope`."""
+    every step of the IM3 power rises with a slope within tolerance of `slope`, and of
+    the fundamental, where given, within FUNDAMENTAL_TOLERANCE of 1."""
     good = np.abs(slopes(levels_dbm, im3_dbm) - slope) <= tolerance
+    # The IM3 of a cubic keeps its slope of 3 while the fundamental collapses, so
+    # levels past the onset of compression are left out as well.
+    if fundamental_dbm is not None:
+        good &= np.abs(slopes(levels_dbm, fundamental_dbm) - 1.0) <= FUNDAMENTAL_TOLERANCE
     start = None
     for step, ok in enumerate(good):
         if not ok:
@@ -64,8 +70,10 @@ def cubic_region(levels_dbm, im3_dbm, slope=IM3_SLOPE, tolerance=SLOPE_TOLERANCE
             while end + 1 < good.size and good[end + 1]:
                 end += 1
             return start, end + 1
+    linear = "" if fundamental_dbm is None else \
+        f" and a fundamental slope of 1 +- {FUNDAMENTAL_TOLERANCE:g}"
     raise MeasureError(f"no {min_levels} neighbouring levels with an IM3 slope of "
-                       f"{slope:g} +- {tolerance:g}, so the IIP3 cannot be extrapolated")
+                       f"{slope:g} +- {tolerance:g}{linear}, so the IIP3 cannot be extrapolated")
 
 
 def intercept(levels_dbm, fundamental_dbm, im3_dbm):
@@ -74,7 +82,7 @@ def intercept(levels_dbm, fundamental_dbm, im3_dbm):
     levels = level_grid(levels_dbm, min_len=MIN_REGION_LEVELS)
     fundamental = output_powers("fundamental powers", levels, fundamental_dbm)
     im3 = output_powers("IM3 powers", levels, im3_dbm)
-    first, last = cubic_region(levels, im3)
+    first, last = cubic_region(levels, im3, fundamental_dbm=fundamental)
     region = slice(first, last + 1)
     per_level = levels + (fundamental - im3) / 2
     return Intercept(iip3_dbm=float(np.mean(per_level[region])),

@@ -69,6 +69,27 @@ def test_fifth_order_ends_the_region():
     assert result.iip3_dbm == pytest.approx(cubic_iip3_dbm(10.0, -16.0), abs=0.2)
 
 
+def test_compression_ends_the_region():
+    # IIP3 near -18 dBm: the gain nulls inside the sweep while IM3 keeps its slope of 3
+    a3 = -10.0 / (0.75 * amplitude(-16.0) ** 2)
+    fundamental, product = polynomial_two_tone(10.0, a3)
+    result = intercept(LEVELS, fundamental, product)
+    expected = cubic_iip3_dbm(10.0, a3)
+    print(f"collapsing gain: region {result.first_dbm:g} to {result.last_dbm:g} dBm, "
+          f"IIP3 {result.iip3_dbm:.3f} dBm against {expected:.3f} dBm")
+    assert result.first_dbm == -50.0
+    assert result.last_dbm <= -30.0
+    assert result.fundamental_slope == pytest.approx(1.0, abs=0.05)
+    assert result.iip3_dbm == pytest.approx(expected, abs=0.2)
+
+
+def test_fundamental_out_of_its_slope_is_refused():
+    product = 3 * LEVELS + 10.0
+    with pytest.raises(MeasureError, match="fundamental slope of 1"):
+        intercept(LEVELS, 2 * LEVELS + 20.0, product)
+    print("a fundamental that rises 2 dB/dB is refused")
+
+
 def test_slope_of_two_is_refused():
     fundamental = LEVELS + 20.0
     with pytest.raises(MeasureError, match="IM3 slope of 3"):
