@@ -20,8 +20,8 @@ from measure import MeasureError  # noqa: E402
 from measure.bench import CODES, F_CENTER  # noqa: E402
 from measure.calloss import cal_loss_db  # noqa: E402
 from measure.checks import index_at  # noqa: E402
-from measure.intercept import (IM3_SLOPE, SLOPE_TOLERANCE, input_p1db,  # noqa: E402
-                               search_code, slopes, worse_intercept)
+from measure.intercept import (FUNDAMENTAL_TOLERANCE, IM3_SLOPE, SLOPE_TOLERANCE,  # noqa: E402
+                               input_p1db, search_code, slopes, worse_intercept)
 from measure.modelsweep import (code_tone_levels, offset_centres, read_model_params,  # noqa: E402
                                 single_tone_sweep, two_tone_sweep)
 from measure.vamodel import TWO_TONES, compile_model, model_s21  # noqa: E402
@@ -194,7 +194,8 @@ def text_record(results, header):
                          + " ".join(f"{s:.3f}" for s in fundamental))
         lines.append(f"iip3_dbm = {worse.iip3_dbm:.3f} ({SIDE_NAMES[result['side']]} side, mean "
                      f"over {worse.first_dbm:g} to {worse.last_dbm:g} dBm where the IM3 slope is "
-                     f"{IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g})")
+                     f"{IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g} and the fundamental's 1 +- "
+                     f"{FUNDAMENTAL_TOLERANCE:g})")
         lines.append(f"iip3_region_slopes = IM3 {worse.im3_slope:.3f}, fundamental "
                      f"{worse.fundamental_slope:.3f}")
 
@@ -277,7 +278,8 @@ def markdown_record(results, commit, elapsed, skip):
     lines += ["The two-tone sweep places tones at 2.435 and 2.445 GHz, equal levels from -50 to "
               "-10 dBm a tone in 2 dB steps, at the calibrated code. The IIP3 is the mean of the "
               "levels' own extrapolations over the lowest run of levels in which the IM3 product "
-              f"rises with a slope of {IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g}, on the worse side. "
+              f"rises with a slope of {IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g} and the fundamental "
+              f"with a slope of 1 +- {FUNDAMENTAL_TOLERANCE:g}, on the worse side. "
               "The P1dB comes from a single tone at 2.44 GHz from -50 to -10 dBm in 0.5 dB steps, "
               "against the gain at -50 dBm. Both figures are modelled.", "",
               "| Corner | Code | Gain (dB) | IIP3 (dBm, modelled) | Slope region (dBm) | "

@@ -22,22 +22,22 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the model's parameters, the modelled IIP3 and P1dB, the calibration's threshold figures and the plots. Its figures come from the whole sign-off run of `.ci/run` on a clean clone of commit a113e03, which took 14.1 minutes on 8 cores and ended `SIGNOFF OPEN` for arbtunedlna (35 of 37 rows met) and `SIGNOFF PASS` for lna_core. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics.
+The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the model's parameters, the modelled IIP3 and P1dB, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations on the tree of commit bf30b75, which took 14.2 minutes on 8 cores and ended `SIGNOFF OPEN` for arbtunedlna (35 of 37 rows met) and `SIGNOFF PASS` for lna_core. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
-| S21 at 2.44 GHz, calibrated code | 16.7 dB (ss_hot) | >= 13 dB |
-| Noise figure | 4.36 dB (ss_hot) | <= 5.0 dB |
+| S21 at 2.44 GHz, calibrated code | 16.5 dB (ss_hot) | >= 13 dB |
+| Noise figure | 4.40 dB (ss_hot) | <= 5.0 dB |
 | S11, 2.40 to 2.48 GHz | -12.0 dB (ff_cold) | <= -8 dB |
-| Supply rejection | 44.9 dB (ff_cold) | >= 25 dB |
+| Supply rejection | 44.9 dB (tt) | >= 25 dB |
 | Calibration time, corners and 8 mismatch samples | 1.20 us (ss_hot) | <= 1.5 us |
 | Calibration loss, corners and 8 mismatch samples | 0.49 dB (tt, mismatch) | <= 1 dB |
-| Tone gain after calibration | 16.4 dB (ss_hot) | >= 13 dB |
-| Receive power at tt | 5.50 mW | <= 9 mW |
+| Tone gain after calibration | 16.1 dB (ss_hot) | >= 13 dB |
+| Receive power at tt | 5.69 mW | <= 9 mW |
 | Model's peak S21 less the transistors' | 0.24 dB (tt) | <= 1 dB |
 | Input IIP3 (modelled) | -14.7 dBm (ff_cold) | |
 
-The two rows that miss are the project's own threshold-budget rows, which stand in `signoff/pending` with five recorded attempts. The stretch noise figure (4.0 dB) is missed at ss_hot, and the stretch S11 (-10 dB) is met at every corner. Every planted fault was caught, and the drawn core is clean in KLayout's and Magic's DRC and matches its schematic in LVS.
+The two rows that miss are the project's own threshold-budget rows, which stand in `signoff/pending` with five recorded attempts. The same circuit holds every row of the specification and every operating-point row of the bias at six crossings of the ranges, and every calibration row in 30 mismatch samples at ss_cold (doc/verification.md). The stretch noise figure (4.0 dB) is missed at ss_hot, and the stretch S11 (-10 dB) is met at every corner. Every planted fault was caught, and the drawn core is clean in KLayout's and Magic's DRC and matches its schematic in LVS.
 
 ## Setup and use
 
@@ -117,4 +117,4 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded), the bias's own rows at the crossings of the ranges, and the calibration with a tone 10 dB under its specified level at ff_cold. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
+What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded) and the calibration with a tone 10 dB under its specified level at ff_cold (three attempts recorded). The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
