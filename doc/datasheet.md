@@ -101,7 +101,7 @@ The model bench prints IIP3 and input P1dB at the calibrated code at each corner
 | p1db_dbm | -23.2 | -23 | -23.9 | -23.9 |
 <!-- end of generated linearity figures -->
 
-The two-tone sweep of `make linearity` over -50 to -10 dBm (commit f8add28) gives -13.7 to -14.6 dBm of IIP3 and -22.9 to -24.0 dBm of P1dB over the corners, within 0.3 dB of these.
+The two-tone sweep of `make linearity` over -50 to -10 dBm (commit 5c624ad) gives -13.5 to -14.5 dBm of IIP3 and -23.0 to -23.9 dBm of P1dB over the corners, within 0.2 dB of these.
 
 The -25 dBm calibration tone sits near the input P1dB, so the detector sees a slightly compressed output. The calibration is still judged against a small-signal AC sweep of the same sample, and `make linearity` records the search over the model with the tank moved by up to 15% either way.
 

@@ -107,6 +107,9 @@ In `make linearity` the model's best code at 2.44 GHz with no tank offset sat tw
 ## IM3 of the model was buried in ngspice's own error
 The first two-tone sweep of the model gave an IM3 slope of 2.1 at -50 dBm. At reltol = 1e-6 the time-step control follows the two-tone beat and put products of -67 to -77 dBc into the IM3 bins even for a linear model. The sweep runs at reltol = 1e-8 (a floor near -93 dBc), and the slope is 2.97 to 3.04 from -50 dBm.
 
+## The two-tone region ran past the gain's collapse
+`make linearity` on commit 421a30b gave an IIP3 of -15.9 dBm at ss_hot, 2.5 dB under the model bench's -13.4 dBm, and only 7.1 dB above the P1dB. At that corner c31 came out near zero, so the model's gain fell to a null near -18 dBm a tone while its IM3 kept rising 3 dB per dB, and the region of slope 3 +- 0.2 ran from -50 to -16 dBm, through levels whose extrapolations were -32 and -47 dBm. The region now also needs the fundamental's slope within 1 +- 0.1, and the sweep gives -13.5 dBm there, 9.5 dB above the P1dB, with every corner's region ending at -32 dBm. A test sweep of a cubic whose gain nulls inside the sweep covers it.
+
 ## The upward supply step leaves more than the downward one (open)
 `make upstep` stepped VDD_PKG 30 mV down and up 2, 3, 5 and 10 ns before the strobe of every code at the four corners. The upward step left +3.4 to +3.85 mV of vdet over the held level against -3.0 to -3.48 mV for the downward step, 0.29 to 0.41 mV more at every code and corner, with the sign that lets a code win. The residue barely depends on the code (at most 0.5 mV across the codes at ss_hot) and peaks at a 3 ns lead at tt and ff_cold and a 5 ns lead at the slow corners. No fix yet. The threshold bench now takes the worse of both directions at the peak code, which adds about 0.37 mV to e at tt.
 

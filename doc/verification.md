@@ -119,16 +119,16 @@ The CI threshold bench now takes e's supply-step term as the worst of both direc
 
 ## Model linearity and calibration over wide tank offsets
 
-`make linearity` fits the model at each sign-off corner with the model bench (`signoff sim signoff/arbtunedlna.toml model --corner CORNER --samples 0 --out build/verify/linearity/CORNER/bench`, two corners at a time) and then simulates the fitted model alone in ngspice (`python3 tools/linearity.py --out build/verify/linearity`). This run was on the tree of commit 421a30b, with changes to documents only, and took 4.0 minutes on two cores.
+`make linearity` fits the model at each sign-off corner with the model bench (`signoff sim signoff/arbtunedlna.toml model --corner CORNER --samples 0 --out build/verify/linearity/CORNER/bench`, two corners at a time) and then simulates the fitted model alone in ngspice (`python3 tools/linearity.py --out build/verify/linearity`). This run was on the tree of commit 5c624ad and took 3.6 minutes on two cores.
 
-The two-tone sweep places tones at 2.435 and 2.445 GHz, equal levels from -50 to -10 dBm a tone in 2 dB steps, at the calibrated code. The IIP3 is the mean of the levels' own extrapolations over the lowest run of levels in which the IM3 product rises with a slope of 3 +- 0.2, on the worse side. The P1dB comes from a single tone at 2.44 GHz from -50 to -10 dBm in 0.5 dB steps, against the gain at -50 dBm. Both figures are modelled.
+The two-tone sweep places tones at 2.435 and 2.445 GHz, equal levels from -50 to -10 dBm a tone in 2 dB steps, at the calibrated code. The IIP3 is the mean of the levels' own extrapolations over the lowest run of levels in which the IM3 product rises with a slope of 3 +- 0.2 and the fundamental with a slope of 1 +- 0.1, on the worse side. The P1dB comes from a single tone at 2.44 GHz from -50 to -10 dBm in 0.5 dB steps, against the gain at -50 dBm. Both figures are modelled.
 
 | Corner | Code | Gain (dB) | IIP3 (dBm, modelled) | Slope region (dBm) | IM3 slope | P1dB (dBm, modelled) | IIP3 less P1dB (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 18.30 | -13.9 | -50 to -24 | 2.97 | -23.3 | 9.3 |
-| ss_hot | 2 | 16.97 | -15.9 | -50 to -16 | 2.98 | -23.0 | 7.1 |
-| ss_cold | 2 | 19.02 | -14.4 | -50 to -26 | 3.03 | -23.9 | 9.5 |
-| ff_cold | 7 | 18.63 | -14.6 | -50 to -26 | 2.97 | -23.9 | 9.3 |
+| tt | 4 | 18.30 | -13.8 | -50 to -32 | 2.99 | -23.3 | 9.4 |
+| ss_hot | 2 | 16.97 | -13.5 | -50 to -32 | 3.00 | -23.0 | 9.5 |
+| ss_cold | 2 | 19.02 | -14.2 | -50 to -32 | 3.01 | -23.9 | 9.6 |
+| ff_cold | 7 | 18.63 | -14.5 | -50 to -32 | 2.98 | -23.9 | 9.4 |
 
 The calibration search runs on the model with every trim centre f02_N scaled by 1 + x, for x from -15% to +15% in 1% steps. Each code's output amplitude at 2.44 GHz for the -25 dBm tone comes from one transient of all sixteen codes, so it includes compression. The search keeps code 0, then each later code whose level exceeds the held level by more than the threshold, as the calibration logic does. The detector is not in the model, so the threshold is given in dB of output level. It is 0 dB, and 0.33 dB for the comparator threshold h over the detector slope. The threshold bench at tt at 1.62 V gives 9.75 mV over 31.0 mV/dB (`signoff sim signoff/arbtunedlna.toml threshold --corner tt` on commit e17e2f4), which is 0.31 dB, so 0.33 dB errs on the harsh side. The loss is the best code's small-signal S21 at 2.44 GHz less the kept code's. Each cell gives the kept code, the best code and the loss in dB. A loss above the specification's 1 dB, or a best code of 0 or 15 (the trim range no longer covers the tank), is in bold.
 
