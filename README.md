@@ -117,4 +117,4 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded) and the calibration with a tone 10 dB under its specified level at ff_cold (three attempts recorded). The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
+What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded), the calibration with a tone 10 dB under its specified level at ff_cold (three attempts recorded), and M2's deep n-well, which the drawn core leaves untied while LVS still matches. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.

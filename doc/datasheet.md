@@ -192,6 +192,7 @@ peak_error_db is the row model_agreement (at most 1 dB), and worst_code_error_db
 - With a -35 dBm calibration tone at ff_cold the search kept a code 1.21 dB below the best (doc/verification.md). Supply the calibration tone at -25 dBm.
 - At fast devices, 85 C and 1.62 V with the resistors and capacitors low, a crossing of the ranges that the sign-off corners leave out, S21 is 13.1 dB, 0.1 dB above its limit (doc/verification.md).
 - The stack current at ss_hot is 2.21 mA, 6 uA above the 2.2 mA floor of its window.
+- M2's deep n-well is not tied in the drawn core. Magic's extraction shows it as a floating net, which LVS does not report, so every figure here is taken with that well floating.
 - The model is fitted at the calibrated code. At other codes its peak gain is up to 1.5 dB off the transistors', and its best code at 2.44 GHz sits two codes above theirs.
 - The noise figure is taken from .noise with the logic static, as it is after DONE. ngspice has no periodic noise analysis, so the noise during calibration is not given.
 - No ESD protection is included at RFIN or RFOUT. The coils, transformer and bond wire are lumped models with a Q of 10, and every figure is from simulation.
