@@ -70,7 +70,7 @@ def test_fifth_order_ends_the_region():
 
 
 def test_compression_ends_the_region():
-    # IIP3 near -18 dBm: the gain nulls inside the sweep while IM3 keeps its slope of 3
+    # IIP3 of -16 dBm: the two-tone gain nulls near -21 dBm while IM3 keeps its slope of 3
     a3 = -10.0 / (0.75 * amplitude(-16.0) ** 2)
     fundamental, product = polynomial_two_tone(10.0, a3)
     result = intercept(LEVELS, fundamental, product)
