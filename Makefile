@@ -6,7 +6,7 @@ SHELL := /bin/bash
 # commit of the tree that runs a record, marked when the tree has changes
 TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)
 
-.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity clean FORCE
+.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity package clean FORCE
 
 all: cosim layout
 
@@ -99,6 +99,12 @@ mismatch: cosim
 linearity: layout
 	mkdir -p $(VERIFY)/linearity
 	set -o pipefail; $(PYTHON) tools/linearity.py --out $(VERIFY)/linearity 2>&1 | tee $(VERIFY)/linearity/run.log
+
+# package ground from 0 to 1 nH, load on the IP's VSS or on the board
+package: layout
+	mkdir -p $(VERIFY)/package
+	set -o pipefail; echo "tools/package.py (commit $(TREE))" | tee $(VERIFY)/package/run.log; \
+	$(PYTHON) tools/package.py --out $(VERIFY)/package 2>&1 | tee -a $(VERIFY)/package/run.log
 
 test: cosim
 	$(PYTHON) -m pytest -v tests

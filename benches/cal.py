@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Calibration run: the whole circuit and its logic in transient, then AC of every code."""
 
-import math
 import os
 import resource
 import sys
@@ -13,13 +12,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import calloss, checks, sparam, tone  # noqa: E402
 from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
-                           read_codes, run_dir, run_ngspice, write_deck)
+                           read_codes, run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
 from measure.spicedata import read_log_values, read_transient  # noqa: E402
 
 TONE_DBM = -25.0
 SETTLE_AFTER_DONE = 20e-9
-SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(step)", "v(vdd_pkg)", "v(rfout)", "v(code3)",
+SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(step)", "v(vdd_pkg)", "v(rfout,vss)", "v(code3)",
            "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet)", "v(xdut.xcmp.vhold)"]
 DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_inv"]
 STEP_LEAD_MAX = 10e-9
@@ -35,44 +34,34 @@ def strobe_levels(t, strobe, vdet, vdd):
     return [float(np.interp(edge, t, vdet)) for edge in calloss.rising_edges(t, strobe, vdd / 2)]
 
 
-def tone_amplitude(dbm, source_ohm=50.0):
-    """Peak EMF of a source that makes `dbm` available into a matched load."""
-    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (dbm / 10))
-
-
-def step_match(code):
-    """Digital input vector that is all high while the search applies `code`."""
-    if not 0 <= code < len(CODES):
-        raise MeasureError(f"code {code} outside 0..{len(CODES) - 1}")
-    bits = [f"{'' if code >> bit & 1 else '~'}code{bit}_d" for bit in (3, 2, 1, 0)]
-    return "[det_en_d ~upd_d " + " ".join(bits) + "]"
-
-
 def main():
     folder = run_dir()
     root = project_root()
     vdd = float(environment_value("SIGNOFF_VDD"))
     tone_dbm = float(os.environ.get("SIGNOFF_TONE_DBM", TONE_DBM))
-    fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
-              "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root}
-    if not (root / "build" / "cal_cosim.so").is_file():
+    corner = [environment_value("SIGNOFF_HEADER"), environment_value("SIGNOFF_NETLIST")]
+    library = root / "build" / "cal_cosim.so"
+    if not library.is_file():
         raise MeasureError("build/cal_cosim.so is missing: run make first")
 
     # sweep every code in AC
     print("cal: AC sweep of every code", file=sys.stderr, flush=True)
-    deck = write_deck(root / "benches" / "cal_ac.sp", folder, "cal_ac.sp", fields)
-    run_ngspice(deck, folder / "cal_ac.log")
-    ac = read_codes(folder, "ac", ["v(rfout)"], ["v(rfout)"])
-    s21 = [float(sparam.db(2 * d["v(rfout)"][checks.index_at(d.scale, F_CENTER)])) for d in ac]
+    write_params(folder, "cal_params.sp", corner)
+    run_ngspice(root / "benches" / "cal_ac.sp", folder / "cal_ac.log", folder)
+    ac = read_codes(folder, "ac", ["v(rfout,vss)"], ["v(rfout,vss)"])
+    s21 = [float(sparam.db(2 * d["v(rfout,vss)"][checks.index_at(d.scale, F_CENTER)]))
+           for d in ac]
     peak = int(np.argmax(s21))
 
     # run the whole circuit, same sample, step before the peak code's strobe
     print(f"cal: transient of the whole circuit, supply step at code {peak}", file=sys.stderr,
           flush=True)
-    fields["STEP_MATCH"] = step_match(peak)
-    fields["TONE_AMPLITUDE"] = f"{tone_amplitude(tone_dbm):.6g}"
-    deck = write_deck(root / "benches" / "cal_tran.sp", folder, "cal_tran.sp", fields)
-    run_ngspice(deck, folder / "cal_tran.log")
+    write_params(folder, "cal_params.sp", corner,
+                 {"tone_emf": f"{tone.emf_from_dbm(tone_dbm):.6g}", "peak_code": peak})
+    link = folder / "cal_cosim.so"
+    if not link.exists():
+        link.symlink_to(library)
+    run_ngspice(root / "benches" / "cal_tran.sp", folder / "cal_tran.log", folder)
     data = read_transient(folder / "cal_tran.dat", SIGNALS)
     t = data.scale
     draw_tran = read_log_values(folder / "draw_tran.txt", DRAW)
@@ -90,7 +79,7 @@ def main():
     if len(levels) != len(CODES):
         raise MeasureError(f"{len(levels)} strobes seen, expected one for each of {len(CODES)} codes")
     lead = calloss.step_lead(t, data["v(step)"], data["v(strobe)"], vdd, peak, STEP_LEAD_MAX)
-    gain = tone.tone_gain_db(t, data["v(rfout)"], F_CENTER,
+    gain = tone.tone_gain_db(t, data["v(rfout,vss)"], F_CENTER,
                              t_enable + done_us * 1e-6 + SETTLE_AFTER_DONE, tone_dbm)
 
     # report

@@ -1,39 +1,26 @@
 * Calibration check, small-signal S21 of every code
 
-* models, cells and top (paths filled in by benches/cal.py)
-* The top is the first instance, as in the transient, so that both decks
-* draw the same mismatch sample.
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/circuits/arbtunedlna.spice
+* corner, cells and top
+* The run folder's cal_params.sp gives the corner's header and netlist. The top
+* is the first instance, as in the transient, so that both decks draw the same
+* mismatch sample.
+.include cal_params.sp
+.include ../circuits/arbtunedlna.spice
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+.include pins.sp
 
-* supply and control pins
-Vpkg vdd_pkg 0 {vdd}
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Vlo lo 0 0
-Vsel3 sel3 0 0
-Vsel2 sel2 0 0
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Bc3 code3 0 V = {vdd}*v(sel3)
-Bc2 code2 0 V = {vdd}*v(sel2)
-Bc1 code1 0 V = {vdd}*v(sel1)
-Bc0 code0 0 V = {vdd}*v(sel0)
-
-* ports
+* ports, the load on the IP's VSS
 Vp1 p1 0 dc 0 ac 1
 Rp1 p1 rfin 50
-Rp2 rfout 0 50
+Rp2 rfout vss 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfout)
+save v(rfout) v(vss)
 
 op
 let draw_cmp_vdet = @m.xdut.xcmp.xmip.msky130_fd_pr__pfet_01v8[delvto]
@@ -51,7 +38,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vsel1 dc = $&b1
   alter vsel0 dc = $&b0
   ac lin 17 2.40e9 2.48e9
-  wrdata ac_{$code}.dat v(rfout)
+  wrdata ac_{$code}.dat v(rfout,vss)
 end
 .endc
 .end

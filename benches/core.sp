@@ -2,9 +2,10 @@
 
 .include circuits/passives.spice
 
-* feed the package supply
+* feed the package supply and ground
 Vpkg vdd_pkg 0 {vdd}
 Xbond vdd_pkg vdda bondwire
+Xgnd vss 0 package_ground
 
 * add the coils and transformer, as in the top level
 Xxfmr rfin 0 g1 vb1 transformer l=10n k=0.7
@@ -15,8 +16,8 @@ XL2 vdda d2 coil l=4n
 * The levels are the bias block's operating point at each corner (whole circuit,
 * schematic), picked by the corner's supply and temperature. Any other supply
 * gets 0 V, so the row fails rather than run on a wrong bias.
-Bvb1 vb1_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.0052 : (abs({vdd}-1.8) < 0.01 ? 1.0267 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0544 : 1.0711) : 0))
-Bvb2 vb2_src 0 V = abs({vdd}-1.98) < 0.01 ? 1.3886 : (abs({vdd}-1.8) < 0.01 ? 1.4358 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4248 : 1.4877) : 0))
+Bvb1 vb1_src vss V = abs({vdd}-1.98) < 0.01 ? 1.0052 : (abs({vdd}-1.8) < 0.01 ? 1.0267 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0544 : 1.0711) : 0))
+Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3886 : (abs({vdd}-1.8) < 0.01 ? 1.4358 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4248 : 1.4877) : 0))
 Rvb1 vb1_src vb1 1k
 Rvb2 vb2_src vb2 1k
 
@@ -30,19 +31,19 @@ Bt2 trim2 0 V = {vdd}*v(sel2)
 Bt1 trim1 0 V = {vdd}*v(sel1)
 Bt0 trim0 0 V = {vdd}*v(sel0)
 
-* ports
+* ports, the load on the core's VSS
 Vp1 p1 0 dc 0 ac 1
 Rp1 p1 rfin 50
-Rp2 rfout 0 50
+Rp2 rfout vss 50
 
-Xdut rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda 0 lna_core
+Xdut rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda vss lna_core
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfin) v(rfout) v(vb1) v(vb2) v(vdda) v(d2) v(d1) v(s2)
+save v(rfin) v(rfout) v(vss) v(vb1) v(vb2) v(vdda) v(d2) v(d1) v(s2)
 
 * step every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -55,7 +56,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vsel1 dc = $&b1
   alter vsel0 dc = $&b0
   ac lin 17 2.40e9 2.48e9
-  wrdata band_{$code}.dat v(rfin) v(rfout)
+  wrdata band_{$code}.dat v(rfin) v(rfout,vss)
 end
 
 * report the bias point, with the stack current from the drop across L2's loss resistance

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import sparam, window  # noqa: E402
 from measure.bench import F_CENTER, emit, read_codes, run_dir  # noqa: E402
 
-PORTS = ["v(rfin)", "v(rfout)"]
+PORTS = ["v(rfin)", "v(rfout,vss)"]
 
 
 def main():
@@ -20,8 +20,8 @@ def main():
     # S21 of each code at the centre
     s21 = []
     for data in band:
-        sp = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout)"],
-                                               data["v(rfin)"], data["v(rfout)"])
+        sp = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout,vss)"],
+                                               data["v(rfin)"], data["v(rfout,vss)"])
         s21.append(sparam.s21_db_at(sp, F_CENTER))
     for code, value in enumerate(s21):
         emit(f"s21_code{code}_db", value)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import modelfit, tone, vamodel  # noqa: E402
 from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
-                           read_codes, run_dir, run_ngspice, write_deck)
+                           read_codes, run_dir, run_ngspice, write_params)
 from measure.spicedata import read_transient  # noqa: E402
 
 F_START = 1.0e9
@@ -23,46 +23,40 @@ LEVELS_DBM = (-40.0, -35.0, -30.0, -27.0, -24.0)
 STEP = 10e-12
 STOP = 30e-9
 SETTLE = 12e-9
-
-
-def code_levels(code, vdd):
-    """Levels of the code pins, CODE3 to CODE0, for one code."""
-    return {f"CODE{bit}": f"{vdd if code >> bit & 1 else 0:g}" for bit in range(4)}
+PROBES = ["v(xdut.d1,vss)", "v(rfout,vss)"]
 
 
 def main():
     folder = run_dir()
     root = project_root()
-    vdd = float(environment_value("SIGNOFF_VDD"))
-    fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
-              "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root}
+    corner = [environment_value("SIGNOFF_HEADER"), environment_value("SIGNOFF_NETLIST")]
 
     # sweep every code, d1 and the output
     print("model: AC sweep of every code", file=sys.stderr, flush=True)
-    fields.update(POINTS=POINTS, F_START=f"{F_START:g}", F_STOP=f"{F_STOP:g}")
-    deck = write_deck(root / "benches" / "model_ac.sp", folder, "model_ac.sp", fields)
-    run_ngspice(deck, folder / "model_ac.log")
-    sweeps = read_codes(folder, "ac", ["v(xdut.d1)", "v(rfout)"], ["v(xdut.d1)", "v(rfout)"])
+    sweep = {"points": POINTS, "f_start": f"{F_START:g}", "f_stop": f"{F_STOP:g}"}
+    write_params(folder, "model_params.sp", corner, sweep, control=sweep)
+    run_ngspice(root / "benches" / "model_ac.sp", folder / "model_ac.log", folder)
+    sweeps = read_codes(folder, "ac", PROBES, PROBES)
     freq = sweeps[0].scale
-    d1 = [sweep["v(xdut.d1)"] for sweep in sweeps]
-    out = [sweep["v(rfout)"] for sweep in sweeps]
+    d1 = [sweep[PROBES[0]] for sweep in sweeps]
+    out = [sweep[PROBES[1]] for sweep in sweeps]
     s21 = [2 * v for v in out]
     at_center = int(np.argmin(abs(freq - F_CENTER)))
     best = int(np.argmax([abs(s[at_center]) for s in s21]))
 
     # drive the peak code at several levels
     print(f"model: 2.44 GHz transients at code {best}", file=sys.stderr, flush=True)
-    amplitudes = [vamodel.emf_from_dbm(dbm) for dbm in LEVELS_DBM]
-    fields.update(code_levels(best, vdd), STEP=f"{STEP:g}", STOP=f"{STOP:g}",
-                  AMPLITUDES=" ".join(f"{a:.6g}" for a in amplitudes))
-    deck = write_deck(root / "benches" / "model_tran.sp", folder, "model_tran.sp", fields)
-    run_ngspice(deck, folder / "model_tran.log")
+    amplitudes = [tone.emf_from_dbm(dbm) for dbm in LEVELS_DBM]
+    levels = {f"emf{level}": f"{a:.6g}" for level, a in enumerate(amplitudes)}
+    levels.update(step=f"{STEP:g}", stop=f"{STOP:g}")
+    write_params(folder, "model_params.sp", corner, dict(levels, code=best), control=levels)
+    run_ngspice(root / "benches" / "model_tran.sp", folder / "model_tran.log", folder)
     d1_levels, out_levels = [], []
     for level in range(len(amplitudes)):
-        data = read_transient(folder / f"tran_{level}.dat", ["v(xdut.d1)", "v(rfout)"])
-        d1_levels.append(tone.tone_amplitude(data.scale, data["v(xdut.d1)"], F_CENTER,
+        data = read_transient(folder / f"tran_{level}.dat", PROBES)
+        d1_levels.append(tone.tone_amplitude(data.scale, data[PROBES[0]], F_CENTER,
                                              SETTLE).amplitude_v)
-        out_levels.append(tone.tone_amplitude(data.scale, data["v(rfout)"], F_CENTER,
+        out_levels.append(tone.tone_amplitude(data.scale, data[PROBES[1]], F_CENTER,
                                               SETTLE).amplitude_v)
 
     # fit both stages, the shared load tank, then the cubic terms

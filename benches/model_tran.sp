@@ -1,45 +1,35 @@
 * Model fit, 2.44 GHz tone at several levels at one code
 
-* models, cells and top (paths filled in by benches/model.py)
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/circuits/arbtunedlna.spice
+* top, pins, then corner, cells, code and levels
+* The run folder's model_params.sp gives the corner's header and netlist, the
+* code, the time step and stop, and the tone's EMF at each level (emf0 to emf4).
+* It comes after the pins so that its code overrides their reset code.
+.include ../circuits/arbtunedlna.spice
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+.include pins.sp
+.include model_params.sp
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
-
-* supply and control pins, code fixed
-Vpkg vdd_pkg 0 {vdd}
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Vlo lo 0 0
-Vc3 code3 0 @CODE3@
-Vc2 code2 0 @CODE2@
-Vc1 code1 0 @CODE1@
-Vc0 code0 0 @CODE0@
-
-* tone behind 50 ohm, amplitude set for each level below
+* tone behind 50 ohm, amplitude set for each level below, load on the IP's VSS
 Vp1 p1 0 dc 0 sin(0 1m 2.44e9)
 Rp1 p1 rfin 50
-Rp2 rfout 0 50
+Rp2 rfout vss 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(xdut.d1) v(rfout)
+save v(xdut.d1) v(rfout) v(vss)
 
 * run each level from a fresh operating point
 * The reset is needed because a second tran otherwise starts from a state with
 * s2 about 160 mV high and spends tens of ns recovering.
-set level = 0
-foreach amplitude @AMPLITUDES@
+foreach level 0 1 2 3 4
   reset
-  alter @vp1[sin] = [ 0 $amplitude 2.44e9 ]
-  tran @STEP@ @STOP@ 0 @STEP@
-  wrdata tran_{$level}.dat v(xdut.d1) v(rfout)
-  let next = $level + 1
-  set level = $&next
+  let amplitude = emf{$level}
+  alter @vp1[sin] = [ 0 $&amplitude 2.44e9 ]
+  tran $&step $&stop 0 $&step
+  wrdata tran_{$level}.dat v(xdut.d1,vss) v(rfout,vss)
 end
 .endc
 .end

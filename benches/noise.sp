@@ -1,27 +1,14 @@
 * Noise figure over every trim code
 
 .include circuits/arbtunedlna.spice
+.include benches/pins.sp
 
-* supply and control pins
-Vpkg vdd_pkg 0 {vdd}
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Vlo lo 0 0
-Vsel3 sel3 0 0
-Vsel2 sel2 0 0
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Bc3 code3 0 V = {vdd}*v(sel3)
-Bc2 code2 0 V = {vdd}*v(sel2)
-Bc1 code1 0 V = {vdd}*v(sel1)
-Bc0 code0 0 V = {vdd}*v(sel0)
-
-* source at 290 K through dtemp, noiseless load
+* source at 290 K through dtemp, noiseless load on the IP's VSS
 Vsrc p1 0 dc 0 ac 1
 Rsrc p1 rfin 50
-Rload rfout 0 50 noisy=0
+Rload rfout vss 50 noisy=0
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1
@@ -44,11 +31,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vsel1 dc = $&b1
   alter vsel0 dc = $&b0
 
-  noise v(rfout) vsrc lin 17 2.40e9 2.48e9
+  noise v(rfout,vss) vsrc lin 17 2.40e9 2.48e9
   setplot previous
   wrdata noise_{$code}.dat inoise_spectrum onoise_spectrum
   ac lin 17 2.40e9 2.48e9
-  wrdata gain_{$code}.dat v(rfout)
+  wrdata gain_{$code}.dat v(rfout,vss)
 end
 .endc
 .end

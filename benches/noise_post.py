@@ -21,7 +21,7 @@ def main():
     ports = noise.read_noise_ports(folder / "run.sp")
     dtemp = read_log_values(folder / "source_dtemp.txt", ["source_dtemp"])["source_dtemp"]
     source_k = noise.source_temp_k(float(corner_temp), dtemp)
-    gains = read_codes(folder, "gain", ["v(rfout)"], ["v(rfout)"])
+    gains = read_codes(folder, "gain", ["v(rfout,vss)"], ["v(rfout,vss)"])
 
     # figure of each code
     nf, s21 = [], []
@@ -31,10 +31,10 @@ def main():
         result = noise.noise_figure(freq, inoise, onoise, rs_ohm=ports.resistance,
                                     source_temp_k=source_k, in_port=ports.in_port,
                                     out_port=ports.out_port, expected_in="rfin",
-                                    expected_out="rfout", forward_gain=gain["v(rfout)"],
+                                    expected_out="rfout,vss", forward_gain=gain["v(rfout,vss)"],
                                     gain_freq=gain.scale)
         nf.append(result.nf_db_at(F_CENTER))
-        s21.append(float(sparam.db(2 * gain["v(rfout)"][checks.index_at(gain.scale, F_CENTER)])))
+        s21.append(float(sparam.db(2 * gain["v(rfout,vss)"][checks.index_at(gain.scale, F_CENTER)])))
         emit(f"nf_code{code}_db", nf[-1])
 
     # figure at the calibrated code

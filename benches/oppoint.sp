@@ -1,29 +1,17 @@
 * Stack operating point at code 8
 
 .include circuits/arbtunedlna.spice
+.include benches/pins.sp
 
-* raise EN at 20 ns with the supply up
-Vpkg vdd_pkg 0 {vdd}
-Ven en_src 0 pwl(0 0 20n 0 20.2n {vdd})
-Ren en_src en 50
-
-* hold the logic pins at reset, code 8
-Vhigh high 0 {vdd}
-Vlow low 0 0
-Rc3 high code3 50
-Rc2 low code2 50
-Rc1 low code1 50
-Rc0 low code0 50
-Rdet low det_en 50
-Rstb low strobe 50
-Rupd low upd 50
+* raise EN at 20 ns with the supply up, logic pins at reset and code 8
+.param en_rise=20.2n
 
 * terminate both ports, no tone
 Vrf rf_src 0 0
 Rrf rf_src rfin 50
-Rout rfout 0 50
+Rout rfout vss 50
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 det_en strobe upd better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1

@@ -1,36 +1,22 @@
 * S-parameters over every trim code
 
 .include circuits/arbtunedlna.spice
+.include benches/pins.sp
 
-* supply and control pins
-Vpkg vdd_pkg 0 {vdd}
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Vlo lo 0 0
-* code pins follow the sel sources scaled to the supply
-Vsel3 sel3 0 0
-Vsel2 sel2 0 0
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Bc3 code3 0 V = {vdd}*v(sel3)
-Bc2 code2 0 V = {vdd}*v(sel2)
-Bc1 code1 0 V = {vdd}*v(sel1)
-Bc0 code0 0 V = {vdd}*v(sel0)
-
-* ports
+* ports, port 2 returned to the IP's VSS
 Vp1 p1 0 dc 0 ac 1
 Rp1 p1 rfin 50
-Vp2 p2 0 dc 0 ac 0
+Vp2 p2 vss dc 0 ac 0
 Rp2 p2 rfout 50
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfin) v(rfout)
+save v(rfin) v(rfout) v(vss)
 
 * step every code
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -47,15 +33,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter @vp1[acmag] = 1
   alter @vp2[acmag] = 0
   ac lin 17 2.40e9 2.48e9
-  wrdata band_{$code}.dat v(rfin) v(rfout)
+  wrdata band_{$code}.dat v(rfin) v(rfout,vss)
 
   * wide, port 1 then port 2
   ac dec 40 1e8 1e10
-  wrdata fwd_{$code}.dat v(rfin) v(rfout)
+  wrdata fwd_{$code}.dat v(rfin) v(rfout,vss)
   alter @vp1[acmag] = 0
   alter @vp2[acmag] = 1
   ac dec 40 1e8 1e10
-  wrdata rev_{$code}.dat v(rfin) v(rfout)
+  wrdata rev_{$code}.dat v(rfin) v(rfout,vss)
 end
 .endc
 .end

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import sparam, window  # noqa: E402
 from measure.bench import BAND, F_CENTER, emit, read_codes, run_dir  # noqa: E402
 
-PORTS = ["v(rfin)", "v(rfout)"]
+PORTS = ["v(rfin)", "v(rfout,vss)"]
 
 
 def main():
@@ -21,8 +21,8 @@ def main():
     # in-band figures of each code, port 1 driven
     s21, s11 = [], []
     for data in band:
-        sp = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout)"],
-                                               data["v(rfin)"], data["v(rfout)"])
+        sp = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout,vss)"],
+                                               data["v(rfin)"], data["v(rfout,vss)"])
         s21.append(sparam.s21_db_at(sp, F_CENTER))
         s11.append(sparam.s11_db_worst(sp, *BAND))
     for code, value in enumerate(s21):
@@ -36,8 +36,8 @@ def main():
     k_values, delta_values = [], []
     for forward, reverse in zip(fwd, rev):
         sp = sparam.sparams_from_port_voltages(forward.scale, forward["v(rfin)"],
-                                               forward["v(rfout)"], reverse["v(rfin)"],
-                                               reverse["v(rfout)"])
+                                               forward["v(rfout,vss)"], reverse["v(rfin)"],
+                                               reverse["v(rfout,vss)"])
         k_values.append(sparam.k_min(sp, 1e8, 1e10))
         delta_values.append(sparam.delta_max(sp, 1e8, 1e10))
     emit("k_min", min(k_values))

@@ -10,8 +10,8 @@ from measure import transient  # noqa: E402
 from measure.bench import emit, run_dir  # noqa: E402
 from measure.spicedata import read_transient  # noqa: E402
 
-NAMES = ["stack_enable", "stack_ramp", "v(en_enable)", "v(vdd_pkg_ramp)", "v(rfout_enable)",
-         "v(rfout_ramp)", "v(ready_n_enable)", "v(ready_n_ramp)"]
+NAMES = ["stack_enable", "stack_ramp", "v(en_enable)", "v(vdd_pkg_ramp)",
+         "v(rfout_enable,vss_enable)", "v(rfout_ramp,vss_ramp)", "v(ready_n_enable)", "v(ready_n_ramp)"]
 CASES = ["enable", "ramp"]
 SETTLE_TOLERANCE = 0.05
 FINE_TOLERANCE = 0.01
@@ -36,7 +36,7 @@ def main():
     settle, stack, quiet = {}, {}, {}
     for case in CASES:
         current = data[f"stack_{case}"]
-        output = data[f"v(rfout_{case})"]
+        output = data[f"v(rfout_{case},vss_{case})"]
         start = reference[case]
 
         # average the final current, then time the settling to it

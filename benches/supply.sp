@@ -1,34 +1,21 @@
 * Supply rejection over every trim code
 
 .include circuits/arbtunedlna.spice
+.include benches/pins.sp
 
-* supply and control pins
-Vpkg vdd_pkg 0 dc {vdd} ac 0
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Vlo lo 0 0
-Vsel3 sel3 0 0
-Vsel2 sel2 0 0
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Bc3 code3 0 V = {vdd}*v(sel3)
-Bc2 code2 0 V = {vdd}*v(sel2)
-Bc1 code1 0 V = {vdd}*v(sel1)
-Bc0 code0 0 V = {vdd}*v(sel0)
-
-* ports
+* ports, the load on the IP's VSS
 Vp1 p1 0 dc 0 ac 1
 Rp1 p1 rfin 50
-Rp2 rfout 0 50
+Rp2 rfout vss 50
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfout) v(vdd_pkg)
+save v(rfout) v(vss) v(vdd_pkg)
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($code/8)
@@ -44,11 +31,11 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter @vp1[acmag] = 1
   alter @vpkg[acmag] = 0
   ac lin 17 2.40e9 2.48e9
-  wrdata signal_{$code}.dat v(rfout)
+  wrdata signal_{$code}.dat v(rfout,vss)
   alter @vp1[acmag] = 0
   alter @vpkg[acmag] = 1
   ac lin 17 2.40e9 2.48e9
-  wrdata supply_{$code}.dat v(rfout) v(vdd_pkg)
+  wrdata supply_{$code}.dat v(rfout,vss) v(vdd_pkg)
 end
 .endc
 .end

@@ -14,15 +14,15 @@ from measure.bench import BAND, F_CENTER, emit, read_codes, run_dir  # noqa: E40
 
 def main():
     folder = run_dir()
-    signal = read_codes(folder, "signal", ["v(rfout)"], ["v(rfout)"])
-    supply = read_codes(folder, "supply", ["v(rfout)", "v(vdd_pkg)"], ["v(rfout)", "v(vdd_pkg)"])
+    signal = read_codes(folder, "signal", ["v(rfout,vss)"], ["v(rfout,vss)"])
+    supply = read_codes(folder, "supply", ["v(rfout,vss)", "v(vdd_pkg)"], ["v(rfout,vss)", "v(vdd_pkg)"])
 
     # rejection of each code, least over the band
     s21, rejection = [], []
     for code, (sig, sup) in enumerate(zip(signal, supply)):
         checks.same_grid("signal frequency", sig.scale, "supply frequency", sup.scale)
-        s21_band = sparam.db(2 * sig["v(rfout)"])
-        supply_gain = sparam.db(sup["v(rfout)"] / sup["v(vdd_pkg)"])
+        s21_band = sparam.db(2 * sig["v(rfout,vss)"])
+        supply_gain = sparam.db(sup["v(rfout,vss)"] / sup["v(vdd_pkg)"])
         band = checks.band_indices(sig.scale, *BAND)
         rejection.append(float(np.min((s21_band - supply_gain)[band])))
         s21.append(float(s21_band[checks.index_at(sig.scale, F_CENTER)]))

@@ -9,13 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import checks, sparam, threshold  # noqa: E402
+from measure import checks, sparam, threshold, tone  # noqa: E402
 from measure.bench import (CODES, emit, environment_value, project_root,  # noqa: E402
-                           read_codes, run_dir, run_ngspice, write_deck)
+                           read_codes, run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
 from measure.spicedata import read_transient  # noqa: E402
 
-TONE_EMF = 35.57e-3
+TONE_EMF = tone.emf_from_dbm(-25.0)
 SUPPLY_RANGE = (1.62, 1.98)
 STEP_DB = 1.0
 CODE_PERIOD = 60e-9
@@ -50,6 +50,7 @@ BASE = (["v(vdda)", "v(vdet)", "v(d2)", "v(strobe)", "v(upd)", "v(xcmp.vhold)", 
            f"{FET['pair']}[vgs]", f"{FET['pair']}[vth]",
            f"{FET['sink']}[vds]", f"{FET['sink']}[vdsat]"])
 SHORT = ["v(vdet)", "v(xcmp.vhold)", "v(strobe)"]
+PROBES = ["v(rfout,vss)", "v(xdut.d2,vss)"]
 
 
 def at(data, name, time):
@@ -80,26 +81,32 @@ def step_residues(folder, stems, reference, strobe):
 
 def ac_sweeps(folder, root, fields):
     print("threshold: AC of every code, whole circuit", file=sys.stderr, flush=True)
-    deck = write_deck(root / "benches" / "threshold_ac.sp", folder, "threshold_ac.sp", fields)
-    run_ngspice(deck, folder / "threshold_ac.log")
-    return read_codes(folder, "tac", ["v(rfout)", "v(xdut.d2)"], ["v(rfout)", "v(xdut.d2)"])
+    write_params(folder, "threshold_params.sp", fields["corner"], {"tone_emf": f"{TONE_EMF:.6g}"})
+    run_ngspice(root / "benches" / "threshold_ac.sp", folder / "threshold_ac.log", folder)
+    return read_codes(folder, "tac", PROBES, PROBES)
 
 
 def tone_level(folder, root, fields):
     """Tone amplitude at d2 at the detector's peak code, and the peak-code offset."""
     sweeps = ac_sweeps(folder, root, fields)
-    d2 = [abs(complex(sweep["v(xdut.d2)"][0])) for sweep in sweeps]
-    s21 = [float(sparam.db(2 * sweep["v(rfout)"][0] / TONE_EMF)) for sweep in sweeps]
+    d2 = [abs(complex(sweep[PROBES[1]][0])) for sweep in sweeps]
+    s21 = [float(sparam.db(2 * sweep[PROBES[0]][0] / TONE_EMF)) for sweep in sweeps]
     peak = int(np.argmax(d2))
     for code in CODES:
         emit(f"d2_code{code}_mv", 1e3 * d2[code])
     return d2[peak], peak, threshold.peak_code_offset_db(d2, s21)
 
 
+def tone_params(folder, fields, amplitude):
+    """Parameter file of the tone decks: the corner, d2's tone and the other supply."""
+    values = {"amp": f"{amplitude:.6f}", "vdd_other": f"{fields['vdd_other']:g}"}
+    write_params(folder, "threshold_params.sp", fields["corner"], values, control=["vdd_other"])
+
+
 def detector_run(folder, root, fields, vdd):
     print("threshold: detector and comparator on the tone", file=sys.stderr, flush=True)
-    deck = write_deck(root / "benches" / "threshold_det.sp", folder, "threshold_det.sp", fields)
-    run_ngspice(deck, folder / "threshold_det.log")
+    tone_params(folder, fields, fields["amp"])
+    run_ngspice(root / "benches" / "threshold_det.sp", folder / "threshold_det.log", folder)
     base = read_transient(folder / "det_base.dat", BASE)
     strobes = strobe_times(base, vdd, STROBES)
     level = [at(base, "v(vdet)", time) for time in strobes]
@@ -178,14 +185,14 @@ def detector_run(folder, root, fields, vdd):
 def spread_run(folder, root, fields, vdd, level):
     """Trip points of mismatch copies of the comparator on a staircase."""
     print("threshold: comparator copies with mismatch", file=sys.stderr, flush=True)
-    header = Path(fields["HEADER"]).read_text()
+    header = Path(fields["corner"][0]).read_text()
     if "MC_MM_SWITCH=0" not in header and "MC_MM_SWITCH=1" not in header:
         raise MeasureError("the corner header sets no MC_MM_SWITCH: cannot switch mismatch on")
     mismatch = folder / "header_mismatch.spice"
     mismatch.write_text(header.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
-    deck = write_deck(root / "benches" / "threshold_mc.sp", folder, "threshold_mc.sp",
-                      dict(fields, HEADER=mismatch, LEVEL=f"{level:.6f}"))
-    run_ngspice(deck, folder / "threshold_mc.log")
+    write_params(folder, "threshold_params.sp", [mismatch, fields["corner"][1]],
+                 {"level": f"{level:.6f}"})
+    run_ngspice(root / "benches" / "threshold_mc.sp", folder / "threshold_mc.log", folder)
     names = [f"v(better{copy})" for copy in range(COPIES)]
     holds = [f"v(xcmp{copy}.vhold)" for copy in range(COPIES)]
     data = read_transient(folder / "mc_trips.dat", ["v(stair)", "v(strobe)"] + holds + names)
@@ -208,16 +215,15 @@ def spread_run(folder, root, fields, vdd, level):
 
 def every_code(folder, root, fields, vdd):
     """Supply steps of both directions before the strobe, at each code's tone level."""
-    d2 = [abs(complex(sweep["v(xdut.d2)"][0])) for sweep in ac_sweeps(folder, root, fields)]
+    d2 = [abs(complex(sweep[PROBES[1]][0])) for sweep in ac_sweeps(folder, root, fields)]
     records = []
     for code in CODES:
         print(f"threshold: supply steps at code {code}, d2 {1e3 * d2[code]:.1f} mV",
               file=sys.stderr, flush=True)
         place = folder / f"code_{code}"
         place.mkdir(exist_ok=True)
-        deck = write_deck(root / "benches" / "threshold_step.sp", place, "threshold_step.sp",
-                          dict(fields, AMP=f"{d2[code]:.6f}"))
-        run_ngspice(deck, place / "threshold_step.log")
+        tone_params(place, fields, d2[code])
+        run_ngspice(root / "benches" / "threshold_step.sp", place / "threshold_step.log", place)
         base = read_transient(place / "det_base.dat", SHORT)
         strobe = strobe_times(base, vdd, PEAK + 1)[PEAK]
         steps = step_residues(place, {"down": "det_down", "up": "det_up"}, lead(base, strobe),
@@ -244,9 +250,8 @@ def main():
     vdd = checks.real_number("SIGNOFF_VDD", environment_value("SIGNOFF_VDD"))
     other = SUPPLY_RANGE[1] if abs(vdd - SUPPLY_RANGE[0]) < abs(vdd - SUPPLY_RANGE[1]) \
         else SUPPLY_RANGE[0]
-    fields = {"HEADER": environment_value("SIGNOFF_HEADER"),
-              "NETLIST": environment_value("SIGNOFF_NETLIST"), "ROOT": root,
-              "VDD_OTHER": other}
+    fields = {"corner": [environment_value("SIGNOFF_HEADER"),
+                         environment_value("SIGNOFF_NETLIST")], "vdd_other": other}
 
     # The sweep over every code runs outside CI and leaves the budget to the CI bench.
     if sys.argv[1:] == ["--every-code"]:
@@ -256,7 +261,7 @@ def main():
         raise MeasureError(f"unknown arguments {sys.argv[1:]}: only --every-code is known")
 
     amplitude, peak_code, offset_db = tone_level(folder, root, fields)
-    level, slope, errors = detector_run(folder, root, dict(fields, AMP=f"{amplitude:.6f}"), vdd)
+    level, slope, errors = detector_run(folder, root, dict(fields, amp=amplitude), vdd)
     h_mv, sigma_mv, stair_capture = spread_run(folder, root, fields, vdd, level)
 
     # The staircase's trip points already hold the pedestal of a clean update,

@@ -1,38 +1,25 @@
 * Tone level at d2 and S21 of every code, detector on
 
-* models, cells and top (paths filled in by benches/threshold.py)
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/circuits/arbtunedlna.spice
+* corner, cells and tone, then the top
+* The run folder's threshold_params.sp gives the corner's header and netlist
+* and the tone's EMF (tone_emf).
+.include threshold_params.sp
+.include ../circuits/arbtunedlna.spice
 
-Xdut rfin rfout vdd_pkg 0 en code3 code2 code1 code0 hi lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 hi lo lo better_n ready_n arbtunedlna
+.include pins.sp
 
-* supply and control pins
-Vpkg vdd_pkg 0 {vdd}
-Ven en_src 0 {vdd}
-Ren en_src en 50
-Vhi hi 0 {vdd}
-Vlo lo 0 0
-Vsel3 sel3 0 0
-Vsel2 sel2 0 0
-Vsel1 sel1 0 0
-Vsel0 sel0 0 0
-Bc3 code3 0 V = {vdd}*v(sel3)
-Bc2 code2 0 V = {vdd}*v(sel2)
-Bc1 code1 0 V = {vdd}*v(sel1)
-Bc0 code0 0 V = {vdd}*v(sel0)
-
-* ports, the -25 dBm tone's EMF
-Vp1 p1 0 dc 0 ac 35.57m
+* ports, the tone's EMF, the load on the IP's VSS
+Vp1 p1 0 dc 0 ac {tone_emf}
 Rp1 p1 rfin 50
-Rp2 rfout 0 50
+Rp2 rfout vss 50
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(rfout) v(xdut.d2)
+save v(rfout) v(xdut.d2) v(vss)
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let b3 = floor($code/8)
@@ -44,7 +31,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vsel1 dc = $&b1
   alter vsel0 dc = $&b0
   ac lin 1 2.44e9 2.44e9
-  wrdata tac_{$code}.dat v(rfout) v(xdut.d2)
+  wrdata tac_{$code}.dat v(rfout,vss) v(xdut.d2,vss)
 end
 .endc
 .end

@@ -1,13 +1,12 @@
 * Detector, hold and comparator on a tone, with supply disturbances
 
-* models and cells (paths filled in by benches/threshold.py)
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/circuits/passives.spice
-
-* tone amplitude at d2 (V)
-.param amp=@AMP@
-.include @ROOT@/benches/threshold_tone.sp
+* corner, cells and tone
+* The run folder's threshold_params.sp gives the corner's header and netlist,
+* the tone's amplitude at d2 (amp) and the other end of the supply range
+* (vdd_other).
+.include threshold_params.sp
+.include ../circuits/passives.spice
+.include threshold_tone.sp
 
 .control
 set num_threads=1
@@ -55,7 +54,7 @@ wrdata det_ripple.dat v(vdet) v(xcmp.vhold) v(strobe)
 
 * same tone at the other end of the supply range
 alterparam ripple = 0
-alterparam vdd = @VDD_OTHER@
+alterparam vdd = $&vdd_other
 reset
 tran 20p 315n 0 20p
 wrdata det_other.dat v(vdet) v(xcmp.vhold) v(strobe)

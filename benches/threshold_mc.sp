@@ -1,8 +1,9 @@
 * Comparator threshold and offset spread, mismatch copies on a staircase
 
-* models with mismatch, and cells (paths filled in by benches/threshold.py)
-.include @HEADER@
-.include @NETLIST@
+* corner with mismatch, cells and level
+* The run folder's threshold_params.sp gives the corner's header with mismatch
+* on, the netlist and the detector's level at the tone (level).
+.include threshold_params.sp
 
 * bias block for vbh
 Vdd vdda 0 {vdd}
@@ -17,7 +18,7 @@ Rload ib_det 0 30k
 
 * staircase at the tone's detector level
 * It rises 1 mV every 60 ns from 2 mV below the held level.
-Bstair stair 0 V = @LEVEL@ + (time > 180n ? -0.002 + 0.001*floor((time-180n)/60n) : 0)
+Bstair stair 0 V = {level} + (time > 180n ? -0.002 + 0.001*floor((time-180n)/60n) : 0)
 
 * hold once, then strobe every 60 ns
 Vupd upd_src 0 PWL(0 0 20n 0 20.2n {vdd} 160n {vdd} 160.2n 0)

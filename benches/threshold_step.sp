@@ -1,13 +1,12 @@
 * Supply steps of both directions before the strobe, one code's tone level
 
-* models and cells (paths filled in by benches/threshold.py)
-.include @HEADER@
-.include @NETLIST@
-.include @ROOT@/circuits/passives.spice
-
-* tone amplitude at d2 (V)
-.param amp=@AMP@
-.include @ROOT@/benches/threshold_tone.sp
+* corner, cells and tone
+* The run folder's threshold_params.sp gives the corner's header and netlist,
+* the tone's amplitude at d2 (amp) and the other end of the supply range
+* (vdd_other).
+.include threshold_params.sp
+.include ../circuits/passives.spice
+.include threshold_tone.sp
 
 .control
 set num_threads=1

@@ -27,3 +27,9 @@ Kps Lp Ls {k}
 L1 a mid 1n
 R1 mid b {2*3.14159265*f_center*1n/coil_q}
 .ends bondwire
+
+* package ground, two 1 nH down-bonds in parallel
+.subckt package_ground vss board l=0.5n
+L1 vss mid {l}
+R1 mid board {2*3.14159265*f_center*l/coil_q}
+.ends package_ground

@@ -44,30 +44,39 @@ def environment_value(name):
     return value
 
 
-def write_deck(template, folder, name, fields):
-    """Copy a deck template, filling @FIELD@ markers, and refuse one left unfilled."""
-    text = Path(template).read_text()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", text)
-    if left:
-        raise MeasureError(f"{template}: the marker {left[0]} was left unfilled")
-    deck = folder / name
-    deck.write_text(text)
-    return deck
+def write_params(folder, name, includes=(), params=None, control=()):
+    """A run's parameter file for a bench deck: the corner's files to include,
+    .param lines, and .csparam lines for the values that the control section
+    reads."""
+    lines = [f"* {name}, written for this run by its command bench"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    for key, value in (params or {}).items():
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", key):
+            raise MeasureError(f"{key!r} is no parameter name")
+        lines.append(f".param {key}={value}")
+        if key in control:
+            lines.append(f".csparam {key}={key}")
+    unknown = set(control) - set(params or {})
+    if unknown:
+        raise MeasureError(f"control values {sorted(unknown)} have no parameter")
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def run_ngspice(deck, log):
-    """Run a deck in its own folder, named relative to it. A non-zero exit, an
-    error line or a library that failed to load makes the run worthless, so
-    each raises."""
+def run_ngspice(deck, log, folder=None):
+    """Run a deck with its outputs in `folder` (the deck's own folder unless
+    given). A non-zero exit, an error line or a library that failed to load
+    makes the run worthless, so each raises."""
+    deck = Path(deck).resolve()
+    folder = Path(folder) if folder is not None else deck.parent
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT, check=False)
     text = Path(log).read_text()
     bad = [line.strip() for line in text.splitlines()
            if re.search(r"^\s*(error|fatal)\b|failed to load|cannot open|timestep too small|"
-                        r"simulation\(s\) aborted", line, re.IGNORECASE)]
+                        r"simulation\(s\) aborted|could not find include file", line, re.IGNORECASE)]
     if done.returncode != 0 or bad:
         detail = bad[0] if bad else f"exit code {done.returncode}"
         raise MeasureError(f"{deck.name}: ngspice failed: {detail} (see {log})")

@@ -10,10 +10,10 @@ import numpy as np
 from .bench import CODES, F_CENTER
 from .errors import MeasureError
 from .spicedata import read_wrdata
-from .tone import cubic_resample, dbm_from_peak, tone_amplitude
+from .tone import cubic_resample, dbm_from_peak, emf_from_dbm, tone_amplitude
 from .vamodel import (COMMON_HZ, code_copies, PARAMETER_NAMES, R_PORT, SETTLE_TIME_CONSTANTS,
                       STEPS_PER_CYCLE, TONE_CYCLES, TWO_TONES, WINDOW_SAMPLES, deck_head,
-                      emf_from_dbm, model_card, run_deck, single_tone_gains)
+                      model_card, run_deck, single_tone_gains)
 
 TRANSIENT_OPTIONS = ".options reltol=1e-6 vntol=1e-12 abstol=1e-15"
 # The time step follows the two-tone beat, and at reltol=1e-6 that leaves a floor

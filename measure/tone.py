@@ -84,6 +84,15 @@ def dbm_from_peak(amplitude_v, r_ohm=R_LOAD_OHM):
     return 10 * math.log10(amplitude_v ** 2 / (2 * r_ohm) / 1e-3)
 
 
+def emf_from_dbm(p_dbm, source_ohm=R_LOAD_OHM):
+    """Peak EMF of a source that makes p_dbm available into a matched load."""
+    return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (checks.real_number("power", p_dbm) / 10))
+
+
+def dbm_available(emf_peak_v, source_ohm=R_LOAD_OHM):
+    return 10 * math.log10(emf_peak_v ** 2 / (8 * source_ohm) / 1e-3)
+
+
 def tone_gain_db(t, v, f_hz, t_start, p_in_available_dbm, r_load_ohm=R_LOAD_OHM,
                  min_cycles=MIN_CYCLES):
     """Output power at the tone into r_load_ohm (dBm) less the available input power."""

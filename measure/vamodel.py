@@ -12,7 +12,7 @@ from . import checks
 from .bench import CODES, F_CENTER, run_ngspice
 from .errors import MeasureError
 from .spicedata import read_wrdata
-from .tone import cubic_resample, tone_amplitude
+from .tone import cubic_resample, dbm_available, emf_from_dbm, tone_amplitude
 
 R_PORT = 50.0
 STAGE_NAMES = ("k1", "f01", "q1", "c31", "k2", "q2", "k2_tilt", "q2_tilt", "c32")
@@ -60,14 +60,6 @@ def compile_model(va_path, folder):
         detail = lines[0].strip() if lines else f"exit code {done.returncode}"
         raise MeasureError(f"{va_path.name}: openvaf failed: {detail} (see {log})")
     return osdi
-
-
-def dbm_available(emf_peak_v):
-    return 10 * math.log10(emf_peak_v ** 2 / (8 * R_PORT) / 1e-3)
-
-
-def emf_from_dbm(p_dbm):
-    return math.sqrt(8 * R_PORT * 1e-3 * 10 ** (p_dbm / 10))
 
 
 def model_card(name, params, code):

@@ -238,7 +238,7 @@ def test_windows_outside_the_record_are_refused():
 # startup post-script on a synthetic run
 
 STARTUP_NAMES = ["stack_enable", "stack_ramp", "v(en_enable)", "v(vdd_pkg_ramp)",
-                 "v(rfout_enable)", "v(rfout_ramp)", "v(ready_n_enable)", "v(ready_n_ramp)"]
+                 "v(rfout_enable,vss_enable)", "v(rfout_ramp,vss_ramp)", "v(ready_n_enable)", "v(ready_n_ramp)"]
 
 
 def startup_run(folder, tau_enable, tau_ramp, stack_enable, stack_ramp, ripple_enable,
@@ -253,8 +253,8 @@ def startup_run(folder, tau_enable, tau_ramp, stack_enable, stack_ramp, ripple_e
         "stack_ramp": first_order(t, 1e-6, stack_ramp, tau_ramp),
         "v(en_enable)": np.interp(t, [0, 100e-9, 100.2e-9, 2e-6], [0, 0, VDD, VDD]),
         "v(vdd_pkg_ramp)": ramp,
-        "v(rfout_enable)": ripple_enable * np.sin(2 * np.pi * F * t),
-        "v(rfout_ramp)": ripple_ramp * np.sin(2 * np.pi * F * t),
+        "v(rfout_enable,vss_enable)": ripple_enable * np.sin(2 * np.pi * F * t),
+        "v(rfout_ramp,vss_ramp)": ripple_ramp * np.sin(2 * np.pi * F * t),
         "v(ready_n_enable)": np.interp(t, [0, 120e-9, 121e-9, 2e-6], [VDD, VDD, 0, 0]),
         "v(ready_n_ramp)": np.where(t < 0.7e-6, ramp, 0.0),
     }
