@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import calloss, checks, sparam, tone  # noqa: E402
+from measure import calloss, checks, sparam, tone, transient  # noqa: E402
 from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
                            read_codes, run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
@@ -31,7 +31,7 @@ def code_at(data, index, vdd):
 
 def strobe_levels(t, strobe, vdet, vdd):
     """Detector level at each rising strobe edge."""
-    return [float(np.interp(edge, t, vdet)) for edge in calloss.rising_edges(t, strobe, vdd / 2)]
+    return [float(np.interp(edge, t, vdet)) for edge in transient.rising_edges(t, strobe, vdd / 2, name="strobe")]
 
 
 def main():

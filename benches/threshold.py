@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import checks, sparam, threshold, tone  # noqa: E402
+from measure import checks, sparam, threshold, tone, transient  # noqa: E402
 from measure.bench import (CODES, emit, environment_value, project_root,  # noqa: E402
                            read_codes, run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
@@ -58,7 +58,7 @@ def at(data, name, time):
 
 
 def strobe_times(data, vdd, count):
-    edges = threshold.rising_edges(data.scale, data["v(strobe)"], vdd / 2, name="strobe")
+    edges = transient.rising_edges(data.scale, data["v(strobe)"], vdd / 2, name="strobe")
     if len(edges) < count:
         raise MeasureError(f"{len(edges)} strobes seen, expected {count}")
     return edges[:count]
@@ -127,7 +127,7 @@ def detector_run(folder, root, fields, vdd):
     vbh = at(base, "v(vbh)", strobes[PEAK] - 1e-9)
     for index in (PEAK, AFTER_FALL, LOW):
         start = strobes[index]
-        landed = start + threshold.rising_edges(
+        landed = start + transient.rising_edges(
             base.scale[base.scale >= start] - start,
             vbh - base["v(xcmp.lift)"][base.scale >= start], 0.9 * vbh, name="lift")[0]
         decided = threshold.decision_time(base.scale, base["v(xcmp.outp)"], base["v(xcmp.outn)"],

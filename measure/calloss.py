@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import checks
+from . import checks, transient
 from .errors import MeasureError
 
 N_CODES = 16
@@ -24,9 +24,7 @@ def rising_crossing(t, v, level, after, name):
     """Time of the first rise of v through level after the time `after`, linearly
     interpolated. Refuses a signal already above level at `after`, one that never
     crosses, and one that falls back below level later in the record."""
-    t = checks.real_array(f"{name} time", t, min_len=2)
-    v = checks.real_array(name, v, min_len=2)
-    checks.same_length(time=t, **{name: v})
+    t, v = checks.record(t, v, name, time_name=f"{name} time")
     checks.increasing_grid(f"{name} time", t)
     after = checks.real_number("start time", after)
     if not t[0] <= after <= t[-1]:
@@ -72,24 +70,15 @@ def done_time_us(t, done, t_enable, vdd):
     return (t_done - float(t_enable)) * 1e6
 
 
-def rising_edges(t, signal, level):
-    """Times of the samples at which signal first stands above level."""
-    t = checks.real_array("time", t, min_len=2)
-    signal = checks.real_array("signal", signal, min_len=2)
-    checks.same_length(time=t, signal=signal)
-    high = signal > level
-    return t[np.flatnonzero(~high[:-1] & high[1:]) + 1]
-
-
 def step_lead(t, step, strobe, vdd, code, lead_max):
     """Seconds from the one supply step (step rising through 0.5) to the next
     strobe, which must be the strobe of `code` (strobes count from code 0) and
     follow within lead_max."""
     vdd = checks.real_number("vdd", vdd)
-    steps = rising_edges(t, step, 0.5)
+    steps = np.array(transient.rising_edges(t, step, 0.5, name="step"))
     if len(steps) != 1:
         raise MeasureError(f"{len(steps)} supply steps seen, expected one")
-    strobes = rising_edges(t, strobe, vdd / 2)
+    strobes = np.array(transient.rising_edges(t, strobe, vdd / 2, name="strobe"))
     later = np.flatnonzero(strobes > steps[0])
     if later.size == 0:
         raise MeasureError(f"no strobe follows the supply step at {steps[0]:.6g} s")

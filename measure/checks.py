@@ -49,6 +49,15 @@ def real_number(name, value):
     return x
 
 
+def record(t, x, name="signal", min_len=2, time_name="time"):
+    """A sampled signal: real, finite time and value arrays of equal length."""
+    t = real_array(time_name, t, min_len=min_len)
+    x = real_array(name, x, min_len=min_len)
+    if len(t) != len(x):
+        raise MeasureError(f"lengths differ: {time_name} has {len(t)} values, {name} {len(x)}")
+    return t, x
+
+
 def same_length(**arrays):
     lengths = {name: len(arr) for name, arr in arrays.items()}
     if len(set(lengths.values())) != 1:

@@ -10,17 +10,6 @@ from .errors import MeasureError
 MIN_SIGMA_SAMPLES = 8
 
 
-def rising_edges(t, x, level, name="signal"):
-    """Times at which x crosses level going up, interpolated."""
-    t = checks.real_array("time", t, min_len=2)
-    x = checks.real_array(name, x, min_len=2)
-    checks.same_length(time=t, **{name: x})
-    above = x > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    times = [float(t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])) for i in index]
-    return times
-
-
 def decision_time(t, outp, outn, after, swing):
     """First time after `after` at which the comparator outputs part by half the swing."""
     t = checks.real_array("time", t, min_len=2)

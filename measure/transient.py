@@ -13,12 +13,17 @@ WORST = {"max": max, "min": min}
 
 
 def record(t, x, name="signal", min_len=2):
-    t = checks.real_array("time", t, min_len=min_len)
-    x = checks.real_array(name, x, min_len=min_len)
-    if len(t) != len(x):
-        raise MeasureError(f"lengths differ: time has {len(t)} values, {name} {len(x)}")
+    t, x = checks.record(t, x, name, min_len)
     checks.increasing_grid("time", t)
     return t, x
+
+
+def rising_edges(t, x, level, name="signal"):
+    """Times at which x crosses level going up, interpolated."""
+    t, x = checks.record(t, x, name)
+    above = x > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    return [float(t[i] + (level - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])) for i in index]
 
 
 def inside(t, time, what):

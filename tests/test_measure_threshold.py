@@ -10,7 +10,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent)]
 
 from measure import MeasureError  # noqa: E402
-from measure import threshold  # noqa: E402
+from measure import threshold, transient  # noqa: E402
 
 
 # edges and decisions
@@ -19,7 +19,7 @@ def test_rising_edges_interpolates_each_crossing():
     t = np.linspace(0, 100e-9, 1001)
     x = np.where((t % 40e-9) < 20e-9, 0.0, 1.8)
     x = np.convolve(x, np.ones(5) / 5, mode="same")
-    edges = threshold.rising_edges(t, x, 0.9)
+    edges = transient.rising_edges(t, x, 0.9)
     print("edges", edges)
     assert len(edges) == 2
     assert edges[0] == pytest.approx(20e-9, abs=0.2e-9)
@@ -29,7 +29,7 @@ def test_rising_edges_interpolates_each_crossing():
 def test_rising_edges_ignores_falling_edges():
     t = np.linspace(0, 1, 11)
     x = np.array([1.0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0])
-    assert threshold.rising_edges(t, x, 0.5) == []
+    assert transient.rising_edges(t, x, 0.5) == []
 
 
 def test_decision_time_waits_for_half_swing_after_the_strobe():

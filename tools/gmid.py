@@ -14,6 +14,11 @@ import tempfile
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.errors import MeasureError  # noqa: E402
+from measure.spicedata import read_wrdata  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLE_DIR = ROOT / "gmid"
 PLOT_PATH = ROOT / "doc" / "gmid.png"
@@ -274,7 +279,7 @@ def build_deck(corner: str, data_prefix: str) -> str:
         tag = f"{round(vsb * 1000)}"
         nodes = f"dn gn 0 bn{tag}" if device == "nfet" else f"dp gp 0 bp{tag}"
         lines.append(f"XM{index} {nodes} {DEVICES[device]} L={length_um:g} {geometry}")
-        saves.append([f"@{instance_name(device, index)}[{name}]" for name in OP_PARAMS])
+        saves.append(device_vectors(device, index))
 
     lines += [""] + [f".save {vector}" for group in saves for vector in group]
     lines += [
@@ -292,25 +297,13 @@ def build_deck(corner: str, data_prefix: str) -> str:
     return "\n".join(lines)
 
 
-def read_wrdata(path: Path) -> dict:
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
-    columns = {name: [] for name in names}
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        values = [float(field) for field in line.split()]
-        if len(values) != len(names):
-            raise GmidError(f"{path}: ragged ngspice output")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    return columns
+def device_vectors(device: str, index: int):
+    return [f"@{instance_name(device, index)}[{name}]" for name in OP_PARAMS]
 
 
-def table_rows(columns: dict, device: str, index: int, label: str):
-    sweep_values = columns[next(iter(columns))]
-    params = {name: columns[f"@{instance_name(device, index)}[{name}]"]
-              for name in OP_PARAMS}
+def table_rows(data, device: str, index: int, label: str):
+    sweep_values = data.scale
+    params = dict(zip(OP_PARAMS, (data[name] for name in device_vectors(device, index))))
     rows = []
     for point, vgs in enumerate(sweep_values):
         drain_current = abs(params["id"][point])
@@ -377,8 +370,12 @@ def run_corner(corner: str, out_dir: Path, work_dir: Path, ngspice: str) -> floa
     # write one table per device, length and VSB
     for index, device, length_um, vsb in instances():
         label = f"{corner} {device} L={length_um:g} vsb={vsb:g}"
-        columns = read_wrdata(work_dir / f"data.{index}")
-        rows = table_rows(columns, device, index, label)
+        try:
+            data = read_wrdata(work_dir / f"data.{index}", device_vectors(device, index),
+                               single_scale=True)
+        except MeasureError as error:
+            raise GmidError(f"{label}: {error}") from None
+        rows = table_rows(data, device, index, label)
         body = [",".join(f"{value:.5g}" for value in row) for row in rows]
         lines = table_header(device, corner, length_um, vsb) + body
         (out_dir / table_name(device, corner, length_um, vsb)).write_text(
