@@ -64,15 +64,15 @@ def write_params(folder, name, includes=(), params=None, control=()):
     return path
 
 
-def run_ngspice(deck, log, folder=None):
+def run_ngspice(deck, log, folder=None, env=None):
     """Run a deck with its outputs in `folder` (the deck's own folder unless
-    given). A non-zero exit, an error line or a library that failed to load
+    given), with `env` for its environment if given. A non-zero exit, an error line or a library that failed to load
     makes the run worthless, so each raises."""
     deck = Path(deck).resolve()
     folder = Path(folder) if folder is not None else deck.parent
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                              stderr=subprocess.STDOUT, check=False)
+                              stderr=subprocess.STDOUT, env=env, check=False)
     text = Path(log).read_text()
     bad = [line.strip() for line in text.splitlines()
            if re.search(r"^\s*(error|fatal)\b|failed to load|cannot open|timestep too small|"

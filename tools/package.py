@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -86,8 +87,14 @@ def figures(place, load_return):
 def run_case(deck, folder, corner, ground_nh, load_return):
     place = folder / f"{corner}_{load_return}_{ground_nh:g}nh"
     path = variant(deck, place, ground_nh, load_return)
+
+    # Run with the settings file that signoff wrote for the bench, because the
+    # kit's models need its compatibility mode.
+    init = folder / f"sparam_{corner}" / "spice"
+    if not (init / ".spiceinit").is_file():
+        return corner, load_return, ground_nh, {"error": f"{init}/.spiceinit is missing"}
     try:
-        run_ngspice(path, place / "run.log")
+        run_ngspice(path, place / "run.log", env=dict(os.environ, HOME=str(init)))
         result = figures(place, load_return)
     except MeasureError as error:
         result = {"error": str(error)}
