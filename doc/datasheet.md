@@ -181,6 +181,7 @@ peak_error_db is the row model_agreement (at most 1 dB), and worst_code_error_db
 
 - Place the transformer, the interstage coil (6.5 nH) and the load coil (4 nH) as specified in circuits/passives.spice. They are lumped models with a Q of 10 at 2.44 GHz, and the core is centred for their values.
 - Bond VDD_PKG with a single wire of about 1 nH. A longer wire lowers the supply rejection and moves the supply step's residue into the detector.
+- Return the next stage's input to the IP's VSS, as the benches' 50 ohm load is. With that return the core stays stable (K > 1) with S11 at or below -8 dB for a package ground up to 1 nH, the largest swept. If the output's load returns to the board's ground instead, the package ground must stay at or below 0.1 nH (`make package` on commit 37257ee, tt and ff_cold).
 - Keep the 50 MHz clock's edges away from RFIN. The logic's only link to the amplifier is the trim bank, which is static after DONE.
 - The core is 346 um by 316 um. The coils are not part of it.
 

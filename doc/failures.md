@@ -136,3 +136,11 @@ Attempt 1 (not kept). Cq's plate was precharged from vdet instead of vbh, so the
 Attempt 2 (not kept). Attempt 1 with the detector's sink at 60 uA and the follower 36 um wide, to cut the hold's capture error. The loss at -35 dBm was 0.001 dB, but at ss_hot the capture error fell by less than 1 mV while the slope fell to 22 to 24 mV/dB, and threshold_margin (-12.0 and -12.4 mV) and threshold_loss_bound (1.40 and 1.43 dB) were both worse than before. The -25 dBm cal bench was not run with it.
 
 Attempt 3 (not kept). Attempt 1 with a larger fraction: Cq 5.2 um square, precharged from vdet, about 5.5% of the detector level, with the 40 uA detector. It was run on the tree of commit 421a30b with `signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0` and with the cal and threshold benches of signoff/arbtunedlna.toml at ss_hot and ff_cold, against the same benches without the change. At -35 dBm the search kept code 4 against the peak code 8, a loss of 0.74 dB (1.19 dB without the change), so the tone met its 1 dB. At -25 dBm and ff_cold it kept code 7, 0.02 dB down. h rose with vdet, from 9.8 and 10.6 mV to 15.3 and 19.7 mV at ff_cold (vdet 274 and 344 mV at 1.62 and 1.98 V) and from 9.4 and 10.2 mV to 10.3 and 12.1 mV at ss_hot (vdet 192 and 210 mV). threshold_margin rose from -8.0 and -8.6 mV to -2.7 and +0.8 mV at ff_cold and from -10.3 to -9.1 mV at ss_hot and 1.98 V, and stayed at -10.1 mV at ss_hot and 1.62 V. But threshold_loss_bound, the bound that guards the specification's 1 dB at the specified -25 dBm tone, rose from 0.92 and 0.78 dB to 1.11 and 1.01 dB at ff_cold and from 1.24 and 1.23 dB to 1.32 and 1.34 dB at ss_hot, because h now grows faster than the slope. The change was not kept, since it trades the specified tone's worst case for a tone the specification does not name. A fixed h must still cover 3 sigma + e (18 to 20 mV at these corners) and a proportional one must do so where vdet is lowest, so a tone 10 dB down needs sigma and e cut to fit an h near 8 mV rather than a different law for h.
+
+# Package-ready core
+
+## Supply rejection with the package ground
+With the package ground of 0.5 nH at Q = 10 in the supply bench, the IP's VSS moves against the board's ground when 1 V is applied on VDD_PKG, and the input's primary returns to that VSS while the RF source returns to the board. The movement therefore reaches the input as a signal and is amplified like one. Taken across the load, V(RFOUT) - V(VSS), the output is about 1.3 V per volt on VDD_PKG, and the rejection falls from 44.9 to 15.2 dB at tt and from 45.1 to 15.2 dB at ff_cold (`signoff sim signoff/arbtunedlna.toml supply --corner tt` and `--corner ff_cold`, commit 37257ee), against the 25 dB required. Measuring across the load removes only the load's own movement, not what enters at the input. No fix is in place yet. Candidates are a ground return of the transformer's primary on its own down-bond, or more decoupling between VDDA and VSS so that less of the supply's current loops through the package ground.
+
+## Threshold budget with the package ground
+With the package ground in the threshold tone decks, the supply step leaves residues of tens of mV at the strobe at tt (for example -23 to +29 mV at 1.62 V and up to 124 mV at 1.98 V), so threshold_margin reads -308 mV and threshold_loss_bound 9.6 dB at tt, and detector_level_supply 21.2 mV against 20 mV. At ff_cold the same bench gives -10.3 mV and 0.94 dB, close to the figures without the package (-8.6 mV and 0.92 dB). The detector and the hold were seen moving together by about 20 mV within 1.5 ns after the step, which points at the ground's ringing with the decoupling and the bond. The cause at tt has not been isolated.

@@ -215,3 +215,40 @@ At ss_cold the largest loss is 0.31 dB, within 1 dB at every offset. The best co
 At ff_cold the largest loss is 0.32 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.65 dB against 18.76 dB with no offset.
 
 Note that the offsets are taken from the model's own centres. At zero offset the model's best code at 2.44 GHz sits two codes above the transistors' calibrated code at every corner in this run (6 against 4 at tt, 4 against 2 at ss_hot and ss_cold, 9 against 7 at ff_cold), because the model's stage 1 is the calibrated code's while the transistors' stage 1 loses gain at the higher codes. The transistors therefore sit near -4% in this table, and the trim range keeps less margin on the low side than the table shows.
+
+## Package ground from 0 to 1 nH
+
+The IP's VSS reaches the board's ground through the package ground (0.5 nH at Q = 10 in every bench). `make package` runs tools/package.py, which takes the sparam bench's deck at tt and ff_cold from `signoff sim`, sets the ground's inductance from 0 to 1 nH in copies inside its run folder, and returns the 50 ohm load either to the IP's VSS (as the benches do) or to the board's ground beside the source. K and abs(delta) are the worst over every code from 0.1 to 10 GHz, and S11 (worst in the band) and S21 at 2.44 GHz are taken at the calibrated code. The table below is the run's package.md, from `make package` on commit 37257ee. The 0 nH rows repeat the figures of the benches without the package.
+
+| Corner | Load returned to | Ground (nH) | K min | abs(delta) max | S11 (dB) | S21 (dB) | Meets K > 1 and S11 <= -8 dB |
+|---|---|---|---|---|---|---|---|
+| tt | IP's VSS | 0 | 11.46 | 0.592 | -14.8 | 17.60 | yes |
+| tt | IP's VSS | 0.1 | 11.92 | 0.589 | -14.8 | 17.73 | yes |
+| tt | IP's VSS | 0.2 | 11.79 | 0.586 | -14.6 | 17.79 | yes |
+| tt | IP's VSS | 0.3 | 11.32 | 0.583 | -14.5 | 17.85 | yes |
+| tt | IP's VSS | 0.5 | 10.09 | 0.576 | -14.4 | 17.93 | yes |
+| tt | IP's VSS | 0.7 | 9.06 | 0.570 | -14.0 | 17.99 | yes |
+| tt | IP's VSS | 1 | 7.92 | 0.580 | -13.6 | 18.06 | yes |
+| tt | board | 0 | 11.46 | 0.592 | -14.8 | 17.60 | yes |
+| tt | board | 0.1 | 2.39 | 0.589 | -13.5 | 19.09 | yes |
+| tt | board | 0.2 | 0.88 | 0.586 | -9.8 | 20.05 | no |
+| tt | board | 0.3 | 0.37 | 0.583 | -6.5 | 20.94 | no |
+| tt | board | 0.5 | -0.03 | 0.950 | -1.1 | 23.33 | no |
+| tt | board | 0.7 | -0.20 | 1.480 | 2.9 | 25.15 | no |
+| tt | board | 1 | -0.33 | 2.528 | 6.9 | 28.11 | no |
+| ff_cold | IP's VSS | 0 | 7.10 | 0.603 | -12.0 | 18.12 | yes |
+| ff_cold | IP's VSS | 0.1 | 7.30 | 0.605 | -12.0 | 17.93 | yes |
+| ff_cold | IP's VSS | 0.2 | 7.25 | 0.621 | -12.1 | 18.00 | yes |
+| ff_cold | IP's VSS | 0.3 | 7.05 | 0.633 | -12.0 | 18.06 | yes |
+| ff_cold | IP's VSS | 0.5 | 6.46 | 0.653 | -11.6 | 18.10 | yes |
+| ff_cold | IP's VSS | 0.7 | 5.91 | 0.670 | -11.3 | 18.23 | yes |
+| ff_cold | IP's VSS | 1 | 5.29 | 0.684 | -10.9 | 18.30 | yes |
+| ff_cold | board | 0 | 7.10 | 0.603 | -12.0 | 18.12 | yes |
+| ff_cold | board | 0.1 | 1.55 | 0.600 | -10.1 | 19.27 | yes |
+| ff_cold | board | 0.2 | 0.33 | 0.610 | -6.3 | 20.42 | no |
+| ff_cold | board | 0.3 | -0.04 | 0.997 | -3.1 | 21.18 | no |
+| ff_cold | board | 0.5 | -0.31 | 2.357 | 2.0 | 23.11 | no |
+| ff_cold | board | 0.7 | -0.43 | 3.746 | 6.2 | 25.06 | no |
+| ff_cold | board | 1 | -0.51 | 7.568 | 11.4 | 27.49 | no |
+
+With the load on the IP's VSS, every inductance up to 1 nH keeps K above 5 and S11 at or below -10.9 dB at both corners. With the load on the board, 0.1 nH is the largest that keeps K > 1 and S11 <= -8 dB. At 0.2 nH K falls to 0.88 at tt and 0.33 at ff_cold, and S11 rises to -6.3 dB at ff_cold.
