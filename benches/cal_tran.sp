@@ -7,11 +7,10 @@
 .include ../circuits/arbtunedlna.spice
 
 * package supply with ripple and a step, and the package ground
-* The ripple runs at 37 MHz, no multiple of the clock, so that it differs at
-* every sample and hold capture. The step lands 6 ns before the strobe of the
-* code that the AC sweep of this sample found best.
 Vpkg vdd_pkg pkg_ripple {vdd}
+* 37 MHz, no multiple of the clock, so that it differs at every sample and hold capture
 Vripple pkg_ripple pkg_step PULSE(-5m 5m 0 1n 1n 12.5n 27n)
+* 6 ns before the strobe of the code that the AC sweep of this sample found best
 Bstep pkg_step 0 V = -0.03*v(step)
 Xgnd vss 0 package_ground
 
