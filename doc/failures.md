@@ -143,4 +143,4 @@ Attempt 3 (not kept). Attempt 1 with a larger fraction: Cq 5.2 um square, precha
 With the package ground of 0.5 nH at Q = 10 in the supply bench, the IP's VSS moves against the board's ground when 1 V is applied on VDD_PKG, and the input's primary returns to that VSS while the RF source returns to the board. The movement therefore reaches the input as a signal and is amplified like one. Taken across the load, V(RFOUT) - V(VSS), the output is about 1.3 V per volt on VDD_PKG, and the rejection falls from 44.9 to 15.2 dB at tt and from 45.1 to 15.2 dB at ff_cold (`signoff sim signoff/arbtunedlna.toml supply --corner tt` and `--corner ff_cold`, commit 37257ee), against the 25 dB required. Measuring across the load removes only the load's own movement, not what enters at the input. No fix is in place yet. Candidates are a ground return of the transformer's primary on its own down-bond, or more decoupling between VDDA and VSS so that less of the supply's current loops through the package ground.
 
 ## Threshold budget with the package ground
-With the package ground in the threshold tone decks, the supply step leaves residues of tens of mV at the strobe at tt (for example -23 to +29 mV at 1.62 V and up to 124 mV at 1.98 V), so threshold_margin reads -308 mV and threshold_loss_bound 9.6 dB at tt, and detector_level_supply 21.2 mV against 20 mV. At ff_cold the same bench gives -10.3 mV and 0.94 dB, close to the figures without the package (-8.6 mV and 0.92 dB). The detector and the hold were seen moving together by about 20 mV within 1.5 ns after the step, which points at the ground's ringing with the decoupling and the bond. The cause at tt has not been isolated.
+With the package ground in the threshold tone decks, the supply step leaves residues of tens of mV at the strobe at tt (for example -23 to +29 mV at 1.62 V and up to 124 mV at 1.98 V), so threshold_margin reads -308 mV and threshold_loss_bound 9.6 dB at tt, and detector_level_supply 21.2 mV against 20 mV. At ff_cold the same bench gives -10.3 mV and 0.94 dB, close to the figures without the package (-8.6 mV and 0.92 dB). In the run without a step at tt and 1.98 V, VDDA against the board starts to swing at about 292 ns, after the update at 290 ns, and reaches about 38 mV by 304 ns, and the detector and the hold move with it. Both are read against the board and 0.3 ns apart, so the swing enters the residues. Whether the swing is an oscillation of the supply loop through the bond, the decoupling and the package ground, or the tone's current returning through the package ground, has not been isolated, and the levels have not yet been read against VSS.
