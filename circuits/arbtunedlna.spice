@@ -4,7 +4,13 @@
 
 .subckt arbtunedlna rfin rfout vdd_pkg vss en code3 code2 code1 code0 det_en strobe upd better_n ready_n
 * package supply
-Xbond vdd_pkg vdda bondwire
+Xbond vdd_pkg vdd_bond bondwire
+
+* supply choke, 5 nH
+* With the decoupling alone, the supply's current at 2.44 GHz loops through the
+* package ground and moves VSS by a third of the ripple on VDD_PKG, which the
+* input takes as signal. The choke cuts that loop current by four.
+Xchoke vdd_bond vdda coil l=5n
 
 * coils and transformer, off the core
 * primary from the input to ground, secondary from vb1 to the gate

@@ -140,7 +140,20 @@ Attempt 3 (not kept). Attempt 1 with a larger fraction: Cq 5.2 um square, precha
 # Package-ready core
 
 ## Supply rejection with the package ground
-With the package ground of 0.5 nH at Q = 10 in the supply bench, the IP's VSS moves against the board's ground when 1 V is applied on VDD_PKG, and the input's primary returns to that VSS while the RF source returns to the board. The movement therefore reaches the input as a signal and is amplified like one. Taken across the load, V(RFOUT) - V(VSS), the output is about 1.3 V per volt on VDD_PKG, and the rejection falls from 44.9 to 15.2 dB at tt and from 45.1 to 15.2 dB at ff_cold (`signoff sim signoff/arbtunedlna.toml supply --corner tt` and `--corner ff_cold`, commit 37257ee), against the 25 dB required. Measuring across the load removes only the load's own movement, not what enters at the input. No fix is in place yet. Candidates are a ground return of the transformer's primary on its own down-bond, or more decoupling between VDDA and VSS so that less of the supply's current loops through the package ground.
+With the package ground of 0.5 nH at Q = 10 in the supply bench, the IP's VSS moves against the board's ground when 1 V is applied on VDD_PKG. The supply's current at 2.44 GHz loops through the bond, the 100 pF decoupling and the package ground (about 45 mA), so VSS moves by about a third of the ripple, while the RF source returns to the board. The movement reaches the input as a signal and is amplified like one. Taken across the load, V(RFOUT) - V(VSS), the output is about 1.3 V per volt on VDD_PKG, and the rejection fell from 44.9 to 15.2 dB at tt and from 45.1 to 15.2 dB at ff_cold (`signoff sim signoff/arbtunedlna.toml supply --corner tt` and `--corner ff_cold`, commit 37257ee), against the 25 dB required. Measuring across the load removes only the load's own movement, not what enters at the input.
+
+The attempts were run at tt on the supply deck of that run (commit 9c7d664, the drawn core of that tree), with one element changed, and the rejection read at the best code:
+
+| Attempt | Rejection at tt |
+|---|---|
+| None (package ground only) | 15.2 dB |
+| Transformer primary returned to the board instead of VSS | 18.9 dB |
+| The same, and vb1 also bypassed to the board | 19.5 dB |
+| Supply choke of 2 nH (Q = 10) between the bond and VDDA | 22.7 dB |
+| Supply choke of 5 nH (Q = 10) | 28.2 dB |
+| Parallel trap of 1 nH and 4.25 pF at 2.44 GHz between the bond and VDDA | 31.2 dB |
+
+Returning the input's ground to the board helps little, because M1's body, Cin and vb1's bypass are all on VSS. The trap gives the most at the band's centre, but it is narrow against the MIM's corners and puts a series resonance of its capacitance with the bonds a little above the band. The 5 nH choke was kept: with the decoupling it forms a low-pass filter with a Q under 1 at about 200 MHz, and it drops about 26 mV of DC. With it the supply bench gives 28.1 to 28.3 dB at the four corners, and the sparam bench S21 of 17.5, 16.5, 18.6 and 17.6 dB and S11 of -12.5, -15.6, -19.8 and -10.6 dB at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/arbtunedlna.toml supply` and `sparam` at each corner, tree of commit 9c7d664 with the choke).
 
 ## Threshold budget with the package ground
 With the package ground in the threshold tone decks, the supply step leaves residues of tens of mV at the strobe at tt (for example -23 to +29 mV at 1.62 V and up to 124 mV at 1.98 V), so threshold_margin reads -308 mV and threshold_loss_bound 9.6 dB at tt, and detector_level_supply 21.2 mV against 20 mV. At ff_cold the same bench gives -10.3 mV and 0.94 dB, close to the figures without the package (-8.6 mV and 0.92 dB). In the run without a step at tt and 1.98 V, VDDA against the board starts to swing at about 292 ns, after the update at 290 ns, and reaches about 38 mV by 304 ns, and the detector and the hold move with it. Both are read against the board and 0.3 ns apart, so the swing enters the residues. Whether the swing is an oscillation of the supply loop through the bond, the decoupling and the package ground, or the tone's current returning through the package ground, has not been isolated, and the levels have not yet been read against VSS.
