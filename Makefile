@@ -6,7 +6,7 @@ SHELL := /bin/bash
 # commit of the tree that runs a record, marked when the tree has changes
 TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)
 
-.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity clean FORCE
+.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity offsets clean FORCE
 
 all: cosim layout
 
@@ -99,6 +99,11 @@ mismatch: cosim
 linearity: layout
 	mkdir -p $(VERIFY)/linearity
 	set -o pipefail; $(PYTHON) tools/linearity.py --out $(VERIFY)/linearity 2>&1 | tee $(VERIFY)/linearity/run.log
+
+# best code over load coil offsets of -10 to +10%, every corner
+offsets: layout
+	mkdir -p $(VERIFY)/offsets
+	set -o pipefail; $(PYTHON) tools/offsets.py --out $(VERIFY)/offsets 2>&1 | tee $(VERIFY)/offsets/run.log
 
 test: cosim
 	$(PYTHON) -m pytest -v tests

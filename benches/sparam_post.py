@@ -28,6 +28,11 @@ def main():
     for code, value in enumerate(s21):
         emit(f"s21_code{code}_db", value)
 
+    # best code and its distance from the nearer end of the trim range
+    peak = max(range(len(s21)), key=lambda code: s21[code])
+    emit("peak_code", peak)
+    emit("peak_code_margin", min(peak, len(s21) - 1 - peak))
+
     # figures at the calibrated code
     emit("s21_db", window.figure_over_window(s21, s21, "min").worst)
     emit("s11_db", window.figure_over_window(s21, s11, "max").worst)

@@ -12,7 +12,10 @@ Xxfmr rfin vss g1 vb1 transformer l=10n k=0.7
 * interstage tank, R_d1 = 1 kohm at Q = 10
 XL1 d1 s2 coil l=6.5n
 * load tank
-XL2 vdda d2 coil l=4n
+* 3.75 nH, 6% under the first 4 nH, puts the extracted core's best code near 7
+* at tt and 5 at the slow corners, because at 4 nH the slow corners peaked at
+* code 2. It costs about 0.4 dB of S21 at ss_hot.
+XL2 vdda d2 coil l=3.75n
 
 * analog blocks
 Xcore rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda vss lna_core

@@ -23,6 +23,8 @@ XCs s2 vss sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 * one series capacitor lifts 50 ohm to the tank's loss resistance
 XCout d2 rfout sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
-* load tank centring, best code near 6 at tt, 4 at the slow corners, 10 at ff_cold
-XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=5.5 L=5.5
+* load tank centring
+* Cfix is only a fine step of about half a code. Most of the centring is in
+* L2, because removing the whole of Cfix moves the peak by about one code.
+XCfix d2 vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 .ends lna_cs

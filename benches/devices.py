@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Device voltages of the core and the detector"""
+
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from cal import TONE_DBM, tone_amplitude  # noqa: E402
+from measure import checks, sparam  # noqa: E402
+from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
+                           read_codes, run_dir, run_ngspice, write_deck)
+from measure.errors import MeasureError  # noqa: E402
+
+CELLS = {"lna_core": "xcore", "env_det": "xdet"}
+TOP = "arbtunedlna"
+DUT = "xdut"
+STOP = 250e-9
+WINDOW = 30e-9
+LIMIT = 1.95
+SWING = 0.1
+FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+PASSIVE = re.compile(r"^sky130_fd_pr__(cap_mim|res_)\w*$")
+PAIRS = (("d", "s"), ("g", "s"), ("g", "d"))
+
+
+def log(message):
+    print(f"devices: {message}", file=sys.stderr, flush=True)
+
+
+def logical_lines(path, seen=None):
+    """Lines of a SPICE file with continuations joined and includes followed."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+            continue
+        if line.lower().startswith(".include"):
+            name = line.split(None, 1)[1].strip().strip("'\"")
+            target = Path(name) if Path(name).is_absolute() else path.parent / name
+            lines += logical_lines(target, seen)
+            continue
+        lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    """Ports and element lines of every subcircuit, by lower-case name."""
+    found, current = {}, None
+    for line in lines:
+        tokens = line.lower().split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0] == ".subckt":
+            ports = [token for token in tokens[2:] if "=" not in token and token != "params:"]
+            current = found.setdefault(tokens[1], {"ports": ports, "lines": []})
+        elif tokens[0] == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(tokens)
+    return found
+
+
+def instance_nodes(tokens):
+    """Nodes and the model or subcircuit of an X line."""
+    positional = [token for token in tokens[1:] if "=" not in token and token != "params:"]
+    if len(positional) < 2:
+        raise MeasureError(f"cannot read the instance line {' '.join(tokens)!r}")
+    return positional[:-1], positional[-1]
+
+
+def transistors(cells, cell, nodes=None, prefix=""):
+    """Name and drain, gate, source nodes of every FET of a cell, through its
+    own subcircuits. A node is a port of the cell or a dotted path inside it.
+    Any other element that is not a kit passive is refused, so that none is
+    skipped unseen."""
+    definition = cells[cell]
+    nodes = nodes or {port: port for port in definition["ports"]}
+    found = []
+
+    def net(node):
+        return nodes.get(node, f"{prefix}{node}")
+
+    for tokens in definition["lines"]:
+        if tokens[0].startswith(".") or tokens[0][0] in "rcl":
+            continue
+        if tokens[0][0] != "x":
+            raise MeasureError(f"{cell}: cannot read the element {' '.join(tokens)!r}")
+        terminals, model = instance_nodes(tokens)
+        if FET.match(model):
+            if len(terminals) != 4:
+                raise MeasureError(f"{cell}: {tokens[0]} has {len(terminals)} terminals, expected 4")
+            found.append({"name": prefix + tokens[0], "model": model, "d": net(terminals[0]),
+                          "g": net(terminals[1]), "s": net(terminals[2])})
+        elif model in cells:
+            inner = cells[model]["ports"]
+            if len(inner) != len(terminals):
+                raise MeasureError(f"{cell}: {tokens[0]} gives {model} {len(terminals)} nodes "
+                                   f"for {len(inner)} ports")
+            mapping = {port: net(node) for port, node in zip(inner, terminals)}
+            found += transistors(cells, model, mapping, f"{prefix}{tokens[0]}.")
+        elif not PASSIVE.match(model):
+            raise MeasureError(f"{cell}: {tokens[0]} is a {model}, neither a FET, a kit passive "
+                               f"nor a subcircuit of the netlist")
+    return found
+
+
+def instance_of(definition, subckt, where):
+    """Ports of one instance of subckt in a parent, mapped to the parent's nets."""
+    hits = [tokens for tokens in definition["lines"]
+            if tokens[0].startswith("x") and instance_nodes(tokens)[1] == subckt]
+    if len(hits) != 1:
+        raise MeasureError(f"{where}: expected one instance of {subckt}, found {len(hits)}")
+    return hits[0][0], instance_nodes(hits[0])[0]
+
+
+def resolver(top, bench, cell, cells):
+    """Map a cell's node to the vector name that ngspice gives it in the bench."""
+    dut_name, dut_nodes = instance_of(bench, TOP, "device deck")
+    cell_name, cell_nodes = instance_of(top, cell, TOP)
+    if len(dut_nodes) != len(top["ports"]) or len(cell_nodes) != len(cells[cell]["ports"]):
+        raise MeasureError(f"{cell}: port count differs from its instance")
+    to_top = dict(zip(cells[cell]["ports"], cell_nodes))
+    to_bench = dict(zip(top["ports"], dut_nodes))
+
+    def vector(node):
+        if node not in to_top:
+            return f"{dut_name}.{cell_name}.{node}"
+        net = to_top[node]
+        if net not in to_bench:
+            return f"{dut_name}.{net}"
+        net = to_bench[net]
+        return None if net in ("0", "gnd") else net
+    return cell_name, vector
+
+
+def read_columns(path):
+    text = Path(path).read_text()
+    rows = text.splitlines()
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    names = rows[0].split()
+    try:
+        data = np.array([[float(token) for token in row.split()] for row in rows[1:]])
+    except ValueError as exc:
+        raise MeasureError(f"{path}: cannot read a value ({exc})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: columns do not match the header")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def main():
+    folder = run_dir()
+    root = project_root()
+    vdd = float(environment_value("SIGNOFF_VDD"))
+    netlist = environment_value("SIGNOFF_NETLIST")
+    fields = {"HEADER": environment_value("SIGNOFF_HEADER"), "NETLIST": netlist, "ROOT": root}
+
+    # find every transistor of the listed cells
+    cells = subcircuits(logical_lines(netlist))
+    top = subcircuits(logical_lines(root / "circuits" / f"{TOP}.spice")).get(TOP)
+    if top is None:
+        raise MeasureError(f"circuits/{TOP}.spice has no subcircuit {TOP}")
+    devices = []
+    for cell in CELLS:
+        if cell not in cells:
+            raise MeasureError(f"{netlist}: no subcircuit {cell}")
+        found = transistors(cells, cell)
+        if not found:
+            raise MeasureError(f"{cell}: no transistor found in its netlist")
+        log(f"{cell}: {len(found)} transistors")
+        devices += [dict(device, cell=cell) for device in found]
+
+    # find the peak code by AC of every code
+    log("AC sweep of every code")
+    deck = write_deck(root / "benches" / "cal_ac.sp", folder, "devices_ac.sp", fields)
+    run_ngspice(deck, folder / "devices_ac.log")
+    ac = read_codes(folder, "ac", ["v(rfout)"], ["v(rfout)"])
+    s21 = [float(sparam.db(2 * d["v(rfout)"][checks.index_at(d.scale, F_CENTER)])) for d in ac]
+    peak = int(np.argmax(s21))
+
+    # map each terminal to its vector
+    template = (root / "benches" / "devices_tran.sp").read_text()
+    bench = subcircuits([".subckt bench"] + template.splitlines() + [".ends"])["bench"]
+    nets = set()
+    for device in devices:
+        prefix, vector = resolver(top, bench, device["cell"], cells)
+        device["where"] = f"{prefix}.{device['name']}"
+        device["vectors"] = {terminal: vector(device[terminal]) for terminal in "dgs"}
+        nets |= {name for name in device["vectors"].values() if name}
+    vectors = sorted(f"v({net})" for net in nets)
+
+    # simulate the tone at the peak code and at code 0
+    fields["TONE_AMPLITUDE"] = f"{tone_amplitude(TONE_DBM):.6g}"
+    fields["VECTORS"] = " ".join(vectors)
+    fields["STOP"] = f"{STOP:.6g}"
+    fields["START"] = f"{STOP - WINDOW:.6g}"
+    worst = {}
+    for code in sorted({peak, 0}, reverse=True):
+        log(f"transient at code {code}, {len(vectors)} nodes")
+        fields["CODE_SOURCES"] = "\n".join(
+            f"Vcode{bit} code{bit} 0 {{{vdd if code >> bit & 1 else 0}}}" for bit in (3, 2, 1, 0))
+        deck = write_deck(root / "benches" / "devices_tran.sp", folder, f"devices_tran_{code}.sp",
+                          fields)
+        (folder / "devices_tran.dat").unlink(missing_ok=True)
+        run_ngspice(deck, folder / f"devices_tran_{code}.log")
+        data = read_columns(folder / "devices_tran.dat")
+        if data["time"][-1] - data["time"][0] < 0.9 * WINDOW:
+            raise MeasureError(f"code {code}: the transient kept only {data['time'][-1]:.3g} s")
+
+        # take each pair's largest magnitude, with its mean to tell rail from swing
+        zero = np.zeros_like(data["time"])
+        listed = []
+        for device in devices:
+            wave = {terminal: zero if name is None else data[f"v({name})"]
+                    for terminal, name in device["vectors"].items()}
+            for first, second in PAIRS:
+                difference = wave[first] - wave[second]
+                largest = float(np.max(np.abs(difference)))
+                listed.append((largest, float(np.mean(difference)), device, f"V{first}{second}",
+                               float(np.ptp(difference))))
+        listed.sort(key=lambda item: item[0], reverse=True)
+        over = [item for item in listed if item[0] > LIMIT]
+        for largest, mean, device, pair, _ in over or listed[:1]:
+            cause = "rail" if abs(mean) > LIMIT else "swing"
+            log(f"code {code}: {device['where']} ({device['model'][14:]}, d {device['d']}, "
+                f"g {device['g']}, s {device['s']}) abs({pair}) {largest:.3f} V, "
+                f"mean {mean:+.3f} V, {cause}")
+        swing = [item for item in listed if item[4] > SWING]
+        if swing:
+            largest, mean, device, pair, ptp = swing[0]
+            log(f"code {code}: largest that swings with the tone: {device['where']} abs({pair}) "
+                f"{largest:.3f} V, mean {mean:+.3f} V, {ptp:.3f} V peak to peak")
+        worst[code] = (listed[0], len(over), swing[0][0] if swing else 0.0)
+
+    # report
+    for name, code in (("peak", peak), ("code0", 0)):
+        (largest, _, device, pair, _), count, swing = worst[code]
+        emit(f"vmax_{name}_v", largest)
+        emit(f"vmax_swing_{name}_v", swing)
+        emit(f"over_{name}", count)
+    (largest, _, device, pair, _), _, _ = max(worst.values(), key=lambda item: item[0][0])
+    log(f"largest: {device['where']} abs({pair}) {largest:.3f} V")
+    emit("peak_code", peak)
+    emit("vmax_v", largest)
+    emit("devices", len(devices))
+    emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+if __name__ == "__main__":
+    main()
