@@ -215,3 +215,25 @@ At ss_cold the largest loss is 0.31 dB, within 1 dB at every offset. The best co
 At ff_cold the largest loss is 0.32 dB, within 1 dB at every offset. The best code is at the end of the range at offsets of +10% to +15%, where the best S21 falls to 18.65 dB against 18.76 dB with no offset.
 
 Note that the offsets are taken from the model's own centres. At zero offset the model's best code at 2.44 GHz sits two codes above the transistors' calibrated code at every corner in this run (6 against 4 at tt, 4 against 2 at ss_hot and ss_cold, 9 against 7 at ff_cold), because the model's stage 1 is the calibrated code's while the transistors' stage 1 loses gain at the higher codes. The transistors therefore sit near -4% in this table, and the trim range keeps less margin on the low side than the table shows.
+
+## Trim range over load coil offsets
+
+`make offsets` runs the sparam bench at tt, ss_hot, ss_cold and ff_cold with L2 scaled from -10% to +10% in 2% steps, through a generated copy of the top level and of the sparam deck in build/verify/offsets (`python3 tools/offsets.py --out build/verify/offsets`, which calls `signoff sim` on a generated configuration that includes signoff/arbtunedlna.toml, two runs at a time). The product keeps its nominal L2 of 3.75 nH. The best code is the one with the highest S21 at 2.44 GHz. This run was on the tree of commit ebae6a4, before the core's redraw with more fingers and the package ground, and took about 70 s.
+
+Each cell gives the best code, its distance from the nearer end of the range (the trim_centring row asks for at least 4), and its S21 at 2.44 GHz.
+
+| L2 offset | L2 (nH) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| -10% | 3.375 | 10 (5, 17.78 dB) | 7 (7, 16.11 dB) | 7 (7, 18.42 dB) | 14 (**1**, 18.30 dB) |
+| -8% | 3.450 | 9 (6, 17.86 dB) | 7 (7, 16.22 dB) | 7 (7, 18.51 dB) | 13 (**2**, 18.37 dB) |
+| -6% | 3.525 | 9 (6, 17.96 dB) | 6 (6, 16.35 dB) | 6 (6, 18.61 dB) | 13 (**2**, 18.44 dB) |
+| -4% | 3.600 | 8 (7, 18.06 dB) | 6 (6, 16.45 dB) | 6 (6, 18.69 dB) | 12 (**3**, 18.53 dB) |
+| -2% | 3.675 | 7 (7, 18.15 dB) | 5 (5, 16.57 dB) | 5 (5, 18.78 dB) | 11 (4, 18.58 dB) |
+| 0 | 3.750 | 7 (7, 18.27 dB) | 5 (5, 16.67 dB) | 5 (5, 18.86 dB) | 11 (4, 18.64 dB) |
+| +2% | 3.825 | 7 (7, 18.36 dB) | 4 (4, 16.77 dB) | 4 (4, 18.94 dB) | 10 (5, 18.73 dB) |
+| +4% | 3.900 | 6 (6, 18.45 dB) | 4 (4, 16.87 dB) | 4 (4, 19.02 dB) | 10 (5, 18.77 dB) |
+| +6% | 3.975 | 6 (6, 18.53 dB) | 4 (4, 16.95 dB) | 4 (4, 19.08 dB) | 9 (6, 18.84 dB) |
+| +8% | 4.050 | 5 (5, 18.60 dB) | 3 (**3**, 17.06 dB) | 3 (**3**, 19.15 dB) | 8 (7, 18.90 dB) |
+| +10% | 4.125 | 5 (5, 18.68 dB) | 3 (**3**, 17.15 dB) | 3 (**3**, 19.22 dB) | 8 (7, 18.96 dB) |
+
+The range keeps 4 codes at both ends from -2% to +6% of L2. Below -2% ff_cold's best code comes within 3 codes of the top, and above +6% the slow corners' within 3 codes of the bottom. The best code stays inside the range (1 to 14) over the whole sweep, so the search still finds a peak, but a margin under 4 codes is a failure of the centring goal. Other rows (S11, K, calibration loss) were not run over the offsets. The spread from ss to ff_cold is 6 codes, so the 4-code goal leaves about one code of slack in all, and the centre should be checked again once the redrawn core and the package ground are merged, because both move the tank.
