@@ -27,7 +27,9 @@ set wr_vecnames
 option noinit
 save @VECTORS@
 
-* the stack and the detector settle within 200 ns; the last 30 ns are kept
+* keep the last 30 ns, after the stack and the detector have settled
+* Off trim drains held from vb1 rise far more slowly than this run, so their
+* own levels here sit below the final vb1 and are not the worst case.
 tran 10p @STOP@ @START@ 10p
 wrdata devices_tran.dat @VECTORS@
 .endc
