@@ -6,7 +6,7 @@ SHELL := /bin/bash
 # commit of the tree that runs a record, marked when the tree has changes
 TREE = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo +changes)
 
-.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity package clean FORCE
+.PHONY: all cosim gmid test flow layout layout-png datasheet-plots signoff crossings upstep mismatch linearity package offsets clean FORCE
 
 all: cosim layout
 
@@ -105,6 +105,11 @@ package: layout
 	mkdir -p $(VERIFY)/package
 	set -o pipefail; echo "tools/package.py (commit $(TREE))" | tee $(VERIFY)/package/run.log; \
 	$(PYTHON) tools/package.py --out $(VERIFY)/package 2>&1 | tee -a $(VERIFY)/package/run.log
+
+# best code over load coil offsets of -10 to +10%, every corner
+offsets: layout
+	mkdir -p $(VERIFY)/offsets
+	set -o pipefail; $(PYTHON) tools/offsets.py --out $(VERIFY)/offsets 2>&1 | tee $(VERIFY)/offsets/run.log
 
 test: cosim
 	$(PYTHON) -m pytest -v tests
