@@ -236,8 +236,9 @@ def nfet(dr, x, y, w, l, nf, ring=True):
 # pull-up pfet in its own well
 
 def pfet_pullup(dr, x, y, w, l):
-    """Drain at the left (met1 pad to the via stack), source and well tap at the
-    right, gate pad above. x, y is the lower left of the diffusion."""
+    """Drain at the left (met1 pad to the via stack), source (met2 pad above the
+    diffusion) and well tap at the right, gate pad above. x, y is the lower left
+    of the diffusion."""
     dw = l + 2 * SD
     diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
     dr.rect(PSDM, Box(x - 0.125, y - 0.125, x + dw + 0.2, y + w + 0.125))
@@ -259,10 +260,17 @@ def pfet_pullup(dr, x, y, w, l):
     dr.rect(LICON, tap_cut)
     dr.rect(LI, tap_cut.grow(0.0, 0.08))
     dr.rect(MCON, tap_cut)
-    source = dr.rect(MET1, Box(x + SD + l, y, tap.x1, y + w))
+    well_tap = dr.rect(MET1, tap)
+
+    # lift the source to met2 above the gate
+    sx = x + SD + l
+    dr.rect(MET1, Box(sx - 0.01, y, sx + 0.30, y + w + 1.2))
+    source = Box(sx - 0.01, y + w + 0.7, sx + 0.30, y + w + 1.2)
+    dr.cuts(VIA1, source, 0.15, 0.17, 0.08)
+    dr.rect(MET2, source)
     drain = dr.rect(MET1, Box(x - 0.9, y - 0.04, x + SD, y + w + 0.04))
     well = dr.rect(NWELL, Box(x - 0.4, y - 0.4, tap.x1 + 0.35, y + w + 1.0))
-    return {"diff": diff, "gate": gate_m1, "source": source, "drain": drain, "well": well}
+    return {"diff": diff, "gate": gate_m1, "source": source, "tap": well_tap, "drain": drain, "well": well}
 
 
 # poly resistors
@@ -362,13 +370,17 @@ def trim_unit(dr, x, y, bit):
     dr.rect(MET1, Box(pad.x0, pad.y0, up["gate"].x1, pad.y1))
     dr.cuts(VIA1, pad, 0.15, 0.17, 0.085)
     result["riser"] = riser
-    result["vdda"] = up["source"]
+    result["hold"] = up["source"]
+    result["vdda"] = up["tap"]
     return result
 
 
+BUSES = ["vdda", "hold", "trim0", "trim1", "trim2", "trim3"]
+
+
 def bus_y(y, index):
-    """Centre of a row bus, with vdda at index 0 and trim bit k at index k + 1."""
-    return y + UNIT_Y - 5.2 + index * 1.0
+    """Centre of a row bus, in the order of BUSES."""
+    return y + UNIT_Y - 6.2 + index * 1.0
 
 
 def trim_bank(dr, x, y):
@@ -380,23 +392,28 @@ def trim_bank(dr, x, y):
             units.append((row, col, bit, unit))
     width = len(BANK[0]) * UNIT_X
 
-    # run the row buses on met1 (vdda, then trim0 to trim3)
+    # run the row buses on met1
     for row in range(len(BANK)):
         uy = y + row * UNIT_Y
-        for index in range(5):
+        for index in range(len(BUSES)):
             cy = bus_y(uy, index)
-            dr.rect(MET1, Box(x - 6.0, cy - 0.25, x + width - 1.0, cy + 0.25))
+            dr.rect(MET1, Box(x - 7.0, cy - 0.25, x + width - 1.0, cy + 0.25))
 
     for row, col, bit, unit in units:
         uy = y + row * UNIT_Y
         if bit is None:
             continue
         riser = unit["riser"]
-        cy = bus_y(uy, bit + 1)
+        cy = bus_y(uy, BUSES.index(f"trim{bit}"))
         dr.cuts(VIA1, Box(riser.x0, cy - 0.25, riser.x1, cy + 0.25), 0.15, 0.17, 0.085)
-        # tie the pull-up source to the vdda bus
-        source = unit["vdda"]
-        dr.rect(MET1, Box(source.x1 - 0.5, source.y0, source.x1, bus_y(uy, 0)))
+
+        # tie the pull-up's well to vdda and its source to hold
+        tap = unit["vdda"]
+        dr.rect(MET1, Box(tap.x0, tap.y0, tap.x1, bus_y(uy, 0) + 0.25))
+        source = unit["hold"]
+        cy = bus_y(uy, 1)
+        dr.rect(MET2, Box(source.x0, source.y0, source.x1, cy + 0.25))
+        dr.cuts(VIA1, Box(source.x0, cy - 0.25, source.x1, cy + 0.25), 0.15, 0.17, 0.08)
 
     # join the rings of each row on met1
     for row, col, bit, unit in units:
@@ -407,14 +424,14 @@ def trim_bank(dr, x, y):
 
     # collect the row buses on met2 at the left edge
     collectors = {}
-    for index in range(5):
-        cx = x - 5.5 + index * 1.0
-        top = bus_y(y + (len(BANK) - 1) * UNIT_Y, 4) + 0.25
+    for index in range(len(BUSES)):
+        cx = x - 6.5 + index * 1.0
+        top = bus_y(y + (len(BANK) - 1) * UNIT_Y, len(BUSES) - 1) + 0.25
         column = dr.rect(MET2, Box(cx - 0.25, y - 12.0, cx + 0.25, top))
         for row in range(len(BANK)):
             cy = bus_y(y + row * UNIT_Y, index)
             dr.cuts(VIA1, Box(column.x0, cy - 0.25, column.x1, cy + 0.25), 0.15, 0.17, 0.085)
-        collectors[index] = column
+        collectors[BUSES[index]] = column
     return units, collectors
 
 
@@ -486,16 +503,22 @@ def build(half_unit=None):
     plane_via(dr, vss_x, PLANE.y1 - 1.2)
 
     # label the trim pins, staggered so that they stay apart
-    for index, name in enumerate(["vdda", "trim0", "trim1", "trim2", "trim3"]):
-        column = collectors[index]
-        if index:
-            y0 = column.y0 + 2.5 * (index - 1)
-            dr.label(MET2, Box(column.x0, y0, column.x1, y0 + 1.0), name)
-    vdda_col = collectors[0]
+    for bit in range(4):
+        column = collectors[f"trim{bit}"]
+        y0 = column.y0 + 2.5 * bit
+        dr.label(MET2, Box(column.x0, y0, column.x1, y0 + 1.0), f"trim{bit}")
+    vdda_col = collectors["vdda"]
     stack = Box(vdda_col.x0, PLANE.y1 + 1.5, vdda_col.x1, PLANE.y1 + 3.0)
     dr.stack(stack, MET2, MET4)
     dr.rect(MET4, Box(stack.x0, dec["capm"].y1 - 2.0, stack.x1, stack.y1))
-    dr.rect(MET2, Box(vdda_col.x0, stack.y0, vdda_col.x1, vdda_col.y1))
+
+    # take hold to the Cvb1 top plate, down the gap between Cdec and Cs
+    hold_col = collectors["hold"]
+    hold_stack = dr.stack(Box(hold_col.x0, PLANE.y1 + 5.0, hold_col.x1, PLANE.y1 + 7.0), MET2, MET4)
+    hold_x = dec["capm"].x1 + 1.0
+    dr.rect(MET4, Box(hold_stack.x0, hold_stack.y0, hold_x + 1.5, hold_stack.y1))
+    dr.rect(MET4, Box(hold_x, vb1["capm"].cy, hold_x + 1.5, hold_stack.y1))
+    dr.rect(MET4, Box(hold_x, vb1["capm"].cy, vb1["capm"].x0 + 3.0, vb1["capm"].cy + 2.0))
 
     # place M2 in its deep n-well
     m2 = nfet(dr, *M2_AT, M2_W, M2_L, M2_NF)
@@ -516,7 +539,7 @@ def build(half_unit=None):
 
     # tie the n-tap ring to the Cdec top plate
     ntap_left = well["sides"][2]
-    vdda_stack = Box(well["well"].x0 - 4.0, PLANE.y1 + 1.5, well["well"].x0 - 2.0, PLANE.y1 + 3.5)
+    vdda_stack = Box(dec["capm"].x1 - 3.0, PLANE.y1 + 1.5, dec["capm"].x1 - 1.0, PLANE.y1 + 3.5)
     dr.rect(MET2, Box(vdda_stack.x0, vdda_stack.y0, ntap_left.x1, vdda_stack.y1))
     dr.rect(MET2, Box(ntap_left.x0, vdda_stack.y0, ntap_left.x1, ntap_left.y1))
     dr.cuts(VIA1, ntap_left.grow(0, -0.5), 0.15, 0.17, 0.085)
