@@ -7,7 +7,9 @@ Vpkg vdd_pkg 0 {vdd}
 Xbond vdd_pkg vdda bondwire
 
 * add the coils and transformer, as in the top level
-Xxfmr rfin 0 g1 vb1 transformer l=10n k=0.7
+Xxfmr rfin 0 g1_coil vb1 transformer l=10n k=0.7
+* M1's gate resistance, an estimate (2.2 ohm at res_high)
+Rg1_est g1_coil g1 2.2
 XL1 d1 s2 coil l=6.5n
 XL2 vdda d2 coil l=4n
 

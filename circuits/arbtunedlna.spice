@@ -8,7 +8,9 @@ Xbond vdd_pkg vdda bondwire
 
 * coils and transformer, off the core
 * primary from the input to ground, secondary from vb1 to the gate
-Xxfmr rfin vss g1 vb1 transformer l=10n k=0.7
+Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
+* M1's gate resistance, an estimate (2.2 ohm at res_high)
+Rg1_est g1_coil g1 2.2
 * interstage tank, R_d1 = 1 kohm at Q = 10
 XL1 d1 s2 coil l=6.5n
 * load tank

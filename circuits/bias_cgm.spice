@@ -34,13 +34,17 @@ XMen_n nb en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMoff1 vb1 en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMoff2 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* M1 replica, one 3 um finger of M1's twelve
+* M1 replica, three 1 um fingers of M1's thirty-six
+* The fingers are separate instances, as the extraction gives M1's. One nf=3
+* device ran 4% lower in stack current at ss_hot.
 * Mc1 copies M2 at M2's current density, so x1 sits at d1 and Mr1 sees
 * M1's own Vds. Rdeg copies the DC drop of the input coil and the source.
 XMp_b1 vb1 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=22 as=23.2 pd=11 ps=24.2
 XMc1 vb1 vb2 c1 c1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.6
 XRl1_c1 c1 x1 sky130_fd_pr__res_generic_po W=2 L=5
-XMr1 x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMr1a x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr1b x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMr1c x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=5.8
 
 * M2 replica on the d1 reference, 1/24 of M2
@@ -90,7 +94,9 @@ Xdref vdda vss pb det_b vbdet vbh det_ref
 * minimum-size Mrd balanced its pull-up in one sample of thirty at ss_cold.
 * EN low holds rdy_n high.
 XMp_rdy rdy_n pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=44 nf=11 ad=11 as=12.1 pd=5.5 ps=12.1
-XMrd rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMrda rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrdb rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrdc rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRrd srd vss sky130_fd_pr__res_generic_po W=2 L=5.8
 XMrd_off rdy_n en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMri_p ready rdy_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

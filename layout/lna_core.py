@@ -8,9 +8,9 @@ from pathlib import Path
 import gdstk
 
 # device sizes, as in the schematic
-M1_W = 3.0            # finger width
+M1_W = 1.0            # finger width
 M1_L = 0.15
-M1_NF = 12
+M1_NF = 36
 M2_W = 5.0
 M2_L = 0.15
 M2_NF = 24
@@ -186,9 +186,12 @@ RING_GAP = 1.0   # diffusion to the inner edge of the guard ring
 RING_W = 0.41
 
 
-def nfet(dr, x, y, w, l, nf, ring=True):
+def nfet(dr, x, y, w, l, nf, ring=True, both=False):
     """nfet with its sources on a met2 bus below, drains on a met3 bus over the
-    device and the gates on a met1 and met2 bar above. Source first."""
+    device and the gates on a met1 and met2 bar above. With both, the gates are
+    strapped below too, and the sources reach their bus on met2. Source first."""
+    if both:
+        return nfet_both(dr, x, y, w, l, nf, ring)
     pitch = l + SD
     dw = nf * l + (nf + 1) * SD
     diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
@@ -228,6 +231,63 @@ def nfet(dr, x, y, w, l, nf, ring=True):
     result = {"diff": diff, "gate": gate, "src": src_bus, "drn": drn_bus}
     if ring:
         inner = Box(x - RING_GAP, y - 1.8, x + dw + RING_GAP, y + w + 1.25)
+        outer, sides = tap_ring(dr, inner, RING_W, "p")
+        result.update(ring=outer, ring_inner=inner, ring_sides=sides)
+    return result
+
+
+STRAP = 1.05     # gate strap, three rows of licon
+STRAP_GAP = 0.13  # gate end cap, diffusion to strap
+
+
+def nfet_both(dr, x, y, w, l, nf, ring):
+    pitch = l + SD
+    dw = nf * l + (nf + 1) * SD
+    diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
+    dr.rect(NSDM, diff.grow(0.125))
+
+    # strap the gates above and below, each strap with three rows of licon
+    for k in range(nf):
+        gx = x + SD + k * pitch
+        dr.rect(POLY, Box(gx, y - STRAP_GAP, gx + l, y + w + STRAP_GAP))
+    bars = []
+    for sign, edge in ((1, y + w), (-1, y)):
+        near, far = edge + sign * STRAP_GAP, edge + sign * (STRAP_GAP + STRAP)
+        dr.rect(POLY, Box(x, near, x + dw, far))
+        dr.cuts(LICON, Box(x + 0.05, edge + sign * 0.25, x + dw - 0.05, far - sign * 0.08), 0.17, 0.17, 0)
+        dr.rect(NPC, Box(x - 0.1, edge + sign * 0.15, x + dw + 0.1, far + sign * 0.1))
+        li = dr.rect(LI, Box(x - 0.05, edge + sign * 0.19, x + dw + 0.05, far))
+        dr.cuts(MCON, li, 0.17, 0.19, 0.06)
+        bars.append(dr.rect(MET1, Box(x - 0.55, li.y0, x + dw + 0.55, li.y1)))
+    top, bottom = bars
+
+    # join the bars at both ends, and lift the upper one to met2
+    dr.rect(MET1, Box(x - 0.55, bottom.y0, x - 0.2, top.y1))
+    dr.rect(MET1, Box(x + dw + 0.2, bottom.y0, x + dw + 0.55, top.y1))
+    gate = Box(x, top.y0, x + dw, top.y1)
+    dr.cuts(VIA1, gate, 0.15, 0.17, 0.085)
+    dr.rect(MET2, gate)
+
+    # contact the sources and drains, sources down on met2 past the lower strap
+    src_bus = dr.rect(MET2, Box(x, bottom.y0 - 1.0, x + dw, bottom.y0 - 0.15))
+    drn_bus = dr.rect(MET3, Box(x, y, x + dw, y + w))
+    for i in range(nf + 1):
+        sx = x + i * pitch
+        column = Box(sx + 0.06, y + 0.06, sx + 0.23, y + w - 0.06)
+        dr.cuts(LICON, column, 0.17, 0.17, 0)
+        dr.rect(LI, Box(sx + 0.06, y - 0.02, sx + 0.23, y + w + 0.02))
+        dr.cuts(MCON, column, 0.17, 0.19, 0)
+        dr.rect(MET1, Box(sx + 0.015, y, sx + 0.275, y + w))
+        dr.cuts(VIA1, Box(sx + 0.07, y + 0.085, sx + 0.22, y + w - 0.085), 0.15, 0.17, 0)
+        if i % 2:
+            dr.rect(MET2, Box(sx, y, sx + SD, y + w))
+            dr.cuts(VIA2, Box(sx + 0.045, y + 0.085, sx + 0.245, y + w - 0.085), 0.2, 0.2, 0)
+        else:
+            dr.rect(MET2, Box(sx, src_bus.y0, sx + SD, y + w))
+
+    result = {"diff": diff, "gate": gate, "src": src_bus, "drn": drn_bus}
+    if ring:
+        inner = Box(x - RING_GAP, src_bus.y0 - 0.6, x + dw + RING_GAP, top.y1 + 0.6)
         outer, sides = tap_ring(dr, inner, RING_W, "p")
         result.update(ring=outer, ring_inner=inner, ring_sides=sides)
     return result
@@ -440,7 +500,7 @@ def trim_bank(dr, x, y):
 PLANE = Box(0.0, 0.0, 346.0, 229.0)     # vss bottom plate shared by the bypass caps
 BANK_AT = (150.0, 240.0)
 M2_AT = (235.0, 240.0)
-M1_AT = (292.0, 240.0)
+M1_AT = (286.0, 240.0)
 
 
 def deep_well(dr, ring_outer):
@@ -521,7 +581,7 @@ def build(half_unit=None):
     dr.rect(MET4, Box(hold_x, vb1["capm"].cy, vb1["capm"].x0 + 3.0, vb1["capm"].cy + 2.0))
 
     # place M2 in its deep n-well
-    m2 = nfet(dr, *M2_AT, M2_W, M2_L, M2_NF)
+    m2 = nfet(dr, *M2_AT, M2_W, M2_L, M2_NF, both=True)
     well = deep_well(dr, m2["ring"])
     ring_bottom = m2["ring_sides"][0]
     dr.rect(MET2, Box(m2["src"].x0, ring_bottom.y0, m2["src"].x1, m2["src"].y1))
@@ -532,7 +592,7 @@ def build(half_unit=None):
     dr.rect(MET4, Box(m2["drn"].x0 - 1.0, m2["drn"].y0, m2["drn"].x1, m2["drn"].y1))
 
     # take s2 past the wells to the Cs top plate
-    s2_drop = Box(m2["src"].x0, well["well"].y0 - 3.5, m2["src"].x0 + 4.0, m2["src"].y1)
+    s2_drop = Box(m2["src"].x0, well["well"].y0 - 3.5, m2["src"].x0 + 2.5, m2["src"].y1)
     dr.rect(MET2, s2_drop)
     s2_stack = dr.stack(Box(s2_drop.x0, s2_drop.y0, s2_drop.x1, s2_drop.y0 + 2.0), MET2, MET4)
     dr.rect(MET4, Box(s2_stack.x0, cs["capm"].y1 - 2.0, s2_stack.x1, s2_stack.y1))
@@ -589,14 +649,15 @@ def build(half_unit=None):
     dr.rect(MET4, Box(vb2_stack.x0, vb2_stack.y0, vb2_route.x1, vb2_stack.y1))
 
     # place M1 and its gate network
-    m1 = nfet(dr, *M1_AT, M1_W, M1_L, M1_NF)
+    m1 = nfet(dr, *M1_AT, M1_W, M1_L, M1_NF, both=True)
     dr.stack(m1["drn"], MET3, MET4)
     dr.rect(MET4, Box(cc["capm"].cx, m1["drn"].y0, m1["drn"].x1, m1["drn"].y1))
     ring_bottom = m1["ring_sides"][0]
     s1_drop = Box(m1["src"].x0, cin["capm"].y1 + 14.0, m1["src"].x0 + 3.0, m1["src"].y1)
     dr.rect(MET2, s1_drop)
     s1_stack = dr.stack(Box(s1_drop.x0, s1_drop.y0, s1_drop.x1, s1_drop.y0 + 2.0), MET2, MET4)
-    dr.rect(MET4, Box(s1_stack.x0, cin["capm"].cy, s1_stack.x1, s1_stack.y1))
+    dr.rect(MET4, Box(s1_stack.x0, cin["capm"].cy - 1.0, s1_stack.x1, s1_stack.y1))
+    dr.rect(MET4, Box(s1_stack.x0, cin["capm"].cy - 1.0, cin["capm"].cx, cin["capm"].cy + 1.0))
     vss_drop = Box(m1["ring"].x1 - 1.5, PLANE.y1 - 2.0, m1["ring"].x1 - 0.5, ring_bottom.y1)
     dr.rect(MET2, vss_drop)
     dr.cuts(VIA1, Box(vss_drop.x0, ring_bottom.y0, vss_drop.x1, ring_bottom.y1), 0.15, 0.17, 0.085)
