@@ -136,3 +136,14 @@ Attempt 1 (not kept). Cq's plate was precharged from vdet instead of vbh, so the
 Attempt 2 (not kept). Attempt 1 with the detector's sink at 60 uA and the follower 36 um wide, to cut the hold's capture error. The loss at -35 dBm was 0.001 dB, but at ss_hot the capture error fell by less than 1 mV while the slope fell to 22 to 24 mV/dB, and threshold_margin (-12.0 and -12.4 mV) and threshold_loss_bound (1.40 and 1.43 dB) were both worse than before. The -25 dBm cal bench was not run with it.
 
 Attempt 3 (not kept). Attempt 1 with a larger fraction: Cq 5.2 um square, precharged from vdet, about 5.5% of the detector level, with the 40 uA detector. It was run on the tree of commit 421a30b with `signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0` and with the cal and threshold benches of signoff/arbtunedlna.toml at ss_hot and ff_cold, against the same benches without the change. At -35 dBm the search kept code 4 against the peak code 8, a loss of 0.74 dB (1.19 dB without the change), so the tone met its 1 dB. At -25 dBm and ff_cold it kept code 7, 0.02 dB down. h rose with vdet, from 9.8 and 10.6 mV to 15.3 and 19.7 mV at ff_cold (vdet 274 and 344 mV at 1.62 and 1.98 V) and from 9.4 and 10.2 mV to 10.3 and 12.1 mV at ss_hot (vdet 192 and 210 mV). threshold_margin rose from -8.0 and -8.6 mV to -2.7 and +0.8 mV at ff_cold and from -10.3 to -9.1 mV at ss_hot and 1.98 V, and stayed at -10.1 mV at ss_hot and 1.62 V. But threshold_loss_bound, the bound that guards the specification's 1 dB at the specified -25 dBm tone, rose from 0.92 and 0.78 dB to 1.11 and 1.01 dB at ff_cold and from 1.24 and 1.23 dB to 1.32 and 1.34 dB at ss_hot, because h now grows faster than the slope. The change was not kept, since it trades the specified tone's worst case for a tone the specification does not name. A fixed h must still cover 3 sigma + e (18 to 20 mV at these corners) and a proportional one must do so where vdet is lowest, so a tone 10 dB down needs sigma and e cut to fit an h near 8 mV rather than a different law for h.
+
+# Package-ready core
+
+## M2's deep n-well floated and LVS passed it
+The extracted core of the sign-off run of commit bf30b75 held `Rfloat0 well_231_89_236_09_dw 0 1e15`, M2's deep n-well, because the VDDA strip from the n-tap ring ended 1.9 um short of the Cdec top plate. LVS matched, since the schematic's M2 has no well terminal. The strip's via stack now sits over the Cdec plate, and the extracted bench of lna_core counts the Rfloat resistors of the extracted netlist against a row of at most 0. The deep_nwell_untied fault leaves out the strip's met4 down to the plate.
+
+## One nf=3 replica does not copy three extracted fingers
+With M1 drawn as 36 fingers of 1 um, a replica of one W = 3, nf = 3 device gave a stack current of 2.096 mA at ss_hot and 2.816 mA at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint`, extracted core). Three separate W = 1 instances, as the extraction gives M1's fingers, gave 2.185 and 2.687 mA. The replicas Mr1 and Mrd are now three instances each. The stack current at ss_hot is still 15 uA under its 2.2 mA floor (open), against 2.206 mA with 3 um fingers.
+
+## Noise at ss_hot with the new M1 and its gate estimate (open)
+With M1 as 36 fingers of 1 um gated at both ends, Rg1_est at 2.2 ohm and the replicas on 1 um fingers, `signoff sim signoff/arbtunedlna.toml noise --corner ss_hot` gave an NF of 4.59 dB at the peak code, against the 4.5 dB aimed for and 4.40 dB with 3 um fingers and no gate resistor. The lower stack current (2.185 mA) and the narrower fingers' larger share of edge capacitance are the likely causes. Neither has been separated by a run yet.
