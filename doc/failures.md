@@ -166,3 +166,12 @@ With the pull-up's source on vb1 (about 1.0 V) and its n-well on VDDA, the pfet 
 
 ## Gates driven from VDDA exceed 1.95 V at 1.98 V (open)
 At ff_cold, with VDDA at 1.975 V, every gate driven from VDDA to VSS sees the whole supply, whatever the tone. On the schematic core with the off drains held from vb1 the device-voltage bench finds 1.975 to 1.987 V at the on trim switches (Vgs and Vgd), at the pull-ups of the on units (Vgd, gate at VDDA against a drain at 0 V) and at the detector's enable inverter (Vds, Vgs, Vgd). Each is held by a rail, not by the tone. The largest voltage that swings with the tone is M2's Vds, 1.76 V at ff_cold. Thick-oxide switches would meet the rating, but the kit's nfet_g5v0d10v5 reads negative thermal noise when fully on, which voids the noise bench, and its larger capacitance for the same on resistance would cut the tuning range, so it was not tried. Drive levels below VDDA for the trim and enable gates would need a regulated level that the design does not have.
+
+## M2's deep n-well floated and LVS passed it
+The extracted core of the sign-off run of commit bf30b75 held `Rfloat0 well_231_89_236_09_dw 0 1e15`, M2's deep n-well, because the VDDA strip from the n-tap ring ended 1.9 um short of the Cdec top plate. LVS matched, since the schematic's M2 has no well terminal. The strip's via stack now sits over the Cdec plate, and the extracted bench of lna_core counts the Rfloat resistors of the extracted netlist against a row of at most 0. The deep_nwell_untied fault leaves out the strip's met4 down to the plate.
+
+## One nf=3 replica does not copy three extracted fingers
+With M1 drawn as 36 fingers of 1 um, a replica of one W = 3, nf = 3 device gave a stack current of 2.096 mA at ss_hot and 2.816 mA at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint`, extracted core). Three separate W = 1 instances, as the extraction gives M1's fingers, gave 2.185 and 2.687 mA. The replicas Mr1 and Mrd are now three instances each. The stack current at ss_hot is still 15 uA under its 2.2 mA floor (open), against 2.206 mA with 3 um fingers.
+
+## Noise at ss_hot with the new M1 and its gate estimate (open)
+With M1 as 36 fingers of 1 um gated at both ends, Rg1_est at 2.2 ohm and the replicas on 1 um fingers, `signoff sim signoff/arbtunedlna.toml noise --corner ss_hot` gave an NF of 4.59 dB at the peak code, against the 4.5 dB aimed for and 4.40 dB with 3 um fingers and no gate resistor. The lower stack current (2.185 mA) and the narrower fingers' larger share of edge capacitance are the likely causes. Neither has been separated by a run yet.
