@@ -42,14 +42,17 @@ FET = {"follower": "@m.xdet.xmsf.msky130_fd_pr__nfet_01v8",
        "hold": "@m.xcmp.xmh.msky130_fd_pr__nfet_01v8",
        "sample": "@m.xcmp.xms.msky130_fd_pr__nfet_01v8",
        "pair": "@m.xcmp.xmip.msky130_fd_pr__pfet_01v8"}
-BASE = (["v(vdda)", "v(vdet)", "v(d2)", "v(strobe)", "v(upd)", "v(xcmp.vhold)", "v(xcmp.vsamp)",
-         "v(xcmp.lift)", "v(xcmp.outp)", "v(xcmp.outn)", "v(xdet.g)", "v(vbdet)", "v(vbh)"]
+# Levels are read against the IP's VSS, which the comparator sees, and the
+# logic pins against the board, which drives them.
+BASE = (["v(vdda,vss)", "v(vdet,vss)", "v(d2,vss)", "v(strobe)", "v(upd)", "v(xcmp.vhold,vss)",
+         "v(xcmp.vsamp,vss)", "v(xcmp.lift,vss)", "v(xcmp.outp,vss)", "v(xcmp.outn,vss)",
+         "v(xdet.g,vss)", "v(vbdet,vss)", "v(vbh,vss)"]
         + [f"{FET['follower']}[vds]", f"{FET['follower']}[vdsat]",
            f"{FET['hold']}[vgs]", f"{FET['hold']}[vth]",
            f"{FET['sample']}[vgs]", f"{FET['sample']}[vth]",
            f"{FET['pair']}[vgs]", f"{FET['pair']}[vth]",
            f"{FET['sink']}[vds]", f"{FET['sink']}[vdsat]"])
-SHORT = ["v(vdet)", "v(xcmp.vhold)", "v(strobe)"]
+SHORT = ["v(vdet,vss)", "v(xcmp.vhold,vss)", "v(strobe)"]
 PROBES = ["v(rfout,vss)", "v(xdut.d2,vss)"]
 
 
@@ -65,8 +68,8 @@ def strobe_times(data, vdd, count):
 
 
 def lead(data, time):
-    return threshold.strobe_lead(data.scale, data["v(vdet)"], data["v(xcmp.vhold)"], time,
-                                 HOLD_BEFORE)
+    return threshold.strobe_lead(data.scale, data["v(vdet,vss)"], data["v(xcmp.vhold,vss)"],
+                                 time, HOLD_BEFORE)
 
 
 def step_residues(folder, stems, reference, strobe):
@@ -109,7 +112,7 @@ def detector_run(folder, root, fields, vdd):
     run_ngspice(root / "benches" / "threshold_det.sp", folder / "threshold_det.log", folder)
     base = read_transient(folder / "det_base.dat", BASE)
     strobes = strobe_times(base, vdd, STROBES)
-    level = [at(base, "v(vdet)", time) for time in strobes]
+    level = [at(base, "v(vdet,vss)", time) for time in strobes]
 
     # slope and settling
     slope = threshold.slope_mv_per_db(level[PEAK], level[LOW], STEP_DB)
@@ -117,23 +120,23 @@ def detector_run(folder, root, fields, vdd):
                "again": level[AGAIN] - level[PEAK]}
 
     # hold capture after the update at the peak, and droop until the last strobe
-    captured = at(base, "v(xcmp.vhold)", strobes[PEAK] - 1e-9)
-    last = at(base, "v(xcmp.vhold)", strobes[AGAIN] - 1e-9)
+    captured = at(base, "v(xcmp.vhold,vss)", strobes[PEAK] - 1e-9)
+    last = at(base, "v(xcmp.vhold,vss)", strobes[AGAIN] - 1e-9)
     droop_rate = (last - captured) / (strobes[AGAIN] - strobes[PEAK])
     droop = droop_rate * CODES_BETWEEN_UPDATES * CODE_PERIOD
 
     # kickback imbalance from the threshold step to regeneration
     kicks = []
-    vbh = at(base, "v(vbh)", strobes[PEAK] - 1e-9)
+    vbh = at(base, "v(vbh,vss)", strobes[PEAK] - 1e-9)
     for index in (PEAK, AFTER_FALL, LOW):
         start = strobes[index]
         landed = start + transient.rising_edges(
             base.scale[base.scale >= start] - start,
-            vbh - base["v(xcmp.lift)"][base.scale >= start], 0.9 * vbh, name="lift")[0]
-        decided = threshold.decision_time(base.scale, base["v(xcmp.outp)"], base["v(xcmp.outn)"],
-                                          start, 2 * REGENERATION * vdd)
-        before = at(base, "v(xcmp.vsamp)", landed) - at(base, "v(xcmp.vhold)", landed)
-        after = at(base, "v(xcmp.vsamp)", decided) - at(base, "v(xcmp.vhold)", decided)
+            vbh - base["v(xcmp.lift,vss)"][base.scale >= start], 0.9 * vbh, name="lift")[0]
+        decided = threshold.decision_time(base.scale, base["v(xcmp.outp,vss)"],
+                                          base["v(xcmp.outn,vss)"], start, 2 * REGENERATION * vdd)
+        before = at(base, "v(xcmp.vsamp,vss)", landed) - at(base, "v(xcmp.vhold,vss)", landed)
+        after = at(base, "v(xcmp.vsamp,vss)", decided) - at(base, "v(xcmp.vhold,vss)", decided)
         kicks.append(after - before)
     kick = max(kicks, key=abs)
 
@@ -148,7 +151,7 @@ def detector_run(folder, root, fields, vdd):
     ripple = max((lead(ripple_run, strobes[index]) - reference[index]
                   for index in range(AFTER_RISE, STROBES)), key=abs)
     other = read_transient(folder / "det_other.dat", SHORT)
-    other_level = at(other, "v(vdet)", strobes[PEAK])
+    other_level = at(other, "v(vdet,vss)", strobes[PEAK])
 
     # operating margins at the peak
     window = (base.scale >= strobes[PEAK] - 10e-9) & (base.scale < strobes[PEAK] - 1e-9)
@@ -171,7 +174,7 @@ def detector_run(folder, root, fields, vdd):
     }
     for name, value in margins.items():
         emit(name, 1e3 * value)
-    emit("vbdet_mv", 1e3 * at(base, "v(vbdet)", strobes[PEAK]))
+    emit("vbdet_mv", 1e3 * at(base, "v(vbdet,vss)", strobes[PEAK]))
     emit("vbh_mv", 1e3 * vbh)
     emit("vdet_low_mv", 1e3 * level[LOW])
     emit("vdet_supply_mv", 1e3 * abs(other_level - level[PEAK]))
@@ -193,11 +196,11 @@ def spread_run(folder, root, fields, vdd, level):
     write_params(folder, "threshold_params.sp", [mismatch, fields["corner"][1]],
                  {"level": f"{level:.6f}"})
     run_ngspice(root / "benches" / "threshold_mc.sp", folder / "threshold_mc.log", folder)
-    names = [f"v(better{copy})" for copy in range(COPIES)]
-    holds = [f"v(xcmp{copy}.vhold)" for copy in range(COPIES)]
-    data = read_transient(folder / "mc_trips.dat", ["v(stair)", "v(strobe)"] + holds + names)
+    names = [f"v(better{copy},vss)" for copy in range(COPIES)]
+    holds = [f"v(xcmp{copy}.vhold,vss)" for copy in range(COPIES)]
+    data = read_transient(folder / "mc_trips.dat", ["v(stair,vss)", "v(strobe)"] + holds + names)
     captured = float(np.mean([at(data, hold, STAIR_HOLD_READ) for hold in holds])
-                     - at(data, "v(stair)", STAIR_HOLD_READ))
+                     - at(data, "v(stair,vss)", STAIR_HOLD_READ))
     trips = []
     for name in names:
         decided = [at(data, name, STAIR_FIRST_STROBE + step * CODE_PERIOD + 15e-9) > vdd / 2

@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(vdda) v(vdet) v(d2) v(strobe) v(upd) v(xcmp.vhold) v(xcmp.vsamp) v(xcmp.lift)
+save v(vss) v(vdda) v(vdet) v(d2) v(strobe) v(upd) v(xcmp.vhold) v(xcmp.vsamp) v(xcmp.lift)
 + v(xcmp.outp) v(xcmp.outn) v(xdet.g) v(vbdet) v(vbh)
 + @m.xdet.xmsf.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xmsf.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcmp.xmh.msky130_fd_pr__nfet_01v8[vgs] @m.xcmp.xmh.msky130_fd_pr__nfet_01v8[vth]
@@ -22,9 +22,12 @@ save v(vdda) v(vdet) v(d2) v(strobe) v(upd) v(xcmp.vhold) v(xcmp.vsamp) v(xcmp.l
 + @m.xdet.xmsk.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xmsk.msky130_fd_pr__nfet_01v8[vdsat]
 
 * sequence without disturbance
+* Levels are written against the IP's VSS, which the comparator sees, and the
+* logic pins against the board, which drives them.
 tran 20p 520n 0 20p
-wrdata det_base.dat v(vdda) v(vdet) v(d2) v(strobe) v(upd) v(xcmp.vhold) v(xcmp.vsamp)
-+ v(xcmp.lift) v(xcmp.outp) v(xcmp.outn) v(xdet.g) v(vbdet) v(vbh)
+wrdata det_base.dat v(vdda,vss) v(vdet,vss) v(d2,vss) v(strobe) v(upd) v(xcmp.vhold,vss)
++ v(xcmp.vsamp,vss) v(xcmp.lift,vss) v(xcmp.outp,vss) v(xcmp.outn,vss) v(xdet.g,vss)
++ v(vbdet,vss) v(vbh,vss)
 + @m.xdet.xmsf.msky130_fd_pr__nfet_01v8[vds] @m.xdet.xmsf.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcmp.xmh.msky130_fd_pr__nfet_01v8[vgs] @m.xcmp.xmh.msky130_fd_pr__nfet_01v8[vth]
 + @m.xcmp.xms.msky130_fd_pr__nfet_01v8[vgs] @m.xcmp.xms.msky130_fd_pr__nfet_01v8[vth]
@@ -37,11 +40,11 @@ foreach lead 2 3 5 10
   alterparam step = -30m
   reset
   tran 20p 315n 0 20p
-  wrdata det_step_{$lead}.dat v(vdet) v(xcmp.vhold) v(strobe)
+  wrdata det_step_{$lead}.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
   alterparam step = 30m
   reset
   tran 20p 315n 0 20p
-  wrdata det_up_{$lead}.dat v(vdet) v(xcmp.vhold) v(strobe)
+  wrdata det_up_{$lead}.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
 end
 
 * 10 mV peak-to-peak ripple at 37 MHz for the whole sequence
@@ -50,13 +53,13 @@ alterparam step = -30m
 alterparam ripple = 5m
 reset
 tran 20p 520n 0 20p
-wrdata det_ripple.dat v(vdet) v(xcmp.vhold) v(strobe)
+wrdata det_ripple.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
 
 * same tone at the other end of the supply range
 alterparam ripple = 0
 alterparam vdd = $&vdd_other
 reset
 tran 20p 315n 0 20p
-wrdata det_other.dat v(vdet) v(xcmp.vhold) v(strobe)
+wrdata det_other.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
 .endc
 .end

@@ -13,11 +13,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(vdet) v(xcmp.vhold) v(strobe)
+save v(vss) v(vdet) v(xcmp.vhold) v(strobe)
 
 * sequence without disturbance, up to the strobe at 310 ns
+* Levels are written against the IP's VSS, the strobe against the board.
 tran 20p 315n 0 20p
-wrdata det_base.dat v(vdet) v(xcmp.vhold) v(strobe)
+wrdata det_base.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
 
 * 30 mV supply step down, then up, 2 to 10 ns before that strobe
 foreach lead 2 3 5 10
@@ -25,11 +26,11 @@ foreach lead 2 3 5 10
   alterparam step = -30m
   reset
   tran 20p 315n 0 20p
-  wrdata det_down_{$lead}.dat v(vdet) v(xcmp.vhold) v(strobe)
+  wrdata det_down_{$lead}.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
   alterparam step = 30m
   reset
   tran 20p 315n 0 20p
-  wrdata det_up_{$lead}.dat v(vdet) v(xcmp.vhold) v(strobe)
+  wrdata det_up_{$lead}.dat v(vdet,vss) v(xcmp.vhold,vss) v(strobe)
 end
 .endc
 .end

@@ -6,13 +6,19 @@
 .param ripple=0
 .param low=0.8912509
 
-* package supply and ground, bond wire, and the core's decoupling and stack load
+* package supply and ground, bond wire and choke, and the core's decoupling and stack load
 * The ripple is a 37 MHz trapezoid with 1 ns edges, written out so that its
 * edges never fall on a clock edge of the bench.
 Bpkg vdd_pkg 0 V = {vdd} + (time > {tstep} ? {step}*min(1, (time - {tstep})/1n) : 0)
 + + {ripple}*max(-1, min(1, 13.5*(4*abs(time*37e6 - floor(time*37e6) - 0.5) - 1)))
-Xbond vdd_pkg vdda bondwire
+Xbond vdd_pkg vdd_bond bondwire
+Xchoke vdd_bond vdda coil l=5n
 Xgnd vss 0 package_ground
+
+* Integrate with gear, because here nothing but the bond, the choke and the
+* package ground holds the IP against the board. Trapezoidal integration leaves
+* that inductive cut-set ringing near the time step's Nyquist frequency.
+.options method=gear
 XCdec vdda vss sky130_fd_pr__cap_mim_m3_1 W=224 L=224
 Rstack vdda vss 720
 
