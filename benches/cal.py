@@ -19,7 +19,7 @@ from measure.spicedata import read_log_values, read_transient  # noqa: E402
 TONE_DBM = -25.0
 SETTLE_AFTER_DONE = 20e-9
 SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(step)", "v(vdd_pkg)", "v(rfout,vss)", "v(code3)",
-           "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet)", "v(xdut.xcmp.vhold)"]
+           "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet,vss)", "v(xdut.xcmp.vhold,vss)"]
 DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_inv"]
 STEP_LEAD_MAX = 10e-9
 
@@ -75,7 +75,7 @@ def main():
     t_enable = calloss.enable_edge_time(t, data["v(en)"], vdd)
     done_us = calloss.done_time_us(t, data["v(done)"], t_enable, vdd)
     chosen = code_at(data, -1, vdd)
-    levels = strobe_levels(t, data["v(strobe)"], data["v(xdut.vdet)"], vdd)
+    levels = strobe_levels(t, data["v(strobe)"], data["v(xdut.vdet,vss)"], vdd)
     if len(levels) != len(CODES):
         raise MeasureError(f"{len(levels)} strobes seen, expected one for each of {len(CODES)} codes")
     lead = calloss.step_lead(t, data["v(step)"], data["v(strobe)"], vdd, peak, STEP_LEAD_MAX)
@@ -95,7 +95,7 @@ def main():
     for code, (level, value) in enumerate(zip(levels, s21)):
         emit(f"vdet_code{code}_mv", 1e3 * level)
         emit(f"s21_code{code}_db", value)
-    emit("hold_final_mv", 1e3 * float(data["v(xdut.xcmp.vhold)"][-1]))
+    emit("hold_final_mv", 1e3 * float(data["v(xdut.xcmp.vhold,vss)"][-1]))
     emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 

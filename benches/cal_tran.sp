@@ -75,6 +75,9 @@ print draw_cmp_vdet draw_cmp_hold draw_inv > draw_tran.txt
 
 * 20 ps steps resolve the tone at the output and in the detector
 tran 20p 1.6u 0 20p
-wrdata cal_tran.dat v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout,vss) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
+* The detector and the hold are written against the IP's VSS, which the
+* comparator sees, and the pins against the board.
+wrdata cal_tran.dat v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout,vss) v(code3) v(code2)
++ v(code1) v(code0) v(xdut.vdet,vss) v(xdut.xcmp.vhold,vss)
 .endc
 .end
