@@ -19,12 +19,15 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 option klu
-save l.xdut.xl2.l1#branch v(rfin) v(xdut.vb1) v(xdut.d1) v(xdut.s2) v(xdut.vb2) v(xdut.d2) v(xdut.vdda)
+save l.xdut.xl2.l1#branch v(vss) v(rfin) v(xdut.vb1) v(xdut.d1) v(xdut.s2) v(xdut.vb2) v(xdut.d2)
++ v(xdut.vdda)
 
 * Take the levels from a transient, because a failed operating point
-* would silently start from a transient one.
+* would silently start from a transient one. Every level is written against
+* the IP's VSS, which the devices see, not against the board.
 tran 200p 1u 0 200p
 let stack = i(l.xdut.xl2.l1)
-wrdata oppoint.dat stack v(rfin) v(xdut.vb1) v(xdut.d1) v(xdut.s2) v(xdut.vb2) v(xdut.d2) v(xdut.vdda)
+wrdata oppoint.dat stack v(rfin,vss) v(xdut.vb1,vss) v(xdut.d1,vss) v(xdut.s2,vss)
++ v(xdut.vb2,vss) v(xdut.d2,vss) v(xdut.vdda,vss)
 .endc
 .end

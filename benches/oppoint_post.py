@@ -12,8 +12,8 @@ from measure.errors import MeasureError  # noqa: E402
 from measure.spicedata import read_transient  # noqa: E402
 from tools import gmid  # noqa: E402
 
-NAMES = ["stack", "v(rfin)", "v(xdut.vb1)", "v(xdut.d1)", "v(xdut.s2)", "v(xdut.vb2)",
-         "v(xdut.d2)", "v(xdut.vdda)"]
+NAMES = ["stack", "v(rfin,vss)", "v(xdut.vb1,vss)", "v(xdut.d1,vss)", "v(xdut.s2,vss)",
+         "v(xdut.vb2,vss)", "v(xdut.d2,vss)", "v(xdut.vdda,vss)"]
 WINDOW = 100e-9
 LENGTH_UM = 0.15
 SETTLED = 2e-3
@@ -43,9 +43,9 @@ def main():
 
     # average each level over the last 100 ns
     level = {name: transient.average(t, data[name], start, name=name) for name in NAMES}
-    s1, g1 = level["v(rfin)"], level["v(xdut.vb1)"]
-    d1, s2, g2 = level["v(xdut.d1)"], level["v(xdut.s2)"], level["v(xdut.vb2)"]
-    d2, vdda = level["v(xdut.d2)"], level["v(xdut.vdda)"]
+    s1, g1 = level["v(rfin,vss)"], level["v(xdut.vb1,vss)"]
+    d1, s2, g2 = level["v(xdut.d1,vss)"], level["v(xdut.s2,vss)"], level["v(xdut.vb2,vss)"]
+    d2, vdda = level["v(xdut.d2,vss)"], level["v(xdut.vdda,vss)"]
 
     # check that the levels have settled
     middle = 0.5 * (start + t[-1])
