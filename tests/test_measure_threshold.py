@@ -154,12 +154,12 @@ def test_bench_counts_its_strobes_and_refuses_too_few():
 def test_bench_lead_is_vdet_less_the_hold():
     bench = load_bench()
     t = np.linspace(0, 10e-9, 101)
-    data = {"v(vdet)": np.full_like(t, 0.250), "v(xcmp.vhold)": np.full_like(t, 0.238)}
+    data = {"v(vdet,vss)": np.full_like(t, 0.250), "v(xcmp.vhold,vss)": np.full_like(t, 0.238)}
     from measure.spicedata import WrData
     lead = bench.lead(WrData("synthetic", t, data), 5e-9)
     assert lead == pytest.approx(0.012)
-    swapped = WrData("synthetic", t, {"v(vdet)": data["v(xcmp.vhold)"],
-                                       "v(xcmp.vhold)": data["v(vdet)"]})
+    swapped = WrData("synthetic", t, {"v(vdet,vss)": data["v(xcmp.vhold,vss)"],
+                                       "v(xcmp.vhold,vss)": data["v(vdet,vss)"]})
     assert bench.lead(swapped, 5e-9) == pytest.approx(-0.012)
 
 

@@ -16,12 +16,13 @@ from measure import MeasureError  # noqa: E402
 from tools import gmid  # noqa: E402
 from tools.gmid import GmidError  # noqa: E402
 
-NAMES = ["stack", "v(rfin)", "v(xdut.vb1)", "v(xdut.d1)", "v(xdut.s2)", "v(xdut.vb2)",
-         "v(xdut.d2)", "v(xdut.vdda)"]
+NAMES = ["stack", "v(rfin,vss)", "v(xdut.vb1,vss)", "v(xdut.d1,vss)", "v(xdut.s2,vss)",
+         "v(xdut.vb2,vss)", "v(xdut.d2,vss)", "v(xdut.vdda,vss)"]
 
 # stack levels with unequal gate drives, so that a swap of M1 and M2 shows
-LEVELS = {"stack": 2.5e-3, "v(rfin)": 0.03, "v(xdut.vb1)": 1.01, "v(xdut.d1)": 0.6,
-          "v(xdut.s2)": 0.62, "v(xdut.vb2)": 1.42, "v(xdut.d2)": 1.78, "v(xdut.vdda)": 1.8}
+LEVELS = {"stack": 2.5e-3, "v(rfin,vss)": 0.03, "v(xdut.vb1,vss)": 1.01,
+          "v(xdut.d1,vss)": 0.6, "v(xdut.s2,vss)": 0.62, "v(xdut.vb2,vss)": 1.42,
+          "v(xdut.d2,vss)": 1.78, "v(xdut.vdda,vss)": 1.8}
 
 
 def load_post():
@@ -108,13 +109,13 @@ def test_missing_and_garbled_runs(tmp_path, monkeypatch, capsys):
 
 
 def test_unsettled_level_is_refused(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, LEVELS, ramp=("v(xdut.d1)", 0.1))
+    write_run(tmp_path, LEVELS, ramp=("v(xdut.d1,vss)", 0.1))
     with pytest.raises(MeasureError, match="d1.* still moves"):
         run_post(tmp_path, "tt", monkeypatch, capsys)
 
 
 def test_gate_drive_off_the_table_is_refused(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, dict(LEVELS, **{"v(xdut.vb2)": 3.0}))
+    write_run(tmp_path, dict(LEVELS, **{"v(xdut.vb2,vss)": 3.0}))
     with pytest.raises(MeasureError, match="M2: VGS"):
         run_post(tmp_path, "tt", monkeypatch, capsys)
 
