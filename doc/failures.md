@@ -156,4 +156,21 @@ The attempts were run at tt on the supply deck of that run (commit 9c7d664, the 
 Returning the input's ground to the board helps little, because M1's body, Cin and vb1's bypass are all on VSS. The trap gives the most at the band's centre, but it is narrow against the MIM's corners and puts a series resonance of its capacitance with the bonds a little above the band. The 5 nH choke was kept: with the decoupling it forms a low-pass filter with a Q under 1 at about 200 MHz, and it drops about 26 mV of DC. With it the supply bench gives 28.1 to 28.3 dB at the four corners, and the sparam bench S21 of 17.5, 16.5, 18.6 and 17.6 dB and S11 of -12.5, -15.6, -19.8 and -10.6 dB at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/arbtunedlna.toml supply` and `sparam` at each corner, tree of commit 9c7d664 with the choke).
 
 ## Threshold budget with the package ground
-With the package ground in the threshold tone decks, the supply step leaves residues of tens of mV at the strobe at tt (for example -23 to +29 mV at 1.62 V and up to 124 mV at 1.98 V), so threshold_margin reads -308 mV and threshold_loss_bound 9.6 dB at tt, and detector_level_supply 21.2 mV against 20 mV. At ff_cold the same bench gives -10.3 mV and 0.94 dB, close to the figures without the package (-8.6 mV and 0.92 dB). In the run without a step at tt and 1.98 V, VDDA against the board starts to swing at about 292 ns, after the update at 290 ns, and reaches about 38 mV by 304 ns, and the detector and the hold move with it. Both are read against the board and 0.3 ns apart, so the swing enters the residues. Whether the swing is an oscillation of the supply loop through the bond, the decoupling and the package ground, or the tone's current returning through the package ground, has not been isolated, and the levels have not yet been read against VSS.
+With the package ground in the threshold tone decks, the supply step left residues of tens of mV at the strobe at tt (for example -23 to +29 mV at 1.62 V and up to 124 mV at 1.98 V), so threshold_margin read -308 mV and threshold_loss_bound 9.6 dB at tt, and detector_level_supply 21.2 mV against 20 mV. In the run without a step at tt and 1.98 V, VDDA against the board began to swing at about 292 ns, after the update at 290 ns.
+
+The swing was a fault of the deck, not of the supply loop or the tone. The deck ties the IP to the board through nothing but the bond, the package ground and, since the choke, the choke, so the IP's common mode against the board is an inductive cut-set with no capacitance or resistance. Trapezoidal integration leaves such a cut-set ringing near the time step's Nyquist frequency (about 21 GHz at the 20 ps step), the logic edges excite it, and the ringing grew to 2.4 V peak to peak once the choke was added to the deck. VDDA, the detector and the hold moved together with it, so V(VDDA, VSS) stayed within 0.3 mV, and only the levels read against the board, 0.3 ns apart, carried it into the residues. The supply loop itself (bond, choke, decoupling and package ground) resonates near 6 MHz with a Q under 1 and did not ring. Either gear integration or a 50 ohm tie from VSS to the board removes the ringing in the same deck (tt, 1.98 V). In the whole circuit the RF port's 50 ohm gives that tie.
+
+The fix is in the benches. The tone, staircase and current decks (threshold, cmp_threshold and det_idle) integrate with gear and feed the supply through the bond and the 5 nH choke as the top level does, and every detector, hold and bias level is read against the IP's VSS, which the comparator sees. The logic pins are still read against the board, which drives them. The mismatch deck has the package supply after its comparators, so that the decoupling's draw leaves theirs unchanged. No block was changed. With this, `signoff sim signoff/arbtunedlna.toml threshold --corner C` at each corner (commit ecfd25c) gives:
+
+| Corner, supply | threshold_margin | threshold_loss_bound | detector_level_supply | Supply step residue |
+|---|---|---|---|---|
+| tt, 1.62 V | -9.3 mV | 0.93 dB | 10.3 mV | 3.6 mV |
+| tt, 1.98 V | -8.0 mV | 0.85 dB | 10.6 mV | 3.8 mV |
+| ss_hot, 1.62 V | -10.0 mV | 1.26 dB | 8.4 mV | 3.5 mV |
+| ss_hot, 1.98 V | -9.1 mV | 1.20 dB | 8.5 mV | 3.6 mV |
+| ss_cold, 1.62 V | -9.2 mV | 0.90 dB | 9.0 mV | 3.7 mV |
+| ss_cold, 1.98 V | -8.9 mV | 0.88 dB | 9.1 mV | 3.9 mV |
+| ff_cold, 1.62 V | -8.2 mV | 0.93 dB | 9.4 mV | 3.2 mV |
+| ff_cold, 1.98 V | -7.9 mV | 0.78 dB | 10.4 mV | 3.5 mV |
+
+The margin and the loss bound are back in the range they had without the package (-8.0 to -10.3 mV and 0.78 to 1.24 dB over the corners), the loss bound at ss_hot and 1.62 V being 0.02 dB above that range, and they stay on the pending list for the reasons given there. The follower, hold switch, sample switch and pair rows are met at every corner, the smallest being a pair overdrive of 179 mV at ss_cold and 1.62 V against 150 mV.
