@@ -7,7 +7,7 @@
 .subckt lna_core s1 g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda vss
 Xcg s1 g1 d1 vss lna_cg
 Xcs d1 s2 g2 d2 vb2 rfout vss lna_cs
-Xbank d2 trim3 trim2 trim1 trim0 vb1 vdda vss trim_bank
+Xbank d2 trim3 trim2 trim1 trim0 vb1 vss trim_bank
 
 * bias bypass
 XCvb1 vb1 vss sky130_fd_pr__cap_mim_m3_1 W=72 L=72

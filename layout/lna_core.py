@@ -17,8 +17,8 @@ M2_NF = 24
 SW_W = 3.0            # trim switch finger width
 SW_L = 0.15
 SW_NF = 4
-UP_W = 0.42           # trim pull-up
-UP_L = 4.0
+UP_W = 0.42           # trim pull-up, low-Vt
+UP_L = 2.0
 RG_W, RG_L = 4.0, 1.25        # res_generic_po, M1 gate
 RSN_W, RSN_L = 1.0, 2.0       # res_generic_po, gate snubber
 RG2_W, RG2_L = 0.35, 10.5     # res_high_po, g2 feed
@@ -47,6 +47,7 @@ BANK = [
 
 # layers (GDS layer, datatype)
 NWELL = (64, 20)
+LVTN = (125, 44)
 DNWELL = (64, 18)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -293,7 +294,7 @@ def nfet_both(dr, x, y, w, l, nf, ring):
     return result
 
 
-# pull-up pfet in its own well
+# low-Vt pull-up pfet in its own well
 
 def pfet_pullup(dr, x, y, w, l):
     """Drain at the left (met1 pad to the via stack), source (met2 pad above the
@@ -330,6 +331,7 @@ def pfet_pullup(dr, x, y, w, l):
     dr.rect(MET2, source)
     drain = dr.rect(MET1, Box(x - 0.9, y - 0.04, x + SD, y + w + 0.04))
     well = dr.rect(NWELL, Box(x - 0.4, y - 0.4, tap.x1 + 0.35, y + w + 1.0))
+    dr.rect(LVTN, well)
     return {"diff": diff, "gate": gate_m1, "source": source, "tap": well_tap, "drain": drain, "well": well}
 
 
@@ -431,11 +433,11 @@ def trim_unit(dr, x, y, bit):
     dr.cuts(VIA1, pad, 0.15, 0.17, 0.085)
     result["riser"] = riser
     result["hold"] = up["source"]
-    result["vdda"] = up["tap"]
+    result["well"] = up["tap"]
     return result
 
 
-BUSES = ["vdda", "hold", "trim0", "trim1", "trim2", "trim3"]
+BUSES = ["hold", "trim0", "trim1", "trim2", "trim3"]
 
 
 def bus_y(y, index):
@@ -467,11 +469,11 @@ def trim_bank(dr, x, y):
         cy = bus_y(uy, BUSES.index(f"trim{bit}"))
         dr.cuts(VIA1, Box(riser.x0, cy - 0.25, riser.x1, cy + 0.25), 0.15, 0.17, 0.085)
 
-        # tie the pull-up's well to vdda and its source to hold
-        tap = unit["vdda"]
-        dr.rect(MET1, Box(tap.x0, tap.y0, tap.x1, bus_y(uy, 0) + 0.25))
+        # tie the pull-up's well and source to hold
+        tap = unit["well"]
+        cy = bus_y(uy, BUSES.index("hold"))
+        dr.rect(MET1, Box(tap.x0, tap.y0, tap.x1, cy + 0.25))
         source = unit["hold"]
-        cy = bus_y(uy, 1)
         dr.rect(MET2, Box(source.x0, source.y0, source.x1, cy + 0.25))
         dr.cuts(VIA1, Box(source.x0, cy - 0.25, source.x1, cy + 0.25), 0.15, 0.17, 0.08)
 
@@ -567,10 +569,6 @@ def build(half_unit=None):
         column = collectors[f"trim{bit}"]
         y0 = column.y0 + 2.5 * bit
         dr.label(MET2, Box(column.x0, y0, column.x1, y0 + 1.0), f"trim{bit}")
-    vdda_col = collectors["vdda"]
-    stack = Box(vdda_col.x0, PLANE.y1 + 1.5, vdda_col.x1, PLANE.y1 + 3.0)
-    dr.stack(stack, MET2, MET4)
-    dr.rect(MET4, Box(stack.x0, dec["capm"].y1 - 2.0, stack.x1, stack.y1))
 
     # take hold to the Cvb1 top plate, down the gap between Cdec and Cs
     hold_col = collectors["hold"]
