@@ -9,18 +9,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from cal import TONE_DBM, tone_amplitude  # noqa: E402
-from measure import checks, sparam  # noqa: E402
-from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
-                           read_codes, run_dir, run_ngspice, write_deck)
+from measure import checks, sparam, tone  # noqa: E402
+from measure.bench import (F_CENTER, emit, environment_value, project_root,  # noqa: E402
+                           read_codes, run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
 
 CELLS = {"lna_core": "xcore", "env_det": "xdet"}
 TOP = "arbtunedlna"
 DUT = "xdut"
-STOP = 250e-9
+TONE_DBM = -25.0
+EN_RISE = 5e-9
 WINDOW = 30e-9
 LIMIT = 1.95
 SWING = 0.1
@@ -148,6 +147,7 @@ def resolver(top, bench, cell, cells):
 
 
 def read_columns(path):
+    """Columns of a wrdata file by lower-case name, each v(NODE) also as NODE."""
     text = Path(path).read_text()
     rows = text.splitlines()
     if len(rows) < 3:
@@ -159,15 +159,20 @@ def read_columns(path):
         raise MeasureError(f"{path}: cannot read a value ({exc})") from None
     if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: columns do not match the header")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+    columns = {}
+    for index, name in enumerate(names):
+        name = name.lower()
+        columns[name] = data[:, index]
+        if not name.startswith("v("):
+            columns[f"v({name})"] = data[:, index]
+    return columns
 
 
 def main():
     folder = run_dir()
     root = project_root()
-    vdd = float(environment_value("SIGNOFF_VDD"))
     netlist = environment_value("SIGNOFF_NETLIST")
-    fields = {"HEADER": environment_value("SIGNOFF_HEADER"), "NETLIST": netlist, "ROOT": root}
+    corner = [environment_value("SIGNOFF_HEADER"), netlist]
 
     # find every transistor of the listed cells
     cells = subcircuits(logical_lines(netlist))
@@ -186,15 +191,16 @@ def main():
 
     # find the peak code by AC of every code
     log("AC sweep of every code")
-    deck = write_deck(root / "benches" / "cal_ac.sp", folder, "devices_ac.sp", fields)
-    run_ngspice(deck, folder / "devices_ac.log")
-    ac = read_codes(folder, "ac", ["v(rfout)"], ["v(rfout)"])
-    s21 = [float(sparam.db(2 * d["v(rfout)"][checks.index_at(d.scale, F_CENTER)])) for d in ac]
+    write_params(folder, "cal_params.sp", corner)
+    run_ngspice(root / "benches" / "cal_ac.sp", folder / "devices_ac.log", folder)
+    ac = read_codes(folder, "ac", ["v(rfout,vss)"], ["v(rfout,vss)"])
+    s21 = [float(sparam.db(2 * d["v(rfout,vss)"][checks.index_at(d.scale, F_CENTER)]))
+           for d in ac]
     peak = int(np.argmax(s21))
 
     # map each terminal to its vector
-    template = (root / "benches" / "devices_tran.sp").read_text()
-    bench = subcircuits([".subckt bench"] + template.splitlines() + [".ends"])["bench"]
+    deck = root / "benches" / "devices_tran.sp"
+    bench = subcircuits([".subckt bench"] + deck.read_text().splitlines() + [".ends"])["bench"]
     nets = set()
     for device in devices:
         prefix, vector = resolver(top, bench, device["cell"], cells)
@@ -202,22 +208,24 @@ def main():
         device["vectors"] = {terminal: vector(device[terminal]) for terminal in "dgs"}
         nets |= {name for name in device["vectors"].values() if name}
     vectors = sorted(f"v({net})" for net in nets)
+    lines = ["* devices_save.sp, written for this run by its command bench"]
+    lines += [f".save {vector}" for vector in vectors]
+    (folder / "devices_save.sp").write_text("\n".join(lines) + "\n")
 
     # simulate the tone at the peak code and at code 0
-    fields["TONE_AMPLITUDE"] = f"{tone_amplitude(TONE_DBM):.6g}"
-    fields["VECTORS"] = " ".join(vectors)
-    fields["STOP"] = f"{STOP:.6g}"
-    fields["START"] = f"{STOP - WINDOW:.6g}"
     worst = {}
     for code in sorted({peak, 0}, reverse=True):
         log(f"transient at code {code}, {len(vectors)} nodes")
-        fields["CODE_SOURCES"] = "\n".join(
-            f"Vcode{bit} code{bit} 0 {{{vdd if code >> bit & 1 else 0}}}" for bit in (3, 2, 1, 0))
-        deck = write_deck(root / "benches" / "devices_tran.sp", folder, f"devices_tran_{code}.sp",
-                          fields)
+        write_params(folder, "devices_params.sp", corner,
+                     {"tone_emf": f"{tone.emf_from_dbm(TONE_DBM):.6g}", "code": code,
+                      "en_rise": f"{EN_RISE:.6g}"})
         (folder / "devices_tran.dat").unlink(missing_ok=True)
-        run_ngspice(deck, folder / f"devices_tran_{code}.log")
+        run_ngspice(deck, folder / f"devices_tran_{code}.log", folder)
         data = read_columns(folder / "devices_tran.dat")
+        missing = [vector for vector in vectors if vector not in data]
+        if missing:
+            raise MeasureError(f"code {code}: the transient wrote no {missing[0]} "
+                               f"({len(missing)} missing)")
         if data["time"][-1] - data["time"][0] < 0.9 * WINDOW:
             raise MeasureError(f"code {code}: the transient kept only {data['time'][-1]:.3g} s")
 
@@ -234,8 +242,8 @@ def main():
                                float(np.ptp(difference))))
         listed.sort(key=lambda item: item[0], reverse=True)
         over = [item for item in listed if item[0] > LIMIT]
-        for largest, mean, device, pair, _ in over or listed[:1]:
-            cause = "rail" if abs(mean) > LIMIT else "swing"
+        for largest, mean, device, pair, ptp in over or listed[:1]:
+            cause = "swing" if ptp > SWING else "rail"
             log(f"code {code}: {device['where']} ({device['model'][14:]}, d {device['d']}, "
                 f"g {device['g']}, s {device['s']}) abs({pair}) {largest:.3f} V, "
                 f"mean {mean:+.3f} V, {cause}")
