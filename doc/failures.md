@@ -175,3 +175,24 @@ With M1 drawn as 36 fingers of 1 um, a replica of one W = 3, nf = 3 device gave 
 
 ## Noise at ss_hot with the new M1 and its gate estimate (open)
 With M1 as 36 fingers of 1 um gated at both ends, Rg1_est at 2.2 ohm and the replicas on 1 um fingers, `signoff sim signoff/arbtunedlna.toml noise --corner ss_hot` gave an NF of 4.59 dB at the peak code, against the 4.5 dB aimed for and 4.40 dB with 3 um fingers and no gate resistor. The lower stack current (2.185 mA) and the narrower fingers' larger share of edge capacitance are the likely causes. Neither has been separated by a run yet.
+
+## The pull-up's n-well on vb1 was not enough
+Moving the pull-up's n-well from VDDA to vb1 removes its body effect, but the standard pfet still has a threshold near 1 V at W = 0.42 um. In a DC test (source and n-well at 1.03 V, gate and drain at 0 V, kit models of each corner) it gave 80 nA at tt, 128 nA at ss_hot, 16 nA at ss_cold and 30 nA at ff_cold at L = 4 um. Widening it did not help (9 to 14 nA at W = 1 and 2 um at the cold corners), and L = 1 um still gave only 38 nA at ss_cold, so an off drain of about 65 fF would still take microseconds to rise.
+
+The pull-up is now a low-Vt pfet (pfet_01v8_lvt, W = 0.42 um, L = 2 um) with its n-well on hold. In the same test it gives 1.0 to 2.4 uA with its drain at 0 V, and 111 to 187 kohm close to vb1. With the drain 0.55 V above the n-well the well draws 21 nA at ss_hot and under 1 nA elsewhere, against 5.7 to 10 uA through the channel, so the junction neither loads nor clamps the drain. Each pull-up keeps its own n-well, drawn under LVTN and tied to the hold bus, and the bank's VDDA bus is gone. `signoff run signoff/lna_core.toml` passes (commit c23052f).
+
+The sparam bench gives the same best codes as before (7, 4, 4 and 10 at tt, ss_hot, ss_cold and ff_cold), with S21 of 17.68, 15.27, 17.66 and 18.19 dB and S11 of -13.2, -16.6, -20.0 and -10.7 dB, against 17.59, 15.22, 17.61 and 18.17 dB and -12.8, -16.0, -20.0 and -10.5 dB on commit 81d78bb (`signoff sim signoff/arbtunedlna.toml sparam --corner CORNER`). L = 4 um gave the same S21 within 0.02 dB on the schematic, but only 0.46 uA at ss_cold.
+
+The off drains were read in a copy of the cal bench's transient deck with one drain of each bit, vb1 and VSS saved (an ad hoc deck, not a bench of the project, tree of commit c23052f, no mismatch). At tt, ss_hot and ff_cold each drain switched off during the search came within 0.2 V of vb1, averaged over a tone cycle, 19 to 52 ns after its bit fell, within the 60 ns code step, and from 40 to 60 ns after the edge it stayed between 0.45 and 1.36 V. At ss_cold the rise took 45 to 72 ns, and at the step from code 7 to 8, where seven units turn off together, bit 0's drain was still 0.32 V under vb1 at 60 ns. Its cycle average settles 40 to 110 mV under vb1, because the pull-up conducts harder when the drain rises above vb1.
+
+| Corner | Within 0.2 V of vb1 | Average at 60 ns | vb1 | Range from 40 to 60 ns |
+|---|---|---|---|---|
+| tt | 26 to 45 ns | 0.97 to 1.03 V | 1.06 V | 0.45 to 1.35 V |
+| ss_hot | 39 to 52 ns | 0.96 to 1.04 V | 1.07 to 1.09 V | 0.48 to 1.27 V |
+| ss_cold | 45 to 72 ns | 0.75 to 1.01 V | 1.09 to 1.11 V | 0.15 to 1.30 V |
+| ff_cold | 19 to 37 ns | 0.92 to 1.00 V | 1.03 V | 0.45 to 1.36 V |
+
+In the first nanoseconds after its bit falls, a drain still dips to -0.64 V at the tone's negative peaks. The strobe comes 20 ns after each code step, so part of the rise is still under way when the detector is read, and vb1 dips by up to 17 mV at tt when seven units turn off together (code 7 to 8), recovering in about 40 ns. With the tone at -25 dBm the cal bench at tt kept code 5 against the peak code 7 (0.28 dB), and read detector levels 1 to 8 mV lower than on commit 81d78bb at codes 0 to 9, where it kept code 6 (0.05 dB) (`signoff sim signoff/arbtunedlna.toml cal --corner tt --samples 0`). The tone gain fell from 17.95 to 17.57 dB. The same run with L = 4 um also kept code 5 (0.20 dB, 17.66 dB). Both are within the 1 dB row, and the cal bench was not run at the other corners. L = 1 um, which would rise faster at ss_cold, moved the best code at ss_hot and ss_cold from 4 to 5 and failed DRC as drawn, so it was not kept.
+
+## The rail drive stays over 1.95 V at ff_cold with the choke
+With the 5 nH supply choke VDDA averages 1.944 to 1.945 V at ff_cold against VSS, 5 mV under the rating, but the trim switches that are on see their drains swing about 20 mV below VSS, and the detector's enable inverter sees the ripple on VDDA. The devices bench gives 1.965 V at the peak code 10 (the on switches' Vgd, gates on trim1 and trim3) with 94 terminal pairs over 1.95 V, and 1.948 V at code 0. At tt, ss_hot and ss_cold the largest figures are 1.789, 1.614 and 1.614 V, each an on switch's Vgs. The largest voltage that swings with the tone is M2's Vds, 1.81 V at ff_cold, and the pull-ups reach 1.953 V (Vgs of an on unit). These runs used `signoff sim signoff/arbtunedlna.toml devices --corner CORNER` with the plain device-voltage deck of commit dffdb5f.
