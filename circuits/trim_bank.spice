@@ -5,7 +5,7 @@
 XC d2 x sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * 12 um keeps the switch Q near 40 at 2.44 GHz for a 50 fF unit
 XMsw x trim vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=3 as=3.24 pd=2 ps=8.16
-* Hold the off drain at vb1 (about 1 V), so that d2's swing keeps it within 0.4 to 1.6 V.
+* Hold the off drain at vb1 (about 1 V), so that d2's swing keeps it above VSS.
 * Low-Vt with its n-well on vb1, because a standard pfet with abs(Vgs) near 1 V gives
 * only 16 to 130 nA and a drain switched off would take microseconds to rise.
 XMup x trim hold hold sky130_fd_pr__pfet_01v8_lvt L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
