@@ -2,17 +2,18 @@
 
 .include circuits/passives.spice
 
-* feed the package supply and ground
+* feed the package supply, choke and ground
 Vpkg vdd_pkg 0 {vdd}
-Xbond vdd_pkg vdda bondwire
+Xbond vdd_pkg vdd_bond bondwire
+Xchoke vdd_bond vdda coil l=5n
 Xgnd vss 0 package_ground
 
 * add the coils and transformer, as in the top level
-Xxfmr rfin 0 g1_coil vb1 transformer l=10n k=0.7
+Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
 * M1's gate resistance, an estimate (2.2 ohm at res_high)
 Rg1_est g1_coil g1 2.2
 XL1 d1 s2 coil l=6.5n
-XL2 vdda d2 coil l=4n
+XL2 vdda d2 coil l=3.75n
 
 * feed the bias pins through about the bias block's output resistance
 * Each level is the bias block's operating point at the corner (whole circuit,
@@ -64,7 +65,7 @@ end
 * report the bias point, with the stack current from the drop across L2's loss resistance
 op
 print v(vb1) v(vb2) v(d1) v(s2)
-let stack_ma = 1000*(v(vdda)-v(d2))/(2*3.14159265*2.44e9*4e-9/10)
+let stack_ma = 1000*(v(vdda)-v(d2))/(2*3.14159265*2.44e9*3.75e-9/10)
 print stack_ma
 .endc
 .end
