@@ -38,14 +38,26 @@ XMoff2 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 * The fingers are separate instances, as the extraction gives M1's. One nf=3
 * device ran 4% lower in stack current at ss_hot.
 * Mc1 copies M2 at M2's current density, so x1 sits at d1 and Mr1 sees
-* M1's own Vds. Rdeg copies the DC drop of the input coil and the source.
+* M1's own Vds. M2's drain is near VDDA, Mc1's is vb1, so drain-induced
+* barrier lowering put d1 above x1 by 19 mV at ss_cold and 56 mV at ff_cold,
+* and M1 then carried 0.8% more than twelve replicas at the slow corners and
+* 3.2% more at ff_cold. Mc1's gate therefore sits a fifth of the way from vb2
+* to VDDA, which moves x1 with VDDA - vb2 as d1 moves. A tap of 0.15 matches
+* the Vds within 12 mV at every corner; 0.2 also takes up the Vds error of
+* Mp_b1 against its diode, which follows VDDA the same way. Both legs are the
+* same xhigh poly, about 0.5 Mohm, so the tap holds at every corner and
+* draws about 1 uA from VDDA into vb2.
+* Rdeg copies the DC drop of the input coil and the source, 7 um rather than
+* 5.8 um to put the stack current at 2.43 mA at tt with the tap.
 XMp_b1 vb1 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=22 as=23.2 pd=11 ps=24.2
-XMc1 vb1 vb2 c1 c1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.6
+XRta vb2 gc1 vss sky130_fd_pr__res_xhigh_po W=0.69 L=32
+XRtb gc1 vdda vss sky130_fd_pr__res_xhigh_po W=0.69 L=128
+XMc1 vb1 gc1 c1 c1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.6
 XRl1_c1 c1 x1 sky130_fd_pr__res_generic_po W=2 L=5
 XMr1a x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr1b x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr1c x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=5.8
+XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=7
 
 * M2 replica on the d1 reference, 1/24 of M2
 * r1 mixes a pnp's Vbe through Rmix with the IR drop of the replica current
@@ -97,7 +109,7 @@ XMp_rdy rdy_n pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=44 nf=11 ad=11 as=12.1 
 XMrda rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrdb rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrdc rdy_n vb1 srd vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRrd srd vss sky130_fd_pr__res_generic_po W=2 L=5.8
+XRrd srd vss sky130_fd_pr__res_generic_po W=2 L=7
 XMrd_off rdy_n en vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMri_p ready rdy_n vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMri_n ready rdy_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -108,6 +120,7 @@ Cw_vb2 vb2 vss 20f
 Cw_pb pb vss 10f
 Cw_nb nb vss 10f
 Cw_x1 x1 vss 5f
+Cw_gc1 gc1 vss 5f
 Cw_rdy rdy_n vss 5f
 Cw_vq vq vss 5f
 Cw_p3 p3 vss 10f
