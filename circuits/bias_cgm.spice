@@ -45,13 +45,14 @@ XMoff2 vb2 en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 * to VDDA, which moves x1 with VDDA - vb2 as d1 moves. A tap of 0.15 matches
 * the Vds within 12 mV at every corner; 0.2 also takes up the Vds error of
 * Mp_b1 against its diode, which follows VDDA the same way. Both legs are the
-* same xhigh poly, about 0.5 Mohm, so the tap holds at every corner and
-* draws about 1 uA from VDDA into vb2.
+* same high poly, about 0.5 Mohm, so the tap holds at every corner and
+* draws about 1 uA from VDDA into vb2. The xhigh poly's voltage-dependent
+* model stopped the start-up transient at ss_hot and ss_cold.
 * Rdeg copies the DC drop of the input coil and the source, 7 um rather than
 * 5.8 um to put the stack current at 2.43 mA at tt with the tap.
 XMp_b1 vb1 pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=88 nf=22 ad=22 as=23.2 pd=11 ps=24.2
-XRta vb2 gc1 vss sky130_fd_pr__res_xhigh_po W=0.69 L=32
-XRtb gc1 vdda vss sky130_fd_pr__res_xhigh_po W=0.69 L=128
+XRta vb2 gc1 vss sky130_fd_pr__res_high_po W=0.35 L=100
+XRtb gc1 vdda vss sky130_fd_pr__res_high_po W=0.35 L=400
 XMc1 vb1 gc1 c1 c1 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad=2.5 as=2.9 pd=1 ps=11.6
 XRl1_c1 c1 x1 sky130_fd_pr__res_generic_po W=2 L=5
 XMr1a x1 vb1 sr1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
