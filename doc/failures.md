@@ -171,7 +171,45 @@ At ff_cold, with VDDA at 1.975 V, every gate driven from VDDA to VSS sees the wh
 The extracted core of the sign-off run of commit bf30b75 held `Rfloat0 well_231_89_236_09_dw 0 1e15`, M2's deep n-well, because the VDDA strip from the n-tap ring ended 1.9 um short of the Cdec top plate. LVS matched, since the schematic's M2 has no well terminal. The strip's via stack now sits over the Cdec plate, and the extracted bench of lna_core counts the Rfloat resistors of the extracted netlist against a row of at most 0. The deep_nwell_untied fault leaves out the strip's met4 down to the plate.
 
 ## One nf=3 replica does not copy three extracted fingers
-With M1 drawn as 36 fingers of 1 um, a replica of one W = 3, nf = 3 device gave a stack current of 2.096 mA at ss_hot and 2.816 mA at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint`, extracted core). Three separate W = 1 instances, as the extraction gives M1's fingers, gave 2.185 and 2.687 mA. The replicas Mr1 and Mrd are now three instances each. The stack current at ss_hot is still 15 uA under its 2.2 mA floor (open), against 2.206 mA with 3 um fingers.
+With M1 drawn as 36 fingers of 1 um, a replica of one W = 3, nf = 3 device gave a stack current of 2.096 mA at ss_hot and 2.816 mA at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint`, extracted core). Three separate W = 1 instances, as the extraction gives M1's fingers, gave 2.185 and 2.687 mA. The replicas Mr1 and Mrd are now three instances each. The stack current at ss_hot was still 15 uA under its 2.2 mA floor, against 2.206 mA with 3 um fingers; see the note on the stack current's spread below.
+
+## The stack current's spread outgrew its window after the redraw
+With M1 as 36 fingers of 1 um and the replicas on three 1 um instances, the oppoint bench gave 2.412 mA at tt, 2.181 mA at ss_hot, 2.221 mA at ss_cold and 2.686 mA at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner CORNER`, tree of commit 81d78bb), a spread of 1.232 against the window's 1.227, so no centring could hold all four corners. The runs were split with the oppoint decks of that run, changed one element at a time in a scratch folder:
+
+- The supply choke (5 nH, 26 mV less VDDA) and the package ground move every corner by the same few uA: without the choke 2.189 and 2.695 mA at ss_hot and ff_cold, without the package ground 2.177 and 2.679 mA. Neither widens the spread.
+- The reference itself spreads the most. The beta multiplier's current is 0.894 of tt at ss_hot and 1.132 at ff_cold, because Rs (n+ diffusion) reads +18% and -18% there, partly offset by the threshold step (+6% and -7%). The pb mirror gives Mp_b1 0.7% less at ss_hot and 0.3% more at ff_cold, from its lower Vds at 1.62 V.
+- M1 carries 12.21 replicas' current at tt, 12.45 at ss_hot, 12.34 at ss_cold and 11.98 at ff_cold. Rdeg's poly corner gives +2% at the slow corners and -2% at ff_cold, as intended. Against it, M1's Vds exceeded the replica's by 34 mV at tt, 23 mV at ss_hot, 19 mV at ss_cold and 56 mV at ff_cold, which in a DC test of one finger at each corner's levels is 1.5%, 0.8%, 0.8% and 3.2% more current in M1. d1 comes from M2, whose drain is near VDDA, and x1 from Mc1, whose drain is vb1, so drain-induced barrier lowering lifts d1 over x1 as VDDA rises, and ff_cold is also the 1.98 V corner. Three 1 um and three 3 um fingers give the same split within 0.3% at the same levels, so the narrower finger does not itself track worse.
+- A longer or shorter Rdeg does not help: Rdeg of 2.9, 10, 14 and 18 um with Mp_b1 recentred gave spreads of 1.231, 1.234, 1.237 and 1.240, because the gm/ID of the replica at cold then weighs more than the poly's corner. A tenth of Rs in xhigh poly (negative temperature coefficient) gave 1.225, a twentieth 1.226, and Mc1 1.5 times wider 1.229.
+
+The fix is at the Vds. Mc1's gate now sits on a tap of high poly between vb2 and VDDA, a fifth of the way up (100 um and 400 um at 0.35 um, about 0.5 Mohm, 1 uA), so x1 rises with VDDA - vb2 as d1 does. The scratch runs used xhigh poly legs of the same ratio. With those, the startup bench stopped at ss_hot (timestep too small at 684 ns of the supply ramp, in a diffusion resistor's junction) and at ss_cold (an overflow in an expression, `2.06205e+156, 2 out of range for ^`, and only the xhigh poly's voltage-dependent model raises to a power) on commit 9bcf507, so the legs are now high poly, which gives the same operating points within 0.5 mV. A tap of 0.15 brought M1's Vds within 12 mV of the replica's at every corner (spread 1.203); 0.2 leaves M1's Vds 4 to 33 mV under the replica's and also takes up the pb mirror's Vds error (spread 1.194), and was kept. Rdeg and its ready copy Rrd went from 5.8 to 7 um to centre tt. The oppoint bench (`signoff sim signoff/arbtunedlna.toml oppoint --corner tt,ss_hot,ss_cold,ff_cold`, commit 070e667) gives 2.434, 2.228, 2.280 and 2.661 mA, 1.3% inside the floor and 1.4% inside the ceiling, with d1 of 0.607, 0.585, 0.571 and 0.628 V, M1 headroom 379, 324, 374 and 439 mV, M2 headroom 1025, 846, 896 and 1222 mV, and g2 headroom 339, 163, 133 and 553 mV. d1 keeps only 1.3 mV above its floor at ss_cold and 2.5 mV under its ceiling at ff_cold (3.2 and 7.7 mV before), because the higher current at ss_cold lowers s2 and the lower current at ff_cold raises it.
+
+The oppoint post reads M1's Vdsat from gm/ID tables of 5 um fingers. In BSIM's own Vdsat at each corner's levels a 1 um finger has 15 mV less than a 5 um one at tt, 4 mV at ss_hot, 12 mV at ss_cold and 27 mV at ff_cold, so the M1 headroom row reads low by as much, on the safe side (told to the lead; the post is unchanged).
 
 ## Noise at ss_hot with the new M1 and its gate estimate (open)
-With M1 as 36 fingers of 1 um gated at both ends, Rg1_est at 2.2 ohm and the replicas on 1 um fingers, `signoff sim signoff/arbtunedlna.toml noise --corner ss_hot` gave an NF of 4.59 dB at the peak code, against the 4.5 dB aimed for and 4.40 dB with 3 um fingers and no gate resistor. The lower stack current (2.185 mA) and the narrower fingers' larger share of edge capacitance are the likely causes. Neither has been separated by a run yet.
+With M1 as 36 fingers of 1 um gated at both ends, Rg1_est at 2.2 ohm and the replicas on 1 um fingers, `signoff sim signoff/arbtunedlna.toml noise --corner ss_hot` gave an NF of 4.69 dB (tree of commit 81d78bb, stack current 2.181 mA), against the 4.5 dB aimed for and 4.40 dB with 3 um fingers before the package. With the bias fix above (2.228 mA) the bench gives 3.60, 4.67, 3.00 and 2.69 dB at tt, ss_hot, ss_cold and ff_cold (commit 070e667), so only ss_hot misses 4.5 dB. The ss_hot deck of the same bench on commit 9bcf507 (the tap in xhigh poly, 4.668 dB as well) was rerun in a scratch folder with one element changed at a time (NF at the calibrated window):
+
+| Change to the ss_hot deck | NF |
+|---|---|
+| None | 4.668 dB |
+| Rg1_est 0 | 4.621 dB |
+| Rg1_est 1.1 ohm | 4.645 dB |
+| Supply choke 0 | 4.636 dB |
+| Package ground 0 | 4.578 dB |
+| Package ground 0.25 nH (four down-bonds) | 4.623 dB |
+| Package ground 0.25 nH and Rg1_est 1.1 ohm | 4.601 dB |
+| Package ground and Rg1_est 0 | 4.533 dB |
+| Package ground, choke and Rg1_est 0 | 4.528 dB |
+| The same with the bias of commit 81d78bb (2.18 mA) | 4.548 dB |
+| Bias of commit 81d78bb alone | 4.689 dB |
+| L2 at 4 nH | 4.665 dB |
+| vb1 bypassed with 1 nF more | 4.650 dB |
+
+The package ground costs 0.09 dB, Rg1_est 0.05 dB, the choke 0.03 dB and the lower current 0.02 dB. With all three package and gate elements removed, 4.53 to 4.55 dB remains against 4.40 dB before, so about 0.13 dB belongs to the redrawn core itself (the 1 um fingers as extracted), which no run here separated further.
+
+Attempt 1 (kept). The bias fix above raised the ss_hot current from 2.181 to 2.228 mA: 4.689 to 4.668 dB.
+
+Attempt 2 (not kept). More stack current within the window: Rdeg at 7.5 um gave 2.256 mA at ss_hot and 2.696 mA at ff_cold, at the ceiling, and 4.656 dB. The window's top holds the ss_hot current under about 2.26 mA while the spread is 1.19. Mp_b1 of 24 fingers instead of 22 gave 2.434 mA at ss_hot and 4.590 dB, but 2.901 mA at ff_cold.
+
+Attempt 3 (not kept). Noise from the bias on vb1: 1 nF more on vb1 gave 4.650 dB, so the replica's noise and the bypass reach only 0.02 dB, and a bias change cannot recover more.
+
+No change inside the bias reaches 4.5 dB at ss_hot. Even with the package ground, the choke and Rg1_est all removed the deck gives 4.53 dB, so 4.5 dB needs a change in the core (M1's fingers or the input network) together with a lower package ground inductance or gate resistance, both outside the bias.
