@@ -16,11 +16,11 @@ XL1 d1 s2 coil l=6.5n
 XL2 vdda d2 coil l=3.75n
 
 * feed the bias pins through about the bias block's output resistance
-* Each level is the bias block's operating point at the corner (whole circuit,
-* schematic), picked by supply and temperature. Any other supply gets 0 V, so
+* Each level is the bias block's operating point at the corner (oppoint bench,
+* against VSS), picked by supply and temperature. Any other supply gets 0 V, so
 * the row fails rather than run on a wrong bias.
-Bvb1 vb1_src vss V = abs({vdd}-1.98) < 0.01 ? 1.0052 : (abs({vdd}-1.8) < 0.01 ? 1.0267 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0544 : 1.0711) : 0))
-Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3886 : (abs({vdd}-1.8) < 0.01 ? 1.4358 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4248 : 1.4877) : 0))
+Bvb1 vb1_src vss V = abs({vdd}-1.98) < 0.01 ? 1.0311 : (abs({vdd}-1.8) < 0.01 ? 1.0649 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0982 : 1.1142) : 0))
+Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3955 : (abs({vdd}-1.8) < 0.01 ? 1.4324 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4316 : 1.4605) : 0))
 Rvb1 vb1_src vb1 1k
 Rvb2 vb2_src vb2 1k
 

@@ -178,7 +178,7 @@ The margin and the loss bound are back in the range they had without the package
 ## The trim range sat low on the corner spread
 On the extracted core the best code was 2 at ss_hot and ss_cold, 5 at tt and 8 at ff_cold (`signoff sim signoff/arbtunedlna.toml sparam --corner CORNER`, commit 235dd01), so the slow corners had 2 codes left below them and codes above 11 were never used. Cfix was only about 70 fF, a little over one code. Cfix is now 3 um square (about half a code less) and L2 is 3.75 nH instead of 4 nH, which together move the best code to 5, 5, 7 and 11 (ss_hot, ss_cold, tt, ff_cold). 3.8 nH gave 4, 4, 7 and 10, and 3.7 nH without the Cfix change gave 6 at tt and 4 at ss_hot. The cost is about 0.4 dB of S21 at every corner, so the worst S21 over the codes within 1 dB of the best at ss_hot falls from 16.53 to 15.80 dB, under the plan's 16 dB worst-corner budget and above the 13 dB row. A larger Cout (15 um) with 3.65 nH gave back only 0.1 dB of peak S21 and needs a layout change, so it was not kept.
 
-## The weak pull-up barely conducts from vb1 (open)
+## The weak pull-up barely conducts from vb1
 With the pull-up's source on vb1 (about 1.0 V) and its n-well on VDDA, the pfet (L = 4 um, W = 0.42 um) has abs(Vgs) near 1 V against a threshold raised by 0.55 to 0.97 V of body bias. In a DC test with the corner's vb1 on its source and its drain at 0 V it gives 6.7 nA at tt, 41 nA at ss_hot, 2.8 nA at ss_cold and 0.37 nA at ff_cold, against 1.6 to 4.9 uA with its source on VDDA, so an off drain (about 60 fF) needs microseconds to hundreds of microseconds to reach vb1. In a transient of the whole circuit with the schematic core, the -25 dBm tone and the codes stepped from 0 to 12 every 60 ns (an ad hoc deck, not a bench of the project), the drains switched off during the search stayed between -0.24 and +0.34 V at ff_cold and ss_cold, vb1 moved by less than 3 mV, the stack current was the same as with the pull-ups on VDDA, and every device stayed within 1.95 V except by the rail drive below. The detector's level at each code then differed from the same search with the pull-ups on VDDA by -2.6 to +2.6 mV at ff_cold and by -1.8 to +6.9 mV at ss_cold, largest near the peak, because an off unit whose drain sits near 0 V conducts a little at the tone's negative peaks. With the schematic core the cal bench kept code 12 against a best code of 15 at ff_cold (0.43 dB) and code 6 against 7 at ss_cold (0.18 dB), both within the 1 dB row (`signoff sim signoff/arbtunedlna.toml cal --corner CORNER --samples 0 --schematic`, commit 48b67df). The schematic's tank peaks higher than the drawn core's, so these runs judge the hold, not the centring, and the same runs with the pull-ups on VDDA were not made. No size fixes this. L = 0.15 um gives 1.4 to 6 uA but leaves only 40 to 105 kohm from the off drain to vb1, which would add about 0.4 dB of tank loss at the best code, and a shorter L = 0.5 um still gives only 5.5 nA at ff_cold. The n-well on vb1 would raise the current about tenfold at L = 4 um, which is still too little. The pull-up was kept at its size. Its DC level, reached long after the search, is vb1 at every corner.
 
 ## Gates driven from VDDA exceed 1.95 V at 1.98 V (open)
