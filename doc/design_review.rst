@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked limits. The first cut was then reviewed by reading its netlists and waveforms, and the revised plan by reading it again (findings 10 to 18). Each finding below gives its failing case, its severity, the fix now in the design (or the reason there is none) and the test or run that covers it. A covering part that is not built yet is named as such, and its item stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and the locked limits. The first cut was then reviewed by reading its netlists and waveforms, and the revised plan by reading it again (findings 10 to 18). The landed IP was then reviewed by reading and by short runs of its own decks (findings 19 to 24 and 27). Each finding below gives its failing case, its severity, the fix now in the design (or the reason there is none) and the test or run that covers it. A covering part that is not built yet is named as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The plan was reviewed before design work by reading it against the specification
      - medium
      - The M1 replica runs at M1's own Vds and d1's reference mixes a pnp's Vbe into the IR drop on a resistor of the same diffusion as the reference's, so d1 holds within 30 mV of 0.60 V at the corners and at the crossings. The beta multiplier's resistor is 5 um wide n+ diffusion, and its short Mn1 puts a threshold step across that resistor, so part of the reference current goes as 1/R and no longer falls with the cold mobility.
      - The project's rows stack_current and d1_level (oppoint bench) at every corner, and the crossing record.
+   * - Every bench has an ideal ground
+     - The IP's VSS, both ports and every source shared one ideal node, and with 0.2 nH between the IP's VSS and the ports' ground S11 was -6.6 dB and K fell below 1 at 0.3 nH.
+     - high
+     - Every bench puts the package ground (0.5 nH at Q = 10) between the IP's VSS and the board, returns the source to the board and the load to the IP's VSS, and takes the output across the load. The supply's current then moved VSS by a third of the ripple and took supply rejection to 15 dB, so a 5 nH supply choke sits between the bond and VDDA.
+     - Every row of the sign-off runs on the packaged benches, ``make package`` (0 to 1 nH, both load returns, tt and ff_cold) in the verification record, and the datasheet's limits on the ground inductance.
+   * - Off trim switches exceed the 1.8 V devices' range
+     - An off unit's drain sat at VDDA and rode d2's swing to 2.32 V at ff_cold.
+     - medium-high
+     - The off drains are held from vb1 (about 1 V) by low-Vt pull-ups whose n-wells are on vb1, so the off drains stay between about 0.45 and 1.36 V. The gates driven from VDDA still see VDDA - VSS at 1.98 V.
+     - The project's row device_voltage (devices bench) at every corner. It misses at ff_cold by the rail drive and stands in ``signoff/pending`` with three recorded attempts.
+   * - M1's gate resistance is in neither the models nor the extraction
+     - 12 fingers of 3 um contacted at one end carried about 44 ohm that nothing simulated, worth 0.46 dB of NF at ss_hot.
+     - medium
+     - M1 is 36 fingers of 1 um with its gate strapped at both ends, and M2 is strapped at both ends. The estimate beside M1 is 1.8 ohm typical and 2.2 ohm at the high resistor corner, and every bench carries 2.2 ohm at g1 (Rg1_est).
+     - nf at every corner with the estimate, and the project's row nf_budget (at most 4.5 dB), which misses at ss_hot and stands in ``signoff/pending`` with three recorded attempts.
+   * - M2's deep n-well floats, and LVS passes it
+     - The n-well ring's VDDA strip stopped short of the decoupling capacitor's plate, and the extracted core held a floating well that LVS matched.
+     - high
+     - The strip's via stack now lands on the plate. Because LVS does not see a floating well, lna_core's own bench counts the floating nets of the extracted netlist.
+     - The project's row floating_nets in lna_core's sign-off, at zero, with the fault deep_nwell_untied caught, and the ``tool:`` item in ``signoff/pending``.
+   * - The trim range is not centred on the corner spread
+     - After extraction the best code was 2 at the slow corners and 7 to 8 at ff_cold.
+     - medium
+     - L2 is 3.75 nH and Cfix 3 um square, so the best code is 7 at tt, 4 at both slow corners and 10 at ff_cold.
+     - The project's row trim_centring (sparam bench) at every corner, and ``make offsets`` (L2 from -10% to +10%) in the verification record.
+   * - The published figures describe an earlier tree
+     - The README and datasheet quoted a run made before the bias was rewritten.
+     - low
+     - The README, the datasheet's tables and plots and the pending reasons are regenerated from the sign-off run of the tree they describe, which they name.
+     - The runs named in the README and the datasheet.
+   * - Supply rejection against the board drops 9 dB once the load is on the IP's VSS
+     - A load returned to the IP's VSS rides on the package ground, so the output read against the board understates the rejection.
+     - high
+     - The supply, S-parameter, noise, tone and model benches take the output across the load, V(RFOUT) - V(VSS).
+     - supply_rejection at every corner.

@@ -1,11 +1,11 @@
 # arbtunedlna
 
-arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless microcontroller, on SKY130. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it through an interstage tank. At start-up a calibration loop steps a 4-bit MIM bank on the output tank through all sixteen codes and keeps the code with the highest detector level. It is supplied from 1.62 to 1.98 V through a 1 nH bond wire and works from -40 to 85 C.
+arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless microcontroller, on SKY130. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it through an interstage tank. At start-up a calibration loop steps a 4-bit MIM bank on the output tank through all sixteen codes and keeps the code with the highest detector level. It is supplied from 1.62 to 1.98 V through a 1 nH bond wire and an on-chip 5 nH choke, its VSS reaches the board through a 0.5 nH package ground, and it works from -40 to 85 C.
 
 ```
- VDD_PKG --[bond 1 nH]--+ VDDA ==[100 pF]== VSS
+ VDD_PKG --[bond 1 nH]--[choke 5 nH]--+ VDDA ==[100 pF]== VSS --[0.5 nH]-- board
                         |
-                      [L2 4 nH]            +--[Cout]--> RFOUT (50 ohm)
+                      [L2 3.75 nH]         +--[Cout]--> RFOUT (50 ohm to VSS)
                         |                  |
                         d2 ----------------+-- trim bank, 4 bits (MIM + nfet switches)
                         |                  +-- env_det --> cmp_hold --better_n--> cal_fsm
@@ -15,7 +15,7 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
                    |   [L1 6.5 nH]  interstage tank, R_d1 near 1 kohm
                    +--- d1
                         |
-                       M1 (CG)  g1 --[Lp 10 nH]-- vb1 ==[10 pF]
+                       M1 (CG)  g1 -[2.2]-[Lp 10 nH]-- vb1 ==[10 pF]
                         |                 k = 0.7, vg = -0.7 vs
  RFIN (50 ohm) -------- s1 --[Ls 10 nH]-- VSS
 ```
@@ -57,16 +57,16 @@ The drawn core has its own sign-off, signoff/lna_core.toml, with DRC, LVS, extra
 
 | Block | File | Function |
 |---|---|---|
-| CG stage | circuits/lna_cg.spice | M1, 36 um at L = 0.15 um, gm1 (1 + k) = 20 mS for a 50 ohm input, with gate damping |
+| CG stage | circuits/lna_cg.spice | M1, 36 fingers of 1 um at L = 0.15 um with the gate strapped at both ends (about 2.2 ohm, carried as Rg1_est at g1), gm1 (1 + k) = 20 mS for a 50 ohm input, with gate damping |
 | CS stage | circuits/lna_cs.spice | M2, 120 um in a deep n-well with its body on s2, Cc and Cg2 divider, 20 pF source bypass, series output match |
-| Trim bank | circuits/trim_bank.spice | 15 units of 50 fF in binary groups, nfet switches, off drains held at VDDA |
+| Trim bank | circuits/trim_bank.spice | 15 units of 50 fF in binary groups, nfet switches, off drains held from vb1 by low-Vt pull-ups |
 | Core | circuits/lna_core.spice | both stages, the bank, bias bypass and 100 pF of supply decoupling; drawn by layout/lna_core.py |
 | Bias | circuits/bias_cgm.spice | beta multiplier with start-up, the M1 replica at M1's own Vds, the vb2 replica on a Vbe and IR-drop reference that holds d1 near 0.60 V, detector current, ready from the M1 replica |
 | Detector references | circuits/det_ref.spice | vbdet from a replica of the detector follower and vbh for the threshold, both referred to VSS and off with the detector |
 | Detector | circuits/env_det.spice | nfet source follower AC-coupled from d2 and biased from vbdet, peak hold and a 1 kohm filter into the sample capacitor, off when det_en is low |
 | Comparator and hold | circuits/cmp_hold.spice | StrongARM with a pfet input pair and a weak tail, threshold from a MIM ratio precharged to vbh, NOR latch, nfet sample and hold switches with dummies onto 1 pF |
-| Passives | circuits/passives.spice | coils, transformer and bond wire, each with Q = 10 at 2.44 GHz |
-| Top | circuits/arbtunedlna.spice | the blocks, the passives and the kit buffers and inverters at the logic pins |
+| Passives | circuits/passives.spice | coils, transformer, supply bond and package ground, each with Q = 10 at 2.44 GHz |
+| Top | circuits/arbtunedlna.spice | the blocks, the passives, the supply choke, M1's gate-resistance estimate and the kit buffers and inverters at the logic pins |
 | Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
 | Co-simulation shim | cosim/cal_shim.cpp | loads the Verilator model of rtl/cal_cosim.v into d_cosim |
 | Model | model/lna.va | Verilog-A model of the two tanks with their cubic terms, fitted by benches/model.py and simulated through OSDI |
@@ -75,15 +75,17 @@ Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make 
 
 ## Layout
 
-layout/lna_core.py draws lna_core with gdstk (`make layout`), and `make layout-png` renders doc/lna_core_layout.png from it. The cell is 346 um by 316 um. The bypass and decoupling MIMs share one met3 plate on VSS along the bottom. M1 (12 fingers) sits in a VSS guard ring, M2 (24 fingers) in a deep n-well tied to VDDA with its isolated p-well on s2, and the trim bank is a 4 x 4 array of unit MIMs (15 units and a dummy with both plates on d2) with the 8-unit bit spread over the array and each unit's switch beside it. Every port is labelled on metal in the top cell. Every whole-circuit bench of signoff/arbtunedlna.toml simulates the core as Magic extracts it (capacitance only), so the core's schematics carry no estimated wire loads. Note that Magic's extraction counts met4 over met3 inside every MIM, about 4% more than the MIM's own capacitance, and the untrimmed interstage tank is centred for that.
+layout/lna_core.py draws lna_core with gdstk (`make layout`), and `make layout-png` renders doc/lna_core_layout.png from it. The cell is 346 um by 316 um. The bypass and decoupling MIMs share one met3 plate on VSS along the bottom. M1 (36 fingers of 1 um, gate strapped at both ends) sits in a VSS guard ring, M2 (24 fingers, gate strapped at both ends) in a deep n-well tied to VDDA through the n-tap ring's strip onto the decoupling plate, with its isolated p-well on s2, and the trim bank is a 4 x 4 array of unit MIMs (15 units and a dummy with both plates on d2) with the 8-unit bit spread over the array and each unit's switch and pull-up beside it. The pull-ups' sources and n-wells share a hold bus that runs to Cvb1's plate. Every port is labelled on metal in the top cell. Every whole-circuit bench of signoff/arbtunedlna.toml simulates the core as Magic extracts it (capacitance only), so the core's schematics carry no estimated wire loads. Note that Magic's extraction counts met4 over met3 inside every MIM, about 4% more than the MIM's own capacitance, and the untrimmed interstage tank is centred for that.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 ## Benches
 
+Every deck runs as it stands in ngspice. The whole-circuit decks include benches/pins.sp, the package of the board: VDD_PKG behind the bond, the IP's VSS on the board through the 0.5 nH package ground, and EN and the code pins driven from the board. The RF source returns to the board, the 50 ohm load to the IP's VSS as the on-chip next stage would, and every output is taken across the load, V(RFOUT) - V(VSS). A command bench writes its corner, netlists and levels into a parameter file in its run folder, which its deck includes.
+
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
-| sparam | deck and post | AC of both ports, 0.1 to 10 GHz and the band, every code | s21_db, s11_db, k_min, delta_max |
+| sparam | deck and post | AC of both ports, 0.1 to 10 GHz and the band, every code | s21_db, s11_db, k_min, delta_max, peak_code, peak_code_margin |
 | noise | deck and post | .noise and AC in the band, every code, source at 290 K | nf_db |
 | supply | deck and post | AC from VDD_PKG and from RFIN, every code | rejection_db |
 | oppoint | deck and post | 1 us transient at code 8, levels averaged over the last 100 ns, Vdsat from the gm/ID tables | stack_ma, d1_v, m1_margin_mv, m2_margin_mv, g2_headroom_mv |
@@ -91,10 +93,12 @@ layout/lna_core.py draws lna_core with gdstk (`make layout`), and `make layout-p
 | power | deck and post | 1 us transient with the logic pins in the done state | rx_mw |
 | cmp_threshold | deck | the comparator and hold alone, against a 2 mV staircase | h_mv |
 | threshold | command | twelve mismatch copies of the comparator against a staircase, the detector on a tone at each code's level, 30 mV supply steps down and up at leads of 2 to 10 ns before the peak code's strobe, and ripple, AC of every code, at 1.62 and 1.98 V | h_mv, sigma_mv, e and its terms, slope_mv_db, h_margin_mv, loss_bound_db, levels and overdrives |
-| det_idle | deck | detector and comparator on their own supply pin, enabled and idle | currents |
+| det_idle | deck | detector and comparator on the packaged supply, current through a 0 V meter, enabled and idle | currents |
+| devices | command | the peak code by AC, then a -25 dBm tone at the peak code and at code 0, the largest abs(Vds), abs(Vgs) and abs(Vgd) of every core and detector transistor | vmax_v and its terms |
 | cal | command | AC of every code, then the whole circuit with the logic in d_cosim, supply ripple and a 30 mV step before the peak code's strobe, on the same mismatch sample | done_us, loss_db, tone_gain_db, step_lead_ns |
 | model | command | AC of every code with d1 probed, 2.44 GHz transients at five levels, the fit, then the Verilog-A model in ngspice through OSDI | peak_error_db, peak_s21_db, fitted parameters, iip3_dbm, p1db_dbm |
 | core | deck and post | AC of the drawn core alone with its lumped coils, bias pins fed through 1 kohm (signoff/lna_core.toml) | s21_db |
+| extracted | command | the count of floating nets (Rfloat) in the extracted netlist of the core (signoff/lna_core.toml) | floating_nets |
 | logic | command | Verilator self-checking bench and Icarus reset test | failures, unknown_outputs |
 | flow | command | the stock OpenROAD flow on the logic, slow and fast corners | flow slacks and violations |
 
@@ -109,6 +113,8 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 | `make crossings` | sparam, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
 | `make mismatch` | 30 fixed-seed mismatch samples of the cal bench at ss_cold |
 | `make linearity` | the model bench at every corner, then two-tone IIP3 and P1dB over input level and the calibration search across tank offsets of -15% to +15%, from the model alone |
+| `make package` | the sparam bench with the package ground from 0 to 1 nH and the load on the IP's VSS or on the board, at tt and ff_cold (tools/package.py) |
+| `make offsets` | the sparam bench with L2 from -10% to +10% in 2% steps at the four corners, the best code and its margin to the ends (tools/offsets.py) |
 | `make upstep` | 30 mV supply steps down and up before the strobe of every code, at leads of 2, 3, 5 and 10 ns, at the four corners (verify/upstep.toml), with the worst residue per code, lead and direction in build/verify/upstep_worst.log |
 
 ## Datasheet plots
