@@ -179,9 +179,9 @@ peak_error_db is the row model_agreement (at most 1 dB), and worst_code_error_db
 
 ## Integration
 
-- Place the transformer, the interstage coil (6.5 nH) and the load coil (4 nH) as specified in circuits/passives.spice. They are lumped models with a Q of 10 at 2.44 GHz, and the core is centred for their values.
-- Bond VDD_PKG with a single wire of about 1 nH. A longer wire lowers the supply rejection and moves the supply step's residue into the detector.
-- Return the next stage's input to the IP's VSS, as the benches' 50 ohm load is. With that return the core stays stable (K > 1) with S11 at or below -8 dB for a package ground up to 1 nH, the largest swept. If the output's load returns to the board's ground instead, the package ground must stay at or below 0.1 nH (`make package` on commit 37257ee, tt and ff_cold).
+- Place the transformer, the interstage coil (6.5 nH), the load coil (3.75 nH) and the supply choke (5 nH, between the bond and VDDA) as specified in circuits/arbtunedlna.spice and circuits/passives.spice. They are lumped models with a Q of 10 at 2.44 GHz, and the core is centred for their values.
+- Bond VDD_PKG with a single wire of about 1 nH, and bond VSS with two down-bonds (about 0.5 nH together). The supply choke keeps most of the supply's current at 2.44 GHz out of the package ground. Without it the ground moves by a third of the supply's ripple and the input takes that as signal, so the supply rejection falls to about 15 dB.
+- Return the next stage's input to the IP's VSS, as the benches' 50 ohm load is. With that return the core stays stable (K > 1) with S11 at or below -8 dB for a package ground up to 1 nH, the largest swept. If the output's load returns to the board's ground instead, even 0.1 nH of package ground takes K below 1 at ff_cold (`make package` on commit e6b9a80, tt and ff_cold).
 - Keep the 50 MHz clock's edges away from RFIN. The logic's only link to the amplifier is the trim bank, which is static after DONE.
 - The core is 346 um by 316 um. The coils are not part of it.
 

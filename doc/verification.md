@@ -218,59 +218,59 @@ Note that the offsets are taken from the model's own centres. At zero offset the
 
 ## Package ground from 0 to 1 nH
 
-The IP's VSS reaches the board's ground through the package ground (0.5 nH at Q = 10 in every bench). `make package` runs tools/package.py, which takes the sparam bench's deck at tt and ff_cold from `signoff sim`, sets the ground's inductance from 0 to 1 nH in copies inside its run folder, and returns the 50 ohm load either to the IP's VSS (as the benches do) or to the board's ground beside the source. K and abs(delta) are the worst over every code from 0.1 to 10 GHz, and S11 (worst in the band) and S21 at 2.44 GHz are taken at the calibrated code. The table below is the run's package.md, from `make package` on commit 37257ee. The 0 nH rows repeat the figures of the benches without the package.
+The IP's VSS reaches the board's ground through the package ground (0.5 nH at Q = 10 in every bench). `make package` runs tools/package.py, which takes the sparam bench's deck at tt and ff_cold from `signoff sim`, sets the ground's inductance from 0 to 1 nH in copies inside its run folder, and returns the 50 ohm load either to the IP's VSS (as the benches do) or to the board's ground beside the source. K and abs(delta) are the worst over every code from 0.1 to 10 GHz, and S11 (worst in the band) and S21 at 2.44 GHz are taken at the calibrated code. The table below is the run's package.md, from `make package` on commit e6b9a80 (with the supply choke, the redrawn core and the re-centred trim range).
 
 | Corner | Load returned to | Ground (nH) | K min | abs(delta) max | S11 (dB) | S21 (dB) | Meets K > 1 and S11 <= -8 dB |
 |---|---|---|---|---|---|---|---|
-| tt | IP's VSS | 0 | 11.46 | 0.592 | -14.8 | 17.60 | yes |
-| tt | IP's VSS | 0.1 | 11.92 | 0.589 | -14.8 | 17.73 | yes |
-| tt | IP's VSS | 0.2 | 11.79 | 0.586 | -14.6 | 17.79 | yes |
-| tt | IP's VSS | 0.3 | 11.32 | 0.583 | -14.5 | 17.85 | yes |
-| tt | IP's VSS | 0.5 | 10.09 | 0.576 | -14.4 | 17.93 | yes |
-| tt | IP's VSS | 0.7 | 9.06 | 0.570 | -14.0 | 17.99 | yes |
-| tt | IP's VSS | 1 | 7.92 | 0.580 | -13.6 | 18.06 | yes |
-| tt | board | 0 | 11.46 | 0.592 | -14.8 | 17.60 | yes |
-| tt | board | 0.1 | 2.39 | 0.589 | -13.5 | 19.09 | yes |
-| tt | board | 0.2 | 0.88 | 0.586 | -9.8 | 20.05 | no |
-| tt | board | 0.3 | 0.37 | 0.583 | -6.5 | 20.94 | no |
-| tt | board | 0.5 | -0.03 | 0.950 | -1.1 | 23.33 | no |
-| tt | board | 0.7 | -0.20 | 1.480 | 2.9 | 25.15 | no |
-| tt | board | 1 | -0.33 | 2.528 | 6.9 | 28.11 | no |
-| ff_cold | IP's VSS | 0 | 7.10 | 0.603 | -12.0 | 18.12 | yes |
-| ff_cold | IP's VSS | 0.1 | 7.30 | 0.605 | -12.0 | 17.93 | yes |
-| ff_cold | IP's VSS | 0.2 | 7.25 | 0.621 | -12.1 | 18.00 | yes |
-| ff_cold | IP's VSS | 0.3 | 7.05 | 0.633 | -12.0 | 18.06 | yes |
-| ff_cold | IP's VSS | 0.5 | 6.46 | 0.653 | -11.6 | 18.10 | yes |
-| ff_cold | IP's VSS | 0.7 | 5.91 | 0.670 | -11.3 | 18.23 | yes |
-| ff_cold | IP's VSS | 1 | 5.29 | 0.684 | -10.9 | 18.30 | yes |
-| ff_cold | board | 0 | 7.10 | 0.603 | -12.0 | 18.12 | yes |
-| ff_cold | board | 0.1 | 1.55 | 0.600 | -10.1 | 19.27 | yes |
-| ff_cold | board | 0.2 | 0.33 | 0.610 | -6.3 | 20.42 | no |
-| ff_cold | board | 0.3 | -0.04 | 0.997 | -3.1 | 21.18 | no |
-| ff_cold | board | 0.5 | -0.31 | 2.357 | 2.0 | 23.11 | no |
-| ff_cold | board | 0.7 | -0.43 | 3.746 | 6.2 | 25.06 | no |
-| ff_cold | board | 1 | -0.51 | 7.568 | 11.4 | 27.49 | no |
+| tt | IP's VSS | 0 | 12.32 | 0.590 | -15.8 | 17.76 | yes |
+| tt | IP's VSS | 0.1 | 12.31 | 0.587 | -15.2 | 17.75 | yes |
+| tt | IP's VSS | 0.2 | 12.27 | 0.584 | -14.6 | 17.74 | yes |
+| tt | IP's VSS | 0.3 | 12.21 | 0.581 | -14.1 | 17.73 | yes |
+| tt | IP's VSS | 0.5 | 12.03 | 0.575 | -13.2 | 17.71 | yes |
+| tt | IP's VSS | 0.7 | 11.82 | 0.607 | -12.5 | 17.69 | yes |
+| tt | IP's VSS | 1 | 11.39 | 0.649 | -11.5 | 17.64 | yes |
+| tt | board | 0 | 12.32 | 0.590 | -15.8 | 17.76 | yes |
+| tt | board | 0.1 | 1.74 | 0.587 | -13.6 | 19.02 | yes |
+| tt | board | 0.2 | 0.41 | 0.584 | -8.9 | 20.20 | no |
+| tt | board | 0.3 | -0.02 | 0.596 | -4.4 | 21.54 | no |
+| tt | board | 0.5 | -0.35 | 1.407 | 3.5 | 25.76 | no |
+| tt | board | 0.7 | -0.49 | 3.276 | 12.2 | 31.78 | no |
+| tt | board | 1 | -0.59 | 12.116 | 22.4 | 39.15 | no |
+| ff_cold | IP's VSS | 0 | 7.69 | 0.602 | -12.1 | 18.12 | yes |
+| ff_cold | IP's VSS | 0.1 | 7.68 | 0.606 | -11.8 | 18.08 | yes |
+| ff_cold | IP's VSS | 0.2 | 7.66 | 0.625 | -11.5 | 18.05 | yes |
+| ff_cold | IP's VSS | 0.3 | 7.63 | 0.644 | -11.3 | 18.19 | yes |
+| ff_cold | IP's VSS | 0.5 | 7.53 | 0.678 | -10.7 | 18.16 | yes |
+| ff_cold | IP's VSS | 0.7 | 7.41 | 0.711 | -10.3 | 18.12 | yes |
+| ff_cold | IP's VSS | 1 | 7.21 | 0.747 | -9.6 | 18.05 | yes |
+| ff_cold | board | 0 | 7.69 | 0.602 | -12.1 | 18.12 | yes |
+| ff_cold | board | 0.1 | 0.89 | 0.600 | -9.6 | 19.34 | no |
+| ff_cold | board | 0.2 | -0.05 | 0.644 | -5.0 | 20.60 | no |
+| ff_cold | board | 0.3 | -0.34 | 1.268 | -0.6 | 22.45 | no |
+| ff_cold | board | 0.5 | -0.57 | 5.370 | 8.9 | 26.28 | no |
+| ff_cold | board | 0.7 | -0.66 | 10.939 | 16.6 | 34.35 | no |
+| ff_cold | board | 1 | -0.73 | 5.820 | 20.7 | 35.96 | no |
 
-With the load on the IP's VSS, every inductance up to 1 nH keeps K above 5 and S11 at or below -10.9 dB at both corners. With the load on the board, 0.1 nH is the largest that keeps K > 1 and S11 <= -8 dB. At 0.2 nH K falls to 0.88 at tt and 0.33 at ff_cold, and S11 rises to -6.3 dB at ff_cold.
+With the load on the IP's VSS, every inductance up to 1 nH keeps K above 7 and S11 at or below -9.6 dB at both corners. With the load on the board's ground, no package ground passes at ff_cold: 0.1 nH already takes K to 0.89 and S11 to -9.6 dB, and at tt 0.1 nH is the largest that passes. The load must therefore return to the IP's own VSS.
 
 ## Trim range over load coil offsets
 
-`make offsets` runs the sparam bench at tt, ss_hot, ss_cold and ff_cold with L2 scaled from -10% to +10% in 2% steps, through a generated copy of the top level and of the sparam deck in build/verify/offsets (`python3 tools/offsets.py --out build/verify/offsets`, which calls `signoff sim` on a generated configuration that includes signoff/arbtunedlna.toml, two runs at a time). The product keeps its nominal L2 of 3.75 nH. The best code is the one with the highest S21 at 2.44 GHz. This run was on the tree of commit ebae6a4, before the core's redraw with more fingers and the package ground, and took about 70 s.
+`make offsets` runs the sparam bench at tt, ss_hot, ss_cold and ff_cold with L2 scaled from -10% to +10% in 2% steps, through a generated copy of the top level and of the sparam deck in build/verify/offsets (`python3 tools/offsets.py --out build/verify/offsets`, which calls `signoff sim` on a generated configuration that includes signoff/arbtunedlna.toml, two runs at a time). The product keeps its nominal L2 of 3.75 nH. The best code is the one with the highest S21 at 2.44 GHz. This run was on the tree of commit e6b9a80, with the redrawn core, the package ground and the supply choke. The run's tree also held uncommitted edits of the README and the review table, which change no circuit or bench.
 
 Each cell gives the best code, its distance from the nearer end of the range (the trim_centring row asks for at least 4), and its S21 at 2.44 GHz.
 
 | L2 offset | L2 (nH) | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| -10% | 3.375 | 10 (5, 17.78 dB) | 7 (7, 16.11 dB) | 7 (7, 18.42 dB) | 14 (**1**, 18.30 dB) |
-| -8% | 3.450 | 9 (6, 17.86 dB) | 7 (7, 16.22 dB) | 7 (7, 18.51 dB) | 13 (**2**, 18.37 dB) |
-| -6% | 3.525 | 9 (6, 17.96 dB) | 6 (6, 16.35 dB) | 6 (6, 18.61 dB) | 13 (**2**, 18.44 dB) |
-| -4% | 3.600 | 8 (7, 18.06 dB) | 6 (6, 16.45 dB) | 6 (6, 18.69 dB) | 12 (**3**, 18.53 dB) |
-| -2% | 3.675 | 7 (7, 18.15 dB) | 5 (5, 16.57 dB) | 5 (5, 18.78 dB) | 11 (4, 18.58 dB) |
-| 0 | 3.750 | 7 (7, 18.27 dB) | 5 (5, 16.67 dB) | 5 (5, 18.86 dB) | 11 (4, 18.64 dB) |
-| +2% | 3.825 | 7 (7, 18.36 dB) | 4 (4, 16.77 dB) | 4 (4, 18.94 dB) | 10 (5, 18.73 dB) |
-| +4% | 3.900 | 6 (6, 18.45 dB) | 4 (4, 16.87 dB) | 4 (4, 19.02 dB) | 10 (5, 18.77 dB) |
-| +6% | 3.975 | 6 (6, 18.53 dB) | 4 (4, 16.95 dB) | 4 (4, 19.08 dB) | 9 (6, 18.84 dB) |
-| +8% | 4.050 | 5 (5, 18.60 dB) | 3 (**3**, 17.06 dB) | 3 (**3**, 19.15 dB) | 8 (7, 18.90 dB) |
-| +10% | 4.125 | 5 (5, 18.68 dB) | 3 (**3**, 17.15 dB) | 3 (**3**, 19.22 dB) | 8 (7, 18.96 dB) |
+| -10% | 3.375 | 10 (5, 17.96 dB) | 7 (7, 15.76 dB) | 7 (7, 18.23 dB) | 14 (**1**, 18.53 dB) |
+| -8% | 3.450 | 9 (6, 18.06 dB) | 6 (6, 15.88 dB) | 6 (6, 18.33 dB) | 13 (**2**, 18.63 dB) |
+| -6% | 3.525 | 8 (7, 18.16 dB) | 6 (6, 16.01 dB) | 6 (6, 18.43 dB) | 12 (**3**, 18.72 dB) |
+| -4% | 3.600 | 8 (7, 18.28 dB) | 5 (5, 16.11 dB) | 5 (5, 18.51 dB) | 12 (**3**, 18.79 dB) |
+| -2% | 3.675 | 7 (7, 18.39 dB) | 5 (5, 16.23 dB) | 5 (5, 18.61 dB) | 11 (4, 18.88 dB) |
+| +0% | 3.750 | 7 (7, 18.49 dB) | 4 (4, 16.32 dB) | 4 (4, 18.68 dB) | 10 (5, 18.97 dB) |
+| +2% | 3.825 | 6 (6, 18.58 dB) | 4 (4, 16.45 dB) | 4 (4, 18.79 dB) | 10 (5, 19.04 dB) |
+| +4% | 3.900 | 6 (6, 18.69 dB) | 4 (4, 16.55 dB) | 4 (4, 18.86 dB) | 9 (6, 19.11 dB) |
+| +6% | 3.975 | 5 (5, 18.75 dB) | 3 (**3**, 16.63 dB) | 3 (**3**, 18.92 dB) | 8 (7, 19.17 dB) |
+| +8% | 4.050 | 5 (5, 18.86 dB) | 3 (**3**, 16.74 dB) | 3 (**3**, 19.00 dB) | 8 (7, 19.26 dB) |
+| +10% | 4.125 | 5 (5, 18.92 dB) | 3 (**3**, 16.81 dB) | 2 (**2**, 19.06 dB) | 8 (7, 19.31 dB) |
 
-The range keeps 4 codes at both ends from -2% to +6% of L2. Below -2% ff_cold's best code comes within 3 codes of the top, and above +6% the slow corners' within 3 codes of the bottom. The best code stays inside the range (1 to 14) over the whole sweep, so the search still finds a peak, but a margin under 4 codes is a failure of the centring goal. Other rows (S11, K, calibration loss) were not run over the offsets. The spread from ss to ff_cold is 6 codes, so the 4-code goal leaves about one code of slack in all, and the centre should be checked again once the redrawn core and the package ground are merged, because both move the tank.
+The range keeps 4 codes at both ends from -2% to +4% of L2. Below -2% ff_cold's best code comes within 3 codes of the top, and from +6% the slow corners' within 3 codes of the bottom. The best code stays inside the range (1 to 14) over the whole sweep, so the search still finds a peak, but a margin under 4 codes is a failure of the centring goal. At the nominal L2 the slow corners sit exactly 4 codes from the bottom and ff_cold 5 from the top. The spread from ss to ff_cold is 6 codes, so the 4-code goal leaves one code of slack in all. Other rows (S11, K, calibration loss) were not run over the offsets.
