@@ -2,6 +2,13 @@
 
 .include circuits/arbtunedlna.spice
 
+* Integrate with gear, because each copy of the IP is held against the board
+* only through its bond, choke, package ground and input coil, and trapezoidal
+* integration leaves that cut-set ringing near the time step's Nyquist frequency.
+* The 1 Tohm shunts let the ramp copy's diffusion resistors, whose junctions
+* start with no bias, pass the first ramp at ss_hot without a timestep failure.
+.options method=gear rshunt=1e12
+
 * hold the logic pins at reset, code 8
 Vhigh high 0 {vdd}
 Vlow low 0 0

@@ -253,3 +253,6 @@ In the first nanoseconds after its bit falls, a drain still dips to -0.64 V at t
 With the 5 nH supply choke VDDA averages 1.944 to 1.945 V at ff_cold against VSS, 5 mV under the rating, but the trim switches that are on see their drains swing about 20 mV below VSS, and the detector's enable inverter sees the ripple on VDDA. The devices bench gives 1.965 V at the peak code 10 (the on switches' Vgd, gates on trim1 and trim3) with 94 terminal pairs over 1.95 V, and 1.948 V at code 0. At tt, ss_hot and ss_cold the largest figures are 1.789, 1.614 and 1.614 V, each an on switch's Vgs. The largest voltage that swings with the tone is M2's Vds, 1.81 V at ff_cold, and the pull-ups reach 1.953 V (Vgs of an on unit). These runs used `signoff sim signoff/arbtunedlna.toml devices --corner CORNER` with the plain device-voltage deck of commit dffdb5f.
 
 A larger choke of 8 nH, which drops about 13 mV more, gave 1.949 V at ff_cold and the peak code (1.932 V at code 0, `signoff sim signoff/arbtunedlna.toml devices --corner ff_cold` on the tree of commit d581893 with the choke at 8 nH). It was not kept. The drop comes from the coil model's loss resistance, omega L / Q at 2.44 GHz, applied at DC, while a drawn coil's DC resistance is well below its loss at 2.44 GHz, so the row would rest on the model and not on the part, with 1 mV of margin and about 13 mV less headroom at the slow corners. Three attempts are now recorded for this row: the pull-ups on vb1 with their n-wells on VDDA (1.975 to 1.987 V), the low-Vt pull-ups with their n-wells on vb1 and the 5 nH choke (1.965 V, kept), and the 8 nH choke (1.949 V, not kept). What is left is the drive of the gates themselves at 1.98 V, which needs a gate level below VDDA for the trim and enable inverters.
+
+## The start-up bench stopped on a timestep at ss_hot and ff_cold
+In the sign-off run of commit e6b9a80 the startup bench stopped at ss_hot ("Timestep too small" at 100 ns, in the junction of Rr1 in the supply-ramp copy) and at ff_cold (at the last time point, cause unrecorded), so startup_time, startup_current and quiet_output gave no value there. Gear integration alone moved the stop at ss_hot to 370 ns, and a tighter reltol moved it to 40 ns. Gear integration with a 1 Tohm shunt on every node (`.options method=gear rshunt=1e12`) ran to the end, and the bench gives 111, 166, 153 and 66 ns of start-up time and 2.435, 2.237, 2.281 and 2.662 mA at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER` on the tree of commit e6b9a80 with the deck changed).
