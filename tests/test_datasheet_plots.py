@@ -70,6 +70,26 @@ def test_garbled_record_fails(tmp_path, record, message):
         plots.read_run(tmp_path, "sparam_tt")
 
 
+def test_run_whose_only_fault_is_a_missed_row_is_read(tmp_path):
+    write_run(tmp_path, RECORD.replace("exit = 0", "exit = 1"))
+    (tmp_path / "sparam_tt.log").write_text(
+        "row s21, met on the schematic: 17.5 dB (at least 13) at tt\n"
+        "row nf_budget, missed on the schematic: 4.67 dB (at most 4.5) at tt\n")
+    assert plots.read_run(tmp_path, "sparam_tt").corner == "tt"
+
+
+@pytest.mark.parametrize("log", [
+    "row s21, not measured: 1 of 1 runs gave no value at tt\n",
+    "row s21, met on the schematic: 17.5 dB (at least 13) at tt\n",
+    "ngspice crashed\n",
+])
+def test_run_that_exited_1_for_another_reason_fails(tmp_path, log):
+    write_run(tmp_path, RECORD.replace("exit = 0", "exit = 1"))
+    (tmp_path / "sparam_tt.log").write_text(log)
+    with pytest.raises(MeasureError, match="exited with 1"):
+        plots.read_run(tmp_path, "sparam_tt")
+
+
 # S-parameter files
 
 def test_sparam_reader_known_answer(tmp_path):
@@ -77,10 +97,10 @@ def test_sparam_reader_known_answer(tmp_path):
     run = plots.read_run(tmp_path, "sparam_tt")
     freq = np.array([1e9, 2.44e9, 5e9])
     for code in range(16):
-        # v(rfin) = 0.55 makes S11 = 0.1 (-20 dB), v(rfout) = 2.5 makes S21 = 5 (13.98 dB)
+        # v(rfin) = 0.55 makes S11 = 0.1 (-20 dB), v(rfout,vss) = 2.5 makes S21 = 5 (13.98 dB)
         rows = [f"{f:.6e} 0.55 0.0 {2.5 + 0.1 * code:.6e} 0.0" for f in freq]
         (run.folder / f"fwd_{code}.dat").write_text(
-            "frequency v(rfin) v(rfin) v(rfout) v(rfout)\n" + "\n".join(rows) + "\n")
+            "frequency v(rfin) v(rfin) v(rfout,vss) v(rfout,vss)\n" + "\n".join(rows) + "\n")
     got_freq, s21, s11 = plots.read_sparam(run)
     print("S21 of code 0:", s21[0])
     assert got_freq == pytest.approx(freq)
@@ -94,7 +114,7 @@ def test_sparam_reader_refuses_a_missing_or_garbled_file(tmp_path):
     run = plots.read_run(tmp_path, "sparam_tt")
     with pytest.raises(MeasureError, match="fwd_0.dat"):
         plots.read_sparam(run)
-    (run.folder / "fwd_0.dat").write_text("frequency v(rfin) v(rfin) v(rfout) v(rfout)\n1e9 x 0 1 0\n")
+    (run.folder / "fwd_0.dat").write_text("frequency v(rfin) v(rfin) v(rfout,vss) v(rfout,vss)\n1e9 x 0 1 0\n")
     with pytest.raises(MeasureError, match="non-numeric"):
         plots.read_sparam(run)
 

@@ -28,7 +28,7 @@ from measure.spicedata import read_log_values, read_text, read_wrdata  # noqa: E
 
 SIZE_IN = (7.0, 4.5)
 DPI = 100
-PORTS = ["v(rfin)", "v(rfout)"]
+PORTS = ["v(rfin)", "v(rfout,vss)"]
 NOISE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 RECORD_KEYS = ("command", "corner", "commit", "exit")
 MODEL_COLUMNS = ("freq_hz", "code", "s21_db_transistors", "s21_db_model")
@@ -49,6 +49,16 @@ class Run:
         return f"{self.command}   (corner {self.corner}, commit {self.commit})"
 
 
+def only_rows_missed(log, status):
+    """True when signoff sim exited 1 only because a row missed its limit: every
+    row was measured, and the data are as good as a passing run's."""
+    if status != "1" or not Path(log).is_file():
+        return False
+    rows = [line for line in Path(log).read_text().splitlines() if line.startswith("row ")]
+    measured = [line for line in rows if re.match(r"row \S+, (met|missed)\b", line)]
+    return bool(rows) and len(measured) == len(rows) and any(", missed" in line for line in rows)
+
+
 def read_run(base, name):
     """The record NAME.run that the Makefile writes beside a signoff sim folder."""
     base = Path(base)
@@ -65,7 +75,7 @@ def read_run(base, name):
     missing = [key for key in RECORD_KEYS if not fields.get(key)]
     if missing:
         raise MeasureError(f"{record}: no {', '.join(missing)} recorded")
-    if fields["exit"] != "0":
+    if fields["exit"] != "0" and not only_rows_missed(base / f"{name}.log", fields["exit"]):
         raise MeasureError(f"{record}: signoff sim exited with {fields['exit']} "
                            f"(see {base / (name + '.log')})")
     if not re.fullmatch(r"[0-9a-f]{4,40}(\+changes)?", fields["commit"]):
@@ -91,8 +101,8 @@ def read_sparam(run):
             freq = data.scale
         else:
             checks.same_grid("code 0 frequency", freq, f"code {code} frequency", data.scale)
-        points = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout)"],
-                                                   data["v(rfin)"], data["v(rfout)"])
+        points = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout,vss)"],
+                                                   data["v(rfin)"], data["v(rfout,vss)"])
         s21.append(sparam.db(points.s21))
         s11.append(sparam.db(points.s11))
     return freq, np.array(s21), np.array(s11)
@@ -110,17 +120,17 @@ def read_noise(run):
     ports = noise.read_noise_ports(run.folder / "run.sp")
     dtemp = read_log_values(run.folder / "source_dtemp.txt", ["source_dtemp"])["source_dtemp"]
     source_k = noise.source_temp_k(corner_temperature(run.folder / "run.sp"), dtemp)
-    gains = [read_wrdata(run.folder / f"gain_{code}.dat", ["v(rfout)"], ["v(rfout)"],
+    gains = [read_wrdata(run.folder / f"gain_{code}.dat", ["v(rfout,vss)"], ["v(rfout,vss)"],
                          single_scale=True) for code in CODES]
-    s21 = [float(sparam.db(2 * gain["v(rfout)"][checks.index_at(gain.scale, F_CENTER)]))
+    s21 = [float(sparam.db(2 * gain["v(rfout,vss)"][checks.index_at(gain.scale, F_CENTER)]))
            for gain in gains]
     code = int(np.argmax(s21))
     freq, inoise, onoise = noise.read_noise_wrdata(run.folder / f"noise_{code}.dat",
                                                    single_scale=True)
     result = noise.noise_figure(freq, inoise, onoise, rs_ohm=ports.resistance,
                                 source_temp_k=source_k, in_port=ports.in_port,
-                                out_port=ports.out_port, expected_in="rfin", expected_out="rfout",
-                                forward_gain=gains[code]["v(rfout)"], gain_freq=gains[code].scale)
+                                out_port=ports.out_port, expected_in="rfin", expected_out="rfout,vss",
+                                forward_gain=gains[code]["v(rfout,vss)"], gain_freq=gains[code].scale)
     return result.freq, result.nf_db, code
 
 
@@ -139,8 +149,8 @@ def read_cal(run, vdd):
     done = data["v(done)"] > vdd / 2
     if not done.any():
         raise MeasureError(f"{run.folder / 'cal_tran.dat'}: DONE never rose")
-    return {"time": data.scale, "code": code, "vdet": data["v(xdut.vdet)"],
-            "vhold": data["v(xdut.xcmp.vhold)"], "strobe": data["v(strobe)"] > vdd / 2,
+    return {"time": data.scale, "code": code, "vdet": data["v(xdut.vdet,vss)"],
+            "vhold": data["v(xdut.xcmp.vhold,vss)"], "strobe": data["v(strobe)"] > vdd / 2,
             "done": done}
 
 
