@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import calloss, checks, sparam, tone, transient  # noqa: E402
-from measure.bench import (CODES, F_CENTER, emit, environment_value, project_root,  # noqa: E402
-                           read_codes, run_dir, run_ngspice, write_params)
+from measure import calloss, tone, transient  # noqa: E402
+from measure.bench import (CODES, F_CENTER, ac_s21_of_codes, emit, environment_value,  # noqa: E402
+                           project_root, run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
 from measure.spicedata import read_log_values, read_transient  # noqa: E402
 
@@ -46,11 +46,7 @@ def main():
 
     # sweep every code in AC
     print("cal: AC sweep of every code", file=sys.stderr, flush=True)
-    write_params(folder, "cal_params.sp", corner)
-    run_ngspice(root / "benches" / "cal_ac.sp", folder / "cal_ac.log", folder)
-    ac = read_codes(folder, "ac", ["v(rfout,vss)"], ["v(rfout,vss)"])
-    s21 = [float(sparam.db(2 * d["v(rfout,vss)"][checks.index_at(d.scale, F_CENTER)]))
-           for d in ac]
+    s21 = ac_s21_of_codes(root, folder, corner, "cal_ac.log")
     peak = int(np.argmax(s21))
 
     # run the whole circuit, same sample, step before the peak code's strobe

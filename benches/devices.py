@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import checks, sparam, tone  # noqa: E402
-from measure.bench import (F_CENTER, emit, environment_value, project_root,  # noqa: E402
-                           read_codes, run_dir, run_ngspice, write_params)
+from measure import tone  # noqa: E402
+from measure.bench import (ac_s21_of_codes, emit, environment_value, project_root,  # noqa: E402
+                           run_dir, run_ngspice, write_params)
 from measure.errors import MeasureError  # noqa: E402
 
 CELLS = {"lna_core": "xcore", "env_det": "xdet"}
@@ -191,11 +191,7 @@ def main():
 
     # find the peak code by AC of every code
     log("AC sweep of every code")
-    write_params(folder, "cal_params.sp", corner)
-    run_ngspice(root / "benches" / "cal_ac.sp", folder / "devices_ac.log", folder)
-    ac = read_codes(folder, "ac", ["v(rfout,vss)"], ["v(rfout,vss)"])
-    s21 = [float(sparam.db(2 * d["v(rfout,vss)"][checks.index_at(d.scale, F_CENTER)]))
-           for d in ac]
+    s21 = ac_s21_of_codes(root, folder, corner, "devices_ac.log")
     peak = int(np.argmax(s21))
 
     # map each terminal to its vector

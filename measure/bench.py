@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import checks, sparam
 from .errors import MeasureError
 from .spicedata import read_wrdata
 
@@ -81,3 +82,13 @@ def run_ngspice(deck, log, folder=None, env=None):
         detail = bad[0] if bad else f"exit code {done.returncode}"
         raise MeasureError(f"{deck.name}: ngspice failed: {detail} (see {log})")
     return text
+
+
+def ac_s21_of_codes(root, folder, corner, log):
+    """S21 in dB at 2.44 GHz of every code, from the AC deck of the cal bench run
+    in `folder` with the corner's files `corner`."""
+    write_params(folder, "cal_params.sp", corner)
+    run_ngspice(Path(root) / "benches" / "cal_ac.sp", Path(folder) / log, folder)
+    ac = read_codes(folder, "ac", ["v(rfout,vss)"], ["v(rfout,vss)"])
+    return [float(sparam.db(2 * data["v(rfout,vss)"][checks.index_at(data.scale, F_CENTER)]))
+            for data in ac]
