@@ -22,7 +22,7 @@ Between the analog part (circuits/arbtunedlna.spice) and the logic (rtl/cal_fsm.
 
 - Hold EN low until VDD_PKG has settled inside 1.62 to 1.98 V. The logic restarts the calibration on every rising edge of EN. If the supply ramps with EN already high, pulse EN low again, because the ready flag shows only that the bias current is up, not that the supply is final.
 - Run CLK at 50 MHz from enable until DONE rises. The logic ignores CLK after DONE, and the clock can be stopped then.
-- Apply a 2.44 GHz tone of -25 dBm available power at RFIN from enable until DONE. The calibration is signed off with that tone. A tone 10 dB weaker kept a code 1.19 dB below the best at ff_cold (doc/verification.md).
+- Apply a 2.44 GHz tone of -25 dBm available power at RFIN from enable until DONE. The calibration is signed off with that tone. A tone 10 dB weaker kept a code 1.02 dB below the best at ff_cold (doc/verification.md).
 - DONE stays high until EN falls. The code is held in the logic, so the tank keeps its calibration for as long as EN is high.
 
 ## Electrical characteristics
@@ -194,10 +194,11 @@ peak_error_db is the row model_agreement (at most 1 dB), and worst_code_error_db
 ## Limitations
 
 - The project's own threshold-budget rows miss at every corner: the comparator's threshold h does not cover 3 sigma of its offset plus the decision errors e, and (h + 3 sigma + e) over the detector slope exceeds 0.8 dB. The calibration rows, which judge the code actually kept against an AC sweep of the same sample, hold at every corner and in every mismatch sample. See doc/failures.md for the five attempts made.
-- With a -35 dBm calibration tone at ff_cold the search kept a code 1.21 dB below the best (doc/verification.md). Supply the calibration tone at -25 dBm.
+- With a -35 dBm calibration tone at ff_cold the search kept a code 1.02 dB below the best (doc/verification.md). Supply the calibration tone at -25 dBm.
 - At fast devices, 85 C and 1.62 V with the resistors and capacitors low, a crossing of the ranges that the sign-off corners leave out, S21 is 13.1 dB, 0.1 dB above its limit (doc/verification.md).
 - At ff_cold (1.98 V) every gate driven from VDDA sees about 1.95 V plus 10 to 20 mV of the tone, so the device-voltage row reads 1.97 V against the 1.95 V to which the PDK's 1.8 V models are valid. The off trim drains, held from vb1, stay under 1.4 V.
 - The noise figure at ss_hot is 4.67 dB with M1's gate-resistance estimate and the package ground, under the specification's 5 dB but over the 4.5 dB budget.
+- At slow devices, 1.62 V and -40 C with the resistors and capacitors low, a crossing that the sign-off corners leave out, d1 reads 0.567 V, 3 mV under its own 0.57 V floor (doc/verification.md).
 - The stack current and d1 sit close to their own windows: 2.24 mA at ss_hot against the 2.2 mA floor, and d1 1.8 mV above its 0.57 V floor at ss_cold and 1.8 mV under its 0.63 V ceiling at ff_cold.
 - The model is fitted at the calibrated code. At other codes its peak gain is up to 1.5 dB off the transistors', and its best code at 2.44 GHz sits two codes above theirs.
 - The noise figure is taken from .noise with the logic static, as it is after DONE. ngspice has no periodic noise analysis, so the noise during calibration is not given.

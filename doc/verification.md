@@ -15,43 +15,46 @@ These runs are too long for CI, so they are make targets whose logs go to build/
 | ff_hot_low | ff | 1.62 V | 85 C | low |
 | ff_cold_rchigh | ff | 1.98 V | -40 C | high |
 
-The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3`, on the tree of commit 421a30b, with the bias whose d1 reference mixes a pnp's Vbe into the replica's IR drop. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
+The command was `signoff sim verify/crossings.toml sparam noise supply startup power oppoint threshold det_idle --corner ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh -j 3` (`make crossings`), on the tree of commit 2d12489, with the package ground in every bench, the supply choke, the redrawn core and the re-centred trim range. It shared the machine with the sign-off run of the same tree. The threshold rows run at 1.62 and 1.98 V at each crossing, shown as two figures. A figure in bold misses its row.
 
 | Row | Limit | ss_cold_rclow | ss_hot_rclow | ss_hot_high | ss_cold_high | ff_hot_low | ff_cold_rchigh |
 |---|---|---|---|---|---|---|---|
-| s21 (dB) | >= 13 | 16.9 | 14.6 | 16.5 | 18.7 | 13.1 | 19.3 |
-| nf (dB) | <= 5.0 | 2.86 | 4.52 | 4.34 | 2.77 | 4.21 | 2.62 |
-| s11 (dB) | <= -8 | -12.9 | -14 | -18.2 | -23.1 | -13.1 | -21.5 |
-| supply_rejection (dB) | >= 25 | 43.1 | 40.6 | 45.7 | 48.1 | 40.8 | 49.4 |
-| stability_k | > 1 | 8.8 | 9.53 | 16.4 | 14 | 10.6 | 10.9 |
-| stability_delta | < 1 | 0.598 | 0.585 | 0.584 | 0.597 | 0.591 | 0.6 |
-| rx_power (mW) | <= 9 at tt | 5.6 | 5.53 | 5.91 | 6.05 | 5.41 | 5.89 |
-| startup_time (ns) | <= 300 | 98.4 | 113 | 108 | 99.1 | 92.6 | 87.7 |
-| startup_current (mA) | >= 0.5 | 2.63 | 2.61 | 2.3 | 2.35 | 2.56 | 2.3 |
-| quiet_output (dBV) | <= -40 | -252 | -249 | -226 | -239 | -252 | -245 |
-| stack_current (mA) | 2.2 to 2.7 | 2.63 | 2.61 | 2.3 | 2.35 | 2.56 | 2.3 |
-| d1_level (V) | 0.57 to 0.63 | 0.574 | 0.586 | 0.625 | 0.615 | 0.596 | 0.622 |
-| m1_headroom (mV) | >= 300 | 380 | 328 | 381 | 431 | 344 | 454 |
-| m2_headroom (mV) | >= 500 | 903 | 852 | 1190 | 1237 | 867 | 1264 |
-| g2_headroom (mV) | >= 100 | 137 | 164 | 511 | 479 | 253 | 601 |
-| threshold_margin (mV) | >= 0 | **-9.3** / **-9.58** | **-8.92** / **-8.45** | **-10.1** / **-10.3** | **-9.49** / **-8.72** | **-7.07** / **-8.04** | **-7.9** / **-8.01** |
-| threshold_loss_bound (dB) | <= 0.8 | **0.857** / **0.86** | **1.17** / **1.16** | **1.24** / **1.23** | **0.902** / **0.883** | **1.4** / **1.24** | **0.893** / 0.775 |
-| detector_level_supply (mV) | <= 20 | 8.95 / 9.13 | 8.26 / 8.38 | 8.52 / 8.6 | 9.13 / 9.26 | 9.74 / 10.2 | 9.7 / 10.7 |
-| detector_follower_margin (mV) | >= 100 | 1282 / 1611 | 1340 / 1677 | 1339 / 1680 | 1284 / 1620 | 1364 / 1682 | 1279 / 1583 |
-| hold_switch_overdrive (mV) | >= 150 | 487 / 809 | 678 / 1009 | 672 / 1009 | 487 / 815 | 741 / 1052 | 520 / 817 |
-| sample_switch_overdrive (mV) | >= 150 | 484 / 807 | 675 / 1006 | 667 / 1003 | 480 / 810 | 739 / 1050 | 515 / 812 |
-| comparator_pair_overdrive (mV) | >= 150 | 196 / 491 | 450 / 751 | 459 / 773 | 202 / 511 | 487 / 768 | 212 / 489 |
+| s21 (dB) | >= 13 | 16.9 | 14.8 | 15.9 | 18.2 | 13.1 | 18.9 |
+| nf (dB) | <= 5 | 2.98 | 4.69 | 4.61 | 2.96 | 4.3 | 2.74 |
+| nf_budget (dB) | <= 4.5 | 2.98 | **4.69** | **4.61** | 2.96 | 4.3 | 2.74 |
+| s11 (dB) | <= -8 | -11.9 | -12.6 | -17.3 | -19.7 | -11.3 | -21.5 |
+| supply_rejection (dB) | >= 25 | 28.1 | 28 | 28.3 | 28.3 | 28 | 28.3 |
+| stability_k | >= 1 | 9.45 | 9.96 | 17.8 | 15.6 | 11.1 | 12.1 |
+| stability_delta | <= 1 | 0.658 | 0.601 | 0.565 | 0.578 | 0.628 | 0.584 |
+| trim_centring (codes) | >= 4 | 5 | 5 | 5 | 5 | 5 | 4 |
+| rx_power (mW) | <= 9 | 5.64 | 5.56 | 5.91 | 6.07 | 5.44 | 5.85 |
+| startup_time (ns) | <= 300 | 111 | 130 | 136 | 122 | 106 | 103 |
+| startup_current (mA) | >= 0.5 | 2.66 | 2.63 | 2.3 | 2.36 | 2.58 | 2.28 |
+| quiet_output (dBV) | <= -40 | -136 | -137 | -139 | -142 | -148 | -130 |
+| stack_current (mA) | 2.2 to 2.7 | 2.66 | 2.63 | 2.3 | 2.36 | 2.58 | 2.28 |
+| d1_level (V) | 0.57 to 0.63 | **0.567** | 0.581 | 0.629 | 0.619 | 0.595 | 0.627 |
+| m1_headroom (mV) | >= 300 | 360 | 305 | 368 | 421 | 328 | 453 |
+| m2_headroom (mV) | >= 500 | 881 | 828 | 1161 | 1208 | 840 | 1235 |
+| g2_headroom (mV) | >= 100 | 113 | 139 | 481 | 449 | 223 | 571 |
+| threshold_margin (mV) | >= 0 | **-9.22** / **-8.97** | **-8.39** / **-6.83** | **-8.58** / **-8.36** | **-9** / **-8.67** | **-6.26** / **-6.14** | **-7.66** / **-7.67** |
+| threshold_loss_bound (dB) | <= 0.8 | **0.828** / **0.804** | **1.19** / **1.11** | **1.32** / **1.28** | **0.931** / **0.898** | **1.38** / **1.19** | **0.889** / **0.8** |
+| detector_level_supply (mV) | <= 20 | 8.78 / 8.98 | 8.12 / 8.26 | 8.27 / 8.36 | 8.83 / 8.98 | 9.68 / 10.1 | 9.48 / 10.2 |
+| detector_follower_margin (mV) | >= 100 | 1253 / 1574 | 1319 / 1649 | 1335 / 1672 | 1277 / 1607 | 1341 / 1654 | 1270 / 1570 |
+| hold_switch_overdrive (mV) | >= 150 | 459 / 772 | 658 / 982 | 670 / 1001 | 482 / 804 | 719 / 1025 | 512 / 806 |
+| sample_switch_overdrive (mV) | >= 150 | 455 / 770 | 654 / 979 | 665 / 997 | 475 / 800 | 717 / 1023 | 508 / 802 |
+| comparator_pair_overdrive (mV) | >= 150 | 168 / 459 | 430 / 727 | 453 / 764 | 193 / 499 | 466 / 743 | 203 / 477 |
 
-Every row of the specification and every operating-point row of the bias holds at every crossing. The amplifier keeps at least 13.1 dB of S21 (ff_hot_low, 0.1 dB above its limit) and at most 4.52 dB of noise figure (ss_hot_rclow). The stack current stays within 2.30 to 2.63 mA and d1 within 0.574 to 0.625 V, where the bias of commit d8b7c44 gave 2.24 to 2.76 mA and 0.553 to 0.678 V at the same crossings, and M1 keeps at least 328 mV above Vdsat (291 mV before).
+Every row of the specification holds at every crossing. The amplifier keeps at least 13.1 dB of S21 (ff_hot_low, 0.1 dB above its limit), at most 4.69 dB of noise figure (ss_hot_rclow), at least 28.0 dB of supply rejection and at least 4 codes of trim margin. Two of the project's own rows miss. The noise budget of 4.5 dB misses at the two hot, slow crossings (4.69 and 4.61 dB), as it does at ss_hot. d1 reads 0.567 V at ss_cold_rclow, 3 mV under its 0.57 V floor (0.574 V on commit 421a30b, before the redraw), because the stack current there is 2.66 mA and the lower resistors drop s2, and it stands in `signoff/pending`. The stack current stays within 2.28 to 2.66 mA and M1 keeps at least 305 mV above Vdsat.
 
 The threshold rows miss at every crossing, as they do at the sign-off corners (see `signoff/pending`).
 
 ## Calibration with a -35 dBm tone at ff_cold
 
-The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`). On the tree of commit 421a30b the search kept code 3 while the AC sweep of the same sample put the peak at code 8, a loss of 1.19 dB, so cal_loss misses its 1 dB limit at this tone level.
+The second part of `make crossings` runs the cal bench at ff_cold with the tone 10 dB under the calibration level (`signoff sim verify/crossings.toml cal --corner ff_cold_tone35 --samples 0`). On the tree of commit 2d12489 the search kept code 6 while the AC sweep of the same sample put the peak at code 10, a loss of 1.02 dB, so cal_loss still misses its 1 dB limit at this tone level (1.19 dB on commit 421a30b).
 
 | Tone | Commit | Code kept | Peak code (AC) | cal_loss | Tone gain | DONE |
 |---|---|---|---|---|---|---|
+| -35 dBm | 2d12489 (package, redrawn core) | 6 | 10 | **1.02 dB** | 18.4 dB | 1.14 us |
 | -35 dBm | 421a30b | 3 | 8 | **1.19 dB** | 18.1 dB | 1.14 us |
 | -35 dBm | d8b7c44 (earlier bias) | 3 | 8 | **1.21 dB** | 18.0 dB | 1.14 us |
 | -35 dBm | 0bbb709 (first bias) | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
