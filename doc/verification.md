@@ -59,7 +59,7 @@ The second part of `make crossings` runs the cal bench at ff_cold with the tone 
 | -35 dBm | d8b7c44 (earlier bias) | 3 | 8 | **1.21 dB** | 18.0 dB | 1.14 us |
 | -35 dBm | 0bbb709 (first bias) | 7 | 8 | 0.029 dB | 18.9 dB | 1.14 us |
 
-At -35 dBm the detector rises only from 111.3 mV at code 3 to 122.5 mV at code 7 (120.6 mV at the peak code 8), and no code after code 3 beat the held level by the comparator's threshold. Three attempts at this case are recorded in doc/failures.md. The third, a threshold of about 5.5% of the detector level, kept code 4 (0.74 dB) but raised the loss bound at the specified tone, so it was not kept. The calibration rows hold with the specified -25 dBm tone at every corner, and this miss stands in `signoff/pending` (tone_35dbm) with the threshold budget.
+On commit 2d12489 the detector at -35 dBm rises only from 111.9 mV at code 6 to 122.4 mV at code 9 (118.8 mV at the peak code 10), and no code after code 6 beat the held level by the comparator's threshold (on commit 421a30b, 111.3 mV at code 3 to 122.5 mV at code 7). Three attempts at this case are recorded in doc/failures.md. The third, a threshold of about 5.5% of the detector level, kept code 4 (0.74 dB) but raised the loss bound at the specified tone, so it was not kept. The calibration rows hold with the specified -25 dBm tone at every corner, and this miss stands in `signoff/pending` (tone_35dbm) with the threshold budget.
 
 ## Mismatch at ss_cold
 
