@@ -187,16 +187,22 @@ RING_GAP = 1.0   # diffusion to the inner edge of the guard ring
 RING_W = 0.41
 
 
+def nfet_diffusion(dr, x, y, w, l, nf):
+    """Diffusion and n+ implant of nf fingers; the finger pitch and width."""
+    pitch = l + SD
+    dw = nf * l + (nf + 1) * SD
+    diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
+    dr.rect(NSDM, diff.grow(0.125))
+    return pitch, dw, diff
+
+
 def nfet(dr, x, y, w, l, nf, ring=True, both=False):
     """nfet with its sources on a met2 bus below, drains on a met3 bus over the
     device and the gates on a met1 and met2 bar above. With both, the gates are
     strapped below too, and the sources reach their bus on met2. Source first."""
     if both:
         return nfet_both(dr, x, y, w, l, nf, ring)
-    pitch = l + SD
-    dw = nf * l + (nf + 1) * SD
-    diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
-    dr.rect(NSDM, diff.grow(0.125))
+    pitch, dw, diff = nfet_diffusion(dr, x, y, w, l, nf)
 
     # draw the gates and their strap
     for k in range(nf):
@@ -242,10 +248,7 @@ STRAP_GAP = 0.13  # gate end cap, diffusion to strap
 
 
 def nfet_both(dr, x, y, w, l, nf, ring):
-    pitch = l + SD
-    dw = nf * l + (nf + 1) * SD
-    diff = dr.rect(DIFF, Box(x, y, x + dw, y + w))
-    dr.rect(NSDM, diff.grow(0.125))
+    pitch, dw, diff = nfet_diffusion(dr, x, y, w, l, nf)
 
     # strap the gates above and below, each strap with three rows of licon
     for k in range(nf):
