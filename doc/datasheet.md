@@ -78,7 +78,7 @@ The table below gives every row of the specification and the project's own rows 
 | Nets of the extracted core tied to nothing (Magic's Rfloat resistors) | <= 0 | 0 | 0 | 0 | 0 | 0 |
 <!-- end of generated results table -->
 
-The figures come from `signoff run signoff/arbtunedlna.toml` and `signoff run signoff/lna_core.toml` on the tree of commit 2d12489, which took 19.7 minutes and 12 seconds on 8 cores (shared with the crossing and plot runs) and ended `SIGNOFF OPEN` for the whole IP (36 of 40 rows met) and `SIGNOFF PASS` for the drawn core. The four misses stand in `signoff/pending`: the project's two threshold-budget rows, the noise budget of 4.5 dB at ss_hot (4.67 dB, under the specification's 5 dB), and the device voltages at ff_cold (1.97 V against 1.95 V). The mismatch rows are 8 samples at tt. In the same run the drawn core was clean in KLayout's and Magic's DRC and matched its schematic in LVS, and every planted fault was caught: the reversed transformer fails the noise figure, the coupling capacitor at a tenth of its size fails S21 and the model's own peak S21, the search that keeps the lowest detector level fails the logic bench, a trim unit drawn at half width fails LVS, and M2's deep n-well left untied fails the core's count of floating nets. A 30-sample mismatch record at ss_cold, the crossings of the ranges and the model's linearity, all on the same circuit, are in doc/verification.md.
+The figures come from `signoff run signoff/arbtunedlna.toml` and `signoff run signoff/lna_core.toml` on the tree of commit 2d12489, which took 19.7 minutes and 12 seconds on 8 cores (shared with the crossing and plot runs) and ended `SIGNOFF OPEN` for the whole IP (36 of 40 rows met) and `SIGNOFF PASS` for the drawn core. `.ci/run` on a clean clone of commit f394c91, after a refactor of the cal and devices benches, gave the same figures. The four misses stand in `signoff/pending`: the project's two threshold-budget rows, the noise budget of 4.5 dB at ss_hot (4.67 dB, under the specification's 5 dB), and the device voltages at ff_cold (1.97 V against 1.95 V). The mismatch rows are 8 samples at tt. In the same run the drawn core was clean in KLayout's and Magic's DRC and matched its schematic in LVS, and every planted fault was caught: the reversed transformer fails the noise figure, the coupling capacitor at a tenth of its size fails S21 and the model's own peak S21, the search that keeps the lowest detector level fails the logic bench, a trim unit drawn at half width fails LVS, and M2's deep n-well left untied fails the core's count of floating nets. A 30-sample mismatch record at ss_cold, the crossings of the ranges and the model's linearity, all on the same circuit, are in doc/verification.md.
 
 ## Gain and match
 
