@@ -20,8 +20,8 @@ Rg1_est g1_coil g1 2.2
 * interstage tank, R_d1 = 1 kohm at Q = 10
 XL1 d1 s2 coil l=6.5n
 * load tank
-* 3.75 nH, 6% under the first 4 nH, puts the extracted core's best code near 7
-* at tt and 5 at the slow corners, because at 4 nH the slow corners peaked at
+* 3.75 nH, 6% under the first 4 nH, puts the extracted core's best code at 7
+* at tt and 4 at the slow corners, because at 4 nH the slow corners peaked at
 * code 2. It costs about 0.4 dB of S21 at ss_hot.
 XL2 vdda d2 coil l=3.75n
 
