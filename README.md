@@ -22,7 +22,7 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the model's parameters, the modelled IIP3 and P1dB, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations on the tree of commit 2d12489, which took 19.7 minutes on 8 cores (shared with other runs) and ended `SIGNOFF OPEN` for arbtunedlna (36 of 40 rows met) and `SIGNOFF PASS` for lna_core. Commits after it moved the cal and devices benches' AC sweep into measure/bench.py and factored the layout script without changing its GDS, and `.ci/run` on a clean clone of commit f394c91 gave the same 177 figures of arbtunedlna to the last digit. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Every bench has the package: a 0.5 nH ground between the IP's VSS and the board, the load on the IP's VSS and the output taken across it.
+The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the model's parameters, the modelled IIP3 and P1dB, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations on the tree of commit 2d12489, which took 19.7 minutes on 8 cores (shared with other runs) and ended `SIGNOFF OPEN` for arbtunedlna (36 of 40 rows met) and `SIGNOFF PASS` for lna_core. Commits after it moved the cal and devices benches' AC sweep into measure/bench.py and factored the layout script without changing its GDS, and `.ci/run` on a clean clone of commit f394c91 gave the same 177 figures of arbtunedlna to the last digit. The commits after that change the layout script's structure (with the same GDS), a comment and these documents. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Every bench has the package: a 0.5 nH ground between the IP's VSS and the board, the load on the IP's VSS and the output taken across it.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
