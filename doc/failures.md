@@ -256,3 +256,6 @@ A larger choke of 8 nH, which drops about 13 mV more, gave 1.949 V at ff_cold an
 
 ## The start-up bench stopped on a timestep at ss_hot and ff_cold
 In the sign-off run of commit e6b9a80 the startup bench stopped at ss_hot ("Timestep too small" at 100 ns, in the junction of Rr1 in the supply-ramp copy) and at ff_cold (at the last time point, cause unrecorded), so startup_time, startup_current and quiet_output gave no value there. Gear integration alone moved the stop at ss_hot to 370 ns, and a tighter reltol moved it to 40 ns. Gear integration with a 1 Tohm shunt on every node (`.options method=gear rshunt=1e12`) ran to the end, and the bench gives 111, 166, 153 and 66 ns of start-up time and 2.435, 2.237, 2.281 and 2.662 mA at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/arbtunedlna.toml startup --corner CORNER` on the tree of commit e6b9a80 with the deck changed).
+
+## d1 left its window at ss_cold after the bias fix
+With the tap on Mc1's gate and the low-Vt pull-ups merged, the oppoint bench gave d1 = 0.5695 V at ss_cold, 0.5 mV under its 0.57 V floor, and 0.6254 V at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner CORNER`, commit 5a9e319). d1 follows r1, so Rr1 was lengthened from 194 to 195.3 um, which lifts d1 by about 1.8 mV at ss_cold and 2 mV at ff_cold and leaves 0.572 and 0.628 V (195.5 um gave 0.5722 and 0.6284 V, 196.5 um put ff_cold at 0.6304 V). The window is now nearly full over the corners, and the crossing with slow devices, -40 C and low resistors reads 0.567 V (listed in `signoff/pending`).
