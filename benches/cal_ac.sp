@@ -7,7 +7,7 @@
 .include cal_params.sp
 .include ../circuits/arbtunedlna.spice
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 .include pins.sp
 
 * ports, the load on the IP's VSS

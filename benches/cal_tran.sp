@@ -28,7 +28,10 @@ Vrf rf_src 0 SIN(0 {tone_emf} 2.44e9)
 Rrf rf_src rfin 50
 Rload rfout vss 50
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 det_en strobe upd better_n ready_n arbtunedlna
+* high gain throughout
+Vlg lg_core 0 0
+
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core det_en strobe upd better_n ready_n arbtunedlna
 
 * logic under co-simulation
 * The library is linked into the run folder, because d_cosim opens it from

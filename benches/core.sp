@@ -12,7 +12,7 @@ Xgnd vss 0 package_ground
 Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
 * M1's gate resistance, an estimate (2.2 ohm at res_high)
 Rg1_est g1_coil g1 2.2
-XL1 d1 s2 coil l=6.5n
+XL1 d1 s2 coil l=6.2n
 XL2 vdda d2 coil l=3.75n
 
 * feed the bias pins through about the bias block's output resistance
@@ -34,12 +34,16 @@ Bt2 trim2 0 V = {vdd}*v(sel2)
 Bt1 trim1 0 V = {vdd}*v(sel1)
 Bt0 trim0 0 V = {vdd}*v(sel0)
 
+* low-gain pin, 0 for high gain and 1 for low gain
+.param lg=0
+Blg lg 0 V = {vdd*lg}
+
 * ports, the load on the core's VSS
 Vp1 p1 0 dc 0 ac 1
 Rp1 p1 rfin 50
 Rp2 rfout vss 50
 
-Xdut rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 vdda vss lna_core
+Xdut rfin g1 vb1 d1 s2 d2 vb2 rfout trim3 trim2 trim1 trim0 lg vdda vss lna_core
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 * devices_save.sp, written into the run folder, lists the terminals of every
 * device checked.
 .include ../circuits/arbtunedlna.spice
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 hi lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core hi lo lo better_n ready_n arbtunedlna
 .include pins.sp
 .include devices_save.sp
 

@@ -5,7 +5,7 @@
 * code, the time step and stop, and the tone's EMF at each level (emf0 to emf4).
 * It comes after the pins so that its code overrides their reset code.
 .include ../circuits/arbtunedlna.spice
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 .include pins.sp
 .include model_params.sp
 

@@ -8,7 +8,7 @@ Vsrc p1 0 dc 0 ac 1
 Rsrc p1 rfin 50
 Rload rfout vss 50 noisy=0
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ Vrf rf_src 0 0
 Rrf rf_src rfin 50
 Rout rfout vss 50
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1

@@ -14,6 +14,11 @@ Ren en_src en 50
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
+* low-gain pin, 1 for low gain, scaled to the supply like the code pins
+.param lg=0
+Vlgsel lgsel 0 {lg}
+Blg lg_core 0 V = {vdd}*v(lgsel)
+
 * code pins follow the sel sources, scaled to the supply
 .param code=8
 Vsel3 sel3 0 {floor(code/8)}

@@ -9,7 +9,7 @@ Rp1 p1 rfin 50
 Vp2 p2 vss dc 0 ac 0
 Rp2 p2 rfout 50
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1

@@ -22,6 +22,7 @@ Rc3_enable high code3_enable 50
 Rc2_enable low code2_enable 50
 Rc1_enable low code1_enable 50
 Rc0_enable low code0_enable 50
+Rlg_enable low lg_enable 50
 Rdet_enable low det_en_enable 50
 Rstb_enable low strobe_enable 50
 Rupd_enable low upd_enable 50
@@ -29,7 +30,7 @@ Vrf_enable rf_src_enable 0 0
 Rrf_enable rf_src_enable rfin_enable 50
 Rout_enable rfout_enable vss_enable 50
 Xenable rfin_enable rfout_enable vdd_pkg_enable vss_enable en_enable code3_enable code2_enable
-+ code1_enable code0_enable det_en_enable strobe_enable upd_enable better_n_enable
++ code1_enable code0_enable lg_enable det_en_enable strobe_enable upd_enable better_n_enable
 + ready_n_enable arbtunedlna
 
 * ramp the package supply over 1 us with EN high
@@ -41,6 +42,7 @@ Rc3_ramp high code3_ramp 50
 Rc2_ramp low code2_ramp 50
 Rc1_ramp low code1_ramp 50
 Rc0_ramp low code0_ramp 50
+Rlg_ramp low lg_ramp 50
 Rdet_ramp low det_en_ramp 50
 Rstb_ramp low strobe_ramp 50
 Rupd_ramp low upd_ramp 50
@@ -48,7 +50,7 @@ Vrf_ramp rf_src_ramp 0 0
 Rrf_ramp rf_src_ramp rfin_ramp 50
 Rout_ramp rfout_ramp vss_ramp 50
 Xramp rfin_ramp rfout_ramp vdd_pkg_ramp vss_ramp en_ramp code3_ramp code2_ramp code1_ramp
-+ code0_ramp det_en_ramp strobe_ramp upd_ramp better_n_ramp ready_n_ramp arbtunedlna
++ code0_ramp lg_ramp det_en_ramp strobe_ramp upd_ramp better_n_ramp ready_n_ramp arbtunedlna
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ Vp1 p1 0 dc 0 ac 1
 Rp1 p1 rfin 50
 Rp2 rfout vss 50
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lo lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@
 .include threshold_params.sp
 .include ../circuits/arbtunedlna.spice
 
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 hi lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core hi lo lo better_n ready_n arbtunedlna
 .include pins.sp
 
 * ports, the tone's EMF, the load on the IP's VSS
