@@ -5,11 +5,13 @@ module cal_fsm (
     input  logic       en,
     input  logic       ready,
     input  logic       better,
+    input  logic       lg,
     output logic [3:0] code,
     output logic       det_en,
     output logic       strobe,
     output logic       upd,
-    output logic       done
+    output logic       done,
+    output logic       lg_core
 );
 
     localparam logic [3:0] RESET_CODE = 4'd8;
@@ -31,6 +33,8 @@ module cal_fsm (
     logic [2:0] state;
     logic [3:0] settle_count;
     logic [3:0] best;
+    logic lg_first;
+    logic lg_second;
 
     // Synchronise reset release
     assign enable_ready  = en & ready;
@@ -119,6 +123,21 @@ module cal_fsm (
                     state <= IDLE;
                 end
             endcase
+        end
+    end
+
+    // Pass the gain select after the search
+    // lg comes from the receiver's clock domain. It is synchronised in two
+    // stages and held off until done, so the search always runs at full gain.
+    always_ff @(posedge clk or negedge reset_release) begin
+        if (!reset_release) begin
+            lg_first  <= 1'b0;
+            lg_second <= 1'b0;
+            lg_core   <= 1'b0;
+        end else begin
+            lg_first  <= lg;
+            lg_second <= lg_first;
+            lg_core   <= lg_second & done;
         end
     end
 
