@@ -8,8 +8,8 @@
 
 namespace {
 
-const unsigned int INPUT_BITS = 4;
-const unsigned int OUTPUT_BITS = 8;
+const unsigned int INPUT_BITS = 5;
+const unsigned int OUTPUT_BITS = 9;
 
 // The model owns its context for the whole run, because the shim that
 // ngspice's vlnggen builds frees its VerilatedContext at the end of setup.
