@@ -19,7 +19,8 @@ from measure.spicedata import read_log_values, read_transient  # noqa: E402
 TONE_DBM = -25.0
 SETTLE_AFTER_DONE = 20e-9
 SIGNALS = ["v(en)", "v(done)", "v(strobe)", "v(step)", "v(vdd_pkg)", "v(rfout,vss)", "v(code3)",
-           "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet,vss)", "v(xdut.xcmp.vhold,vss)"]
+           "v(code2)", "v(code1)", "v(code0)", "v(xdut.vdet,vss)", "v(xdut.xcmp.vhold,vss)",
+           "v(lg_core)"]
 DRAW = ["draw_cmp_vdet", "draw_cmp_hold", "draw_inv"]
 STEP_LEAD_MAX = 10e-9
 
@@ -69,6 +70,10 @@ def main():
 
     # decide what the logic did
     t_enable = calloss.enable_edge_time(t, data["v(en)"], vdd)
+    # Check lg_core from enable on only, because the bridge gives an unknown
+    # level at mid-supply until the logic's first evaluation.
+    if float(np.max(data["v(lg_core)"][t >= t_enable])) > vdd / 2:
+        raise MeasureError("lg_core rose with LG held low, so the run was not at high gain")
     done_us = calloss.done_time_us(t, data["v(done)"], t_enable, vdd)
     chosen = code_at(data, -1, vdd)
     levels = strobe_levels(t, data["v(strobe)"], data["v(xdut.vdet,vss)"], vdd)

@@ -14,22 +14,24 @@ Vripple pkg_ripple pkg_step PULSE(-5m 5m 0 1n 1n 12.5n 27n)
 Bstep pkg_step 0 V = -0.03*v(step)
 Xgnd vss 0 package_ground
 
-* enable and clock
+* enable, clock and gain select
 Ven en_src 0 PULSE(0 {vdd} 50n 200p 200p 10u 20u)
 Ren en_src en 50
 Vclk clk_src 0 PULSE(0 {vdd} 10n 200p 200p 9.8n 20n)
 Rclk clk_src clk 50
+* LG is held low, so the calibration runs at high gain throughout
+.param lg_level=0
+Vlg lg_src 0 PULSE(0 {lg_level*vdd} 50n 200p 200p 10u 20u)
+Rlg lg_src lg 50
 * estimated pin loads
 Cen en 0 20f
 Cclk clk 0 20f
+Clg lg 0 20f
 
 * tone from the board, load on the IP's VSS
 Vrf rf_src 0 SIN(0 {tone_emf} 2.44e9)
 Rrf rf_src rfin 50
 Rload rfout vss 50
-
-* high gain throughout
-Vlg lg_core 0 0
 
 Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core det_en strobe upd better_n ready_n arbtunedlna
 
@@ -41,11 +43,11 @@ Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core det_en strobe upd
 .model cal_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=100p t_fall=100p
 .model cal_logic d_cosim simulation="./cal_cosim.so" delay=100p
-Ain [clk en ready_n better_n] [clk_d en_d ready_n_d better_n_d] cal_adc
-Acal [clk_d en_d ready_n_d better_n_d]
-+ [done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d] cal_logic
-Aout [done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d]
-+ [done upd strobe det_en code3 code2 code1 code0] cal_dac
+Ain [lg clk en ready_n better_n] [lg_d clk_d en_d ready_n_d better_n_d] cal_adc
+Acal [lg_d clk_d en_d ready_n_d better_n_d]
++ [lg_core_d done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d] cal_logic
+Aout [lg_core_d done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d]
++ [lg_core done upd strobe det_en code3 code2 code1 code0] cal_dac
 
 * step trigger
 * The latch is set when the search applies the peak code (det_en high, upd
@@ -67,7 +69,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-save v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout) v(vss) v(code3) v(code2) v(code1) v(code0) v(xdut.vdet) v(xdut.xcmp.vhold)
+save v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout) v(vss) v(code3) v(code2) v(code1) v(code0) v(lg_core) v(xdut.vdet) v(xdut.xcmp.vhold)
 
 * mismatch draw of the comparator pair and a kit inverter
 op
@@ -81,6 +83,6 @@ tran 20p 1.6u 0 20p
 * The detector and the hold are written against the IP's VSS, which the
 * comparator sees, and the pins against the board.
 wrdata cal_tran.dat v(en) v(done) v(strobe) v(step) v(vdd_pkg) v(rfout,vss) v(code3) v(code2)
-+ v(code1) v(code0) v(xdut.vdet,vss) v(xdut.xcmp.vhold,vss)
++ v(code1) v(code0) v(xdut.vdet,vss) v(xdut.xcmp.vhold,vss) v(lg_core)
 .endc
 .end
