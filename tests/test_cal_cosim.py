@@ -25,6 +25,7 @@ CYCLES_PER_CODE = 3
 CODE_COUNT = 16
 SETTLE_CODE = 8
 EXPECTED_BEST = 6
+LG_SYNC_EDGES = 3
 
 
 def require(tool):
@@ -250,3 +251,27 @@ def test_no_ready_no_search(no_ready):
     codes = {round(value) for when, value in zip(time, no_ready["codev"])
              if when > FIRST_CLOCK_EDGE + 2e-9}
     assert codes == {SETTLE_CODE}, codes
+
+
+def test_lg_passed_after_done(smoke):
+    time = smoke["time"]
+    done_rise = crossings(time, smoke["done"])[0]
+    lg_rise = crossings(time, smoke["lg"])[0]
+    lg_fall = crossings(time, smoke["lg"], rising=False)[0]
+    assert lg_rise < done_rise < lg_fall, (lg_rise, done_rise, lg_fall)
+
+    # LG rises in the search, so lg_core waits for the edge after done
+    rises = crossings(time, smoke["lg_core"])
+    falls = crossings(time, smoke["lg_core"], rising=False)
+    assert len(rises) == 1 and len(falls) == 1, (rises, falls)
+    expected_rise = done_rise + PERIOD
+    assert expected_rise - 1e-9 <= rises[0] <= expected_rise + 1e-9, (rises, expected_rise)
+
+    # LG falls after done, so lg_core follows through the synchroniser
+    expected_fall = first_edge_after(lg_fall) + (LG_SYNC_EDGES - 1) * PERIOD
+    assert expected_fall <= falls[0] <= expected_fall + 1e-9, (falls, expected_fall)
+
+
+def test_no_ready_no_lg(no_ready):
+    assert crossings(no_ready["time"], no_ready["lg"]), "lg never rose"
+    assert max(no_ready["lg_core"]) < HALF

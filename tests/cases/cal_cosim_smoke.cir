@@ -10,6 +10,8 @@ ven en 0 pulse(0 {vdd} 100n 100p 100p 10u 20u)
 vready ready 0 pulse(0 {ready_level} 115n 100p 100p 10u 20u)
 * ready and better enter the logic active low, as they leave the kit inverters
 bready_n ready_n 0 v = {vdd} - v(ready)
+* LG rises in the search and falls after done, off the clock edges
+vlg lg 0 pulse(0 {vdd} 305n 100p 100p 1.2u 20u)
 
 * Bridge models
 * Set every delay and edge, because the XSPICE defaults are 1 ns.
@@ -20,12 +22,12 @@ bready_n ready_n 0 v = {vdd} - v(ready)
 * Calibration logic
 * The simulation path is relative to the working directory, so ngspice must
 * run from the project root.
-aclk_in [clk en ready_n better_n] [clk_d en_d ready_d better_d] cal_adc
+aclk_in [lg clk en ready_n better_n] [lg_d clk_d en_d ready_d better_d] cal_adc
 .model cal_logic d_cosim simulation="build/cal_cosim.so" delay=100p
-acal [clk_d en_d ready_d better_d]
-+ [done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d] cal_logic
-acal_out [done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d]
-+ [done upd strobe det_en code3 code2 code1 code0] cal_dac
+acal [lg_d clk_d en_d ready_d better_d]
++ [lg_core_d done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d] cal_logic
+acal_out [lg_core_d done_d upd_d strobe_d det_en_d code3_d code2_d code1_d code0_d]
++ [lg_core done upd strobe det_en code3 code2 code1 code0] cal_dac
 
 * Comparator stand-in
 * Report better for codes 1 to 6 and latch it on the strobe rising edge, as
@@ -60,9 +62,9 @@ meas tran t_en when v(en)=0.9 rise=1
 meas tran t_done when v(done)=0.9 rise=1
 meas tran t_det_en_fall when v(det_en)=0.9 fall=1
 meas tran code_final find v(codev) at=1.95u
-linearize v(clk) v(en) v(ready) v(det_en) v(strobe) v(upd) v(done) v(better) v(codev)
+linearize v(clk) v(en) v(ready) v(det_en) v(strobe) v(upd) v(done) v(better) v(codev) v(lg) v(lg_core)
 set wr_singlescale
 set wr_vecnames
-wrdata $outfile v(clk) v(en) v(ready) v(det_en) v(strobe) v(upd) v(done) v(better) v(codev)
+wrdata $outfile v(clk) v(en) v(ready) v(det_en) v(strobe) v(upd) v(done) v(better) v(codev) v(lg) v(lg_core)
 .endc
 .end
