@@ -11,6 +11,7 @@ module cal_fsm_tb;
     localparam int TRACK_CYCLES = 4;
     localparam int DONE_LIMIT   = 200;
     localparam int HOLD_CYCLES  = 20;
+    localparam int LG_CYCLES    = 3;
 
     // Tank and detector
     localparam real TOP_MV       = 1050.0;
@@ -25,11 +26,13 @@ module cal_fsm_tb;
     logic       en = 1'b0;
     logic       ready = 1'b0;
     logic       better = 1'b0;
+    logic       lg = 1'b0;
     logic [3:0] code;
     logic       det_en;
     logic       strobe;
     logic       upd;
     logic       done;
+    logic       lg_core;
 
     cal_fsm dut (.*);
 
@@ -125,6 +128,7 @@ module cal_fsm_tb;
         check(!det_en, $sformatf("det_en high %s", when));
         check(!strobe, $sformatf("strobe high %s", when));
         check(!upd, $sformatf("upd high %s", when));
+        check(!lg_core, $sformatf("lg_core high %s", when));
     endfunction
 
     task automatic idle_cycles(int count, string when);
@@ -138,6 +142,7 @@ module cal_fsm_tb;
         case_name = name;
         en = 1'b0;
         ready = 1'b0;
+        lg = 1'b0;
         offset_mv = 0.0;
         repeat (4) @(negedge clk);
     endtask
@@ -184,6 +189,9 @@ module cal_fsm_tb;
 
             if (code != last_code)
                 codes_seen.push_back(int'(code));
+
+            // The search runs at full gain whatever LG does
+            check(!lg_core, $sformatf("lg_core high in the search at code %0d with lg %0b", code, lg));
 
             // Strobe and hold update
             if (strobe && !last_strobe) begin
@@ -257,10 +265,12 @@ module cal_fsm_tb;
         check(codes_seen == expected_codes, $sformatf("code sequence %p, expected %p", codes_seen, expected_codes));
 
         // Result held
+        // LG is steady here, so lg_core takes it on the first edge after done.
         repeat (HOLD_CYCLES) begin
             @(negedge clk);
             check(done && code == chosen && !det_en && !strobe && !upd,
                   "outputs moved after done");
+            check(lg_core == lg, $sformatf("lg_core %0b after done with lg %0b", lg_core, lg));
         end
 
         $display("%-20s picked %0d, model %0d, %.2f mV below the peak, done after %0d cycles, failures %0d",
@@ -271,6 +281,31 @@ module cal_fsm_tb;
         en = 1'b1;
         ready = 1'b1;
         follow_search();
+    endtask
+
+    // Gain select after done
+    // Call this on a falling edge after done. lg_core must keep its level for
+    // LG_CYCLES - 1 falling edges and take the new one on the next, while the
+    // code and done hold.
+    task automatic step_lg(logic level, int high_cycles = 0);
+        logic [3:0] held;
+        logic       previous;
+        held = code;
+        previous = lg_core;
+        lg = level;
+        for (int cycle = 1; cycle <= LG_CYCLES + 4; cycle++) begin
+            @(negedge clk);
+            if (high_cycles != 0 && cycle == high_cycles)
+                lg = previous;
+            if (cycle < LG_CYCLES)
+                check(lg_core == previous, $sformatf("lg_core %0b %0d cycles after lg went %0b", lg_core, cycle, level));
+            else if (high_cycles == 0 || cycle < LG_CYCLES + high_cycles)
+                check(lg_core == level, $sformatf("lg_core %0b %0d cycles after lg went %0b", lg_core, cycle, level));
+            else
+                check(lg_core == previous, $sformatf("lg_core %0b %0d cycles after a pulse of lg", lg_core, cycle));
+            check(done && code == held && !det_en && !strobe && !upd,
+                  $sformatf("outputs moved %0d cycles after lg went %0b", cycle, level));
+        end
     endtask
 
     initial begin
@@ -357,6 +392,65 @@ module cal_fsm_tb;
         idle_cycles(10, "with ready low");
         ready = 1'b1;
         follow_search();
+
+        // Gain select in the search
+        begin_case("lg_high_in_search");
+        set_resonance(7.0);
+        lg = 1'b1;
+        start_search();
+
+        begin_case("lg_rises_in_search");
+        set_resonance(12.0);
+        fork
+            start_search();
+            begin
+                repeat (20) @(negedge clk);
+                lg = 1'b1;
+            end
+        join
+
+        // Gain select after done
+        begin_case("lg_toggled_after_done");
+        set_resonance(3.0);
+        start_search();
+        step_lg(1'b1);
+        step_lg(1'b0);
+        step_lg(1'b1);
+        step_lg(1'b0);
+        step_lg(1'b1, 1);
+        $display("%-20s lg stepped and pulsed after done, failures %0d", case_name, failures);
+
+        // Gain select with en
+        begin_case("lg_en_drop");
+        set_resonance(6.0);
+        lg = 1'b1;
+        start_search();
+        en = 1'b0;
+        #1;
+        check_reset_outputs("just after en fell with lg high");
+        idle_cycles(10, "with en low and lg high");
+        en = 1'b1;
+        follow_search(40);
+        en = 1'b0;
+        #1;
+        check_reset_outputs("just after en fell in the search with lg high");
+        idle_cycles(10, "with en low and lg high");
+        en = 1'b1;
+        follow_search();
+
+        begin_case("lg_with_en");
+        set_resonance(10.0);
+        lg = 1'b1;
+        start_search();
+        en = 1'b0;
+        lg = 1'b0;
+        #1;
+        check_reset_outputs("just after en and lg fell");
+        idle_cycles(10, "with en and lg low");
+        en = 1'b1;
+        lg = 1'b1;
+        follow_search();
+        step_lg(1'b0);
 
         $display("failures = %0d", failures);
         $finish;
