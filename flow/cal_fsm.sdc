@@ -20,8 +20,9 @@ set_load 0.01 [all_outputs]
 # Port budgets
 set data_inputs [get_ports better]
 set reset_inputs [get_ports {en ready}]
-set_input_delay -clock clk -max 4.0 [concat $data_inputs $reset_inputs]
-set_input_delay -clock clk -min 0.2 [concat $data_inputs $reset_inputs]
+set gain_inputs [get_ports lg]
+set_input_delay -clock clk -max 4.0 [concat $data_inputs $reset_inputs $gain_inputs]
+set_input_delay -clock clk -min 0.2 [concat $data_inputs $reset_inputs $gain_inputs]
 set_output_delay -clock clk -max 4.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
@@ -31,3 +32,10 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # keep a bound of half a period and lose their removal check.
 set_max_delay 10.0 -ignore_clock_latency -from $reset_inputs
 set_false_path -hold -from $reset_inputs
+
+# Gain select synchroniser input
+# lg comes from the receiver's clock domain into a two-stage synchroniser, so
+# its arrival has no relation to clk. The path keeps the same bound of half a
+# period and loses its hold check.
+set_max_delay 10.0 -ignore_clock_latency -from $gain_inputs
+set_false_path -hold -from $gain_inputs
