@@ -14,14 +14,16 @@ Every figure in this datasheet is from simulation. Unless it is marked otherwise
 | VSS | supply | ground |
 | EN | in | enables the bias; its rising edge starts the calibration |
 | CLK | in | 50 MHz calibration clock, used by the logic only |
+| LG | in | low-gain select from the receiver's gain control, high for low gain, asynchronous to CLK |
 | DONE | out | high once the calibrated code is applied |
 
-Between the analog part (circuits/arbtunedlna.spice) and the logic (rtl/cal_fsm.sv) the IP carries the trim code (code3 to code0), the detector enable (det_en), the comparator strobe (strobe), the hold update (upd) and, back to the logic, the comparator decision (better_n) and the bias ready flag (ready_n). Each signal into the analog part passes a kit buffer and each signal out of it passes a kit inverter. You never drive these pins yourself.
+Between the analog part (circuits/arbtunedlna.spice) and the logic (rtl/cal_fsm.sv) the IP carries the trim code (code3 to code0), the detector enable (det_en), the comparator strobe (strobe), the hold update (upd), the low-gain select (lg_core) and, back to the logic, the comparator decision (better_n) and the bias ready flag (ready_n). Each signal into the analog part passes a kit buffer and each signal out of it passes a kit inverter. You never drive these pins yourself.
 
 ## Port contract
 
 - Hold EN low until VDD_PKG has settled inside 1.62 to 1.98 V. The logic restarts the calibration on every rising edge of EN. If the supply ramps with EN already high, pulse EN low again, because the ready flag shows only that the bias current is up, not that the supply is final.
-- Run CLK at 50 MHz from enable until DONE rises. The logic ignores CLK after DONE, and the clock can be stopped then.
+- Run CLK at 50 MHz from enable until DONE rises. After DONE the search ignores CLK, but LG reaches the amplifier only on CLK edges, so keep the clock running for as long as you change LG.
+- LG may change at any time. The logic takes it through a two-stage synchroniser on CLK and passes it to the amplifier only while DONE is high, so the calibration always runs at high gain. A change of LG after DONE reaches the amplifier on the third rising edge of CLK, or on the fourth when it lands close to an edge. If LG is already high when DONE rises, the low-gain shunt turns on at the next rising edge.
 - Apply a 2.44 GHz tone of -25 dBm available power at RFIN from enable until DONE. The calibration is signed off with that tone. A tone 10 dB weaker kept a code 1.02 dB below the best at ff_cold (doc/verification.md).
 - DONE stays high until EN falls. The code is held in the logic, so the tank keeps its calibration for as long as EN is high.
 
@@ -111,7 +113,7 @@ The -25 dBm calibration tone sits near the input P1dB, so the detector sees a sl
 
 ## Calibration
 
-The logic is held in reset while EN or ready is low, with code 8 applied. Once both are high, it tracks the detector on the hold capacitor for 4 clock cycles while the stack current settles. It then applies each code from 0 to 15 for three cycles, strobes the comparator, and updates the hold and the recorded code when the detector exceeds the held level by the comparator's threshold (code 0 is always recorded). Finally it applies the recorded code, raises DONE and turns the detector off. DONE rises 55 or 56 cycles after ready, depending on ready's phase to CLK.
+The logic is held in reset while EN or ready is low, with code 8 applied. Once both are high, it tracks the detector on the hold capacitor for 4 clock cycles while the stack current settles. It then applies each code from 0 to 15 for three cycles, strobes the comparator, and updates the hold and the recorded code when the detector exceeds the held level by the comparator's threshold (code 0 is always recorded). Finally it applies the recorded code, raises DONE and turns the detector off. EN or ready low also clears the low-gain select, so every new calibration starts at high gain. DONE rises 55 or 56 cycles after ready, depending on ready's phase to CLK.
 
 ![Calibration at tt](plots/calibration.png)
 
