@@ -286,8 +286,9 @@ module cal_fsm_tb;
     // Gain select after done
     // Call this on a falling edge after done. lg_core must keep its level for
     // LG_CYCLES - 1 falling edges and take the new one on the next, while the
-    // code and done hold.
-    task automatic step_lg(logic level, int high_cycles = 0);
+    // code and done hold. A non-zero width returns LG after that many cycles,
+    // and lg_core must then give a pulse of the same width.
+    task automatic step_lg(logic level, int pulse_cycles = 0);
         logic [3:0] held;
         logic       previous;
         held = code;
@@ -295,11 +296,11 @@ module cal_fsm_tb;
         lg = level;
         for (int cycle = 1; cycle <= LG_CYCLES + 4; cycle++) begin
             @(negedge clk);
-            if (high_cycles != 0 && cycle == high_cycles)
+            if (pulse_cycles != 0 && cycle == pulse_cycles)
                 lg = previous;
             if (cycle < LG_CYCLES)
                 check(lg_core == previous, $sformatf("lg_core %0b %0d cycles after lg went %0b", lg_core, cycle, level));
-            else if (high_cycles == 0 || cycle < LG_CYCLES + high_cycles)
+            else if (pulse_cycles == 0 || cycle < LG_CYCLES + pulse_cycles)
                 check(lg_core == level, $sformatf("lg_core %0b %0d cycles after lg went %0b", lg_core, cycle, level));
             else
                 check(lg_core == previous, $sformatf("lg_core %0b %0d cycles after a pulse of lg", lg_core, cycle));
