@@ -19,6 +19,9 @@ CELLS = {"lna_core": "xcore", "env_det": "xdet"}
 TOP = "arbtunedlna"
 DUT = "xdut"
 TONE_DBM = -25.0
+LOW_GAIN_DBM = -10.0
+SWITCH_GATE = "lg"
+SWITCH_VDS = 0.05
 EN_RISE = 5e-9
 WINDOW = 30e-9
 LIMIT = 1.95
@@ -168,6 +171,69 @@ def read_columns(path):
     return columns
 
 
+def simulate(folder, corner, deck, devices, vectors, params, label):
+    """One transient: the largest pair voltage with its device, the count over
+    the limit and the largest that swings, and each device's terminal waves."""
+    log(f"transient, {label}, {len(vectors)} nodes")
+    write_params(folder, "devices_params.sp", corner, params)
+    (folder / "devices_tran.dat").unlink(missing_ok=True)
+    run_ngspice(deck, folder / f"devices_tran_{label.split(',')[0].replace(' ', '_')}.log", folder)
+    data = read_columns(folder / "devices_tran.dat")
+    missing = [vector for vector in vectors if vector not in data]
+    if missing:
+        raise MeasureError(f"{label}: the transient wrote no {missing[0]} "
+                           f"({len(missing)} missing)")
+    if data["time"][-1] - data["time"][0] < 0.9 * WINDOW:
+        raise MeasureError(f"{label}: the transient kept only {data['time'][-1]:.3g} s")
+
+    # take each pair's largest magnitude, with its mean to tell rail from swing
+    zero = np.zeros_like(data["time"])
+    listed, waves = [], {}
+    for device in devices:
+        wave = {terminal: zero if name is None else data[f"v({name})"]
+                for terminal, name in device["vectors"].items()}
+        waves[device["where"]] = wave
+        for first, second in PAIRS:
+            difference = wave[first] - wave[second]
+            largest = float(np.max(np.abs(difference)))
+            listed.append((largest, float(np.mean(difference)), device, f"V{first}{second}",
+                           float(np.ptp(difference))))
+    listed.sort(key=lambda item: item[0], reverse=True)
+    over = [item for item in listed if item[0] > LIMIT]
+    for largest, mean, device, pair, ptp in over or listed[:1]:
+        cause = "swing" if ptp > SWING else "rail"
+        log(f"{label}: {device['where']} ({device['model'][14:]}, d {device['d']}, "
+            f"g {device['g']}, s {device['s']}) abs({pair}) {largest:.3f} V, "
+            f"mean {mean:+.3f} V, {cause}")
+    swing = [item for item in listed if item[4] > SWING]
+    if swing:
+        largest, mean, device, pair, ptp = swing[0]
+        log(f"{label}: largest that swings with the tone: {device['where']} abs({pair}) "
+            f"{largest:.3f} V, mean {mean:+.3f} V, {ptp:.3f} V peak to peak")
+    return (listed[0], len(over), swing[0][0] if swing else 0.0), waves
+
+
+def switch_threshold(root, folder, header, vgs):
+    """Threshold of a kit nfet sized as the low-gain switch, at the corner, with
+    its gate at vgs and a small drain voltage, as when it is on."""
+    text = (root / "circuits" / "lg_shunt.spice").read_text()
+    found = re.search(r"^XMsw\s.*$", text, re.MULTILINE)
+    if not found:
+        raise MeasureError("circuits/lg_shunt.spice: no switch XMsw")
+    size = dict(re.findall(r"\b(W|L|nf)=([\d.]+)", found.group(0)))
+    if set(size) != {"W", "L", "nf"}:
+        raise MeasureError(f"circuits/lg_shunt.spice: cannot read the switch's size from "
+                           f"{found.group(0)!r}")
+    write_params(folder, "switch_params.sp", [header],
+                 {"sw_w": size["W"], "sw_l": size["L"], "sw_nf": size["nf"],
+                  "sw_vg": f"{vgs:.4f}", "sw_vd": f"{SWITCH_VDS:g}"})
+    text = run_ngspice(root / "benches" / "switch_vth.sp", folder / "switch_vth.log", folder)
+    value = re.search(r"^vth\s*=\s*(\S+)", text, re.MULTILINE)
+    if not value:
+        raise MeasureError("switch_vth.log: no vth printed")
+    return float(value.group(1))
+
+
 def main():
     folder = run_dir()
     root = project_root()
@@ -208,47 +274,26 @@ def main():
     lines += [f".save {vector}" for vector in vectors]
     (folder / "devices_save.sp").write_text("\n".join(lines) + "\n")
 
-    # simulate the tone at the peak code and at code 0
+    # simulate the tone at the peak code and at code 0, then low gain
     worst = {}
     for code in sorted({peak, 0}, reverse=True):
-        log(f"transient at code {code}, {len(vectors)} nodes")
-        write_params(folder, "devices_params.sp", corner,
-                     {"tone_emf": f"{tone.emf_from_dbm(TONE_DBM):.6g}", "code": code,
-                      "en_rise": f"{EN_RISE:.6g}"})
-        (folder / "devices_tran.dat").unlink(missing_ok=True)
-        run_ngspice(deck, folder / f"devices_tran_{code}.log", folder)
-        data = read_columns(folder / "devices_tran.dat")
-        missing = [vector for vector in vectors if vector not in data]
-        if missing:
-            raise MeasureError(f"code {code}: the transient wrote no {missing[0]} "
-                               f"({len(missing)} missing)")
-        if data["time"][-1] - data["time"][0] < 0.9 * WINDOW:
-            raise MeasureError(f"code {code}: the transient kept only {data['time'][-1]:.3g} s")
+        params = {"tone_emf": f"{tone.emf_from_dbm(TONE_DBM):.6g}", "code": code,
+                  "en_rise": f"{EN_RISE:.6g}"}
+        worst[code], _ = simulate(folder, corner, deck, devices, vectors, params, f"code {code}")
+    params = {"tone_emf": f"{tone.emf_from_dbm(LOW_GAIN_DBM):.6g}", "code": peak,
+              "en_rise": f"{EN_RISE:.6g}", "lg": 1, "det_en": 0}
+    low_gain, waves = simulate(folder, corner, deck, devices, vectors, params,
+                               f"low gain at code {peak}, {LOW_GAIN_DBM:g} dBm")
 
-        # take each pair's largest magnitude, with its mean to tell rail from swing
-        zero = np.zeros_like(data["time"])
-        listed = []
-        for device in devices:
-            wave = {terminal: zero if name is None else data[f"v({name})"]
-                    for terminal, name in device["vectors"].items()}
-            for first, second in PAIRS:
-                difference = wave[first] - wave[second]
-                largest = float(np.max(np.abs(difference)))
-                listed.append((largest, float(np.mean(difference)), device, f"V{first}{second}",
-                               float(np.ptp(difference))))
-        listed.sort(key=lambda item: item[0], reverse=True)
-        over = [item for item in listed if item[0] > LIMIT]
-        for largest, mean, device, pair, ptp in over or listed[:1]:
-            cause = "swing" if ptp > SWING else "rail"
-            log(f"code {code}: {device['where']} ({device['model'][14:]}, d {device['d']}, "
-                f"g {device['g']}, s {device['s']}) abs({pair}) {largest:.3f} V, "
-                f"mean {mean:+.3f} V, {cause}")
-        swing = [item for item in listed if item[4] > SWING]
-        if swing:
-            largest, mean, device, pair, ptp = swing[0]
-            log(f"code {code}: largest that swings with the tone: {device['where']} abs({pair}) "
-                f"{largest:.3f} V, mean {mean:+.3f} V, {ptp:.3f} V peak to peak")
-        worst[code] = (listed[0], len(over), swing[0][0] if swing else 0.0)
+    # take the switch's least overdrive over the tone
+    switches = [device for device in devices
+                if device["cell"] == "lna_core" and device["g"] == SWITCH_GATE]
+    if not switches:
+        raise MeasureError(f"lna_core: no transistor with its gate on {SWITCH_GATE}")
+    least = min(float(np.min(wave["g"] - np.maximum(wave["d"], wave["s"])))
+                for wave in (waves[device["where"]] for device in switches))
+    vth = switch_threshold(root, folder, corner[0], least)
+    log(f"low-gain switch: {len(switches)} devices, least Vgs {least:.3f} V, Vth {vth:.3f} V")
 
     # report
     for name, code in (("peak", peak), ("code0", 0)):
@@ -261,6 +306,13 @@ def main():
     emit("peak_code", peak)
     emit("vmax_v", largest)
     emit("devices", len(devices))
+
+    (largest, _, device, pair, _), count, swing = low_gain
+    log(f"low gain: {device['where']} abs({pair}) {largest:.3f} V")
+    emit("lg_vmax_v", largest)
+    emit("lg_vmax_swing_v", swing)
+    emit("lg_over", count)
+    emit("lg_switch_od_mv", 1000 * (least - vth))
     emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 

@@ -1,18 +1,23 @@
-* Device voltages at the calibration tone, one code
+* Device voltages under a tone, one code and one mode
 
 * cells, pins and saved nodes
 * devices_save.sp, written into the run folder, lists the terminals of every
 * device checked.
 .include ../circuits/arbtunedlna.spice
-Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core hi lo lo better_n ready_n arbtunedlna
+Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core det_pin lo lo better_n ready_n arbtunedlna
 .include pins.sp
 .include devices_save.sp
 
+* detector enable, high during the search and low after it
+.param det_en=1
+Bdet det_pin 0 V = {vdd*det_en}
+
 * corner, tone, code and enable
 * devices_params.sp, written into the run folder, gives the corner's header and
-* netlist, the tone's EMF (tone_emf), the code under test (code) and the
-* enable's rise (en_rise). It comes after the pins, because the last .param of
-* a name is the one that holds.
+* netlist, the tone's EMF (tone_emf), the code under test (code), the enable's
+* rise (en_rise), the mode (lg) and the detector's enable (det_en). It comes
+* after the pins and the detector enable, because the last .param of a name is
+* the one that holds.
 .include devices_params.sp
 
 * tone from the board, load on the IP's VSS

@@ -5,10 +5,10 @@
 * A diode replica of the follower at a quarter of its current density, so
 * that the follower sits just below conduction without a tone and vdet rises
 * from near VSS by the tone's peak.
-XMp_sf nsf pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
-XMsw_sf vbdet det_b nsf vdda sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* It stays on after the search, because with the gate at VSS the swing that
+* Cac couples from d2 takes the follower's gate to drain past 1.95 V.
+XMp_sf vbdet pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=8 nf=2 ad=2 as=2.32 pd=1 ps=9.16
 XMr_sf vbdet vbdet vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
-XMoff_sf vbdet det_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XCb_sf vbdet vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * threshold level
