@@ -259,3 +259,6 @@ In the sign-off run of commit e6b9a80 the startup bench stopped at ss_hot ("Time
 
 ## d1 left its window at ss_cold after the bias fix
 With the tap on Mc1's gate and the low-Vt pull-ups merged, the oppoint bench gave d1 = 0.5695 V at ss_cold, 0.5 mV under its 0.57 V floor, and 0.6254 V at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner CORNER`, commit 5a9e319). d1 follows r1, so Rr1 was lengthened from 194 to 195.3 um, which lifts d1 by about 1.8 mV at ss_cold and 2 mV at ff_cold and leaves 0.572 and 0.628 V (195.5 um gave 0.5722 and 0.6284 V, 196.5 um put ff_cold at 0.6304 V). The window is now nearly full over the corners, and the crossing with slow devices, -40 C and low resistors reads 0.567 V (listed in `signoff/pending`).
+
+## The detector's follower gate fell below VSS after the search
+With the low-gain mode, the devices bench runs a -10 dBm tone after the search, with the detector off as the logic leaves it. The follower's gate level vbdet was switched off with the detector, so the gate sat at VSS and Cac coupled 0.86 V peak to peak of d2's swing onto it. Its gate-to-drain voltage reached 2.20 V at tt (`signoff sim` of the devices bench on the schematic, working tree of commit f534829), over the 1.95 V to which the kit's 1.8 V models are valid. The same happens in high gain at the calibration tone once the search is done. The replica that sets vbdet now stays on while the bias runs (about 20 uA more), so the gate rests near the follower's threshold, and the largest voltage in low gain fell to 1.79 V at tt (schematic, commit e6bf36b). Receive power at tt rose from 5.71 to 5.74 mW.
