@@ -74,7 +74,7 @@ flow:
 
 # records outside CI, logs under build/verify
 CROSSING_CORNERS := ss_cold_rclow,ss_hot_rclow,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_rchigh
-CROSSING_BENCHES := sparam noise supply startup power oppoint threshold det_idle
+CROSSING_BENCHES := sparam lowgain noise supply startup power oppoint threshold det_idle
 VERIFY := build/verify
 
 crossings: cosim
