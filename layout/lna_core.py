@@ -23,6 +23,12 @@ RG_W, RG_L = 4.0, 1.25        # res_generic_po, M1 gate
 RSN_W, RSN_L = 1.0, 2.0       # res_generic_po, gate snubber
 RG2_W, RG2_L = 0.35, 10.5     # res_high_po, g2 feed
 RG2_ROOM = 21.0               # length kept free for Rg2
+LG_R_W, LG_R_L = 2.0, 5.8     # res_generic_po, low-gain shunt
+LG_R_ROOM = 9.0               # length kept free for the shunt resistor
+LG_SW_W = 6.0                 # low-gain switch finger width
+LG_SW_L = 0.15
+LG_SW_NF = 8
+LG_RH_W, LG_RH_L = 0.35, 40.0  # res_high_po, off-drain hold
 
 # MIM sides (square, W = L)
 C_UNIT = 5.0
@@ -36,6 +42,7 @@ C_IN = 6.5
 C_VB1 = 72.0
 C_VB2 = 40.0
 C_DEC = 224.0
+C_LG = 38.0
 
 # trim bank map, bottom row first, with each unit's bit (None is the dummy)
 BANK = [
@@ -527,6 +534,44 @@ def plane_via(dr, x, y, width=1.0):
     return box
 
 
+def lg_shunt(dr, plate, top):
+    """Low-gain shunt above the Cc top plate (d1). Returns the lg riser."""
+    # rise from d1 straight into the resistor
+    # Both stacks keep their met3 1.2 um from the MIM bottom plates (capm.2b).
+    rx, ry = plate.x1 - 10.0, plate.y1 + 3.0
+    low, high = res_generic(dr, rx, ry, LG_R_W, LG_R_L)
+    d1_stack = dr.stack(Box(rx, ry - 1.2, rx + LG_R_W, low.y1), MET1, MET4)
+    dr.rect(MET4, Box(rx, plate.y1 - 1.0, rx + LG_R_W, d1_stack.y1))
+
+    # join the far end to the MIM's top plate
+    cap = mim(dr, rx - 2.0, ry + LG_R_ROOM, C_LG)
+    x_stack = dr.stack(Box(rx, high.y0, rx + LG_R_W, ry + LG_R_L + 1.2), MET1, MET4)
+    dr.rect(MET4, Box(rx, x_stack.y0, rx + LG_R_W, cap["capm"].y0 + 1.0))
+
+    # place the switch at the MIM's right, its drain bus into the bottom plate
+    bottom = cap["bottom"]
+    sw = nfet(dr, bottom.x1 + 1.7 + RING_GAP + RING_W, cap["capm"].y0 + 2.5, LG_SW_W, LG_SW_L, LG_SW_NF)
+    drain = sw["drn"]
+    dr.rect(MET3, Box(bottom.x1 - 0.5, drain.y0, drain.x0, drain.y1))
+
+    # tie the sources and the ring straight down to the vss plane
+    ring_bottom = sw["ring_sides"][0]
+    source = sw["src"]
+    dr.rect(MET2, Box(source.x0, PLANE.y1 - 1.2, source.x1, source.y1))
+    dr.cuts(VIA1, Box(source.x0, ring_bottom.y0, source.x1, ring_bottom.y1), 0.15, 0.17, 0.085)
+    plane_via(dr, source.x0, PLANE.y1 - 1.2, width=source.w)
+
+    # hold the off drain with Rh, from the drain bus down to the plane
+    hold_low, hold_high = res_high(dr, sw["ring"].x1 + 2.0, PLANE.y1 + 3.0, LG_RH_W, LG_RH_L)
+    dr.stack(Box(hold_low.x0, PLANE.y1 - 1.2, hold_low.x1, hold_low.y1), MET1, MET3)
+    dr.stack(hold_high, MET1, MET3)
+    dr.rect(MET3, Box(drain.x1, hold_high.y0, hold_high.x1, hold_high.y1))
+
+    # raise the gate to the top edge
+    gate = sw["gate"]
+    return dr.rect(MET2, Box(gate.cx - 0.5, gate.y0, gate.cx + 0.5, top))
+
+
 def build(half_unit=None):
     dr = Drawing("lna_core")
     c = dr.cell
@@ -680,6 +725,9 @@ def build(half_unit=None):
     dr.rect(MET4, gsn_route)
     dr.rect(MET4, Box(gsn_stack.x0, gsn_stack.y0, gsn_route.x1, gsn_stack.y1))
 
+    # draw the low-gain shunt above Cc
+    lg_riser = lg_shunt(dr, cc["capm"], bank_y + len(BANK) * UNIT_Y - 1.0)
+
     # label the pins
     def pin(layer, box, name):
         dr.label(layer, Box(box.cx - 0.5, box.cy - 0.5, box.cx + 0.5, box.cy + 0.5), name)
@@ -691,6 +739,7 @@ def build(half_unit=None):
     pin(MET4, d2_label, "d2")
     pin(MET4, vb2["top"], "vb2")
     pin(MET3, Box(cout["bottom"].x0, cout["bottom"].y0, cout["bottom"].x1, cout["capm"].y0), "rfout")
+    pin(MET2, Box(lg_riser.x0, lg_riser.y1 - 1.0, lg_riser.x1, lg_riser.y1), "lg")
     pin(MET4, dec["top"], "vdda")
     pin(MET3, Box(250.0, 220.0, 280.0, 228.0), "vss")
     return dr
