@@ -259,3 +259,28 @@ In the sign-off run of commit e6b9a80 the startup bench stopped at ss_hot ("Time
 
 ## d1 left its window at ss_cold after the bias fix
 With the tap on Mc1's gate and the low-Vt pull-ups merged, the oppoint bench gave d1 = 0.5695 V at ss_cold, 0.5 mV under its 0.57 V floor, and 0.6254 V at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner CORNER`, commit 5a9e319). d1 follows r1, so Rr1 was lengthened from 194 to 195.3 um, which lifts d1 by about 1.8 mV at ss_cold and 2 mV at ff_cold and leaves 0.572 and 0.628 V (195.5 um gave 0.5722 and 0.6284 V, 196.5 um put ff_cold at 0.6304 V). The window is now nearly full over the corners, and the crossing with slow devices, -40 C and low resistors reads 0.567 V (listed in `signoff/pending`).
+
+## The drawn low-gain shunt pulled the interstage tank down (open)
+With the shunt drawn above Cc, `signoff run signoff/lna_core.toml` gives core_s21 of 16.49, 12.96, 15.55 and 18.73 dB at tt, ss_hot, ss_cold and ff_cold (tree of commit f1c9295), so ss_hot misses 13 dB by 0.04 dB. Its peak is code 5 at 13.96 dB, against 17.04 dB before the shunt (commit ec00bc7, L1 at 6.5 nH).
+
+The extracted shunt puts more capacitance on d1 than its schematic does. The switch's drain node carries 38.1 fF to VSS, of which about 25 fF is the MIM's bottom plate over the substrate (18.8 fF of area and 6.4 fF of perimeter in Magic's metal3 coefficients) and most of the rest the switch's drain wiring. The node between the resistor and the MIM carries 5.8 fF, and d1's own wiring rose from 62.3 to 64.0 fF. The 3 pF MIM and the 140 ohm resistor pass nearly all of it to d1. In a copy of the ss_hot core deck (code 5, S21 at 2.44 GHz on the extracted netlist, one change at a time) the splits are:
+
+| Extracted netlist | S21 |
+|---|---|
+| As extracted | 13.84 dB |
+| Without the drain node's 38.1 fF | 15.71 dB |
+| Without the resistor node's 5.8 fF | 14.13 dB |
+| Shunt devices, none of their parasitics | 16.11 dB |
+| No shunt | 17.79 dB |
+
+The layout can take little of this away. The plate is fixed by the MIM's size, and a bottom plate drawn 0.14 um instead of 0.5 um beyond the capm saved 0.8 fF on the drain node while the top plate's node gained 0.2 fF. The tank has to be re-centred with L1. The core bench with L1 changed and nothing else gives:
+
+| L1 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 6.2 nH | 16.49 dB | 12.96 dB | 15.55 dB | 18.73 dB |
+| 6.0 nH | 16.70 dB | 13.64 dB | 16.31 dB | 17.92 dB |
+| 5.9 nH | 16.64 dB | 13.94 dB | 16.63 dB | 17.57 dB |
+| 5.8 nH | 16.40 dB | 14.36 dB | 17.39 dB | 17.18 dB |
+| 5.7 nH | 16.02 dB | 14.42 dB | 17.60 dB | 16.67 dB |
+
+L1 is still 6.2 nH. The IP's own benches (S-parameters, noise, calibration, the operating point of d1 through the coil's loss resistance) were not run with a smaller L1.
