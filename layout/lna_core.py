@@ -24,7 +24,6 @@ RSN_W, RSN_L = 1.0, 2.0       # res_generic_po, gate snubber
 RG2_W, RG2_L = 0.35, 10.5     # res_high_po, g2 feed
 RG2_ROOM = 21.0               # length kept free for Rg2
 LG_R_W, LG_R_L = 2.0, 5.8     # res_generic_po, low-gain shunt
-LG_R_ROOM = 9.0               # length kept free for the shunt resistor
 LG_SW_W = 6.0                 # low-gain switch finger width
 LG_SW_L = 0.15
 LG_SW_NF = 8
@@ -536,23 +535,27 @@ def plane_via(dr, x, y, width=1.0):
 
 def lg_shunt(dr, plate, top):
     """Low-gain shunt above the Cc top plate (d1). Returns the lg riser."""
-    # rise from d1 straight into the resistor
-    # Both stacks keep their met3 1.2 um from the MIM bottom plates (capm.2b).
-    rx, ry = plate.x1 - 10.0, plate.y1 + 3.0
-    low, high = res_generic(dr, rx, ry, LG_R_W, LG_R_L)
-    d1_stack = dr.stack(Box(rx, ry - 1.2, rx + LG_R_W, low.y1), MET1, MET4)
-    dr.rect(MET4, Box(rx, plate.y1 - 1.0, rx + LG_R_W, d1_stack.y1))
+    # place the MIM above Cc and tie its bottom plate down to d1
+    # The tab keeps its met3 2 um from the Cc capm (capm.11).
+    cap = mim(dr, plate.x1 - 12.0, plate.y1 + 12.0, C_LG)
+    capm, bottom = cap["capm"], cap["bottom"]
+    tab = dr.stack(Box(capm.x0 + 1.0, plate.y1 + 2.0, plate.x1 - 1.0, bottom.y0), MET3, MET4)
+    dr.rect(MET3, Box(tab.x0, tab.y0, tab.x1, bottom.y0 + 0.5))
+    dr.rect(MET4, Box(tab.x0, plate.y1 - 1.0, tab.x1, tab.y1))
 
-    # join the far end to the MIM's top plate
-    cap = mim(dr, rx - 2.0, ry + LG_R_ROOM, C_LG)
-    x_stack = dr.stack(Box(rx, high.y0, rx + LG_R_W, ry + LG_R_L + 1.2), MET1, MET4)
-    dr.rect(MET4, Box(rx, x_stack.y0, rx + LG_R_W, cap["capm"].y0 + 1.0))
-
-    # place the switch at the MIM's right, its drain bus into the bottom plate
-    bottom = cap["bottom"]
-    sw = nfet(dr, bottom.x1 + 1.7 + RING_GAP + RING_W, cap["capm"].y0 + 2.5, LG_SW_W, LG_SW_L, LG_SW_NF)
+    # place the switch at the MIM's right, level with the hold resistor's top
+    rx = bottom.x1 + 1.2
+    sw = nfet(dr, rx + LG_R_W + 1.0 + RING_GAP + RING_W, PLANE.y1 + 41.0, LG_SW_W, LG_SW_L, LG_SW_NF)
     drain = sw["drn"]
-    dr.rect(MET3, Box(bottom.x1 - 0.5, drain.y0, drain.x0, drain.y1))
+
+    # run the resistor down from the top plate into the drain bus
+    # Both stacks keep their met3 1.7 um from the MIM's capm (capm.11).
+    ry = drain.y0 + 3.0
+    low, high = res_generic(dr, rx, ry, LG_R_W, LG_R_L)
+    x_stack = dr.stack(Box(rx, high.y0, rx + LG_R_W, ry + LG_R_L + 1.2), MET1, MET4)
+    dr.rect(MET4, Box(capm.x1 - 1.0, x_stack.y0, x_stack.x1, x_stack.y1))
+    y_stack = dr.stack(Box(rx, ry - 1.2, rx + LG_R_W, low.y1), MET1, MET3)
+    dr.rect(MET3, Box(y_stack.x0, y_stack.y0, drain.x0, y_stack.y1))
 
     # tie the sources and the ring straight down to the vss plane
     ring_bottom = sw["ring_sides"][0]
