@@ -17,11 +17,13 @@ Xchoke vdd_bond vdda coil l=5n
 Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
 * M1's gate resistance, an estimate (2.2 ohm at res_high)
 Rg1_est g1_coil g1 2.2
-* interstage tank, R_d1 = 1 kohm at Q = 10
-XL1 d1 s2 coil l=6.2n
+* interstage tank, R_d1 = 840 ohm at Q = 10
+* 5.5 nH balances the extracted core's S21 over the corners, with the
+* low-gain MIM's bottom plate on d1.
+XL1 d1 s2 coil l=5.5n
 * load tank
-* 3.75 nH, 6% under the first 4 nH, puts the extracted core's best code at 7
-* at tt and 4 at the slow corners, because at 4 nH the slow corners peaked at
+* 3.75 nH, 6% under the first 4 nH, puts the extracted core's best code at 8
+* at tt and 5 at the slow corners, because at 4 nH the slow corners peaked at
 * code 2. It costs about 0.4 dB of S21 at ss_hot.
 XL2 vdda d2 coil l=3.75n
 
