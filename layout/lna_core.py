@@ -536,12 +536,14 @@ def plane_via(dr, x, y, width=1.0):
 def lg_shunt(dr, plate, top):
     """Low-gain shunt above the Cc top plate (d1). Returns the lg riser."""
     # place the MIM above Cc and tie its bottom plate down to d1
-    # The tab keeps its met3 2 um from the Cc capm (capm.11).
-    cap = mim(dr, plate.x1 - 12.0, plate.y1 + 12.0, C_LG)
+    # The link rises from the left of the Cc plate, so that it stays clear of
+    # the vb2 strip at the plate's right whatever the size of Cc. Its met3
+    # keeps 2 um from the Cc capm (capm.11).
+    cap = mim(dr, plate.x0 + 9.0, plate.y0 + 33.0, C_LG)
     capm, bottom = cap["capm"], cap["bottom"]
-    tab = dr.stack(Box(capm.x0 + 1.0, plate.y1 + 2.0, plate.x1 - 1.0, bottom.y0), MET3, MET4)
-    dr.rect(MET3, Box(tab.x0, tab.y0, tab.x1, bottom.y0 + 0.5))
-    dr.rect(MET4, Box(tab.x0, plate.y1 - 1.0, tab.x1, tab.y1))
+    link = dr.stack(Box(plate.x0 + 1.0, plate.y1 + 2.0, plate.x0 + 6.0, bottom.y0), MET3, MET4)
+    dr.rect(MET3, Box(link.x0, bottom.y0 - 2.5, bottom.x0 + 1.0, bottom.y0 + 0.5))
+    dr.rect(MET4, Box(link.x0, plate.y1 - 1.0, link.x1, link.y1))
 
     # place the switch at the MIM's right, level with the hold resistor's top
     rx = bottom.x1 + 1.2
