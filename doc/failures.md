@@ -260,27 +260,52 @@ In the sign-off run of commit e6b9a80 the startup bench stopped at ss_hot ("Time
 ## d1 left its window at ss_cold after the bias fix
 With the tap on Mc1's gate and the low-Vt pull-ups merged, the oppoint bench gave d1 = 0.5695 V at ss_cold, 0.5 mV under its 0.57 V floor, and 0.6254 V at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner CORNER`, commit 5a9e319). d1 follows r1, so Rr1 was lengthened from 194 to 195.3 um, which lifts d1 by about 1.8 mV at ss_cold and 2 mV at ff_cold and leaves 0.572 and 0.628 V (195.5 um gave 0.5722 and 0.6284 V, 196.5 um put ff_cold at 0.6304 V). The window is now nearly full over the corners, and the crossing with slow devices, -40 C and low resistors reads 0.567 V (listed in `signoff/pending`).
 
-## The drawn low-gain shunt pulled the interstage tank down (open)
-With the shunt drawn above Cc, `signoff run signoff/lna_core.toml` gives core_s21 of 16.49, 12.96, 15.55 and 18.73 dB at tt, ss_hot, ss_cold and ff_cold (tree of commit f1c9295), so ss_hot misses 13 dB by 0.04 dB. Its peak is code 5 at 13.96 dB, against 17.04 dB before the shunt (commit ec00bc7, L1 at 6.5 nH).
+## The drawn low-gain shunt loaded d1 through its resistor
+The shunt was first drawn in the order d1, resistor, MIM, switch, and `signoff run signoff/lna_core.toml` on the tree of commit f1c9295 gave core_s21 of 16.49, 12.96, 15.55 and 18.73 dB at tt, ss_hot, ss_cold and ff_cold. ss_hot missed 13 dB by 0.04 dB, and its peak was code 5 at 13.96 dB, against 17.04 dB before the shunt (commit ec00bc7, L1 at 6.5 nH).
 
-The extracted shunt puts more capacitance on d1 than its schematic does. The switch's drain node carries 38.1 fF to VSS, of which about 25 fF is the MIM's bottom plate over the substrate (18.8 fF of area and 6.4 fF of perimeter in Magic's metal3 coefficients) and most of the rest the switch's drain wiring. The node between the resistor and the MIM carries 5.8 fF, and d1's own wiring rose from 62.3 to 64.0 fF. The 3 pF MIM and the 140 ohm resistor pass nearly all of it to d1. In a copy of the ss_hot core deck (code 5, S21 at 2.44 GHz on the extracted netlist, one change at a time) the splits are:
+The MIM's bottom plate sat on the switch's drain, behind the 140 ohm resistor. In high gain the 3 pF MIM passes nearly all of that node's capacitance to the resistor, so it loaded d1 as a lossy capacitance. Magic's extraction put 38.1 fF to VSS on the drain node, of which about 25 fF was the bottom plate over the substrate (18.8 fF of area and 6.4 fF of perimeter in Magic's metal3 coefficients) and most of the rest the switch's drain wiring. In a copy of the ss_hot core deck of that run (code 5, S21 at 2.44 GHz on the extracted netlist, one change at a time) the splits were:
 
 | Extracted netlist | S21 |
 |---|---|
 | As extracted | 13.84 dB |
 | Without the drain node's 38.1 fF | 15.71 dB |
-| Without the resistor node's 5.8 fF | 14.13 dB |
+| Without the 5.8 fF between the resistor and the MIM | 14.13 dB |
 | Shunt devices, none of their parasitics | 16.11 dB |
 | No shunt | 17.79 dB |
 
-The layout can take little of this away. The plate is fixed by the MIM's size, and a bottom plate drawn 0.14 um instead of 0.5 um beyond the capm saved 0.8 fF on the drain node while the top plate's node gained 0.2 fF. The tank has to be re-centred with L1. The core bench with L1 changed and nothing else gives:
+The shunt is now d1, MIM, resistor, switch. The MIM's bottom plate is on d1, joined to the Cc top plate by a met3 and met4 link, so its capacitance to the substrate is lossless tank capacitance that L1 absorbs. Only the switch's drain, its bus and the ends of the resistor and Rh stay behind the resistor. `signoff extract signoff/lna_core.toml` gives these capacitances to VSS:
+
+| Node | Commit aaeee18 | Commit 6a15c18 |
+|---|---|---|
+| d1 | 6.3 fF | 32.9 fF |
+| Between the resistor and the MIM | 5.8 fF | 6.0 fF |
+| Switch drain | 38.1 fF | 13.8 fF |
+
+The tank was re-centred with L1, which is set equally in the top level and the core bench. The core bench on commit 6a15c18 with L1 changed and nothing else (`signoff sim signoff/lna_core.toml core --corner tt,ss_hot,ss_cold,ff_cold`) gives core_s21:
 
 | L1 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 6.2 nH | 16.49 dB | 12.96 dB | 15.55 dB | 18.73 dB |
-| 6.0 nH | 16.70 dB | 13.64 dB | 16.31 dB | 17.92 dB |
-| 5.9 nH | 16.64 dB | 13.94 dB | 16.63 dB | 17.57 dB |
-| 5.8 nH | 16.40 dB | 14.36 dB | 17.39 dB | 17.18 dB |
-| 5.7 nH | 16.02 dB | 14.42 dB | 17.60 dB | 16.67 dB |
+| 6.2 nH | 16.98 dB | 13.17 dB | 15.72 dB | 19.27 dB |
+| 6.1 nH | 17.08 dB | 13.62 dB | 16.14 dB | 18.81 dB |
+| 6.0 nH | 17.21 dB | 14.04 dB | 16.54 dB | 18.74 dB |
+| 5.9 nH | 17.19 dB | 14.26 dB | 17.02 dB | 18.00 dB |
+| 5.8 nH | 17.06 dB | 14.77 dB | 17.37 dB | 17.60 dB |
+| 5.7 nH | 16.67 dB | 15.35 dB | 18.05 dB | 17.08 dB |
+| 5.6 nH | 16.19 dB | 15.51 dB | 18.28 dB | 16.50 dB |
+| 5.5 nH | 16.12 dB | 15.55 dB | 18.30 dB | 15.91 dB |
+| 5.4 nH | 15.19 dB | 15.29 dB | 18.16 dB | 15.28 dB |
+| 5.3 nH | 14.68 dB | 15.12 dB | 17.80 dB | 14.73 dB |
 
-L1 is still 6.2 nH. The IP's own benches (S-parameters, noise, calibration, the operating point of d1 through the coil's loss resistance) were not run with a smaller L1.
+L1 is now 5.5 nH, where the worst corner is highest. `signoff run signoff/lna_core.toml` on commit f808ec5 ends SIGNOFF PASS, with core_s21 of 16.12, 15.55, 18.30 and 15.91 dB at tt, ss_hot, ss_cold and ff_cold. In a copy of that run's ss_hot core deck, code 5 gives 16.23 dB as extracted, 16.57 dB without the drain node's 13.8 fF and 16.52 dB with the shunt's devices and the parasitics of its inner nodes removed.
+
+The smaller L1 also moves the IP's own rows. `signoff sim signoff/arbtunedlna.toml oppoint sparam noise --corner tt,ss_hot,ss_cold,ff_cold` gives:
+
+| Row | Commit aaeee18 (L1 6.2 nH) | Commit f808ec5 (L1 5.5 nH) | Limit |
+|---|---|---|---|
+| s21 | 12.60 dB (ss_hot) | 14.71 dB (ss_hot) | at least 13 dB |
+| nf | 5.19 dB (ss_hot) | 4.89 dB (ss_hot) | at most 5 dB |
+| s11 | -12.45 dB (ff_cold) | -10.80 dB (ff_cold) | at most -8 dB |
+| trim_centring | 5 codes (ss_hot) | 4 codes (ff_cold) | at least 4 codes |
+| d1_level | 0.6292 V (ff_cold) | 0.6319 V (ff_cold) | 0.57 to 0.63 V |
+
+d1_level now misses at ff_cold, which is not yet mended. The coil model's loss resistance falls with L1, from 9.5 to 8.4 ohm, and d1 sits that drop below s2, so d1 rose by 2.8 mV at ff_cold and 2.4 mV at ss_cold (0.5752 V). The corners span 56.7 mV of the 60 mV window, so d1 has to come down by at least 2 mV, which moves the d1 reference in the bias block and, with it, the core bench's bias levels.
