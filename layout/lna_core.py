@@ -23,6 +23,11 @@ RG_W, RG_L = 4.0, 1.25        # res_generic_po, M1 gate
 RSN_W, RSN_L = 1.0, 2.0       # res_generic_po, gate snubber
 RG2_W, RG2_L = 0.35, 10.5     # res_high_po, g2 feed
 RG2_ROOM = 21.0               # length kept free for Rg2
+LG_R_W, LG_R_L = 2.0, 5.8     # res_generic_po, low-gain shunt
+LG_SW_W = 6.0                 # low-gain switch finger width
+LG_SW_L = 0.15
+LG_SW_NF = 8
+LG_RH_W, LG_RH_L = 0.35, 40.0  # res_high_po, off-drain hold
 
 # MIM sides (square, W = L)
 C_UNIT = 5.0
@@ -36,6 +41,7 @@ C_IN = 6.5
 C_VB1 = 72.0
 C_VB2 = 40.0
 C_DEC = 224.0
+C_LG = 38.0
 
 # trim bank map, bottom row first, with each unit's bit (None is the dummy)
 BANK = [
@@ -527,6 +533,50 @@ def plane_via(dr, x, y, width=1.0):
     return box
 
 
+def lg_shunt(dr, plate, top):
+    """Low-gain shunt above the Cc top plate (d1). Returns the lg riser."""
+    # place the MIM above Cc and tie its bottom plate down to d1
+    # The link rises from the left of the Cc plate, so that it stays clear of
+    # the vb2 strip at the plate's right whatever the size of Cc. Its met3
+    # keeps 2 um from the Cc capm (capm.11).
+    cap = mim(dr, plate.x0 + 9.0, plate.y0 + 33.0, C_LG)
+    capm, bottom = cap["capm"], cap["bottom"]
+    link = dr.stack(Box(plate.x0 + 1.0, plate.y1 + 2.0, plate.x0 + 6.0, bottom.y0), MET3, MET4)
+    dr.rect(MET3, Box(link.x0, bottom.y0 - 2.5, bottom.x0 + 1.0, bottom.y0 + 0.5))
+    dr.rect(MET4, Box(link.x0, plate.y1 - 1.0, link.x1, link.y1))
+
+    # place the switch at the MIM's right, level with the hold resistor's top
+    rx = bottom.x1 + 1.2
+    sw = nfet(dr, rx + LG_R_W + 1.0 + RING_GAP + RING_W, PLANE.y1 + 41.0, LG_SW_W, LG_SW_L, LG_SW_NF)
+    drain = sw["drn"]
+
+    # run the resistor down from the top plate into the drain bus
+    # Both stacks keep their met3 1.7 um from the MIM's capm (capm.11).
+    ry = drain.y0 + 3.0
+    low, high = res_generic(dr, rx, ry, LG_R_W, LG_R_L)
+    x_stack = dr.stack(Box(rx, high.y0, rx + LG_R_W, ry + LG_R_L + 1.2), MET1, MET4)
+    dr.rect(MET4, Box(capm.x1 - 1.0, x_stack.y0, x_stack.x1, x_stack.y1))
+    y_stack = dr.stack(Box(rx, ry - 1.2, rx + LG_R_W, low.y1), MET1, MET3)
+    dr.rect(MET3, Box(y_stack.x0, y_stack.y0, drain.x0, y_stack.y1))
+
+    # tie the sources and the ring straight down to the vss plane
+    ring_bottom = sw["ring_sides"][0]
+    source = sw["src"]
+    dr.rect(MET2, Box(source.x0, PLANE.y1 - 1.2, source.x1, source.y1))
+    dr.cuts(VIA1, Box(source.x0, ring_bottom.y0, source.x1, ring_bottom.y1), 0.15, 0.17, 0.085)
+    plane_via(dr, source.x0, PLANE.y1 - 1.2, width=source.w)
+
+    # hold the off drain with Rh, from the drain bus down to the plane
+    hold_low, hold_high = res_high(dr, sw["ring"].x1 + 2.0, PLANE.y1 + 3.0, LG_RH_W, LG_RH_L)
+    dr.stack(Box(hold_low.x0, PLANE.y1 - 1.2, hold_low.x1, hold_low.y1), MET1, MET3)
+    dr.stack(hold_high, MET1, MET3)
+    dr.rect(MET3, Box(drain.x1, hold_high.y0, hold_high.x1, hold_high.y1))
+
+    # raise the gate to the top edge
+    gate = sw["gate"]
+    return dr.rect(MET2, Box(gate.cx - 0.5, gate.y0, gate.cx + 0.5, top))
+
+
 def build(half_unit=None):
     dr = Drawing("lna_core")
     c = dr.cell
@@ -680,6 +730,9 @@ def build(half_unit=None):
     dr.rect(MET4, gsn_route)
     dr.rect(MET4, Box(gsn_stack.x0, gsn_stack.y0, gsn_route.x1, gsn_stack.y1))
 
+    # draw the low-gain shunt above Cc
+    lg_riser = lg_shunt(dr, cc["capm"], bank_y + len(BANK) * UNIT_Y - 1.0)
+
     # label the pins
     def pin(layer, box, name):
         dr.label(layer, Box(box.cx - 0.5, box.cy - 0.5, box.cx + 0.5, box.cy + 0.5), name)
@@ -691,6 +744,7 @@ def build(half_unit=None):
     pin(MET4, d2_label, "d2")
     pin(MET4, vb2["top"], "vb2")
     pin(MET3, Box(cout["bottom"].x0, cout["bottom"].y0, cout["bottom"].x1, cout["capm"].y0), "rfout")
+    pin(MET2, Box(lg_riser.x0, lg_riser.y1 - 1.0, lg_riser.x1, lg_riser.y1), "lg")
     pin(MET4, dec["top"], "vdda")
     pin(MET3, Box(250.0, 220.0, 280.0, 228.0), "vss")
     return dr
