@@ -20,7 +20,7 @@ XL2 vdda d2 coil l=3.75n
 * against VSS), picked by supply and temperature. Any other supply gets 0 V, so
 * the row fails rather than run on a wrong bias.
 Bvb1 vb1_src vss V = abs({vdd}-1.98) < 0.01 ? 1.0311 : (abs({vdd}-1.8) < 0.01 ? 1.0649 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0982 : 1.1142) : 0))
-Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3955 : (abs({vdd}-1.8) < 0.01 ? 1.4324 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4316 : 1.4605) : 0))
+Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3916 : (abs({vdd}-1.8) < 0.01 ? 1.4285 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4282 : 1.4571) : 0))
 Rvb1 vb1_src vb1 1k
 Rvb2 vb2_src vb2 1k
 
