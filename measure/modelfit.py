@@ -16,10 +16,13 @@ MAX_STAGE2_RESIDUAL_DB = 1.0
 MAX_TILT = 3.0
 MAX_CUBIC_RESIDUAL_DB = 0.2
 Q_RANGE = (1.0, 100.0)
+# The shunt takes the interstage tank's Q near 1 in low gain, and under it at ff_cold.
+LOW_GAIN_Q_RANGE = (0.5, 100.0)
 K_RANGE = (1e-3, 1e3)
 MIN_CUBIC_LEVELS = 3
 MIN_TRIM_STEP = 0.002
 COMPRESSION_DB = 1.0
+MIN_LOW_GAIN_STEP_DB = 3.0
 MAX_ITERATIONS = 200
 
 
@@ -146,11 +149,11 @@ def linear_start(freq, magnitude_db):
     return 10 ** (magnitude_db[top] / 20), freq[top], 5.0
 
 
-def check_tank(what, k, f0, q, freq, residual_db, max_residual_db):
+def check_tank(what, k, f0, q, freq, residual_db, max_residual_db, q_range=Q_RANGE):
     if not K_RANGE[0] <= k <= K_RANGE[1]:
         raise MeasureError(f"{what}: k = {k:.4g} outside {K_RANGE[0]:g}..{K_RANGE[1]:g}")
-    if not Q_RANGE[0] <= q <= Q_RANGE[1]:
-        raise MeasureError(f"{what}: q = {q:.4g} outside {Q_RANGE[0]:g}..{Q_RANGE[1]:g}")
+    if not q_range[0] <= q <= q_range[1]:
+        raise MeasureError(f"{what}: q = {q:.4g} outside {q_range[0]:g}..{q_range[1]:g}")
     if not freq[0] < f0 < freq[-1]:
         raise MeasureError(f"{what}: f0 = {f0:.6g} Hz outside the sweep "
                            f"{freq[0]:.6g}..{freq[-1]:.6g} Hz")
@@ -159,7 +162,7 @@ def check_tank(what, k, f0, q, freq, residual_db, max_residual_db):
                            f"more than {max_residual_db:g} dB")
 
 
-def fit_tank(freq, h, max_residual_db=MAX_TANK_RESIDUAL_DB, what="tank"):
+def fit_tank(freq, h, max_residual_db=MAX_TANK_RESIDUAL_DB, what="tank", q_range=Q_RANGE):
     freq, magnitude_db = sweep(freq, h, what)
     keep = peak_window(freq, magnitude_db, what)
     f, m = freq[keep], magnitude_db[keep]
@@ -174,7 +177,7 @@ def fit_tank(freq, h, max_residual_db=MAX_TANK_RESIDUAL_DB, what="tank"):
     p = levenberg_marquardt(residuals, start, what)
     k, f0, q = math.exp(p[0]), f.mean() * math.exp(p[1]), math.exp(p[2])
     residual = float(np.max(np.abs(residuals(p))))
-    check_tank(what, k, f0, q, freq, residual, max_residual_db)
+    check_tank(what, k, f0, q, freq, residual, max_residual_db, q_range)
     return Tank(k=float(k), f0=float(f0), q=float(q), residual_db=residual, points=int(keep.size))
 
 
@@ -284,6 +287,22 @@ def fit_cubic(level_in, level_out, max_residual_db=MAX_CUBIC_RESIDUAL_DB):
     return Cubic(g0=float(g0), c3=float(c3), residual_db=residual)
 
 
+def fit_low_gain(freq, d1, level_in, level_d1, high_gain, high_gain_cubic):
+    """Stage 1 with the low-gain shunt on d1, from its own sweep of d1 and its own
+    tone levels at d1. Both gains must lie well under the high-gain fit's, because
+    a run in which the shunt stayed off would otherwise pass for low gain."""
+    tank = fit_tank(freq, d1, what="low-gain stage 1 (EMF to d1)", q_range=LOW_GAIN_Q_RANGE)
+    cubic = fit_cubic(level_in, level_d1)
+    for what, low, high in (("AC gain k1", tank.k, high_gain.k),
+                            ("tone gain", cubic.g0, high_gain_cubic.g0)):
+        step_db = 20 * math.log10(high / low)
+        if step_db < MIN_LOW_GAIN_STEP_DB:
+            raise MeasureError(f"low-gain stage 1: the {what} {low:.4g} is {step_db:.3g} dB under "
+                               f"the high-gain {high:.4g}, less than {MIN_LOW_GAIN_STEP_DB:g} dB, "
+                               f"so the shunt was not switched in")
+    return tank, cubic
+
+
 def peak_db(freq, s21):
     """Peak of |S21| in dB, from a parabola through the top three points."""
     freq, magnitude_db = sweep(freq, s21, "S21")
@@ -298,11 +317,13 @@ def peak_db(freq, s21):
     return float(max(c - b * b / (4 * a), y[1]))
 
 
-def model_parameters(stage1, cubic1, stage2, cubic2, code):
-    """Parameters of lna_model at one trim code."""
+def model_parameters(stage1, cubic1, stage2, cubic2, code, stage1_lg, cubic1_lg):
+    """Parameters of lna_model at one trim code, with stage 1 of both gain modes."""
     if code not in CODES:
         raise MeasureError(f"code {code} outside 0..{len(CODES) - 1}")
     params = {"k1": stage1.k, "f01": stage1.f0, "q1": stage1.q, "c31": cubic1.c3,
+              "k1_lg": stage1_lg.k, "f01_lg": stage1_lg.f0, "q1_lg": stage1_lg.q,
+              "c31_lg": cubic1_lg.c3,
               "k2": stage2.k, "q2": stage2.q, "k2_tilt": stage2.k_tilt, "q2_tilt": stage2.q_tilt,
               "c32": cubic2.c3, "code": int(code)}
     params.update({f"f02_{index}": centre for index, centre in enumerate(stage2.f0)})

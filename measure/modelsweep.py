@@ -11,9 +11,10 @@ from .bench import CODES, F_CENTER
 from .errors import MeasureError
 from .spicedata import read_wrdata
 from .tone import cubic_resample, dbm_from_peak, emf_from_dbm, tone_amplitude
-from .vamodel import (COMMON_HZ, code_copies, PARAMETER_NAMES, R_PORT, SETTLE_TIME_CONSTANTS,
-                      STEPS_PER_CYCLE, TONE_CYCLES, TWO_TONES, WINDOW_SAMPLES, deck_head,
-                      model_card, run_deck, single_tone_gains)
+from .vamodel import (COMMON_HZ, MODE_NAMES, PARAMETER_NAMES, R_PORT, SETTLE_TIME_CONSTANTS,
+                      STEPS_PER_CYCLE, TONE_CYCLES, TWO_TONES, WINDOW_SAMPLES, check_mode,
+                      code_copies, deck_head, mode_stem, model_card, run_deck, single_tone_gains,
+                      stage1)
 
 TRANSIENT_OPTIONS = ".options reltol=1e-6 vntol=1e-12 abstol=1e-15"
 # The time step follows the two-tone beat, and at reltol=1e-6 that leaves a floor
@@ -63,14 +64,15 @@ def offset_centres(params, offset):
     return scaled
 
 
-def settle_time(params):
+def settle_time(params, mode=0):
     """Settling of the slowest code, with stage 2's Q tilted to each code's centre."""
+    first = stage1(params, mode)
     slowest = 0.0
     for code in CODES:
         f02 = params[f"f02_{code}"]
         q2 = params["q2"] * (f02 / F_CENTER) ** params["q2_tilt"]
         slowest = max(slowest, q2 / (math.pi * f02))
-    return SETTLE_TIME_CONSTANTS * (params["q1"] / (math.pi * params["f01"]) + slowest)
+    return SETTLE_TIME_CONSTANTS * (first["q1"] / (math.pi * first["f01"]) + slowest)
 
 
 def tran_lines(step, start, stop, names, data_file, options=TRANSIENT_OPTIONS):
@@ -79,20 +81,21 @@ def tran_lines(step, start, stop, names, data_file, options=TRANSIENT_OPTIONS):
             f"wrdata {data_file} " + " ".join(names), ".endc"]
 
 
-def two_tone_sweep(osdi, params, code, levels_dbm, folder):
-    """Fundamental and IM3 output powers at each level per tone, one copy of the model
-    a level, each taken over one common period of every tone."""
+def two_tone_sweep(osdi, params, code, levels_dbm, folder, mode=0):
+    """Fundamental and IM3 output powers at each level per tone in one gain mode, one
+    copy of the model a level, each taken over one common period of every tone."""
     folder = Path(folder).resolve()
     levels = [float(level) for level in levels_dbm]
     f_low, f_high = TWO_TONES
     period = 1 / COMMON_HZ
     step = 1 / (STEPS_PER_CYCLE * (2 * f_high - f_low))
-    start = settle_time(params)
+    start = settle_time(params, mode)
     stop = start + period
+    data_file = f"{mode_stem('two_tone_sweep', mode)}.dat"
 
     # place two sources, a model and a load for each level
-    lines = deck_head("lna_model two-tone level sweep", osdi)
-    lines += model_card("lna_probe", params, code)
+    lines = deck_head(f"lna_model two-tone level sweep, {MODE_NAMES[check_mode(mode)]}", osdi)
+    lines += model_card("lna_probe", params, code, mode)
     for index, level in enumerate(levels):
         amplitude = emf_from_dbm(level)
         lines += [f"Vlow{index} src{index} mid{index} 0 sin(0 {amplitude:.12g} {f_low:.12g})",
@@ -101,12 +104,12 @@ def two_tone_sweep(osdi, params, code, levels_dbm, folder):
                   f"N{index} in{index} out{index} lna_probe",
                   f"Rl{index} out{index} 0 {R_PORT:g}"]
     names = [f"v(out{index})" for index in range(len(levels))]
-    lines += tran_lines(step, start, stop, names, "two_tone_sweep.dat", TWO_TONE_OPTIONS)
-    run_deck(folder, "model_two_tone_sweep", lines)
-    data = read_wrdata(folder / "two_tone_sweep.dat", names, single_scale=True)
+    lines += tran_lines(step, start, stop, names, data_file, TWO_TONE_OPTIONS)
+    run_deck(folder, mode_stem("model_two_tone_sweep", mode), lines)
+    data = read_wrdata(folder / data_file, names, single_scale=True)
     time = data.scale
     if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"two_tone_sweep.dat: the record {time[0]:.6g}..{time[-1]:.6g} s "
+        raise MeasureError(f"{data_file}: the record {time[0]:.6g}..{time[-1]:.6g} s "
                            f"does not cover {start:.6g}..{stop:.6g} s")
 
     # take the tone bins of each copy over the common period
@@ -124,11 +127,12 @@ def two_tone_sweep(osdi, params, code, levels_dbm, folder):
                    products_dbm=tuple(map(tuple, products)))
 
 
-def single_tone_sweep(osdi, params, code, levels_dbm, folder):
-    """Transducer gain at 2.44 GHz at each level, one copy of the model a level."""
+def single_tone_sweep(osdi, params, code, levels_dbm, folder, mode=0):
+    """Transducer gain at 2.44 GHz at each level in one gain mode, one copy of the
+    model a level."""
     levels = [float(level) for level in levels_dbm]
-    return single_tone_gains(osdi, params, code, levels, settle_time(params), folder,
-                             "single_tone_sweep")
+    return single_tone_gains(osdi, params, code, levels, settle_time(params, mode), folder,
+                             mode_stem("single_tone_sweep", mode), mode)
 
 
 def code_tone_levels(osdi, params, p_dbm, folder, name="model_code_tones"):

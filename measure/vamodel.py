@@ -15,8 +15,12 @@ from .spicedata import read_wrdata
 from .tone import cubic_resample, dbm_available, emf_from_dbm, tone_amplitude
 
 R_PORT = 50.0
-STAGE_NAMES = ("k1", "f01", "q1", "c31", "k2", "q2", "k2_tilt", "q2_tilt", "c32")
+STAGE1_NAMES = ("k1", "f01", "q1", "c31")
+LOW_GAIN_NAMES = tuple(f"{name}_lg" for name in STAGE1_NAMES)
+STAGE_NAMES = STAGE1_NAMES + LOW_GAIN_NAMES + ("k2", "q2", "k2_tilt", "q2_tilt", "c32")
 PARAMETER_NAMES = STAGE_NAMES + tuple(f"f02_{code}" for code in CODES)
+MODES = (0, 1)
+MODE_NAMES = ("high gain", "low gain")
 
 TWO_TONES = (2.435e9, 2.445e9)
 COMMON_HZ = 5e6
@@ -62,15 +66,36 @@ def compile_model(va_path, folder):
     return osdi
 
 
-def model_card(name, params, code):
+def check_mode(mode):
+    if isinstance(mode, bool) or mode not in MODES:
+        raise MeasureError(f"gain mode {mode!r} is neither 0 (high gain) nor 1 (low gain)")
+    return mode
+
+
+def stage1(params, mode):
+    """k1, f01, q1 and c31 of the gain mode's stage 1, under the high-gain names."""
+    suffix = "_lg" if check_mode(mode) == 1 else ""
+    missing = [name + suffix for name in STAGE1_NAMES if name + suffix not in params]
+    if missing:
+        raise MeasureError(f"model parameters: missing {missing}")
+    return {name: params[name + suffix] for name in STAGE1_NAMES}
+
+
+def mode_stem(stem, mode):
+    return stem + ("_lg" if check_mode(mode) == 1 else "")
+
+
+def model_card(name, params, code, mode=0):
     if code not in CODES:
         raise MeasureError(f"code {code!r} outside 0..{len(CODES) - 1}")
+    check_mode(mode)
     missing = [key for key in PARAMETER_NAMES if key not in params]
     unknown = [key for key in params if key not in PARAMETER_NAMES + ("code",)]
     if missing or unknown:
         raise MeasureError(f"model parameters: missing {missing}, unknown {unknown}")
     values = {key: checks.real_number(key, params[key]) for key in PARAMETER_NAMES}
-    fields = [f"{key}={values[key]:.12g}" for key in PARAMETER_NAMES] + [f"code={code}"]
+    fields = [f"{key}={values[key]:.12g}" for key in PARAMETER_NAMES]
+    fields += [f"code={code}", f"mode={mode}"]
     lines = [f".model {name} lna_model"]
     for start in range(0, len(fields), 6):
         lines.append("+ " + " ".join(fields[start:start + 6]))
@@ -91,8 +116,9 @@ def run_deck(folder, name, lines):
     return run_ngspice(deck, folder / f"{name}.log")
 
 
-def model_s21(osdi, params, codes, freq, folder):
-    """Complex S21 of each code, from one AC sweep of the model between 50-ohm ports."""
+def model_s21(osdi, params, codes, freq, folder, mode=0):
+    """Complex S21 of each code in one gain mode, from one AC sweep of the model
+    between 50-ohm ports."""
     codes = list(codes)
     if not codes:
         raise MeasureError("no codes to simulate")
@@ -103,31 +129,32 @@ def model_s21(osdi, params, codes, freq, folder):
         raise MeasureError("frequency: the AC sweep needs an evenly spaced grid")
 
     # place a source, a model and a load for each code
-    lines = deck_head("lna_model AC sweep of each code", osdi)
-    lines += code_copies(params, codes, "dc 0 ac 1")
+    lines = deck_head(f"lna_model AC sweep of each code, {MODE_NAMES[check_mode(mode)]}", osdi)
+    lines += code_copies(params, codes, "dc 0 ac 1", mode)
 
     # sweep and write each code's output
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"ac lin {freq.size} {freq[0]:.12g} {freq[-1]:.12g}"]
-    lines += [f"wrdata s21_{code}.dat v(out{code})" for code in codes]
+    stem = mode_stem("s21", mode)
+    lines += [f"wrdata {stem}_{code}.dat v(out{code})" for code in codes]
     lines += [".endc"]
-    run_deck(folder, "model_ac", lines)
+    run_deck(folder, mode_stem("model_ac", mode), lines)
 
     # scale to S21, twice V(rfout) over the 1 V EMF
     s21 = {}
     for code in codes:
-        data = read_wrdata(Path(folder) / f"s21_{code}.dat", [f"v(out{code})"],
+        data = read_wrdata(Path(folder) / f"{stem}_{code}.dat", [f"v(out{code})"],
                            [f"v(out{code})"], single_scale=True)
         checks.same_grid("model sweep", data.scale, "frequency wanted", freq)
         s21[code] = 2 * data[f"v(out{code})"]
     return s21
 
 
-def code_copies(params, codes, source):
+def code_copies(params, codes, source, mode=0):
     """A source with the value `source`, a copy of the model and a load for each code."""
     lines = []
     for code in codes:
-        lines += model_card(f"lna_c{code}", params, code)
+        lines += model_card(f"lna_c{code}", params, code, mode)
         lines += [f"V{code} src{code} 0 {source}",
                   f"Rs{code} src{code} in{code} {R_PORT:g}",
                   f"N{code} in{code} out{code} lna_c{code}",
@@ -135,37 +162,41 @@ def code_copies(params, codes, source):
     return lines
 
 
-def iip3_estimate_dbm(params):
+def iip3_estimate_dbm(params, mode=0):
     """Closed-form IIP3 of the cascade at 2.44 GHz, with the two cubic terms
     added in magnitude. It only places the levels of the transients."""
-    detune = F_CENTER / params["f01"] - params["f01"] / F_CENTER
-    gain1 = params["k1"] / math.sqrt(1 + (params["q1"] * detune) ** 2)
-    cubic = abs(params["c31"]) + abs(params["c32"]) * gain1 ** 2
+    first = stage1(params, mode)
+    detune = F_CENTER / first["f01"] - first["f01"] / F_CENTER
+    gain1 = first["k1"] / math.sqrt(1 + (first["q1"] * detune) ** 2)
+    cubic = abs(first["c31"]) + abs(params["c32"]) * gain1 ** 2
     if cubic == 0:
-        raise MeasureError("c31 and c32 are both zero, so the model has no IIP3 or P1dB")
+        raise MeasureError(f"c31 and c32 are both zero in {MODE_NAMES[mode]}, so the model has "
+                           f"no IIP3 or P1dB")
     return dbm_available(math.sqrt(4 / (3 * cubic)))
 
 
-def settle_time(params, code):
-    tau = (params["q1"] / (math.pi * params["f01"])
+def settle_time(params, code, mode=0):
+    first = stage1(params, mode)
+    tau = (first["q1"] / (math.pi * first["f01"])
            + params["q2"] / (math.pi * params[f"f02_{code}"]))
     return SETTLE_TIME_CONSTANTS * tau
 
 
-def model_iip3_p1db(osdi, params, code, folder):
-    """Input IIP3 and P1dB of the model at one code, both in dBm available."""
+def model_iip3_p1db(osdi, params, code, folder, mode=0):
+    """Input IIP3 and P1dB of the model at one code in one gain mode, both in dBm available."""
     folder = Path(folder)
-    model_card("lna_probe", params, code)
-    estimate = iip3_estimate_dbm(params)
-    settle = settle_time(params, code)
+    model_card("lna_probe", params, code, mode)
+    estimate = iip3_estimate_dbm(params, mode)
+    settle = settle_time(params, code, mode)
     p_tone = estimate - TWO_TONE_BACKOFF_DB
-    iip3, im3_dbc = two_tone_iip3(osdi, params, code, folder, p_tone, settle)
-    p1db, gain_db = compression_point(osdi, params, code, folder, estimate + IIP3_TO_P1DB_DB, settle)
+    iip3, im3_dbc = two_tone_iip3(osdi, params, code, folder, p_tone, settle, mode)
+    p1db, gain_db = compression_point(osdi, params, code, folder, estimate + IIP3_TO_P1DB_DB,
+                                      settle, mode)
     return Linearity(iip3_dbm=iip3, p1db_dbm=p1db, gain_db=gain_db, two_tone_dbm=p_tone,
                      im3_dbc=im3_dbc)
 
 
-def two_tone_iip3(osdi, params, code, folder, p_tone_dbm, settle):
+def two_tone_iip3(osdi, params, code, folder, p_tone_dbm, settle, mode=0):
     """IIP3 from a two-tone transient over whole common periods of every tone."""
     amplitude = emf_from_dbm(p_tone_dbm)
     f_low, f_high = TWO_TONES
@@ -173,10 +204,11 @@ def two_tone_iip3(osdi, params, code, folder, p_tone_dbm, settle):
     step = 1 / (STEPS_PER_CYCLE * (2 * f_high - f_low))
     start = math.ceil(settle / period) * period
     stop = start + period
+    data_file = f"{mode_stem('two_tone', mode)}.dat"
 
     # drive two tones through 50 ohm into the model and a 50-ohm load
-    lines = deck_head("lna_model two-tone transient", osdi)
-    lines += model_card("lna_probe", params, code)
+    lines = deck_head(f"lna_model two-tone transient, {MODE_NAMES[check_mode(mode)]}", osdi)
+    lines += model_card("lna_probe", params, code, mode)
     lines += [f"Vlow src mid 0 sin(0 {amplitude:.12g} {f_low:.12g})",
               f"Vhigh mid 0 0 sin(0 {amplitude:.12g} {f_high:.12g})",
               f"Rs src in {R_PORT:g}",
@@ -185,14 +217,14 @@ def two_tone_iip3(osdi, params, code, folder, p_tone_dbm, settle):
               ".options reltol=1e-6 vntol=1e-12 abstol=1e-15",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6g} {stop * (1 + 1e-6):.12g} {start * (1 - 1e-3):.12g} {step:.6g}",
-              "wrdata two_tone.dat v(out)", ".endc"]
-    run_deck(folder, "model_two_tone", lines)
-    data = read_wrdata(folder / "two_tone.dat", ["v(out)"], single_scale=True)
+              f"wrdata {data_file} v(out)", ".endc"]
+    run_deck(folder, mode_stem("model_two_tone", mode), lines)
+    data = read_wrdata(folder / data_file, ["v(out)"], single_scale=True)
 
     # take each tone's bin over one common period
     time = data.scale
     if time[0] > start or time[-1] < stop:
-        raise MeasureError(f"two_tone.dat: the record {time[0]:.6g}..{time[-1]:.6g} s "
+        raise MeasureError(f"{data_file}: the record {time[0]:.6g}..{time[-1]:.6g} s "
                            f"does not cover {start:.6g}..{stop:.6g} s")
     uniform = start + np.arange(WINDOW_SAMPLES) * (period / WINDOW_SAMPLES)
     spectrum = np.fft.rfft(cubic_resample(time, data["v(out)"], uniform)) * 2 / WINDOW_SAMPLES
@@ -219,18 +251,19 @@ def iip3_from_tones(p_tone_dbm, fundamentals, products):
     return min(results)
 
 
-def compression_point(osdi, params, code, folder, p1db_guess_dbm, settle):
+def compression_point(osdi, params, code, folder, p1db_guess_dbm, settle, mode=0):
     """Input P1dB from single-tone transients, one copy of the model a level."""
     levels = [p1db_guess_dbm + P1DB_REFERENCE_DB]
     count = int(round((P1DB_SWEEP_DB[1] - P1DB_SWEEP_DB[0]) / P1DB_STEP_DB)) + 1
     levels += [p1db_guess_dbm + P1DB_SWEEP_DB[0] + index * P1DB_STEP_DB for index in range(count)]
-    gains = single_tone_gains(osdi, params, code, levels, settle, folder, "model_levels")
+    gains = single_tone_gains(osdi, params, code, levels, settle, folder,
+                              mode_stem("model_levels", mode), mode)
 
     # find the first 1 dB drop
     return first_drop(levels[1:], gains[1:], gains[0]), gains[0]
 
 
-def single_tone_gains(osdi, params, code, levels, settle, folder, name):
+def single_tone_gains(osdi, params, code, levels, settle, folder, name, mode=0):
     """Transducer gain at 2.44 GHz at each level (dBm available), one copy of the
     model a level in one transient that starts recording after `settle`."""
     folder = Path(folder).resolve()
@@ -240,8 +273,8 @@ def single_tone_gains(osdi, params, code, levels, settle, folder, name):
     step = period / STEPS_PER_CYCLE
 
     # place a copy of the model for each level
-    lines = deck_head("lna_model single-tone level sweep", osdi)
-    lines += model_card("lna_probe", params, code)
+    lines = deck_head(f"lna_model single-tone level sweep, {MODE_NAMES[check_mode(mode)]}", osdi)
+    lines += model_card("lna_probe", params, code, mode)
     for index, level in enumerate(levels):
         lines += [f"V{index} src{index} 0 0 sin(0 {emf_from_dbm(level):.12g} {F_CENTER:.12g})",
                   f"Rs{index} src{index} in{index} {R_PORT:g}",

@@ -14,6 +14,12 @@ module lna_model(rfin, rfout);
     parameter real q1 = 2.0 from [1:100];
     parameter real c31 = 0.0;
 
+    // stage 1 in low gain, with the shunt on d1
+    parameter real k1_lg = 1.0 from (0:inf);
+    parameter real f01_lg = 2.44e9 from (0:inf);
+    parameter real q1_lg = 1.0 from [0.5:100];
+    parameter real c31_lg = 0.0;
+
     // stage 2, d1 to RFOUT into 50 ohm
     parameter real k2 = 1.0 from (0:inf);
     parameter real q2 = 4.0 from [1:100];
@@ -36,7 +42,10 @@ module lna_model(rfin, rfout);
     parameter real f02_13 = 2.44e9 from (0:inf);
     parameter real f02_14 = 2.44e9 from (0:inf);
     parameter real f02_15 = 2.44e9 from (0:inf);
+
+    // trim code, and gain mode (1 for low gain)
     parameter integer code = 0 from [0:15];
+    parameter integer mode = 0 from [0:1];
 
     // The tank resistance only normalises the internal nodes, so its value
     // never shows at the ports.
@@ -44,6 +53,7 @@ module lna_model(rfin, rfout);
     localparam real r_port = 50.0;
     localparam real f_ref = 2.44e9;
 
+    real k1_mode, f01_mode, q1_mode, c31_mode;
     real f02, k2_code, q2_code, gm1, c1, l1, gm2, c2, l2, emf, v1;
 
     analog begin
@@ -67,10 +77,23 @@ module lna_model(rfin, rfout);
             default: f02 = f02_15;
         endcase
 
+        // pick the gain mode's stage 1
+        if (mode == 1) begin
+            k1_mode = k1_lg;
+            f01_mode = f01_lg;
+            q1_mode = q1_lg;
+            c31_mode = c31_lg;
+        end else begin
+            k1_mode = k1;
+            f01_mode = f01;
+            q1_mode = q1;
+            c31_mode = c31;
+        end
+
         // size the tanks
-        gm1 = k1 / r_tank;
-        c1 = q1 / (2 * `M_PI * f01 * r_tank);
-        l1 = 1 / (pow(2 * `M_PI * f01, 2) * c1);
+        gm1 = k1_mode / r_tank;
+        c1 = q1_mode / (2 * `M_PI * f01_mode * r_tank);
+        l1 = 1 / (pow(2 * `M_PI * f01_mode, 2) * c1);
         // Gain and Q at each code follow the code's centre by a power law, because
         // the trim changes C2 alone while the Cc divider and the output match
         // change with frequency. k2 and q2 hold at 2.44 GHz.
@@ -85,7 +108,7 @@ module lna_model(rfin, rfout);
         emf = 2 * V(rfin);
 
         // drive the d1 tank from the EMF
-        I(d1) <+ -gm1 * (emf + c31 * pow(emf, 3));
+        I(d1) <+ -gm1 * (emf + c31_mode * pow(emf, 3));
         I(d1) <+ V(d1) / r_tank + c1 * ddt(V(d1)) + idt(V(d1)) / l1;
 
         // drive the d2 tank from d1

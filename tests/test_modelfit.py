@@ -11,8 +11,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent)]
 
 from measure import MeasureError  # noqa: E402
-from measure.modelfit import (fit_cubic, fit_stage2, fit_tank, model_parameters,  # noqa: E402
-                              peak_db)
+from measure.modelfit import (fit_cubic, fit_low_gain, fit_stage2, fit_tank,  # noqa: E402
+                              model_parameters, peak_db)
 
 FREQ = np.linspace(1.8e9, 3.2e9, 281)
 TRIM_F0 = 2.44e9 * np.linspace(1.13, 0.88, 16)
@@ -100,10 +100,83 @@ def test_peak_between_grid_points():
 def test_model_parameters_name_every_code():
     params = model_parameters(fit_tank(FREQ, stage1()), fit_cubic([0.02, 0.05, 0.1], [0.06, 0.15, 0.3]),
                               fit_stage2(FREQ, stage2_by_code()),
-                              fit_cubic([0.02, 0.05, 0.1], [0.06, 0.15, 0.3]), 7)
+                              fit_cubic([0.02, 0.05, 0.1], [0.06, 0.15, 0.3]), 7,
+                              *low_gain_fit())
     assert params["code"] == 7
     assert params["f02_15"] < params["f02_0"]
     assert {"k1", "f01", "q1", "c31", "k2", "q2", "c32"} <= set(params)
+
+
+# low gain, the shunt on d1
+
+LG_LEVELS = np.array([0.02, 0.1, 0.2, 0.35])
+
+
+def cubic_levels(g0, c3, level_in=LG_LEVELS):
+    return g0 * level_in * (1 + 0.75 * c3 * level_in ** 2)
+
+
+def low_gain_fit(k=1.4, f0=2.72e9, q=1.25, c3=-1.0):
+    high_gain = fit_tank(FREQ, tank(6.4, 2.57e9, 5.9))
+    high_gain_cubic = fit_cubic(LG_LEVELS[:3] / 10, cubic_levels(6.4, -4.8, LG_LEVELS[:3] / 10))
+    return fit_low_gain(FREQ, tank(k, f0, q), LG_LEVELS, cubic_levels(k, c3), high_gain,
+                        high_gain_cubic)
+
+
+@pytest.mark.parametrize("q", [1.25, 0.9])
+def test_low_gain_stage1_is_recovered(q):
+    # the high-gain fit refuses a Q under 1, the low-gain fit takes it
+    tank_fit, cubic = low_gain_fit(q=q)
+    print(f"low-gain fit at q {q}: {tank_fit}, {cubic}")
+    assert tank_fit.k == pytest.approx(1.4, rel=0.01)
+    assert tank_fit.f0 == pytest.approx(2.72e9, rel=0.01)
+    assert tank_fit.q == pytest.approx(q, rel=0.05)
+    assert cubic.c3 == pytest.approx(-1.0, rel=0.01)
+    assert cubic.g0 == pytest.approx(1.4, rel=1e-6)
+
+
+def test_low_gain_q_under_one_is_refused_in_high_gain():
+    with pytest.raises(MeasureError, match="q = 0.9"):
+        fit_tank(FREQ, tank(1.4, 2.72e9, 0.9))
+
+
+def test_low_gain_set_is_its_own_and_not_the_high_gain_one():
+    high_cubic = fit_cubic([0.002, 0.01, 0.02], cubic_levels(6.4, -4.8, np.array([0.002, 0.01, 0.02])))
+    params = model_parameters(fit_tank(FREQ, tank(6.4, 2.57e9, 5.9)), high_cubic,
+                              fit_stage2(FREQ, stage2_by_code()), high_cubic, 7,
+                              *low_gain_fit(k=0.7, c3=-2.0))
+    assert params["k1_lg"] == pytest.approx(0.7, rel=0.01)
+    assert params["k1"] == pytest.approx(6.4, rel=0.01)
+    assert params["c31_lg"] == pytest.approx(-2.0, rel=0.01)
+    assert params["c31"] == pytest.approx(-4.8, rel=0.01)
+    assert params["q1_lg"] < params["q1"]
+
+
+@pytest.mark.parametrize("k_sweep,k_tones,message", [
+    (6.4, 1.4, "AC gain k1 6.4"),
+    (1.4, 6.4, "tone gain 6.4"),
+    (5.0, 1.4, "AC gain k1 .* 2.14 dB under"),
+])
+def test_low_gain_run_with_the_shunt_off_fails(k_sweep, k_tones, message):
+    high_gain = fit_tank(FREQ, tank(6.4, 2.57e9, 5.9))
+    high_gain_cubic = fit_cubic(LG_LEVELS, cubic_levels(6.4, -1.0))
+    with pytest.raises(MeasureError, match=message):
+        fit_low_gain(FREQ, tank(k_sweep, 2.6e9, 1.3), LG_LEVELS, cubic_levels(k_tones, -1.0),
+                     high_gain, high_gain_cubic)
+
+
+@pytest.mark.parametrize("d1,levels,message", [
+    (tank(1.4, 2.72e9, 1.25)[:-1], cubic_levels(1.4, -1.0), "lengths differ"),
+    (np.full(FREQ.size, np.nan), cubic_levels(1.4, -1.0), "non-finite"),
+    (tank(1.4, 2.72e9, 1.25), cubic_levels(1.4, -1.0)[:3], "lengths differ"),
+    (tank(1.4, 2.72e9, 1.25), cubic_levels(1.4, -1.0)[:2], "need at least 3"),
+    (tank(1.4, 2.72e9, 1.25), -cubic_levels(1.4, -1.0), "positive"),
+])
+def test_missing_or_garbled_low_gain_run_fails(d1, levels, message):
+    high_gain = fit_tank(FREQ, tank(6.4, 2.57e9, 5.9))
+    high_gain_cubic = fit_cubic(LG_LEVELS, cubic_levels(6.4, -1.0))
+    with pytest.raises(MeasureError, match=message):
+        fit_low_gain(FREQ, d1, LG_LEVELS, levels, high_gain, high_gain_cubic)
 
 
 # refused sweeps

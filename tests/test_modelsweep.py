@@ -54,6 +54,30 @@ def test_stage2_cubic_is_referred_through_stage1(osdi, tmp_path):
     assert result.iip3_dbm == pytest.approx(expected, abs=0.2)
 
 
+def test_low_gain_sweeps_take_the_low_gain_cubic(osdi, tmp_path):
+    # the high-gain cubic is ten times stronger, so taking it would move the IIP3 by 10 dB
+    params = parameters(c31=-50.0, c31_lg=-5.0, f01_lg=2.44e9, f02_7=2.44e9)
+    expected = dbm_available(math.sqrt(4 / (3 * 5.0)))
+    levels = TWO_TONE_LEVELS + 10
+    sweep = two_tone_sweep(osdi, params, 7, levels, tmp_path, mode=1)
+    side, result = worse_intercept(levels, sweep.fundamentals_dbm, sweep.products_dbm)
+    gains = single_tone_sweep(osdi, params, 7, SINGLE_TONE_LEVELS + 10, tmp_path, mode=1)
+    p1db = input_p1db(SINGLE_TONE_LEVELS + 10, gains)
+    print(f"low gain: IIP3 {result.iip3_dbm:.3f} dBm against {expected:.3f} dBm, P1dB "
+          f"{p1db:.3f} dBm, gain {gains[0]:.3f} dB")
+    assert result.iip3_dbm == pytest.approx(expected, abs=0.2)
+    assert expected - p1db == pytest.approx(9.64, abs=0.2)
+    assert gains[0] == pytest.approx(20 * math.log10(1.5), abs=0.05)
+
+
+def test_unknown_mode_fails_before_any_run(osdi, tmp_path):
+    with pytest.raises(MeasureError, match="gain mode 2"):
+        two_tone_sweep(osdi, parameters(), 7, TWO_TONE_LEVELS, tmp_path, mode=2)
+    with pytest.raises(MeasureError, match="gain mode 2"):
+        single_tone_sweep(osdi, parameters(), 7, SINGLE_TONE_LEVELS, tmp_path, mode=2)
+    assert not list(tmp_path.glob("*.cir"))
+
+
 def test_code_tones_follow_the_ac_gain(osdi, tmp_path):
     params = parameters()
     levels = code_tone_levels(osdi, params, -40.0, tmp_path)
@@ -94,11 +118,19 @@ def test_fitted_parameters_are_read_and_checked(tmp_path):
     path.write_text(json.dumps(incomplete))
     with pytest.raises(MeasureError, match="missing \\['c32'\\]"):
         read_model_params(path)
+    high_gain_only = dict(parameters(), code=4)
+    del high_gain_only["k1_lg"]
+    path.write_text(json.dumps(high_gain_only))
+    with pytest.raises(MeasureError, match="missing \\['k1_lg'\\]"):
+        read_model_params(path)
     for code in ("4", 16, True):
         path.write_text(json.dumps(dict(parameters(), code=code)))
         with pytest.raises(MeasureError, match="code"):
             read_model_params(path)
     path.write_text(json.dumps(dict(parameters(f02_3=-1.0), code=4)))
     with pytest.raises(MeasureError, match="f02_3"):
+        read_model_params(path)
+    path.write_text(json.dumps(dict(parameters(f01_lg=0.0), code=4)))
+    with pytest.raises(MeasureError, match="f01_lg"):
         read_model_params(path)
     print("missing, garbled and incomplete parameter files are refused")

@@ -20,8 +20,9 @@ from measure.vamodel import (IIP3_TO_P1DB_DB, compile_model, dbm_available,  # n
 FREQ = np.linspace(2.0e9, 2.9e9, 901)
 
 
-def closed_form(params, code, freq=FREQ):
-    h1 = params["k1"] / (1 + 1j * params["q1"] * (freq / params["f01"] - params["f01"] / freq))
+def closed_form(params, code, freq=FREQ, mode=0):
+    k1, f01, q1 = (params[name + ("_lg" if mode else "")] for name in ("k1", "f01", "q1"))
+    h1 = k1 / (1 + 1j * q1 * (freq / f01 - f01 / freq))
     f02 = params[f"f02_{code}"]
     k2 = params["k2"] * (f02 / 2.44e9) ** params["k2_tilt"]
     q2 = params["q2"] * (f02 / 2.44e9) ** params["q2_tilt"]
@@ -100,6 +101,60 @@ def test_expanding_model_has_no_p1db(osdi, tmp_path):
 def test_linear_model_has_no_iip3(osdi, tmp_path):
     with pytest.raises(MeasureError, match="no IIP3"):
         model_iip3_p1db(osdi, parameters(), 0, tmp_path)
+
+
+def test_low_gain_mode_takes_its_own_stage1(osdi, tmp_path):
+    # both stage 1 sets and code 7 centred on 2.44 GHz, so each peak is 2 k1 k2
+    params = parameters(f01=2.44e9, f01_lg=2.44e9, f02_7=2.44e9)
+    for mode, k1 in ((0, 2.0), (1, 0.5)):
+        s21 = model_s21(osdi, params, [7], FREQ, tmp_path, mode)[7]
+        top = int(np.argmax(np.abs(s21)))
+        print(f"mode {mode}: peak {peak_db(FREQ, s21):.4f} dB against "
+              f"{20 * math.log10(2 * k1 * 1.5):.4f} dB")
+        assert peak_db(FREQ, s21) == pytest.approx(20 * math.log10(2 * k1 * 1.5), abs=0.1)
+        assert abs(np.angle(s21[top])) < 0.1
+
+
+def test_every_code_matches_the_closed_form_in_low_gain(osdi, tmp_path):
+    params = parameters()
+    s21 = model_s21(osdi, params, range(16), FREQ, tmp_path, mode=1)
+    for code, response in s21.items():
+        expected = closed_form(params, code, mode=1)
+        error_db = np.max(np.abs(20 * np.log10(np.abs(response / expected))))
+        error_rad = np.max(np.abs(np.angle(response / expected)))
+        assert error_db < 0.01 and error_rad < 0.01, f"code {code}: {error_db:.3g} dB, {error_rad:.3g} rad"
+    print("sixteen codes in low gain match 2 H1 H2 within 0.01 dB")
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_iip3_and_p1db_in_low_gain(osdi, tmp_path, stage):
+    # a strong high-gain cubic must not reach the low-gain figures
+    params = parameters(f01_lg=2.44e9, f02_7=2.44e9, c31=-20.0)
+    if stage == 1:
+        params["c31_lg"] = -0.5
+        emf_iip3 = math.sqrt(4 / (3 * 0.5))
+    else:
+        params["c32"] = -20.0
+        emf_iip3 = math.sqrt(4 / (3 * 20.0)) / params["k1_lg"]
+    expected = dbm_available(emf_iip3)
+    result = model_iip3_p1db(osdi, params, 7, tmp_path, mode=1)
+    print(f"low gain, stage {stage}: IIP3 {result.iip3_dbm:.2f} dBm against {expected:.2f} dBm, "
+          f"P1dB {result.p1db_dbm:.2f} dBm, gain {result.gain_db:.2f} dB")
+    assert result.iip3_dbm == pytest.approx(expected, abs=1.0)
+    assert result.iip3_dbm - result.p1db_dbm == pytest.approx(-IIP3_TO_P1DB_DB, abs=0.3)
+    assert result.gain_db == pytest.approx(20 * math.log10(1.5), abs=0.1)
+
+
+def test_unknown_mode_or_missing_low_gain_parameter_fails(osdi, tmp_path):
+    for mode in (2, -1, True):
+        with pytest.raises(MeasureError, match="gain mode"):
+            model_s21(osdi, parameters(), [0], FREQ, tmp_path, mode)
+    params = parameters()
+    del params["c31_lg"]
+    with pytest.raises(MeasureError, match="missing \\['c31_lg'\\]"):
+        model_s21(osdi, params, [0], FREQ, tmp_path, mode=1)
+    with pytest.raises(MeasureError, match="missing \\['c31_lg'\\]"):
+        model_iip3_p1db(osdi, params, 0, tmp_path, mode=1)
 
 
 def test_available_power_of_an_emf_behind_50_ohm():
