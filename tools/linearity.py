@@ -24,12 +24,17 @@ from measure.intercept import (FUNDAMENTAL_TOLERANCE, IM3_SLOPE, SLOPE_TOLERANCE
                                input_p1db, search_code, slopes, worse_intercept)
 from measure.modelsweep import (code_tone_levels, offset_centres, read_model_params,  # noqa: E402
                                 single_tone_sweep, two_tone_sweep)
-from measure.vamodel import TWO_TONES, compile_model, model_s21  # noqa: E402
+from measure.vamodel import MODE_NAMES, MODES, TWO_TONES, compile_model, model_s21  # noqa: E402
 
 CONFIG = "signoff/arbtunedlna.toml"
 LIMITS = "signoff/arbtunedlna.limits.toml"
-TWO_TONE_LEVELS = [-50.0 + 2.0 * index for index in range(21)]
-SINGLE_TONE_LEVELS = [-50.0 + 0.5 * index for index in range(81)]
+# The low-gain sweeps start 15 dB higher, because the shunt lifts the IIP3 by
+# about as much and the IM3 of a -50 dBm tone would sit under the transient's floor.
+LOWEST_DBM = {0: -50.0, 1: -35.0}
+TWO_TONE_LEVELS = {mode: [low + 2.0 * index for index in range(21)]
+                   for mode, low in LOWEST_DBM.items()}
+SINGLE_TONE_LEVELS = {mode: [low + 0.5 * index for index in range(81)]
+                      for mode, low in LOWEST_DBM.items()}
 OFFSETS_PERCENT = list(range(-15, 16))
 CAL_TONE_DBM = -25.0
 THRESHOLDS_DB = (0.0, 0.33)
@@ -62,12 +67,12 @@ def commit_name():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def bench_command(corner, folder):
-    return ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0",
-            "--out", str(folder)]
+def bench_command(corner, folder, schematic=False):
+    return (["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0"]
+            + (["--schematic"] if schematic else []) + ["--out", str(folder)])
 
 
-def run_bench(corner, folder, skip):
+def run_bench(corner, folder, skip, schematic):
     """Fit the model at one corner, or read an earlier fit with --skip-bench."""
     params_path = folder / "spec" / "model" / corner / "model_params.json"
     if skip:
@@ -80,10 +85,11 @@ def run_bench(corner, folder, skip):
         shutil.rmtree(folder)
     folder.parent.mkdir(parents=True, exist_ok=True)
     log_path = folder.parent / "bench.log"
-    say(corner, "model bench: " + " ".join(bench_command(corner, folder)))
+    command = bench_command(corner, folder, schematic)
+    say(corner, "model bench: " + " ".join(command))
     start = time.monotonic()
     with open(log_path, "w") as log:
-        done = subprocess.run(bench_command(corner, folder), cwd=ROOT, stdout=log,
+        done = subprocess.run(command, cwd=ROOT, stdout=log,
                               stderr=subprocess.STDOUT, check=False)
     rows = [line for line in log_path.read_text().splitlines() if line.startswith("row ")]
     for row in rows:
@@ -95,20 +101,22 @@ def run_bench(corner, folder, skip):
     return read_model_params(params_path), "; ".join(rows)
 
 
-def linearity(corner, osdi, params, folder):
+def linearity(corner, osdi, params, folder, mode):
     code = params["code"]
-    say(corner, f"two-tone sweep at code {code}, {len(TWO_TONE_LEVELS)} levels")
-    sweep = two_tone_sweep(osdi, params, code, TWO_TONE_LEVELS, folder)
-    side, worse = worse_intercept(TWO_TONE_LEVELS, sweep.fundamentals_dbm, sweep.products_dbm)
-    say(corner, f"IIP3 {worse.iip3_dbm:.2f} dBm ({SIDE_NAMES[side]} side), IM3 slope "
+    name = MODE_NAMES[mode]
+    two_tone_levels, single_tone_levels = TWO_TONE_LEVELS[mode], SINGLE_TONE_LEVELS[mode]
+    say(corner, f"{name}: two-tone sweep at code {code}, {len(two_tone_levels)} levels")
+    sweep = two_tone_sweep(osdi, params, code, two_tone_levels, folder, mode)
+    side, worse = worse_intercept(two_tone_levels, sweep.fundamentals_dbm, sweep.products_dbm)
+    say(corner, f"{name}: IIP3 {worse.iip3_dbm:.2f} dBm ({SIDE_NAMES[side]} side), IM3 slope "
                 f"{worse.im3_slope:.3f} from {worse.first_dbm:g} to {worse.last_dbm:g} dBm")
 
-    say(corner, f"single-tone sweep at code {code}, {len(SINGLE_TONE_LEVELS)} levels")
-    gains = single_tone_sweep(osdi, params, code, SINGLE_TONE_LEVELS, folder)
-    p1db = input_p1db(SINGLE_TONE_LEVELS, gains)
-    s21 = model_s21(osdi, params, [code], AC_GRID, folder)[code]
+    say(corner, f"{name}: single-tone sweep at code {code}, {len(single_tone_levels)} levels")
+    gains = single_tone_sweep(osdi, params, code, single_tone_levels, folder, mode)
+    p1db = input_p1db(single_tone_levels, gains)
+    s21 = model_s21(osdi, params, [code], AC_GRID, folder, mode)[code]
     ac_gain = 20 * np.log10(abs(s21[index_at(np.array(AC_GRID), F_CENTER)]))
-    say(corner, f"P1dB {p1db:.2f} dBm, small-signal gain {ac_gain:.2f} dB")
+    say(corner, f"{name}: P1dB {p1db:.2f} dBm, small-signal gain {ac_gain:.2f} dB")
     return {"sweep": sweep, "side": side, "intercept": worse, "gains": gains, "p1db": p1db,
             "ac_gain": ac_gain}
 
@@ -134,14 +142,16 @@ def calibration(corner, osdi, params, folder):
     return rows
 
 
-def measure_corner(corner, osdi, out, skip):
+def measure_corner(corner, osdi, out, skip, schematic):
     folder = out / corner
     result = {"corner": corner}
     try:
-        result["params"], result["bench"] = run_bench(corner, folder / "bench", skip)
+        result["params"], result["bench"] = run_bench(corner, folder / "bench", skip, schematic)
         model_folder = folder / "model"
         model_folder.mkdir(parents=True, exist_ok=True)
-        result.update(linearity(corner, osdi, result["params"], model_folder))
+        result["modes"] = {}
+        for mode in MODES:
+            result["modes"][mode] = linearity(corner, osdi, result["params"], model_folder, mode)
         result["calibration"] = calibration(corner, osdi, result["params"], model_folder)
     except (MeasureError, OSError) as error:
         result["error"] = str(error)
@@ -159,6 +169,46 @@ def flags(row, threshold):
     return marks
 
 
+def mode_record(mode, measured, code):
+    """Text record of one gain mode's two-tone and single-tone sweeps."""
+    sweep, worse = measured["sweep"], measured["intercept"]
+    lines = [f"-- {MODE_NAMES[mode]}"]
+
+    # two-tone sweep
+    lines.append(f"two-tone at {TWO_TONES[0] / 1e9:g} and {TWO_TONES[1] / 1e9:g} GHz, "
+                 f"code {code}, output powers into 50 ohm")
+    lines.append("level_dbm fund_lower_dbm fund_upper_dbm im3_lower_dbm im3_upper_dbm "
+                 "iip3_lower_dbm iip3_upper_dbm")
+    for index, level in enumerate(sweep.levels_dbm):
+        fundamental = [sweep.fundamentals_dbm[side][index] for side in (0, 1)]
+        product = [sweep.products_dbm[side][index] for side in (0, 1)]
+        per_level = [level + (f - p) / 2 for f, p in zip(fundamental, product)]
+        lines.append(f"{level:g} " + " ".join(f"{value:.3f}"
+                                              for value in fundamental + product + per_level))
+    for side in (0, 1):
+        im3 = slopes(sweep.levels_dbm, sweep.products_dbm[side])
+        fundamental = slopes(sweep.levels_dbm, sweep.fundamentals_dbm[side])
+        lines.append(f"im3_slope_{SIDE_NAMES[side]} " + " ".join(f"{s:.3f}" for s in im3))
+        lines.append(f"fund_slope_{SIDE_NAMES[side]} "
+                     + " ".join(f"{s:.3f}" for s in fundamental))
+    lines.append(f"iip3_dbm = {worse.iip3_dbm:.3f} ({SIDE_NAMES[measured['side']]} side, mean "
+                 f"over {worse.first_dbm:g} to {worse.last_dbm:g} dBm where the IM3 slope is "
+                 f"{IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g} and the fundamental's 1 +- "
+                 f"{FUNDAMENTAL_TOLERANCE:g})")
+    lines.append(f"iip3_region_slopes = IM3 {worse.im3_slope:.3f}, fundamental "
+                 f"{worse.fundamental_slope:.3f}")
+
+    # single-tone sweep
+    lines.append("single-tone at 2.44 GHz: level_dbm gain_db compression_db")
+    gains = measured["gains"]
+    for level, gain in zip(SINGLE_TONE_LEVELS[mode], gains):
+        lines.append(f"{level:g} {gain:.4f} {gains[0] - gain:.4f}")
+    lines.append(f"p1db_dbm = {measured['p1db']:.3f}")
+    lines.append(f"ac_gain_db = {measured['ac_gain']:.4f} (lowest tone level "
+                 f"{gains[0]:.4f} dB)")
+    return lines
+
+
 def text_record(results, header):
     lines = list(header)
     for result in results:
@@ -171,42 +221,8 @@ def text_record(results, header):
         lines += [f"param {key} = {value!r}" for key, value in result["params"].items()]
         if "error" in result:
             lines.append(f"FAILED: {result['error']}")
-        if "intercept" not in result:
-            continue
-
-        # two-tone sweep
-        sweep, worse = result["sweep"], result["intercept"]
-        lines.append(f"two-tone at {TWO_TONES[0] / 1e9:g} and {TWO_TONES[1] / 1e9:g} GHz, "
-                     f"code {result['params']['code']}, output powers into 50 ohm")
-        lines.append("level_dbm fund_lower_dbm fund_upper_dbm im3_lower_dbm im3_upper_dbm "
-                     "iip3_lower_dbm iip3_upper_dbm")
-        for index, level in enumerate(sweep.levels_dbm):
-            fundamental = [sweep.fundamentals_dbm[side][index] for side in (0, 1)]
-            product = [sweep.products_dbm[side][index] for side in (0, 1)]
-            per_level = [level + (f - p) / 2 for f, p in zip(fundamental, product)]
-            lines.append(f"{level:g} " + " ".join(f"{value:.3f}"
-                                                  for value in fundamental + product + per_level))
-        for side in (0, 1):
-            im3 = slopes(sweep.levels_dbm, sweep.products_dbm[side])
-            fundamental = slopes(sweep.levels_dbm, sweep.fundamentals_dbm[side])
-            lines.append(f"im3_slope_{SIDE_NAMES[side]} " + " ".join(f"{s:.3f}" for s in im3))
-            lines.append(f"fund_slope_{SIDE_NAMES[side]} "
-                         + " ".join(f"{s:.3f}" for s in fundamental))
-        lines.append(f"iip3_dbm = {worse.iip3_dbm:.3f} ({SIDE_NAMES[result['side']]} side, mean "
-                     f"over {worse.first_dbm:g} to {worse.last_dbm:g} dBm where the IM3 slope is "
-                     f"{IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g} and the fundamental's 1 +- "
-                     f"{FUNDAMENTAL_TOLERANCE:g})")
-        lines.append(f"iip3_region_slopes = IM3 {worse.im3_slope:.3f}, fundamental "
-                     f"{worse.fundamental_slope:.3f}")
-
-        # single-tone sweep
-        lines.append("single-tone at 2.44 GHz: level_dbm gain_db compression_db")
-        gains = result["gains"]
-        for level, gain in zip(SINGLE_TONE_LEVELS, gains):
-            lines.append(f"{level:g} {gain:.4f} {gains[0] - gain:.4f}")
-        lines.append(f"p1db_dbm = {result['p1db']:.3f}")
-        lines.append(f"ac_gain_db = {result['ac_gain']:.4f} (lowest tone level "
-                     f"{gains[0]:.4f} dB)")
+        for mode, measured in result.get("modes", {}).items():
+            lines += mode_record(mode, measured, result["params"]["code"])
         if "calibration" not in result:
             continue
 
@@ -262,38 +278,47 @@ def spans(percents):
     return ", ".join(groups)
 
 
-def markdown_record(results, commit, elapsed, skip):
+def markdown_record(results, commit, elapsed, skip, schematic=False):
     corners = [result["corner"] for result in results]
     lines = ["## Model linearity and calibration over wide tank offsets", "",
              "`make linearity` fits the model at each sign-off corner with the model bench "
-             "(`" + " ".join(bench_command("CORNER", "build/verify/linearity/CORNER/bench"))
+             "(`" + " ".join(bench_command("CORNER", "build/verify/linearity/CORNER/bench",
+                                           schematic))
              + "`, two corners at a time) and then simulates the fitted model alone in ngspice "
-             f"(`python3 tools/linearity.py --out build/verify/linearity`). This run was on the "
-             f"tree of commit {commit} and took {elapsed / 60:.1f} minutes on two cores.", ""]
+             f"(`python3 tools/linearity.py{' --schematic' if schematic else ''} --out "
+             f"build/verify/linearity`). This run was on the tree of commit {commit} and took "
+             f"{elapsed / 60:.1f} minutes on two cores.", ""]
+    if schematic:
+        lines += ["The model was fitted to the schematic, not to the extracted layout.", ""]
     if skip:
         lines += ["The model bench was not rerun for this record. The parameters were read "
                   "from an earlier run in the same folders.", ""]
 
     # linearity table
-    lines += ["The two-tone sweep places tones at 2.435 and 2.445 GHz, equal levels from -50 to "
-              "-10 dBm a tone in 2 dB steps, at the calibrated code. The IIP3 is the mean of the "
+    high, low = (f"{LOWEST_DBM[mode]:g} to {LOWEST_DBM[mode] + 40:g} dBm" for mode in MODES)
+    lines += ["The two-tone sweep places tones at 2.435 and 2.445 GHz, equal levels a tone in "
+              f"2 dB steps, from {high} in high gain and from {low} in low gain, at the "
+              "calibrated code, which the logic keeps in low gain. The IIP3 is the mean of the "
               "levels' own extrapolations over the lowest run of levels in which the IM3 product "
               f"rises with a slope of {IM3_SLOPE:g} +- {SLOPE_TOLERANCE:g} and the fundamental "
               f"with a slope of 1 +- {FUNDAMENTAL_TOLERANCE:g}, on the worse side. "
-              "The P1dB comes from a single tone at 2.44 GHz from -50 to -10 dBm in 0.5 dB steps, "
-              "against the gain at -50 dBm. Both figures are modelled.", "",
-              "| Corner | Code | Gain (dB) | IIP3 (dBm, modelled) | Slope region (dBm) | "
+              "The P1dB comes from a single tone at 2.44 GHz over the same span in 0.5 dB steps, "
+              "against the gain at its lowest level. Both figures are modelled.", "",
+              "| Corner | Mode | Code | Gain (dB) | IIP3 (dBm, modelled) | Slope region (dBm) | "
               "IM3 slope | P1dB (dBm, modelled) | IIP3 less P1dB (dB) |",
-              "|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
-        if "intercept" not in result:
-            lines.append(f"| {result['corner']} | | | not measured | | | not measured | |")
-            continue
-        worse = result["intercept"]
-        lines.append(f"| {result['corner']} | {result['params']['code']} | "
-                     f"{result['ac_gain']:.2f} | {worse.iip3_dbm:.1f} | {worse.first_dbm:g} to "
-                     f"{worse.last_dbm:g} | {worse.im3_slope:.2f} | {result['p1db']:.1f} | "
-                     f"{worse.iip3_dbm - result['p1db']:.1f} |")
+        for mode in MODES:
+            measured = result.get("modes", {}).get(mode)
+            if measured is None:
+                lines.append(f"| {result['corner']} | {MODE_NAMES[mode]} | | | not measured | | "
+                             f"| not measured | |")
+                continue
+            worse = measured["intercept"]
+            lines.append(f"| {result['corner']} | {MODE_NAMES[mode]} | {result['params']['code']} "
+                         f"| {measured['ac_gain']:.2f} | {worse.iip3_dbm:.1f} | "
+                         f"{worse.first_dbm:g} to {worse.last_dbm:g} | {worse.im3_slope:.2f} | "
+                         f"{measured['p1db']:.1f} | {worse.iip3_dbm - measured['p1db']:.1f} |")
     failed = [result for result in results if "error" in result]
     if failed:
         lines.append("")
@@ -337,6 +362,8 @@ def main():
     parser.add_argument("--out", default="build/verify/linearity")
     parser.add_argument("--skip-bench", action="store_true",
                         help="read the fits of an earlier run instead of rerunning the model bench")
+    parser.add_argument("--schematic", action="store_true",
+                        help="fit the model to the schematic instead of the extracted layout")
     args = parser.parse_args()
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -350,8 +377,8 @@ def main():
 
     # fit and sweep each corner, two at a time
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda corner: measure_corner(corner, osdi, out, args.skip_bench),
-                                corners))
+        results = list(pool.map(lambda corner: measure_corner(corner, osdi, out, args.skip_bench,
+                                                              args.schematic), corners))
     elapsed = time.monotonic() - start
 
     # write the records
@@ -360,9 +387,12 @@ def main():
               "levels are dBm available from the 50-ohm source; outputs are dBm into 50 ohm"]
     if args.skip_bench:
         header.append("the model bench was not rerun; parameters come from an earlier run")
+    if args.schematic:
+        header.append("the model was fitted to the schematic")
     (out / "linearity.txt").write_text("\n".join(text_record(results, header)) + "\n")
     (out / "verification.md").write_text("\n".join(markdown_record(results, commit, elapsed,
-                                                                   args.skip_bench)) + "\n")
+                                                                   args.skip_bench,
+                                                                   args.schematic)) + "\n")
     print(f"linearity: records in {out / 'linearity.txt'} and {out / 'verification.md'}, "
           f"{elapsed:.0f} s", flush=True)
     failed = [result["corner"] for result in results if "error" in result]

@@ -1,0 +1,60 @@
+"""Tests of the model linearity record in both gain modes"""
+
+import importlib.util
+import math
+import pathlib
+import sys
+
+import pytest
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path[:0] = [str(ROOT), str(HERE)]
+
+from modelcase import parameters  # noqa: E402
+from measure.vamodel import compile_model, dbm_available  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("linearity", ROOT / "tools" / "linearity.py")
+linearity = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(linearity)
+
+# stage 1 alone is cubic, ten times stronger in high gain
+CUBIC = {0: -20.0, 1: -2.0}
+
+
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("linearity")
+    osdi = compile_model(ROOT / "model" / "lna.va", folder)
+    params = dict(parameters(c31=CUBIC[0], c31_lg=CUBIC[1], f01_lg=2.44e9, f02_7=2.44e9), code=7)
+    modes = {}
+    for mode in linearity.MODES:
+        print(f"linearity sweeps in {linearity.MODE_NAMES[mode]}", file=sys.stderr)
+        modes[mode] = linearity.linearity("tt", osdi, params, folder, mode)
+    return params, modes
+
+
+@pytest.mark.parametrize("mode", [0, 1])
+def test_each_mode_gives_its_own_cubic(measured, mode):
+    _, modes = measured
+    expected = dbm_available(math.sqrt(4 / (3 * -CUBIC[mode])))
+    result = modes[mode]
+    print(f"mode {mode}: IIP3 {result['intercept'].iip3_dbm:.2f} dBm against {expected:.2f} dBm, "
+          f"P1dB {result['p1db']:.2f} dBm, gain {result['ac_gain']:.2f} dB")
+    assert result["intercept"].iip3_dbm == pytest.approx(expected, abs=0.3)
+    assert expected - result["p1db"] == pytest.approx(9.64, abs=0.3)
+    assert result["ac_gain"] == pytest.approx(20 * math.log10(2 * (2.0, 0.5)[mode] * 1.5), abs=0.1)
+
+
+def test_records_list_both_modes(measured):
+    params, modes = measured
+    results = [{"corner": "tt", "params": params, "bench": "not rerun", "modes": modes},
+               {"corner": "ss_hot", "params": params, "bench": "not rerun", "modes": {0: modes[0]},
+                "error": "low-gain sweep failed"}]
+    text = "\n".join(linearity.text_record(results, ["header"]))
+    table = "\n".join(linearity.markdown_record(results, "abc1234", 60.0, True))
+    assert text.count("-- high gain") == 2 and text.count("-- low gain") == 1
+    assert "| tt | high gain | 7 |" in table and "| tt | low gain | 7 |" in table
+    assert "| ss_hot | low gain | | | not measured |" in table
+    assert "The run at ss_hot failed: low-gain sweep failed" in table
+    print("both modes are recorded, and a missing mode is written as not measured")
