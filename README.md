@@ -73,7 +73,7 @@ The drawn core has its own sign-off, signoff/lna_core.toml, with DRC, LVS, extra
 | Top | circuits/arbtunedlna.spice | the blocks, the passives, the supply choke, M1's gate-resistance estimate and the kit buffers and inverters at the logic pins |
 | Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
 | Co-simulation shim | cosim/cal_shim.cpp | loads the Verilator model of rtl/cal_cosim.v into d_cosim |
-| Model | model/lna.va | Verilog-A model of the two tanks with their cubic terms, fitted by benches/model.py and simulated through OSDI |
+| Model | model/lna.va | Verilog-A model of the two tanks with their cubic terms and a second stage 1 for low gain, fitted by benches/model.py and simulated through OSDI |
 
 Device sizes come from the project's own gm/ID tables in `gmid/`, made by `make gmid` (tools/gmid.py), with the plot in doc/gmid.png.
 
@@ -116,7 +116,7 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 |---|---|
 | `make crossings` | sparam, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
 | `make mismatch` | 30 fixed-seed mismatch samples of the cal bench at ss_cold |
-| `make linearity` | the model bench at every corner, then two-tone IIP3 and P1dB over input level and the calibration search across tank offsets of -15% to +15%, from the model alone |
+| `make linearity` | the model bench at every corner, then two-tone IIP3 and P1dB over input level in both gain modes and the calibration search across tank offsets of -15% to +15%, from the model alone |
 | `make package` | the sparam bench with the package ground from 0 to 1 nH and the load on the IP's VSS or on the board, at tt and ff_cold (tools/package.py) |
 | `make offsets` | the sparam bench with L2 from -10% to +10% in 2% steps at the four corners, the best code and its margin to the ends (tools/offsets.py) |
 | `make upstep` | 30 mV supply steps down and up before the strobe of every code, at leads of 2, 3, 5 and 10 ns, at the four corners (verify/upstep.toml), with the worst residue per code, lead and direction in build/verify/upstep_worst.log |
