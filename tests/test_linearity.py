@@ -12,7 +12,7 @@ ROOT = HERE.parent
 sys.path[:0] = [str(ROOT), str(HERE)]
 
 from modelcase import parameters  # noqa: E402
-from measure.vamodel import compile_model, dbm_available  # noqa: E402
+from measure.vamodel import compile_model, dbm_available, iip3_estimate_dbm  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("linearity", ROOT / "tools" / "linearity.py")
 linearity = importlib.util.module_from_spec(spec)
@@ -58,3 +58,17 @@ def test_records_list_both_modes(measured):
     assert "| ss_hot | low gain | | | not measured |" in table
     assert "The run at ss_hot failed: low-gain sweep failed" in table
     print("both modes are recorded, and a missing mode is written as not measured")
+
+
+def test_low_gain_sweeps_hold_with_fitted_cubics(tmp_path):
+    # parameters of a fit at tt on the schematic, where both stages are cubic
+    params = dict(parameters(k1=6.38, f01=2.573e9, q1=5.94, c31=-4.76, k1_lg=1.43,
+                             f01_lg=2.717e9, q1_lg=1.26, c31_lg=-1.06, k2=0.588, q2=3.03,
+                             k2_tilt=0.56, q2_tilt=-1.55, c32=-1.43, f02_11=2.549e9), code=11)
+    osdi = compile_model(ROOT / "model" / "lna.va", tmp_path)
+    result = linearity.linearity("tt", osdi, params, tmp_path, 1)
+    estimate = iip3_estimate_dbm(params, 1)
+    print(f"low gain: IIP3 {result['intercept'].iip3_dbm:.2f} dBm against an estimate of "
+          f"{estimate:.2f} dBm, P1dB {result['p1db']:.2f} dBm")
+    assert result["intercept"].iip3_dbm == pytest.approx(estimate, abs=1.5)
+    assert result["intercept"].iip3_dbm - result["p1db"] == pytest.approx(9.64, abs=1.0)

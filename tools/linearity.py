@@ -28,9 +28,10 @@ from measure.vamodel import MODE_NAMES, MODES, TWO_TONES, compile_model, model_s
 
 CONFIG = "signoff/arbtunedlna.toml"
 LIMITS = "signoff/arbtunedlna.limits.toml"
-# The low-gain sweeps start 15 dB higher, because the shunt lifts the IIP3 by
-# about as much and the IM3 of a -50 dBm tone would sit under the transient's floor.
-LOWEST_DBM = {0: -50.0, 1: -35.0}
+# The low-gain sweeps run 10 dB higher, because the shunt lifts the IIP3 by
+# about as much. Do not take them higher: from -35 to +5 dBm the top levels drove
+# the tt fit far past compression and its two-tone transient stopped on a timestep.
+LOWEST_DBM = {0: -50.0, 1: -40.0}
 TWO_TONE_LEVELS = {mode: [low + 2.0 * index for index in range(21)]
                    for mode, low in LOWEST_DBM.items()}
 SINGLE_TONE_LEVELS = {mode: [low + 0.5 * index for index in range(81)]
