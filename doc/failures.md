@@ -261,4 +261,4 @@ In the sign-off run of commit e6b9a80 the startup bench stopped at ss_hot ("Time
 With the tap on Mc1's gate and the low-Vt pull-ups merged, the oppoint bench gave d1 = 0.5695 V at ss_cold, 0.5 mV under its 0.57 V floor, and 0.6254 V at ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner CORNER`, commit 5a9e319). d1 follows r1, so Rr1 was lengthened from 194 to 195.3 um, which lifts d1 by about 1.8 mV at ss_cold and 2 mV at ff_cold and leaves 0.572 and 0.628 V (195.5 um gave 0.5722 and 0.6284 V, 196.5 um put ff_cold at 0.6304 V). The window is now nearly full over the corners, and the crossing with slow devices, -40 C and low resistors reads 0.567 V (listed in `signoff/pending`).
 
 ## The low-gain fit refused stage 1's Q at ff_cold
-With the shunt switched in, the interstage tank's Q falls to 1.26 at tt and to 0.94 at ff_cold, so the tank fit refused the low-gain sweep at ff_cold against its range of 1 to 100 (trial run of the low-gain deck on the schematic at code 15, before the bench was committed). The low-gain stage 1 now has its own range of 0.5 to 100, in the fit and in q1_lg of the model, and the high-gain stage 1 keeps its range. The low-gain tank fit misses the transistors' d1 by up to 0.44 dB at ff_cold within 3 dB of the peak, because the shunt's 3 pF in series with its resistor does not load d1 as a pure resistance. The low-gain peak S21 still agrees within 0.06 dB there (`signoff sim signoff/arbtunedlna.toml model --corner ff_cold --schematic`, commit cb24bd9).
+With the shunt switched in, the interstage tank's Q falls to 1.26 at tt and to 0.94 at ff_cold, so the tank fit refused the low-gain sweep at ff_cold against its range of 1 to 100 (trial run of the low-gain deck on the schematic at code 15, before the bench was committed). The low-gain stage 1 now has its own range of 0.5 to 100, in the fit and in q1_lg of the model, and the high-gain stage 1 keeps its range. The low-gain tank fit misses the transistors' d1 by up to 0.44 dB at ff_cold within 3 dB of the peak, because the shunt's 3 pF in series with its resistor does not load d1 as a pure resistance. The low-gain peak S21 still agrees within 0.06 dB there (`signoff sim signoff/arbtunedlna.toml model --corner ff_cold --samples 0 --schematic`, run by `python3 tools/linearity.py --schematic` on the tree of commit 5a8fee1).
