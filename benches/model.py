@@ -90,8 +90,7 @@ def main():
     stage2 = modelfit.fit_stage2(freq, [o / v for o, v in zip(out, d1)])
     cubic1 = modelfit.fit_cubic(amplitudes, d1_levels)
     cubic2 = modelfit.fit_cubic(d1_levels, out_levels)
-    stage1_lg, cubic1_lg = modelfit.fit_low_gain(freq, lg_d1, lg_amplitudes, lg_d1_levels,
-                                                 stage1, cubic1)
+    stage1_lg, cubic1_lg = modelfit.fit_low_gain(freq, lg_d1, lg_amplitudes, lg_d1_levels, stage1)
 
     # simulate the model at every code
     print("model: Verilog-A model in ngspice", file=sys.stderr, flush=True)

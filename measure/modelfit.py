@@ -23,6 +23,7 @@ MIN_CUBIC_LEVELS = 3
 MIN_TRIM_STEP = 0.002
 COMPRESSION_DB = 1.0
 MIN_LOW_GAIN_STEP_DB = 3.0
+MAX_TONE_MISMATCH_DB = 1.0
 MAX_ITERATIONS = 200
 
 
@@ -287,19 +288,33 @@ def fit_cubic(level_in, level_out, max_residual_db=MAX_CUBIC_RESIDUAL_DB):
     return Cubic(g0=float(g0), c3=float(c3), residual_db=residual)
 
 
-def fit_low_gain(freq, d1, level_in, level_d1, high_gain, high_gain_cubic):
+def fit_low_gain(freq, d1, level_in, level_d1, high_gain):
     """Stage 1 with the low-gain shunt on d1, from its own sweep of d1 and its own
-    tone levels at d1. Both gains must lie well under the high-gain fit's, because
-    a run in which the shunt stayed off would otherwise pass for low gain."""
+    tone levels at d1 at 2.44 GHz."""
     tank = fit_tank(freq, d1, what="low-gain stage 1 (EMF to d1)", q_range=LOW_GAIN_Q_RANGE)
     cubic = fit_cubic(level_in, level_d1)
-    for what, low, high in (("AC gain k1", tank.k, high_gain.k),
-                            ("tone gain", cubic.g0, high_gain_cubic.g0)):
-        step_db = 20 * math.log10(high / low)
-        if step_db < MIN_LOW_GAIN_STEP_DB:
-            raise MeasureError(f"low-gain stage 1: the {what} {low:.4g} is {step_db:.3g} dB under "
-                               f"the high-gain {high:.4g}, less than {MIN_LOW_GAIN_STEP_DB:g} dB, "
-                               f"so the shunt was not switched in")
+
+    # refuse a sweep in which the shunt stayed off
+    step_db = 20 * math.log10(high_gain.k / tank.k)
+    if step_db < MIN_LOW_GAIN_STEP_DB:
+        raise MeasureError(f"low-gain stage 1: k1 {tank.k:.4g} is {step_db:.3g} dB under the "
+                           f"high-gain {high_gain.k:.4g}, less than {MIN_LOW_GAIN_STEP_DB:g} dB, "
+                           f"so the shunt was not switched in")
+
+    # The tones are checked against the same sweep at 2.44 GHz and not against
+    # the high-gain tones, because a d1 tank pulled far from 2.44 GHz leaves
+    # little step there between the modes.
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= F_CENTER <= freq[-1]:
+        raise MeasureError(f"low-gain stage 1: the sweep {freq[0]:.6g}..{freq[-1]:.6g} Hz "
+                           f"misses {F_CENTER:.6g} Hz")
+    swept = float(np.interp(F_CENTER, freq, np.abs(d1)))
+    mismatch_db = 20 * math.log10(cubic.g0 / swept)
+    if abs(mismatch_db) > MAX_TONE_MISMATCH_DB:
+        raise MeasureError(f"low-gain stage 1: the tone gain {cubic.g0:.4g} differs from the "
+                           f"sweep's {swept:.4g} at 2.44 GHz by {mismatch_db:.3g} dB, more than "
+                           f"{MAX_TONE_MISMATCH_DB:g} dB, so the shunt was not switched in for "
+                           f"both runs")
     return tank, cubic
 
 

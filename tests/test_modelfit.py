@@ -110,17 +110,21 @@ def test_model_parameters_name_every_code():
 # low gain, the shunt on d1
 
 LG_LEVELS = np.array([0.02, 0.1, 0.2, 0.35])
+HIGH_GAIN = tank(6.4, 2.57e9, 5.9)
 
 
 def cubic_levels(g0, c3, level_in=LG_LEVELS):
     return g0 * level_in * (1 + 0.75 * c3 * level_in ** 2)
 
 
+def at_centre(h):
+    return float(np.interp(2.44e9, FREQ, np.abs(h)))
+
+
 def low_gain_fit(k=1.4, f0=2.72e9, q=1.25, c3=-1.0):
-    high_gain = fit_tank(FREQ, tank(6.4, 2.57e9, 5.9))
-    high_gain_cubic = fit_cubic(LG_LEVELS[:3] / 10, cubic_levels(6.4, -4.8, LG_LEVELS[:3] / 10))
-    return fit_low_gain(FREQ, tank(k, f0, q), LG_LEVELS, cubic_levels(k, c3), high_gain,
-                        high_gain_cubic)
+    d1 = tank(k, f0, q)
+    return fit_low_gain(FREQ, d1, LG_LEVELS, cubic_levels(at_centre(d1), c3),
+                        fit_tank(FREQ, HIGH_GAIN))
 
 
 @pytest.mark.parametrize("q", [1.25, 0.9])
@@ -132,7 +136,7 @@ def test_low_gain_stage1_is_recovered(q):
     assert tank_fit.f0 == pytest.approx(2.72e9, rel=0.01)
     assert tank_fit.q == pytest.approx(q, rel=0.05)
     assert cubic.c3 == pytest.approx(-1.0, rel=0.01)
-    assert cubic.g0 == pytest.approx(1.4, rel=1e-6)
+    assert cubic.g0 == pytest.approx(at_centre(tank(1.4, 2.72e9, q)), rel=1e-3)
 
 
 def test_low_gain_q_under_one_is_refused_in_high_gain():
@@ -141,8 +145,9 @@ def test_low_gain_q_under_one_is_refused_in_high_gain():
 
 
 def test_low_gain_set_is_its_own_and_not_the_high_gain_one():
-    high_cubic = fit_cubic([0.002, 0.01, 0.02], cubic_levels(6.4, -4.8, np.array([0.002, 0.01, 0.02])))
-    params = model_parameters(fit_tank(FREQ, tank(6.4, 2.57e9, 5.9)), high_cubic,
+    levels = np.array([0.002, 0.01, 0.02])
+    high_cubic = fit_cubic(levels, cubic_levels(6.4, -4.8, levels))
+    params = model_parameters(fit_tank(FREQ, HIGH_GAIN), high_cubic,
                               fit_stage2(FREQ, stage2_by_code()), high_cubic, 7,
                               *low_gain_fit(k=0.7, c3=-2.0))
     assert params["k1_lg"] == pytest.approx(0.7, rel=0.01)
@@ -152,31 +157,50 @@ def test_low_gain_set_is_its_own_and_not_the_high_gain_one():
     assert params["q1_lg"] < params["q1"]
 
 
-@pytest.mark.parametrize("k_sweep,k_tones,message", [
-    (6.4, 1.4, "AC gain k1 6.4"),
-    (1.4, 6.4, "tone gain 6.4"),
-    (5.0, 1.4, "AC gain k1 .* 2.14 dB under"),
+def test_tank_pulled_off_centre_keeps_its_low_gain_fit():
+    # d1 near 5 GHz in both modes, as with the coupling capacitor at a tenth,
+    # where the shunt moves the gain at 2.44 GHz by under 3 dB
+    wide = np.linspace(1e9, 6e9, 201)
+    high_gain, d1 = tank(16.3, 5.05e9, 8.1, wide), tank(1.76, 5.05e9, 1.0, wide)
+    at_band = [float(np.interp(2.44e9, wide, np.abs(h))) for h in (high_gain, d1)]
+    assert 20 * math.log10(at_band[0] / at_band[1]) < 3.0
+    tank_fit, cubic = fit_low_gain(wide, d1, LG_LEVELS, cubic_levels(at_band[1], -1.0),
+                                   fit_tank(wide, high_gain))
+    print(f"off-centre low-gain fit: {tank_fit}, {cubic}")
+    assert tank_fit.f0 == pytest.approx(5.05e9, rel=0.01)
+    assert cubic.c3 == pytest.approx(-1.0, rel=0.01)
+
+
+def test_low_gain_sweep_that_misses_the_band_fails():
+    high = np.linspace(2.5e9, 3.2e9, 141)
+    with pytest.raises(MeasureError, match="misses 2.44e\\+09 Hz"):
+        fit_low_gain(high, tank(1.4, 2.9e9, 1.25, high), LG_LEVELS, cubic_levels(1.3, -1.0),
+                     fit_tank(high, tank(6.4, 2.9e9, 5.9, high)))
+
+
+@pytest.mark.parametrize("k_sweep,tone_scale,message", [
+    (6.4, 1.0, "k1 6.4 is .* dB under"),
+    (5.0, 1.0, "k1 5 is 2.14 dB under"),
+    (1.4, 2.0, "differs from the sweep's .* by 6.02 dB"),
+    (1.4, 0.5, "by -6.02 dB"),
 ])
-def test_low_gain_run_with_the_shunt_off_fails(k_sweep, k_tones, message):
-    high_gain = fit_tank(FREQ, tank(6.4, 2.57e9, 5.9))
-    high_gain_cubic = fit_cubic(LG_LEVELS, cubic_levels(6.4, -1.0))
+def test_low_gain_run_with_the_shunt_off_fails(k_sweep, tone_scale, message):
+    d1 = tank(k_sweep, 2.6e9, 1.3)
     with pytest.raises(MeasureError, match=message):
-        fit_low_gain(FREQ, tank(k_sweep, 2.6e9, 1.3), LG_LEVELS, cubic_levels(k_tones, -1.0),
-                     high_gain, high_gain_cubic)
+        fit_low_gain(FREQ, d1, LG_LEVELS, cubic_levels(tone_scale * at_centre(d1), -1.0),
+                     fit_tank(FREQ, HIGH_GAIN))
 
 
 @pytest.mark.parametrize("d1,levels,message", [
-    (tank(1.4, 2.72e9, 1.25)[:-1], cubic_levels(1.4, -1.0), "lengths differ"),
-    (np.full(FREQ.size, np.nan), cubic_levels(1.4, -1.0), "non-finite"),
-    (tank(1.4, 2.72e9, 1.25), cubic_levels(1.4, -1.0)[:3], "lengths differ"),
-    (tank(1.4, 2.72e9, 1.25), cubic_levels(1.4, -1.0)[:2], "need at least 3"),
-    (tank(1.4, 2.72e9, 1.25), -cubic_levels(1.4, -1.0), "positive"),
+    (tank(1.4, 2.72e9, 1.25)[:-1], cubic_levels(1.35, -1.0), "lengths differ"),
+    (np.full(FREQ.size, np.nan), cubic_levels(1.35, -1.0), "non-finite"),
+    (tank(1.4, 2.72e9, 1.25), cubic_levels(1.35, -1.0)[:3], "lengths differ"),
+    (tank(1.4, 2.72e9, 1.25), cubic_levels(1.35, -1.0)[:2], "need at least 3"),
+    (tank(1.4, 2.72e9, 1.25), -cubic_levels(1.35, -1.0), "positive"),
 ])
 def test_missing_or_garbled_low_gain_run_fails(d1, levels, message):
-    high_gain = fit_tank(FREQ, tank(6.4, 2.57e9, 5.9))
-    high_gain_cubic = fit_cubic(LG_LEVELS, cubic_levels(6.4, -1.0))
     with pytest.raises(MeasureError, match=message):
-        fit_low_gain(FREQ, d1, LG_LEVELS, levels, high_gain, high_gain_cubic)
+        fit_low_gain(FREQ, d1, LG_LEVELS, levels, fit_tank(FREQ, HIGH_GAIN))
 
 
 # refused sweeps
