@@ -262,3 +262,6 @@ With the tap on Mc1's gate and the low-Vt pull-ups merged, the oppoint bench gav
 
 ## The low-gain fit refused stage 1's Q at ff_cold
 With the shunt switched in, the interstage tank's Q falls to 1.26 at tt and to 0.94 at ff_cold, so the tank fit refused the low-gain sweep at ff_cold against its range of 1 to 100 (trial run of the low-gain deck on the schematic at code 15, before the bench was committed). The low-gain stage 1 now has its own range of 0.5 to 100, in the fit and in q1_lg of the model, and the high-gain stage 1 keeps its range. The low-gain tank fit misses the transistors' d1 by up to 0.44 dB at ff_cold within 3 dB of the peak, because the shunt's 3 pF in series with its resistor does not load d1 as a pure resistance. The low-gain peak S21 still agrees within 0.06 dB there (`signoff sim signoff/arbtunedlna.toml model --corner ff_cold --samples 0 --schematic`, run by `python3 tools/linearity.py --schematic` on the tree of commit 5a8fee1).
+
+## The low-gain check stopped the model bench under the coupling-capacitor fault
+With the coupling capacitor at a tenth of its size the d1 tank moves to about 5.05 GHz in both modes, so at 2.44 GHz the shunt lowered the tone gain at d1 by only 2.2 dB (1.28 to 0.99). The low-gain fit compared that step with a 3 dB floor, refused it as a run with the shunt off and stopped the bench, so the model's peak S21 gave no value instead of failing on its own (`signoff sim signoff/arbtunedlna.toml model --corner tt --schematic` on a copy of the tree of commit 1b0ad35 with tests/faults/coupling_capacitor_tenth.patch applied). The low-gain tones are now checked against the low-gain sweep of the same run at 2.44 GHz (within 1 dB), and only the sweep's peak k1 against the high-gain one (at least 3 dB lower). The same copy with measure/modelfit.py and benches/model.py of commit 2878299 gives a model peak S21 of -0.54 dB against its floor of 13 dB, and a low-gain k1 of 1.76 against 16.3 in high gain.
