@@ -308,7 +308,13 @@ The smaller L1 also moves the IP's own rows. `signoff sim signoff/arbtunedlna.to
 | trim_centring | 5 codes (ss_hot) | 4 codes (ff_cold) | at least 4 codes |
 | d1_level | 0.6292 V (ff_cold) | 0.6319 V (ff_cold) | 0.57 to 0.63 V |
 
-d1_level now misses at ff_cold, which is not yet mended. The coil model's loss resistance falls with L1, from 9.5 to 8.4 ohm, and d1 sits that drop below s2, so d1 rose by 2.8 mV at ff_cold and 2.4 mV at ss_cold (0.5752 V). The corners span 56.7 mV of the 60 mV window, so d1 has to come down by at least 2 mV, which moves the d1 reference in the bias block and, with it, the core bench's bias levels.
+d1_level then missed at ff_cold. The coil model's loss resistance falls with L1, from 9.5 to 8.4 ohm, and d1 sits that drop below s2, so d1 rose by 2.8 mV at ff_cold and 2.4 mV at ss_cold. Rr1 was shortened from 195.3 to 193.5 um, which lowers the d1 reference by about 3.6 mV, and the oppoint bench gives d1 of 0.608, 0.585, 0.572 and 0.628 V at tt, ss_hot, ss_cold and ff_cold (`signoff sim signoff/arbtunedlna.toml oppoint --corner tt,ss_hot,ss_cold,ff_cold` on the working tree of commit ec123ba with Rr1 changed). The core bench's vb2 levels were updated to the same run.
 
 ## The detector's follower gate fell below VSS after the search
 With the low-gain mode, the devices bench runs a -10 dBm tone after the search, with the detector off as the logic leaves it. The follower's gate level vbdet was switched off with the detector, so the gate sat at VSS and Cac coupled 0.86 V peak to peak of d2's swing onto it. Its gate-to-drain voltage reached 2.20 V at tt (`signoff sim` of the devices bench on the schematic, working tree of commit f534829), over the 1.95 V to which the kit's 1.8 V models are valid. The same happens in high gain at the calibration tone once the search is done. The replica that sets vbdet now stays on while the bias runs (about 20 uA more), so the gate rests near the follower's threshold, and the largest voltage in low gain fell to 1.79 V at tt (schematic, commit e6bf36b). Receive power at tt rose from 5.71 to 5.74 mW.
+
+## The low-gain fit refused stage 1's Q at ff_cold
+With the shunt switched in, the interstage tank's Q falls to 1.26 at tt and to 0.94 at ff_cold, so the tank fit refused the low-gain sweep at ff_cold against its range of 1 to 100 (trial run of the low-gain deck on the schematic at code 15, before the bench was committed). The low-gain stage 1 now has its own range of 0.5 to 100, in the fit and in q1_lg of the model, and the high-gain stage 1 keeps its range. The low-gain tank fit misses the transistors' d1 by up to 0.44 dB at ff_cold within 3 dB of the peak, because the shunt's 3 pF in series with its resistor does not load d1 as a pure resistance. The low-gain peak S21 still agrees within 0.06 dB there (`signoff sim signoff/arbtunedlna.toml model --corner ff_cold --samples 0 --schematic`, run by `python3 tools/linearity.py --schematic` on the tree of commit 5a8fee1).
+
+## The low-gain check stopped the model bench under the coupling-capacitor fault
+With the coupling capacitor at a tenth of its size the d1 tank moves to about 5.05 GHz in both modes, so at 2.44 GHz the shunt lowered the tone gain at d1 by only 2.2 dB (1.28 to 0.99). The low-gain fit compared that step with a 3 dB floor, refused it as a run with the shunt off and stopped the bench, so the model's peak S21 gave no value instead of failing on its own (`signoff sim signoff/arbtunedlna.toml model --corner tt --schematic` on a copy of the tree of commit 1b0ad35 with tests/faults/coupling_capacitor_tenth.patch applied). The low-gain tones are now checked against the low-gain sweep of the same run at 2.44 GHz (within 1 dB), and only the sweep's peak k1 against the high-gain one (at least 3 dB lower). The same copy with measure/modelfit.py and benches/model.py of commit 2878299 gives a model peak S21 of -0.54 dB against its floor of 13 dB, and a low-gain k1 of 1.76 against 16.3 in high gain.
