@@ -48,7 +48,7 @@ layout-png: build/lna_core.gds
 # commit of the tree that ran it, because the plots print that in their footers.
 DATASHEET := build/datasheet
 DATASHEET_JOBS ?= 2
-DATASHEET_RUNS := sparam_tt noise_tt noise_ss_hot noise_ss_cold noise_ff_cold cal_tt model_tt
+DATASHEET_RUNS := sparam_tt lowgain_tt noise_tt noise_ss_hot noise_ss_cold noise_ff_cold cal_tt model_tt intermod_tt
 bench_of = $(firstword $(subst _, ,$(1)))
 corner_of = $(patsubst $(call bench_of,$(1))_%,%,$(1))
 

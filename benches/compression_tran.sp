@@ -1,9 +1,9 @@
-* One tone at 2.44 GHz, eleven levels, one code and one mode
+* One tone at 2.44 GHz, ten levels, one code and one mode
 
 * top, pins, then corner, cells, code, mode and levels
 * The run folder's compression_params.sp gives the corner's header and
 * netlist, the code, the mode (lg), the time step, the start of the kept
-* record, its stop, and the tone's EMF at each level (emf0 to emf10).
+* record, its stop, and the tone's EMF at each level (emf0 to emf9).
 .include ../circuits/arbtunedlna.spice
 Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
 .include pins.sp
@@ -22,7 +22,7 @@ option noinit
 save v(rfout) v(vss)
 
 * run each level from a fresh operating point
-foreach level 0 1 2 3 4 5 6 7 8 9 10
+foreach level 0 1 2 3 4 5 6 7 8 9
   reset
   let amplitude = emf{$level}
   alter @vp1[sin] = [ 0 $&amplitude 2.44e9 ]

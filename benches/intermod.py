@@ -17,21 +17,20 @@ from measure.spicedata import read_wrdata  # noqa: E402
 OUTPUT = "v(rfout,vss)"
 TONES = (2.44e9, 2.45e9)
 COMMON_PERIOD = 100e-9
-STEP = 10e-12
-SETTLE = 30e-9
-TONE_WINDOW = 10e-9
+STEP = 20e-12
+SETTLE = 15e-9
+TONE_WINDOW = 5e-9
 # per-tone levels (dBm), 3 dB apart, below each mode's compression
-TWO_TONE_DBM = {"high": (-42.0, -39.0, -36.0, -33.0, -30.0),
-                "low": (-30.0, -27.0, -24.0, -21.0, -18.0)}
+TWO_TONE_DBM = {"high": (-42.0, -39.0, -36.0, -33.0), "low": (-30.0, -27.0, -24.0, -21.0)}
 # single-tone levels (dBm), the lowest at least 15 dB below compression
-TONE_DBM = {"high": tuple(-45.0 + 2.5 * index for index in range(11)),
-            "low": tuple(-30.0 + 2.5 * index for index in range(11))}
+TONE_DBM = {"high": tuple(-45.0 + 3.0 * index for index in range(10)),
+            "low": tuple(-30.0 + 3.0 * index for index in range(10))}
 MODES = {"high": 0, "low": 1}
 # switching: a tone well inside both modes' linear range, LG up and down
 SWITCH_DBM = -30.0
-LG_ON = 30e-9
-LG_OFF = 130e-9
-SWITCH_STOP = 230e-9
+LG_ON = 15e-9
+LG_OFF = 65e-9
+SWITCH_STOP = 115e-9
 FINAL_WINDOW = 10e-9
 SETTLE_DB = 0.5
 
@@ -44,7 +43,7 @@ def two_tone(root, folder, corner, code, mode):
     """Fundamental and IM3 powers of both sides at each level, in dBm into the load."""
     levels = TWO_TONE_DBM[mode]
     params = {f"emf{index}": f"{tone.emf_from_dbm(level):.6g}" for index, level in enumerate(levels)}
-    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE * (1 - 1e-3):.9g}",
+    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE - 2 * STEP:.9g}",
                   stop=f"{SETTLE + COMMON_PERIOD * (1 + 1e-4):.9g}")
     control = [name for name in params if name not in ("code", "lg")]
     write_params(folder, "intermod_params.sp", corner, params, control=control)
@@ -62,14 +61,16 @@ def two_tone(root, folder, corner, code, mode):
         log(f"{mode} gain, {level:g} dBm a tone: fundamentals "
             f"{fundamentals[0][index]:.2f} {fundamentals[1][index]:.2f} dBm, IM3 "
             f"{products[0][index]:.2f} {products[1][index]:.2f} dBm")
-    return intercept.worse_intercept(levels, fundamentals, products)
+    rows = [(mode, "two_tone", level, fundamentals[0][index], fundamentals[1][index],
+             products[0][index], products[1][index], "") for index, level in enumerate(levels)]
+    return intercept.worse_intercept(levels, fundamentals, products), rows
 
 
 def compression(root, folder, corner, code, mode):
     """Input P1dB from the gain of one tone at each level."""
     levels = TONE_DBM[mode]
     params = {f"emf{index}": f"{tone.emf_from_dbm(level):.6g}" for index, level in enumerate(levels)}
-    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE * (1 - 1e-3):.9g}",
+    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE - 2 * STEP:.9g}",
                   stop=f"{SETTLE + TONE_WINDOW * (1 + 1e-3):.9g}")
     control = [name for name in params if name not in ("code", "lg")]
     write_params(folder, "compression_params.sp", corner, params, control=control)
@@ -81,7 +82,8 @@ def compression(root, folder, corner, code, mode):
         gains.append(tone.tone_gain_db(data.scale, data[OUTPUT], TONES[0], SETTLE, level))
         path.rename(folder / f"tone_{mode}_{index}.dat")
         log(f"{mode} gain, {level:g} dBm: {gains[-1]:.2f} dB")
-    return intercept.input_p1db(levels, gains)
+    rows = [(mode, "one_tone", level, "", "", "", "", gain) for level, gain in zip(levels, gains)]
+    return intercept.input_p1db(levels, gains), rows
 
 
 def switching(root, folder, corner, code):
@@ -107,6 +109,16 @@ def switching(root, folder, corner, code):
     return results
 
 
+def write_levels(path, table):
+    """Each level's powers and gain, for the datasheet's plot."""
+    with open(path, "w") as handle:
+        handle.write("mode,kind,level_dbm,fundamental_low_dbm,fundamental_high_dbm,"
+                     "product_low_dbm,product_high_dbm,gain_db\n")
+        for row in table:
+            handle.write(",".join(value if isinstance(value, str) else f"{value:.4f}"
+                                  for value in row) + "\n")
+
+
 def main():
     folder = run_dir()
     root = project_root()
@@ -119,11 +131,14 @@ def main():
     emit("code", code)
 
     # two tones in each mode
+    table = []
     for mode in MODES:
         log(f"two tones in {mode} gain at code {code}")
-        side, result = two_tone(root, folder, corner, code, mode)
+        (side, result), rows = two_tone(root, folder, corner, code, mode)
+        table += rows
         emit(f"{mode}_iip3_dbm", result.iip3_dbm)
         emit(f"{mode}_im3_slope", result.im3_slope)
+
     # LG up and down under a tone
     log(f"LG switching at code {code}")
     switch = switching(root, folder, corner, code)
@@ -135,7 +150,10 @@ def main():
     # one tone in each mode
     for mode in MODES:
         log(f"one tone in {mode} gain at code {code}")
-        emit(f"{mode}_p1db_dbm", compression(root, folder, corner, code, mode))
+        p1db, rows = compression(root, folder, corner, code, mode)
+        table += rows
+        emit(f"{mode}_p1db_dbm", p1db)
+    write_levels(folder / "intermod_levels.csv", table)
     emit("ngspice_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
 

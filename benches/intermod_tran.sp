@@ -1,9 +1,9 @@
-* Two tones at 2.44 and 2.45 GHz, five levels, one code and one mode
+* Two tones at 2.44 and 2.45 GHz, four levels, one code and one mode
 
 * top, pins, then corner, cells, code, mode and levels
 * The run folder's intermod_params.sp gives the corner's header and netlist,
 * the code, the mode (lg), the time step, the start of the kept record, its
-* stop, and each tone's EMF at each level (emf0 to emf4). It comes after the
+* stop, and each tone's EMF at each level (emf0 to emf3). It comes after the
 * pins so that its code and mode override theirs.
 .include ../circuits/arbtunedlna.spice
 Xdut rfin rfout vdd_pkg vss en code3 code2 code1 code0 lg_core lo lo lo better_n ready_n arbtunedlna
@@ -24,7 +24,7 @@ option noinit
 save v(rfout) v(vss)
 
 * run each level from a fresh operating point
-foreach level 0 1 2 3 4
+foreach level 0 1 2 3
   reset
   let amplitude = emf{$level}
   alter @vlow[sin] = [ 0 $&amplitude 2.44e9 ]

@@ -181,3 +181,50 @@ def test_model_plot_is_small(tmp_path):
     png = tmp_path / "plots" / "model_s21.png"
     plots.plot_model(plots.read_run(tmp_path, "model_tt"), png)
     assert png.stat().st_size < 100 * 1024
+
+
+# intermodulation levels
+
+INTERMOD_HEADER = ("mode,kind,level_dbm,fundamental_low_dbm,fundamental_high_dbm,"
+                   "product_low_dbm,product_high_dbm,gain_db\n")
+
+
+def intermod_rows():
+    rows = []
+    for mode, gain in (("high", 16.0), ("low", 4.5)):
+        for level in (-36.0, -33.0, -30.0):
+            rows.append(f"{mode},two_tone,{level},{level + gain},{level + gain - 0.2},"
+                        f"{3 * level + 40},{3 * level + 40.5},")
+        for level in (-40.0, -37.0, -34.0):
+            rows.append(f"{mode},one_tone,{level},,,,,{gain}")
+    return rows
+
+
+def test_intermod_reader_groups_modes_and_kinds(tmp_path):
+    path = tmp_path / "intermod_levels.csv"
+    path.write_text(INTERMOD_HEADER + "\n".join(intermod_rows()) + "\n")
+    table = plots.read_intermod(path)
+    print("groups:", sorted(table))
+    assert len(table[("low", "two_tone")]) == 3
+    assert table[("high", "two_tone")][1]["product_high_dbm"] == pytest.approx(-58.5)
+    assert table[("low", "one_tone")][0]["gain_db"] == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: rows[:-1], "fewer than three"),
+    (lambda rows: rows + ["mid,two_tone,-30,1,1,1,1,"], "unknown mode"),
+    (lambda rows: rows + ["low,one_tone,-30,,,,,abc"], "unreadable row"),
+    (lambda rows: rows + ["low,one_tone,-30,,,,,nan"], "non-finite"),
+])
+def test_intermod_reader_refuses_garbled_files(tmp_path, edit, message):
+    path = tmp_path / "intermod_levels.csv"
+    path.write_text(INTERMOD_HEADER + "\n".join(edit(intermod_rows())) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        plots.read_intermod(path)
+
+
+def test_intermod_reader_refuses_other_columns(tmp_path):
+    path = tmp_path / "intermod_levels.csv"
+    path.write_text(INTERMOD_HEADER.replace("gain_db", "gain") + "\n".join(intermod_rows()) + "\n")
+    with pytest.raises(MeasureError, match="columns"):
+        plots.read_intermod(path)

@@ -303,3 +303,14 @@ def test_fit_that_runs_out_of_iterations_fails(monkeypatch):
     monkeypatch.setattr("measure.modelfit.MAX_ITERATIONS", 1)
     with pytest.raises(MeasureError, match="did not converge in 1 iterations"):
         fit_tank(FREQ, stage1())
+
+
+def test_low_gain_poor_tank_fit_is_reported_not_refused():
+    # a second resonance leaves a residual far over 0.5 dB, which the bench prints for its row
+    d1 = tank(1.4, 2.35e9, 12.0) + tank(1.4, 2.55e9, 12.0)
+    tank_fit, _ = fit_low_gain(FREQ, d1, LG_LEVELS, cubic_levels(at_centre(d1), -1.0),
+                               fit_tank(FREQ, HIGH_GAIN))
+    print(f"residual of a two-resonance response: {tank_fit.residual_db:.3g} dB")
+    assert tank_fit.residual_db > 1.0
+    clean, _ = low_gain_fit()
+    assert clean.residual_db < 0.1

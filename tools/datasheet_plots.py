@@ -34,6 +34,8 @@ RECORD_KEYS = ("command", "corner", "commit", "exit")
 MODEL_COLUMNS = ("freq_hz", "code", "s21_db_transistors", "s21_db_model")
 CAL_MARGIN = 40e-9
 MODEL_BAND = (1.5e9, 3.5e9)
+INTERMOD_COLUMNS = ("mode", "kind", "level_dbm", "fundamental_low_dbm", "fundamental_high_dbm",
+                    "product_low_dbm", "product_high_dbm", "gain_db")
 
 
 @dataclass(frozen=True)
@@ -196,6 +198,29 @@ def read_model_s21(path):
     return curves
 
 
+def read_intermod(path):
+    """Rows of intermod_levels.csv by mode and kind, each a list of level-ordered dicts."""
+    path = Path(path)
+    reader = csv.DictReader(read_text(path).splitlines())
+    if reader.fieldnames is None or tuple(reader.fieldnames) != INTERMOD_COLUMNS:
+        raise MeasureError(f"{path}: columns {reader.fieldnames}, expected {list(INTERMOD_COLUMNS)}")
+    table = {}
+    for lineno, row in enumerate(reader, start=2):
+        if row["mode"] not in ("high", "low") or row["kind"] not in ("two_tone", "one_tone"):
+            raise MeasureError(f"{path}:{lineno}: unknown mode or kind in {row}")
+        try:
+            values = {key: float(row[key]) for key in INTERMOD_COLUMNS[2:] if row[key] != ""}
+        except ValueError:
+            raise MeasureError(f"{path}:{lineno}: unreadable row {row}") from None
+        if not all(math.isfinite(value) for value in values.values()):
+            raise MeasureError(f"{path}:{lineno}: non-finite value")
+        table.setdefault((row["mode"], row["kind"]), []).append(values)
+    for key in (("high", "two_tone"), ("low", "two_tone"), ("high", "one_tone"), ("low", "one_tone")):
+        if len(table.get(key, [])) < 3:
+            raise MeasureError(f"{path}: fewer than three {key[1]} levels in {key[0]} gain")
+    return table
+
+
 def new_figure(rows=1, columns=1, footer_lines=1, right=0.97, **options):
     figure, axes = plt.subplots(rows, columns, figsize=SIZE_IN, dpi=DPI, **options)
     figure.subplots_adjust(left=0.1, right=right, top=0.9, hspace=0.12,
@@ -328,6 +353,56 @@ def plot_model(run, path):
          path)
 
 
+def plot_low_gain(high_run, low_run, path):
+    """S21 and S11 of both modes at the calibrated code over the whole sweep."""
+    freq, s21_high, s11_high = read_sparam(high_run)
+    low_freq, s21_low, s11_low = read_sparam(low_run)
+    checks.same_grid("high-gain frequency", freq, "low-gain frequency", low_freq)
+    code = int(np.argmax(s21_high[:, checks.index_at(freq, F_CENTER)]))
+    figure, (left, right) = new_figure(1, 2, footer_lines=2)
+    for label, s21, s11, style in (("high gain", s21_high, s11_high, "-"),
+                                   ("low gain", s21_low, s11_low, "--")):
+        left.semilogx(freq / 1e9, s21[code], style, color="C0", linewidth=1, label=label)
+        right.semilogx(freq / 1e9, s11[code], style, color="C1", linewidth=1, label=label)
+    for axes, label in ((left, "S21 (dB)"), (right, "S11 (dB)")):
+        axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", zorder=0)
+        axes.set_xlabel("frequency (GHz)", fontsize=8)
+        axes.set_ylabel(label, fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", linewidth=0.3)
+        axes.legend(fontsize=7)
+    save(figure, [high_run, low_run], f"S21 and S11 in both modes at code {code}, {high_run.corner}",
+         path)
+
+
+def plot_intermod(run, path):
+    """Two-tone output powers against the level a tone, and one-tone gain, both modes."""
+    table = read_intermod(run.folder / "intermod_levels.csv")
+    figure, (left, right) = new_figure(1, 2)
+    for mode, colour in (("high", "C0"), ("low", "C3")):
+        rows = table[(mode, "two_tone")]
+        levels = np.array([row["level_dbm"] for row in rows])
+        fundamental = np.array([min(row["fundamental_low_dbm"], row["fundamental_high_dbm"])
+                                for row in rows])
+        product = np.array([max(row["product_low_dbm"], row["product_high_dbm"]) for row in rows])
+        left.plot(levels, fundamental, "o-", color=colour, markersize=3, linewidth=1,
+                  label=f"{mode} gain, fundamental")
+        left.plot(levels, product, "s--", color=colour, markersize=3, linewidth=1,
+                  label=f"{mode} gain, IM3")
+        rows = table[(mode, "one_tone")]
+        right.plot([row["level_dbm"] for row in rows], [row["gain_db"] for row in rows], "o-",
+                   color=colour, markersize=3, linewidth=1, label=f"{mode} gain")
+    left.set_xlabel("input level a tone (dBm)", fontsize=8)
+    left.set_ylabel("output power (dBm)", fontsize=8)
+    right.set_xlabel("input level (dBm)", fontsize=8)
+    right.set_ylabel("gain of one tone (dB)", fontsize=8)
+    for axes in (left, right):
+        axes.tick_params(labelsize=7)
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=6)
+    save(figure, [run], f"Two tones and one tone on the transistors, {run.corner}", path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="datasheet plots from sign-off runs")
     parser.add_argument("runs", type=Path, help="folder of the runs and their .run records")
@@ -341,6 +416,9 @@ def main():
                    args.out / "noise_figure.png")
         plot_cal(read_run(args.runs, "cal_tt"), args.out / "calibration.png")
         plot_model(read_run(args.runs, "model_tt"), args.out / "model_s21.png")
+        plot_low_gain(read_run(args.runs, "sparam_tt"), read_run(args.runs, "lowgain_tt"),
+                      args.out / "low_gain.png")
+        plot_intermod(read_run(args.runs, "intermod_tt"), args.out / "intermod.png")
     except MeasureError as error:
         sys.exit(f"datasheet_plots: {error}")
 
