@@ -12,7 +12,7 @@ Xgnd vss 0 package_ground
 Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
 * M1's gate resistance, an estimate (2.2 ohm at res_high)
 Rg1_est g1_coil g1 2.2
-XL1 d1 s2 coil l=5.5n
+XL1 d1 s2 coil l=5.8n
 XL2 vdda d2 coil l=3.75n
 
 * feed the bias pins through about the bias block's output resistance
