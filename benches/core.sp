@@ -12,7 +12,7 @@ Xgnd vss 0 package_ground
 Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
 * M1's gate resistance, an estimate (2.2 ohm at res_high)
 Rg1_est g1_coil g1 2.2
-XL1 d1 s2 coil l=5.8n
+XL1 d1 s2 coil l=6.9n
 XL2 vdda d2 coil l=3.75n
 
 * feed the bias pins through about the bias block's output resistance
@@ -20,7 +20,7 @@ XL2 vdda d2 coil l=3.75n
 * against VSS), picked by supply and temperature. Any other supply gets 0 V, so
 * the row fails rather than run on a wrong bias.
 Bvb1 vb1_src vss V = abs({vdd}-1.98) < 0.01 ? 1.0311 : (abs({vdd}-1.8) < 0.01 ? 1.0649 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.0982 : 1.1142) : 0))
-Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3916 : (abs({vdd}-1.8) < 0.01 ? 1.4285 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4282 : 1.4571) : 0))
+Bvb2 vb2_src vss V = abs({vdd}-1.98) < 0.01 ? 1.3970 : (abs({vdd}-1.8) < 0.01 ? 1.4338 : (abs({vdd}-1.62) < 0.01 ? (temper > 0 ? 1.4328 : 1.4617) : 0))
 Rvb1 vb1_src vb1 1k
 Rvb2 vb2_src vb2 1k
 

@@ -17,11 +17,11 @@ Xchoke vdd_bond vdda coil l=5n
 Xxfmr rfin vss g1_coil vb1 transformer l=10n k=0.7
 * M1's gate resistance, an estimate (2.2 ohm at res_high)
 Rg1_est g1_coil g1 2.2
-* interstage tank, R_d1 = 890 ohm at Q = 10
-* 5.8 nH re-centres the tank for the low-gain MIM's bottom plate on d1. It
-* trades S21 at ss_hot against the fast and low-capacitance crossings, and
-* keeps the gain step above 10 dB at ss_hot.
-XL1 d1 s2 coil l=5.8n
+* interstage tank, R_d1 = 1.06 kohm at Q = 10
+* 6.9 nH centres the tank between ss_hot and the fast, hot crossing with low
+* capacitors, with the low-gain MIM's bottom plate on d1 and the smaller Cc
+* and Cg2.
+XL1 d1 s2 coil l=6.9n
 * load tank
 * 3.75 nH, 6% under the first 4 nH, puts the extracted core's best code at 8
 * at tt and 5 at the slow corners, because at 4 nH the slow corners peaked at

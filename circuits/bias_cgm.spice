@@ -69,7 +69,7 @@ XRdeg sr1 vss sky130_fd_pr__res_generic_po W=2 L=7
 XMp_b2 vb2 p3 vdda vdda sky130_fd_pr__pfet_01v8 L=2 W=1536 nf=192 ad=384 as=384.6 pd=96 ps=112.2
 XMr2 vb2 vb2 r2 r2 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XRl1_r2 r2 r1 sky130_fd_pr__res_generic_po W=1 L=5
-XRr1 r1 vss vss sky130_fd_pr__res_generic_nd W=5 L=193.5
+XRr1 r1 vss vss sky130_fd_pr__res_generic_nd W=5 L=196.0
 XRmix vq r1 vss sky130_fd_pr__res_generic_nd W=5 L=489
 XMp_q vq pb vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=32 nf=8 ad=8 as=8.32 pd=4 ps=12.16
 XQq vss vss vq sky130_fd_pr__pnp_05v5_W3p40L3p40

@@ -7,10 +7,10 @@
 * high gain.
 XC x d1 sky130_fd_pr__cap_mim_m3_1 W=38 L=38
 
-* shunt, about 140 ohm with the switch
+* shunt, about 160 ohm with the switch
 * Generic poly at 48 ohm/sq keeps the resistor's area, and so its capacitance
 * to the substrate in high gain, a tenth of a high-resistance strip's.
-XR x y sky130_fd_pr__res_generic_po W=2 L=5.2
+XR x y sky130_fd_pr__res_generic_po W=2 L=6.0
 
 * switch with its source on VSS, so that the gate at VDDA gives Vgs = VDDA
 * 48 um is about 16 ohm on, a tenth of the shunt, for 20 fF off

@@ -7,10 +7,11 @@
 XM2 d2 g2 s2 s2 sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=30 as=30.4 pd=12 ps=22.2
 
 * interstage coupling and divider into g2
-* The d1 tank peaks near 2.46 GHz at tt, above the band centre, because the
-* drawn core's wiring and the slow corners both pull it down.
-XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=21 L=21
-XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=25.6 L=25.6
+* Both are 0.8 of the area first drawn, with the divider kept near 0.37, so
+* that L1 can be 6.9 nH and R_d1 rises with it. The d1 tank's centre still
+* moves by about 9% over the corners and the capacitor corners.
+XCc d1 g2 sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8
+XCg2 g2 vss sky130_fd_pr__cap_mim_m3_1 W=22.9 L=22.9
 
 * gate bias feed, 10 kohm of res_high_po (0.35 um wide)
 * short enough that g2 follows vb2 well inside the start-up time
