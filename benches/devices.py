@@ -24,6 +24,8 @@ SWITCH_GATE = "lg"
 SWITCH_VDS = 0.05
 EN_RISE = 5e-9
 WINDOW = 30e-9
+STOP = 250e-9
+LOW_GAIN_STOP = 45e-9
 LIMIT = 1.95
 SWING = 0.1
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
@@ -175,7 +177,7 @@ def simulate(folder, corner, deck, devices, vectors, params, label):
     """One transient: the largest pair voltage with its device, the count over
     the limit and the largest that swings, and each device's terminal waves."""
     log(f"transient, {label}, {len(vectors)} nodes")
-    write_params(folder, "devices_params.sp", corner, params)
+    write_params(folder, "devices_params.sp", corner, params, control=["t_stop", "t_keep"])
     (folder / "devices_tran.dat").unlink(missing_ok=True)
     run_ngspice(deck, folder / f"devices_tran_{label.split(',')[0].replace(' ', '_')}.log", folder)
     data = read_columns(folder / "devices_tran.dat")
@@ -278,10 +280,15 @@ def main():
     worst = {}
     for code in sorted({peak, 0}, reverse=True):
         params = {"tone_emf": f"{tone.emf_from_dbm(TONE_DBM):.6g}", "code": code,
-                  "en_rise": f"{EN_RISE:.6g}"}
+                  "en_rise": f"{EN_RISE:.6g}", "t_stop": f"{STOP:g}",
+                  "t_keep": f"{STOP - WINDOW:g}"}
         worst[code], _ = simulate(folder, corner, deck, devices, vectors, params, f"code {code}")
+
+    # Start low gain from the operating point with EN high, as it runs after the
+    # search, so that only the tone has to settle.
     params = {"tone_emf": f"{tone.emf_from_dbm(LOW_GAIN_DBM):.6g}", "code": peak,
-              "en_rise": f"{EN_RISE:.6g}", "lg": 1, "det_en": 0}
+              "en_rise": 0, "lg": 1, "det_en": 0, "t_stop": f"{LOW_GAIN_STOP:g}",
+              "t_keep": f"{LOW_GAIN_STOP - WINDOW:g}"}
     low_gain, waves = simulate(folder, corner, deck, devices, vectors, params,
                                f"low gain at code {peak}, {LOW_GAIN_DBM:g} dBm")
 

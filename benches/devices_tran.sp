@@ -15,7 +15,8 @@ Bdet det_pin 0 V = {vdd*det_en}
 * corner, tone, code and enable
 * devices_params.sp, written into the run folder, gives the corner's header and
 * netlist, the tone's EMF (tone_emf), the code under test (code), the enable's
-* rise (en_rise), the mode (lg) and the detector's enable (det_en). It comes
+* rise (en_rise), the mode (lg), the detector's enable (det_en) and the
+* transient's stop and the start of its kept record (t_stop, t_keep). It comes
 * after the pins and the detector enable, because the last .param of a name is
 * the one that holds.
 .include devices_params.sp
@@ -32,7 +33,7 @@ set wr_vecnames
 option noinit
 
 * keep the last 30 ns, after the stack and the detector have settled
-tran 10p 250n 220n 10p
+tran 10p $&t_stop $&t_keep 10p
 wrdata devices_tran.dat all
 .endc
 .end

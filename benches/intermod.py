@@ -17,8 +17,8 @@ from measure.spicedata import read_wrdata  # noqa: E402
 OUTPUT = "v(rfout,vss)"
 TONES = (2.44e9, 2.45e9)
 COMMON_PERIOD = 100e-9
-STEP = 20e-12
-SETTLE = 15e-9
+STEP = 25e-12
+SETTLE = 10e-9
 TONE_WINDOW = 5e-9
 # per-tone levels (dBm), 3 dB apart, below each mode's compression
 TWO_TONE_DBM = {"high": (-42.0, -39.0, -36.0, -33.0), "low": (-30.0, -27.0, -24.0, -21.0)}
@@ -28,9 +28,9 @@ TONE_DBM = {"high": tuple(-45.0 + 3.0 * index for index in range(10)),
 MODES = {"high": 0, "low": 1}
 # switching: a tone well inside both modes' linear range, LG up and down
 SWITCH_DBM = -30.0
-LG_ON = 15e-9
-LG_OFF = 65e-9
-SWITCH_STOP = 115e-9
+LG_ON = 10e-9
+LG_OFF = 55e-9
+SWITCH_STOP = 100e-9
 FINAL_WINDOW = 10e-9
 SETTLE_DB = 0.5
 

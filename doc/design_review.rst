@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and the locked limits. The first cut was then reviewed by reading its netlists and waveforms, and the revised plan by reading it again (findings 10 to 18). The landed IP was then reviewed by reading and by short runs of its own decks (findings 19 to 24 and 27). Each finding below gives its failing case, its severity, the fix now in the design (or the reason there is none) and the test or run that covers it. A covering part that is not built yet is named as such, and its item stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and the locked limits. The first cut was then reviewed by reading its netlists and waveforms, and the revised plan by reading it again (findings 10 to 18). The landed IP was then reviewed by reading and by short runs of its own decks (findings 19 to 24 and 27), and the plan of the low-gain mode by reading it against an ideal shunt in the whole circuit (findings 25 and 26). Each finding below gives its failing case, its severity, the fix now in the design (or the reason there is none) and the test or run that covers it. A covering part that is not built yet is named as such, and its item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,13 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - The supply, S-parameter, noise, tone and model benches take the output across the load, V(RFOUT) - V(VSS).
      - supply_rejection at every corner.
+   * - A low-gain switch from d1 to s2 has almost no overdrive
+     - With its source near 0.6 V over a body at VSS the switch keeps 0.14 V of overdrive at ss_cold and 1.62 V, so it reaches about 235 ohm, the step falls to 9.1 dB, and at -10 dBm it opens for part of every cycle.
+     - high
+     - The shunt is a MIM and a poly resistor from d1 to an nfet whose source is on VSS, so its gate at VDDA has Vgs = VDDA. Its off drain is held at VSS by a 40 kohm poly resistor. The MIM's bottom plate sits on d1, where its capacitance is lossless tank capacitance.
+     - The project's rows lg_switch_overdrive (devices bench, -10 dBm in low gain) and lg_gain_step_min and lg_gain_step_max (lowgain bench) at every corner, the fault lg_shunt_resistor_tenth, and the crossing record.
+   * - The low-gain rows rest on a cubic term that the model does not pin down
+     - The high-gain c31 is under a tenth of the cascade's cubic and changes sign across corners, so carried into low gain it predicts -5.5 dBm of IIP3 at tt and -7.0 dBm at ff_cold, while the transistors with an ideal shunt give -3.1 to +0.2 dBm.
+     - medium
+     - IIP3 and P1dB in low gain are rows on the transistors, from two-tone and one-tone transients of the whole circuit. The model's low-gain stage 1 is fitted from its own runs with the shunt switched in, never carried over.
+     - The project's rows lg_iip3, lg_p1db and lg_settling (intermod bench), model_lg_agreement and model_lg_fit (model bench) at every corner, and ``make linearity`` in both modes.

@@ -73,3 +73,17 @@ def test_figures_table_refuses_a_missing_figure(tmp_path):
     (tmp_path / "tt" / "command.log").write_text("k1 = 1\n")
     with pytest.raises(TableError, match="no figure q1"):
         datasheet_table.figures_table(tmp_path, ["tt"], ["q1"])
+
+
+def test_figures_table_reads_a_deck_post_log(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "post.log").write_text("step_min_db = 11.5\nnf_db = 8.25\n")
+    lines = datasheet_table.figures_table(tmp_path, ["tt"], ["nf_db", "step_min_db"])
+    assert lines[2] == "| nf_db | 8.25 |"
+    assert lines[3] == "| step_min_db | 11.5 |"
+
+
+def test_figures_table_refuses_a_place_with_neither_log(tmp_path):
+    (tmp_path / "tt").mkdir()
+    with pytest.raises(TableError):
+        datasheet_table.figures_table(tmp_path, ["tt"], ["nf_db"])

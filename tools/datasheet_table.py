@@ -127,7 +127,7 @@ def table(rows, values):
 
 
 def read_figures(log):
-    """Figures printed as "name = number" in a command log."""
+    """Figures printed as "name = number" in a command or post log."""
     log = run_file(log)
     figures = {}
     for line in log.read_text().splitlines():
@@ -143,10 +143,20 @@ def read_figures(log):
     return figures
 
 
+def bench_log(folder):
+    """The log that holds a run's printed figures: a command bench's command.log,
+    or a deck's post.log when it has no command."""
+    command = folder / "command.log"
+    post = folder / "post.log"
+    if not command.exists() and post.exists():
+        return post
+    return command
+
+
 def figures_table(bench_folder, places, names):
     """Markdown table of a bench's figures (rows) at each place (columns)."""
     lines = ["| Figure | " + " | ".join(places) + " |", "|---|" + "---|" * len(places)]
-    found = {place: read_figures(Path(bench_folder) / place / "command.log") for place in places}
+    found = {place: read_figures(bench_log(Path(bench_folder) / place)) for place in places}
     for name in names:
         cells = []
         for place in places:

@@ -1,6 +1,6 @@
 # arbtunedlna
 
-arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless microcontroller, on SKY130. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it through an interstage tank. At start-up a calibration loop steps a 4-bit MIM bank on the output tank through all sixteen codes and keeps the code with the highest detector level. It is supplied from 1.62 to 1.98 V through a 1 nH bond wire and an on-chip 5 nH choke, its VSS reaches the board through a 0.5 nH package ground, and it works from -40 to 85 C.
+arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless microcontroller, on SKY130. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it through an interstage tank. At start-up a calibration loop steps a 4-bit MIM bank on the output tank through all sixteen codes and keeps the code with the highest detector level. After the calibration a low-gain mode, selected by the LG pin, shunts the interstage node and trades about 12 dB of gain for 12 dB of IIP3. It is supplied from 1.62 to 1.98 V through a 1 nH bond wire and an on-chip 5 nH choke, its VSS reaches the board through a 0.5 nH package ground, and it works from -40 to 85 C.
 
 ```
  VDD_PKG --[bond 1 nH]--[choke 5 nH]--+ VDDA ==[100 pF]== VSS --[0.5 nH]-- board
@@ -9,11 +9,11 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
                         |                  |
                         d2 ----------------+-- trim bank, 4 bits (MIM + nfet switches)
                         |                  +-- env_det --> cmp_hold --better_n--> cal_fsm
-          g2 <-Cc--+   M2 (CS, own n-well)                  ^ upd, strobe        | code, det_en
+          g2 <-Cc--+   M2 (CS, own n-well)                  ^ upd, strobe        | code, det_en, lg
   vb2 -R-+-Cg2-VSS |    |                                   +--------------------+
                    |    s2 ==[20 pF]== VSS                 bias_cgm --ready_n--^
-                   |   [L1 6.5 nH]  interstage tank, R_d1 near 1 kohm
-                   +--- d1
+                   |   [L1 6.9 nH]  interstage tank, R_d1 near 1 kohm
+                   +--- d1 --[3 pF]--[145]--[nfet]-- VSS   low-gain shunt, gate on lg
                         |
                        M1 (CG)  g1 -[2.2]-[Lp 10 nH]-- vb1 ==[10 pF]
                         |                 k = 0.7, vg = -0.7 vs
@@ -63,15 +63,16 @@ The drawn core has its own sign-off, signoff/lna_core.toml, with DRC, LVS, extra
 |---|---|---|
 | CG stage | circuits/lna_cg.spice | M1, 36 fingers of 1 um at L = 0.15 um with the gate strapped at both ends (about 2.2 ohm, carried as Rg1_est at g1), gm1 (1 + k) = 20 mS for a 50 ohm input, with gate damping |
 | CS stage | circuits/lna_cs.spice | M2, 120 um in a deep n-well with its body on s2, Cc and Cg2 divider, 20 pF source bypass, series output match |
+| Low-gain shunt | circuits/lg_shunt.spice | 3 pF MIM (bottom plate on d1), 145 ohm poly resistor and a 48 um nfet switch with its source on VSS, its off drain held at VSS through 40 kohm |
 | Trim bank | circuits/trim_bank.spice | 15 units of 50 fF in binary groups, nfet switches, off drains held from vb1 by low-Vt pull-ups |
-| Core | circuits/lna_core.spice | both stages, the bank, bias bypass and 100 pF of supply decoupling; drawn by layout/lna_core.py |
+| Core | circuits/lna_core.spice | both stages, the bank, the low-gain shunt, bias bypass and 100 pF of supply decoupling; drawn by layout/lna_core.py |
 | Bias | circuits/bias_cgm.spice | beta multiplier with start-up, the M1 replica at M1's own Vds, the vb2 replica on a Vbe and IR-drop reference that holds d1 near 0.60 V, detector current, ready from the M1 replica |
-| Detector references | circuits/det_ref.spice | vbdet from a replica of the detector follower and vbh for the threshold, both referred to VSS and off with the detector |
+| Detector references | circuits/det_ref.spice | vbdet from a replica of the detector follower, which stays on after the search, and vbh for the threshold, off with the detector, both referred to VSS |
 | Detector | circuits/env_det.spice | nfet source follower AC-coupled from d2 and biased from vbdet, peak hold and a 1 kohm filter into the sample capacitor, off when det_en is low |
 | Comparator and hold | circuits/cmp_hold.spice | StrongARM with a pfet input pair and a weak tail, threshold from a MIM ratio precharged to vbh, NOR latch, nfet sample and hold switches with dummies onto 1 pF |
 | Passives | circuits/passives.spice | coils, transformer, supply bond and package ground, each with Q = 10 at 2.44 GHz |
 | Top | circuits/arbtunedlna.spice | the blocks, the passives, the supply choke, M1's gate-resistance estimate and the kit buffers and inverters at the logic pins |
-| Logic | rtl/cal_fsm.sv | the calibration search, wrapped for d_cosim by rtl/cal_cosim.v |
+| Logic | rtl/cal_fsm.sv | the calibration search and the LG synchroniser, which passes LG to the core only after DONE, wrapped for d_cosim by rtl/cal_cosim.v |
 | Co-simulation shim | cosim/cal_shim.cpp | loads the Verilator model of rtl/cal_cosim.v into d_cosim |
 | Model | model/lna.va | Verilog-A model of the two tanks with their cubic terms and a second stage 1 for low gain, fitted by benches/model.py and simulated through OSDI |
 
@@ -90,6 +91,7 @@ Every deck runs as it stands in ngspice. The whole-circuit decks include benches
 | Bench | Kind | What it runs | Figures |
 |---|---|---|---|
 | sparam | deck and post | AC of both ports, 0.1 to 10 GHz and the band, every code | s21_db, s11_db, k_min, delta_max, peak_code, peak_code_margin |
+| lowgain | deck and post | every code in high gain over the band, then in low gain: AC of both ports, the package supply alone, and .noise | step_min_db, step_max_db, s11_db, k_min, delta_max, nf_db, rejection_db |
 | noise | deck and post | .noise and AC in the band, every code, source at 290 K | nf_db |
 | supply | deck and post | AC from VDD_PKG and from RFIN, every code | rejection_db |
 | oppoint | deck and post | 1 us transient at code 8, levels averaged over the last 100 ns, Vdsat from the gm/ID tables | stack_ma, d1_v, m1_margin_mv, m2_margin_mv, g2_headroom_mv |
@@ -98,9 +100,10 @@ Every deck runs as it stands in ngspice. The whole-circuit decks include benches
 | cmp_threshold | deck | the comparator and hold alone, against a 2 mV staircase | h_mv |
 | threshold | command | twelve mismatch copies of the comparator against a staircase, the detector on a tone at each code's level, 30 mV supply steps down and up at leads of 2 to 10 ns before the peak code's strobe, and ripple, AC of every code, at 1.62 and 1.98 V | h_mv, sigma_mv, e and its terms, slope_mv_db, h_margin_mv, loss_bound_db, levels and overdrives |
 | det_idle | deck | detector and comparator on the packaged supply, current through a 0 V meter, enabled and idle | currents |
-| devices | command | the peak code by AC, then a -25 dBm tone at the peak code and at code 0, the largest abs(Vds), abs(Vgs) and abs(Vgd) of every core and detector transistor | vmax_v and its terms |
+| devices | command | the peak code by AC, then a -25 dBm tone at the peak code and at code 0, and a -10 dBm tone in low gain with the detector off, the largest abs(Vds), abs(Vgs) and abs(Vgd) of every core and detector transistor, and the low-gain switch's least Vgs less its threshold | vmax_v, lg_vmax_v, lg_switch_od_mv |
 | cal | command | AC of every code, then the whole circuit with the logic in d_cosim, supply ripple and a 30 mV step before the peak code's strobe, on the same mismatch sample | done_us, loss_db, tone_gain_db, step_lead_ns |
-| model | command | AC of every code with d1 probed, 2.44 GHz transients at five levels, the fit, then the Verilog-A model in ngspice through OSDI | peak_error_db, peak_s21_db, fitted parameters, iip3_dbm, p1db_dbm |
+| model | command | AC of every code with d1 probed, 2.44 GHz transients at five levels, the same at the calibrated code in low gain, the fit of both modes, then the Verilog-A model in ngspice through OSDI | peak_error_db, lg_peak_error_db, lg_stage1_residual_db, peak_s21_db, fitted parameters, iip3_dbm, p1db_dbm and their lg_ twins |
+| intermod | command | the calibrated code by AC, then two tones at 2.44 and 2.45 GHz at four levels and one tone at ten levels in each mode, and LG up and down under a -30 dBm tone, on the whole circuit | high_iip3_dbm, low_iip3_dbm, high_p1db_dbm, low_p1db_dbm, lg_settle_ns |
 | core | deck and post | AC of the drawn core alone with its lumped coils, bias pins fed through 1 kohm (signoff/lna_core.toml) | s21_db |
 | extracted | command | the count of floating nets (Rfloat) in the extracted netlist of the core (signoff/lna_core.toml) | floating_nets |
 | logic | command | Verilator self-checking bench and Icarus reset test | failures, unknown_outputs |
@@ -114,7 +117,7 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | sparam, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
+| `make crossings` | sparam, lowgain, noise, supply, startup, power, oppoint, threshold and det_idle at six crossings of the specification's ranges (verify/crossings.toml), and the cal bench with a -35 dBm tone at ff_cold |
 | `make mismatch` | 30 fixed-seed mismatch samples of the cal bench at ss_cold |
 | `make linearity` | the model bench at every corner, then two-tone IIP3 and P1dB over input level in both gain modes and the calibration search across tank offsets of -15% to +15%, from the model alone |
 | `make package` | the sparam bench with the package ground from 0 to 1 nH and the load on the IP's VSS or on the board, at tt and ff_cold (tools/package.py) |
@@ -123,7 +126,7 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 ## Datasheet plots
 
-`make datasheet-plots` runs the sparam bench at tt, the noise bench at each corner, and the cal and model benches at tt with `signoff sim` into build/datasheet/, two at a time, and then tools/datasheet_plots.py, which writes the PNGs in doc/plots/. Each run is recorded beside its folder (NAME.run) with its command, corner and commit, and each figure prints that in its footer. The PNGs are generated, so you regenerate them rather than edit them. The datasheet's tables are generated too, by tools/datasheet_table.py from the spec/values.csv and the command logs of a whole sign-off run, between marker lines in doc/datasheet.md.
+`make datasheet-plots` runs the sparam and lowgain benches at tt, the noise bench at each corner, and the cal, model and intermod benches at tt with `signoff sim` into build/datasheet/, two at a time, and then tools/datasheet_plots.py, which writes the PNGs in doc/plots/. Each run is recorded beside its folder (NAME.run) with its command, corner and commit, and each figure prints that in its footer. The PNGs are generated, so you regenerate them rather than edit them. The datasheet's tables are generated too, by tools/datasheet_table.py from the spec/values.csv and the command logs of a whole sign-off run, between marker lines in doc/datasheet.md.
 
 ## Open items
 

@@ -318,3 +318,8 @@ With the shunt switched in, the interstage tank's Q falls to 1.26 at tt and to 0
 
 ## The low-gain check stopped the model bench under the coupling-capacitor fault
 With the coupling capacitor at a tenth of its size the d1 tank moves to about 5.05 GHz in both modes, so at 2.44 GHz the shunt lowered the tone gain at d1 by only 2.2 dB (1.28 to 0.99). The low-gain fit compared that step with a 3 dB floor, refused it as a run with the shunt off and stopped the bench, so the model's peak S21 gave no value instead of failing on its own (`signoff sim signoff/arbtunedlna.toml model --corner tt --schematic` on a copy of the tree of commit 1b0ad35 with tests/faults/coupling_capacitor_tenth.patch applied). The low-gain tones are now checked against the low-gain sweep of the same run at 2.44 GHz (within 1 dB), and only the sweep's peak k1 against the high-gain one (at least 3 dB lower). The same copy with measure/modelfit.py and benches/model.py of commit 2878299 gives a model peak S21 of -0.54 dB against its floor of 13 dB, and a low-gain k1 of 1.76 against 16.3 in high gain.
+
+## The fast, hot crossing lost its gain once L1 came down
+With L1 at 5.5 nH the four sign-off corners held, but the crossings of the specification's ranges (`signoff sim verify/crossings.toml sparam lowgain noise oppoint supply --corner` with the six crossings, commit 19a3981 with Rr1 at 193.5 um) gave S21 of 10.45 dB at ff_hot_low, NF of 5.24 dB at ss_hot_rclow, a gain step of 9.41 dB at ff_hot_low and a low-gain NF of 10.14 dB at ss_hot_rclow. The d1 tank's centre moves by about 9% with process and with the capacitor corners (2.43 GHz at ss_hot and 2.67 GHz at ff_hot_low on the extracted core at L1 5.5 nH), and 5.5 nH also cut R_d1 to 840 ohm at the coil's Q of 10. No L1 alone served both ends. A scan from 5.8 to 6.6 nH on the same tree gave ss_hot 14.27 to 11.46 dB against ff_hot_low 11.97 to 14.42 dB, and the gain step left its window at ss_hot above 6.0 nH. L1 at 5.8 nH with the shunt resistor at 5.2 um (commit 6bacbbe) still left ff_hot_low at 12.0 dB.
+
+Cc and Cg2 were then cut to 0.8 of their area, which keeps the divider into g2 near 0.37 and takes about 0.1 pF off d1, so that L1 could rise to 6.9 nH and R_d1 to 1.06 kohm. The shunt resistor went back up to 6 um to hold the step under 14 dB at ff_cold, and Rr1 to 196 um to re-centre d1 for the coil's larger loss resistance. On that tree (commit f1d3f99, the same crossing command with the corners and crossings) S21 is 14.9 dB at ss_hot and 13.4 dB at ff_hot_low, NF is 4.75 dB at ss_hot and 4.62 dB at ss_hot_rclow, the gain step spans 10.56 to 13.54 dB, and the low-gain NF is at most 9.90 dB (ss_hot_rclow). d1 reads 0.572 to 0.628 V at the corners and 0.567 V at ss_cold_rclow.
