@@ -22,10 +22,8 @@ TONE_DBM = -25.0
 LOW_GAIN_DBM = -10.0
 SWITCH_GATE = "lg"
 SWITCH_VDS = 0.05
-EN_RISE = 5e-9
 WINDOW = 30e-9
-STOP = 250e-9
-LOW_GAIN_STOP = 45e-9
+STOP = 45e-9
 LIMIT = 1.95
 SWING = 0.1
 FET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
@@ -277,18 +275,16 @@ def main():
     (folder / "devices_save.sp").write_text("\n".join(lines) + "\n")
 
     # simulate the tone at the peak code and at code 0, then low gain
+    # Each run starts from the operating point with EN high, so that only the
+    # tone and the detector have to settle before the kept 30 ns.
     worst = {}
     for code in sorted({peak, 0}, reverse=True):
         params = {"tone_emf": f"{tone.emf_from_dbm(TONE_DBM):.6g}", "code": code,
-                  "en_rise": f"{EN_RISE:.6g}", "t_stop": f"{STOP:g}",
-                  "t_keep": f"{STOP - WINDOW:g}"}
+                  "en_rise": 0, "t_stop": f"{STOP:g}", "t_keep": f"{STOP - WINDOW:g}"}
         worst[code], _ = simulate(folder, corner, deck, devices, vectors, params, f"code {code}")
-
-    # Start low gain from the operating point with EN high, as it runs after the
-    # search, so that only the tone has to settle.
     params = {"tone_emf": f"{tone.emf_from_dbm(LOW_GAIN_DBM):.6g}", "code": peak,
-              "en_rise": 0, "lg": 1, "det_en": 0, "t_stop": f"{LOW_GAIN_STOP:g}",
-              "t_keep": f"{LOW_GAIN_STOP - WINDOW:g}"}
+              "en_rise": 0, "lg": 1, "det_en": 0, "t_stop": f"{STOP:g}",
+              "t_keep": f"{STOP - WINDOW:g}"}
     low_gain, waves = simulate(folder, corner, deck, devices, vectors, params,
                                f"low gain at code {peak}, {LOW_GAIN_DBM:g} dBm")
 

@@ -22,8 +22,23 @@ spec.loader.exec_module(linearity)
 CUBIC = {0: -20.0, 1: -2.0}
 
 
+# coarser level grids than the record's, to keep the test short
+TWO_TONE_LEVELS = {mode: [low + 4.0 * index for index in range(11)]
+                   for mode, low in linearity.LOWEST_DBM.items()}
+SINGLE_TONE_LEVELS = {mode: [low + 1.0 * index for index in range(41)]
+                      for mode, low in linearity.LOWEST_DBM.items()}
+
+
+@pytest.fixture(autouse=True, scope="module")
+def coarse_levels():
+    saved = linearity.TWO_TONE_LEVELS, linearity.SINGLE_TONE_LEVELS
+    linearity.TWO_TONE_LEVELS, linearity.SINGLE_TONE_LEVELS = TWO_TONE_LEVELS, SINGLE_TONE_LEVELS
+    yield
+    linearity.TWO_TONE_LEVELS, linearity.SINGLE_TONE_LEVELS = saved
+
+
 @pytest.fixture(scope="module")
-def measured(tmp_path_factory):
+def measured(tmp_path_factory, coarse_levels):
     folder = tmp_path_factory.mktemp("linearity")
     osdi = compile_model(ROOT / "model" / "lna.va", folder)
     params = dict(parameters(c31=CUBIC[0], c31_lg=CUBIC[1], f01_lg=2.44e9, f02_7=2.44e9), code=7)

@@ -1,8 +1,8 @@
 # arbtunedlna datasheet
 
-arbtunedlna is a 2.44 GHz low-noise amplifier for the receiver of a wireless microcontroller, built on SKY130 and supplied from 1.62 to 1.98 V. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it, so you pay for one branch of current and get two stages of gain. The output tank trims itself after enable: a 4-bit MIM bank on the load tank is stepped through all sixteen codes by a small state machine, and the code with the highest detector level is kept. The calibration ends within 1.5 us of enable, so it fits into the radio's power-up sequence before the synthesizer has locked.
+arbtunedlna is a 2.44 GHz low-noise amplifier for the receiver of a wireless microcontroller, built on SKY130 and supplied from 1.62 to 1.98 V. A common-gate input stage, gm-boosted by a 1:1 transformer at a coupling of 0.7, carries the same DC current as a common-source stage stacked above it, so you pay for one branch of current and get two stages of gain. The output tank trims itself after enable: a 4-bit MIM bank on the load tank is stepped through all sixteen codes by a small state machine, and the code with the highest detector level is kept. The calibration ends within 1.5 us of enable, so it fits into the radio's power-up sequence before the synthesizer has locked. For strong signals, a low-gain mode selected by the LG pin shunts the interstage node after the calibration and trades about 12 dB of gain for 12 dB of IIP3, so that the receiver's gain control can keep the LNA out of compression.
 
-Every figure in this datasheet is from simulation. Unless it is marked otherwise, it comes from the sign-off run named under each table, with the core (both amplifier transistors, the trim bank and the core's capacitors) as Magic extracts it from the drawn layout, and the bias, detector, comparator and kit cells as their schematics. IIP3 and P1dB come from the fitted Verilog-A model and are marked as modelled.
+Every figure in this datasheet is from simulation. Unless it is marked otherwise, it comes from the sign-off run named under each table, with the core (both amplifier transistors, the trim bank and the core's capacitors) as Magic extracts it from the drawn layout, and the bias, detector, comparator and kit cells as their schematics. IIP3 and P1dB come from two-tone and one-tone transients of the whole circuit, and the fitted Verilog-A model gives them as well, marked as modelled.
 
 ## Pins
 
@@ -90,7 +90,7 @@ S21 peaks near the band centre at the calibrated code, and the trim moves the lo
 
 ## Noise
 
-The noise figure is referred to a 290 K source at the corner's temperature for the circuit. The transformer's gm boost lowers the common-gate stage's noise, and the interstage tank's loss resistance is about 1 kohm (6.5 nH at a Q of 10), with no other resistive load on d1.
+The noise figure is referred to a 290 K source at the corner's temperature for the circuit. The transformer's gm boost lowers the common-gate stage's noise, and the interstage tank's loss resistance is about 1.06 kohm (6.9 nH at a Q of 10). In high gain the low-gain shunt's switch is off, and the only load it leaves on d1 is its MIM's bottom plate and, through the resistor, the switch's drain.
 
 ![Noise figure over the band at each corner](plots/noise_figure.png)
 
@@ -193,10 +193,10 @@ peak_error_db is the row model_agreement (at most 1 dB), and worst_code_error_db
 
 ## Integration
 
-- Place the transformer, the interstage coil (6.5 nH), the load coil (3.75 nH) and the supply choke (5 nH, between the bond and VDDA) as specified in circuits/arbtunedlna.spice and circuits/passives.spice. They are lumped models with a Q of 10 at 2.44 GHz, and the core is centred for their values.
+- Place the transformer, the interstage coil (6.9 nH), the load coil (3.75 nH) and the supply choke (5 nH, between the bond and VDDA) as specified in circuits/arbtunedlna.spice and circuits/passives.spice. They are lumped models with a Q of 10 at 2.44 GHz, and the core is centred for their values.
 - Bond VDD_PKG with a single wire of about 1 nH, and bond VSS with two down-bonds (about 0.5 nH together). The supply choke keeps most of the supply's current at 2.44 GHz out of the package ground. Without it the ground moves by a third of the supply's ripple and the input takes that as signal, so the supply rejection falls to about 15 dB.
 - Return the next stage's input to the IP's VSS, as the benches' 50 ohm load is. With that return the core stays stable (K > 1) with S11 at or below -8 dB for a package ground up to 1 nH, the largest swept. If the output's load returns to the board's ground instead, even 0.1 nH of package ground takes K below 1 at ff_cold (`make package` on commit e6b9a80, tt and ff_cold).
-- Keep the 50 MHz clock's edges away from RFIN. The logic's only link to the amplifier is the trim bank, which is static after DONE.
+- Keep the 50 MHz clock's edges away from RFIN. After DONE the logic's only links to the amplifier are the trim bank and the low-gain switch, which change only when EN or LG does.
 - The core is 346 um by 316 um. The coils are not part of it.
 
 ![Core layout](lna_core_layout.png)
