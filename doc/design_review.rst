@@ -20,7 +20,7 @@ The plan was reviewed before design work by reading it against the specification
    * - Interstage load too low for the noise budget
      - A 280 ohm load at d1 adds 0.71 to the noise factor, giving 4.7 to 5.1 dB at ss_hot.
      - high
-     - L1 is 6.5 nH, so R_d1 is near 1 kohm, with no other resistive load on d1. A Cc to Cg2 divider sets the swing at g2.
+     - L1 is 6.9 nH, so R_d1 is near 1 kohm, with no other resistive load on d1 in high gain (the low-gain shunt adds its MIM's bottom plate and, through its resistor, the switch's drain). A Cc to Cg2 divider sets the swing at g2.
      - nf at every corner on the extracted core.
    * - Headroom of M1 and M2 at the slow corners
      - With d1 at 0.4 V M1 leaves saturation on the tone, and with its body on VSS M2 needs g2 above the supply at ss_cold.

@@ -228,3 +228,21 @@ def test_intermod_reader_refuses_other_columns(tmp_path):
     path.write_text(INTERMOD_HEADER.replace("gain_db", "gain") + "\n".join(intermod_rows()) + "\n")
     with pytest.raises(MeasureError, match="columns"):
         plots.read_intermod(path)
+
+
+def test_calibrated_code_is_the_peak_at_the_centre(tmp_path):
+    write_run(tmp_path)
+    run = plots.read_run(tmp_path, "sparam_tt")
+    freq = np.array([2.40e9, 2.44e9, 2.48e9])
+    for code in range(16):
+        # the gain at 2.44 GHz peaks at code 9, and at 2.40 GHz at code 2
+        centre = 3.0 - abs(code - 9) * 0.1
+        edge = 3.0 - abs(code - 2) * 0.1
+        values = (edge, centre, 1.0)
+        rows = [f"{f:.6e} 0.55 0.0 {v:.6e} 0.0" for f, v in zip(freq, values)]
+        (run.folder / f"high_{code}.dat").write_text(
+            "frequency v(rfin) v(rfin) v(rfout,vss) v(rfout,vss)\n" + "\n".join(rows) + "\n")
+    assert plots.calibrated_code(run) == 9
+    (run.folder / "high_4.dat").unlink()
+    with pytest.raises(MeasureError, match="high_4.dat"):
+        plots.calibrated_code(run)

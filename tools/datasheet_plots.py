@@ -353,12 +353,23 @@ def plot_model(run, path):
          path)
 
 
+def calibrated_code(run):
+    """The code of highest S21 at 2.44 GHz from the lowgain run's high-gain band files."""
+    s21 = []
+    for code in CODES:
+        data = read_wrdata(run.folder / f"high_{code}.dat", PORTS, PORTS, single_scale=True)
+        points = sparam.sparams_from_port_voltages(data.scale, data["v(rfin)"], data["v(rfout,vss)"],
+                                                   data["v(rfin)"], data["v(rfout,vss)"])
+        s21.append(sparam.s21_db_at(points, F_CENTER))
+    return int(np.argmax(s21))
+
+
 def plot_low_gain(high_run, low_run, path):
     """S21 and S11 of both modes at the calibrated code over the whole sweep."""
     freq, s21_high, s11_high = read_sparam(high_run)
     low_freq, s21_low, s11_low = read_sparam(low_run)
     checks.same_grid("high-gain frequency", freq, "low-gain frequency", low_freq)
-    code = int(np.argmax(s21_high[:, checks.index_at(freq, F_CENTER)]))
+    code = calibrated_code(low_run)
     figure, (left, right) = new_figure(1, 2, footer_lines=2)
     for label, s21, s11, style in (("high gain", s21_high, s11_high, "-"),
                                    ("low gain", s21_low, s11_low, "--")):

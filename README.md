@@ -22,26 +22,31 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the model's parameters, the modelled IIP3 and P1dB, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations on the tree of commit 2d12489, which took 19.7 minutes on 8 cores (shared with other runs) and ended `SIGNOFF OPEN` for arbtunedlna (36 of 40 rows met) and `SIGNOFF PASS` for lna_core. Commits after it moved the cal and devices benches' AC sweep into measure/bench.py and factored the layout script without changing its GDS, and `.ci/run` on a clean clone of commit f394c91 gave the same 177 figures of arbtunedlna to the last digit. The commits after that change the layout script's structure (with the same GDS), a comment and these documents. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Every bench has the package: a 0.5 nH ground between the IP's VSS and the board, the load on the IP's VSS and the output taken across it.
+The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the figures of both gain modes, the transistor and modelled IIP3 and P1dB, the model's parameters, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations on the tree of commit 453568b, which ended `SIGNOFF OPEN` for arbtunedlna (49 of 54 rows met) and `SIGNOFF PASS` for lna_core. The commits after it change the plot script, tests and these documents. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Every bench has the package: a 0.5 nH ground between the IP's VSS and the board, the load on the IP's VSS and the output taken across it.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|
-| S21 at 2.44 GHz, calibrated code | 15.4 dB (ss_hot) | >= 13 dB |
-| Noise figure, with M1's gate-resistance estimate | 4.67 dB (ss_hot) | <= 5.0 dB |
-| S11, 2.40 to 2.48 GHz | -10.7 dB (ff_cold) | <= -8 dB |
+| S21 at 2.44 GHz, calibrated code | 14.9 dB (ss_hot) | >= 13 dB |
+| Noise figure, with M1's gate-resistance estimate | 4.75 dB (ss_hot) | <= 5.0 dB |
+| S11, 2.40 to 2.48 GHz | -11.1 dB (ff_cold) | <= -8 dB |
 | Supply rejection | 28.1 dB (ff_cold) | >= 25 dB |
-| Rollett K | 7.53 (ff_cold) | > 1 |
+| Rollett K | 8.7 (ff_cold) | > 1 |
 | Calibration time, corners and 8 mismatch samples | 1.20 us (ss_hot, ss_cold) | <= 1.5 us |
-| Calibration loss, corners and 8 mismatch samples | 0.49 dB (ss_hot) | <= 1 dB |
-| Tone gain after calibration | 14.8 dB (ss_hot) | >= 13 dB |
-| Receive power at tt | 5.71 mW | <= 9 mW |
-| Model's peak S21 less the transistors' | 0.23 dB (tt) | <= 1 dB |
-| Input IIP3 (modelled) | -14.9 dBm (ff_cold) | |
-| Best code's distance from the ends of the trim range | 4 codes (ss_hot, ss_cold) | >= 4 codes |
-| Largest device voltage, core and detector | 1.97 V (ff_cold) | <= 1.95 V |
+| Calibration loss, corners and 8 mismatch samples | 0.57 dB (tt, mismatch) | <= 1 dB |
+| Tone gain after calibration | 14.4 dB (ss_hot) | >= 13 dB |
+| Receive power at tt | 5.74 mW | <= 9 mW |
+| Model's peak S21 less the transistors', high and low gain | 0.24 and 0.21 dB | <= 1 dB |
+| Gain step, high less low gain | 10.6 dB (ss_hot) to 13.5 dB (tt, ff_cold) | 10 to 14 dB |
+| S11 and noise figure in low gain | -12.3 dB (ff_cold), 9.2 dB (ss_hot) | <= -8 dB, <= 10 dB |
+| Input IIP3 and P1dB in low gain, transistors | -1.7 dBm, -11.1 dBm (ss_cold) | >= -5 dBm, >= -15 dBm |
+| Input IIP3 and P1dB in high gain, transistors | -15.6 dBm, -24.6 dBm (ff_cold) | |
+| Output settled after an LG edge | 3.2 ns (tt) | <= 100 ns |
+| Low-gain switch's Vgs less Vth at -10 dBm | 787 mV (ss_cold) | >= 300 mV |
+| Best code's distance from the ends of the trim range | 5 codes | >= 4 codes |
+| Largest device voltage, core and detector, both modes | 1.97 V (ff_cold) | <= 1.95 V |
 | Floating nets in the extracted core | 0 | 0 |
 
-The four rows that miss are the project's own, and each stands in `signoff/pending` with its recorded attempts: the two threshold-budget rows, the 4.5 dB noise budget at ss_hot, and the device voltages at ff_cold, where the gates driven from VDDA see the 1.98 V supply less about 35 mV. The stretch noise figure (4.0 dB) is missed at ss_hot, and the stretch S11 (-10 dB) is met at every corner. Every planted fault was caught, and the drawn core is clean in KLayout's and Magic's DRC, matches its schematic in LVS and has no floating net. The crossings of the ranges are in doc/verification.md.
+The five rows that miss are the project's own, and each stands in `signoff/pending` with its recorded attempts: the two threshold-budget rows, the 4.5 dB noise budget at ss_hot, and the device voltages at ff_cold in both modes, where the gates driven from VDDA see the 1.98 V supply less about 35 mV. The stretch noise figure (4.0 dB) is missed at ss_hot, and the stretch S11 (-10 dB) is met at every corner. Every planted fault was caught, and the drawn core is clean in KLayout's and Magic's DRC, matches its schematic in LVS and has no floating net. Every row of the specification also holds at the six crossings of the ranges in doc/verification.md.
 
 ## Setup and use
 
@@ -130,4 +135,4 @@ Runs too long for CI are make targets whose logs go to build/verify/, and their 
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded), the noise budget of 4.5 dB at ss_hot and the device voltages at ff_cold (three attempts each), the calibration with a tone 10 dB under its specified level at ff_cold (three attempts recorded), and a `tool:` item for the floating well that signoff's LVS passes, for which the core's own count of floating nets stands in. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.
+What is not met stands in `signoff/pending`, which CI prints: the two threshold-budget rows (the comparator's threshold against its offset and the decision errors, five attempts recorded), the noise budget of 4.5 dB at ss_hot and the device voltages at ff_cold in both modes (three attempts each, the low-gain row sharing the cause and the attempts of the high-gain one), d1 under its own floor at the slow, cold crossing with low resistors and capacitors, and a `tool:` item for the floating well that signoff's LVS passes, for which the core's own count of floating nets stands in. The design review and its coverage are in doc/design_review.rst, and the design failures met so far in doc/failures.md.

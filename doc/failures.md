@@ -296,7 +296,7 @@ The tank was re-centred with L1, which is set equally in the top level and the c
 | 5.4 nH | 15.19 dB | 15.29 dB | 18.16 dB | 15.28 dB |
 | 5.3 nH | 14.68 dB | 15.12 dB | 17.80 dB | 14.73 dB |
 
-L1 is now 5.5 nH, where the worst corner is highest. `signoff run signoff/lna_core.toml` on commit f808ec5 ends SIGNOFF PASS, with core_s21 of 16.12, 15.55, 18.30 and 15.91 dB at tt, ss_hot, ss_cold and ff_cold. In a copy of that run's ss_hot core deck, code 5 gives 16.23 dB as extracted, 16.57 dB without the drain node's 13.8 fF and 16.52 dB with the shunt's devices and the parasitics of its inner nodes removed.
+L1 was then set to 5.5 nH, where the worst corner of the core bench is highest (the next entry moves it to 6.9 nH). `signoff run signoff/lna_core.toml` on commit f808ec5 ends SIGNOFF PASS, with core_s21 of 16.12, 15.55, 18.30 and 15.91 dB at tt, ss_hot, ss_cold and ff_cold. In a copy of that run's ss_hot core deck, code 5 gives 16.23 dB as extracted, 16.57 dB without the drain node's 13.8 fF and 16.52 dB with the shunt's devices and the parasitics of its inner nodes removed.
 
 The smaller L1 also moves the IP's own rows. `signoff sim signoff/arbtunedlna.toml oppoint sparam noise --corner tt,ss_hot,ss_cold,ff_cold` gives:
 
@@ -322,4 +322,4 @@ With the coupling capacitor at a tenth of its size the d1 tank moves to about 5.
 ## The fast, hot crossing lost its gain once L1 came down
 With L1 at 5.5 nH the four sign-off corners held, but the crossings of the specification's ranges (`signoff sim verify/crossings.toml sparam lowgain noise oppoint supply --corner` with the six crossings, commit 19a3981 with Rr1 at 193.5 um) gave S21 of 10.45 dB at ff_hot_low, NF of 5.24 dB at ss_hot_rclow, a gain step of 9.41 dB at ff_hot_low and a low-gain NF of 10.14 dB at ss_hot_rclow. The d1 tank's centre moves by about 9% with process and with the capacitor corners (2.43 GHz at ss_hot and 2.67 GHz at ff_hot_low on the extracted core at L1 5.5 nH), and 5.5 nH also cut R_d1 to 840 ohm at the coil's Q of 10. No L1 alone served both ends. A scan from 5.8 to 6.6 nH on the same tree gave ss_hot 14.27 to 11.46 dB against ff_hot_low 11.97 to 14.42 dB, and the gain step left its window at ss_hot above 6.0 nH. L1 at 5.8 nH with the shunt resistor at 5.2 um (commit 6bacbbe) still left ff_hot_low at 12.0 dB.
 
-Cc and Cg2 were then cut to 0.8 of their area, which keeps the divider into g2 near 0.37 and takes about 0.1 pF off d1, so that L1 could rise to 6.9 nH and R_d1 to 1.06 kohm. The shunt resistor went back up to 6 um to hold the step under 14 dB at ff_cold, and Rr1 to 196 um to re-centre d1 for the coil's larger loss resistance. On that tree (commit f1d3f99, the same crossing command with the corners and crossings) S21 is 14.9 dB at ss_hot and 13.4 dB at ff_hot_low, NF is 4.75 dB at ss_hot and 4.62 dB at ss_hot_rclow, the gain step spans 10.56 to 13.54 dB, and the low-gain NF is at most 9.90 dB (ss_hot_rclow). d1 reads 0.572 to 0.628 V at the corners and 0.567 V at ss_cold_rclow.
+Cc and Cg2 were then cut to 0.8 of their area, which keeps the divider into g2 near 0.37 and takes about 0.1 pF off d1, so that L1 could rise to 6.9 nH and R_d1 to 1.06 kohm. The shunt resistor went back up to 6 um to hold the step under 14 dB at ff_cold, and Rr1 to 196 um to re-centre d1 for the coil's larger loss resistance. In the sign-off run and `make crossings` of commit 453568b, which holds these values, S21 is 14.9 dB at ss_hot and 13.4 dB at ff_hot_low, NF is 4.75 dB at ss_hot and 4.62 dB at ss_hot_rclow, the gain step spans 10.6 to 13.5 dB, and the low-gain NF is at most 9.90 dB (ss_hot_rclow). d1 reads 0.572 to 0.628 V at the corners and 0.567 V at ss_cold_rclow.
