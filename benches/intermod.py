@@ -39,15 +39,21 @@ def log(message):
     print(f"intermod: {message}", file=sys.stderr, flush=True)
 
 
+def run_levels(root, folder, corner, code, mode, levels, window, name):
+    """Run the deck benches/NAME_tran.sp at each level's EMF, keeping the record
+    from just before SETTLE to the end of the window."""
+    params = {f"emf{index}": f"{tone.emf_from_dbm(level):.6g}" for index, level in enumerate(levels)}
+    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE - 2 * STEP:.9g}",
+                  stop=f"{SETTLE + window:.9g}")
+    control = [key for key in params if key not in ("code", "lg")]
+    write_params(folder, f"{name}_params.sp", corner, params, control=control)
+    run_ngspice(root / "benches" / f"{name}_tran.sp", folder / f"{name}_{mode}.log", folder)
+
+
 def two_tone(root, folder, corner, code, mode):
     """Fundamental and IM3 powers of both sides at each level, in dBm into the load."""
     levels = TWO_TONE_DBM[mode]
-    params = {f"emf{index}": f"{tone.emf_from_dbm(level):.6g}" for index, level in enumerate(levels)}
-    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE - 2 * STEP:.9g}",
-                  stop=f"{SETTLE + COMMON_PERIOD * (1 + 1e-4):.9g}")
-    control = [name for name in params if name not in ("code", "lg")]
-    write_params(folder, "intermod_params.sp", corner, params, control=control)
-    run_ngspice(root / "benches" / "intermod_tran.sp", folder / f"intermod_{mode}.log", folder)
+    run_levels(root, folder, corner, code, mode, levels, COMMON_PERIOD * (1 + 1e-4), "intermod")
     fundamentals, products = ([], []), ([], [])
     for index in range(len(levels)):
         path = folder / f"two_tone_{index}.dat"
@@ -69,12 +75,7 @@ def two_tone(root, folder, corner, code, mode):
 def compression(root, folder, corner, code, mode):
     """Input P1dB from the gain of one tone at each level."""
     levels = TONE_DBM[mode]
-    params = {f"emf{index}": f"{tone.emf_from_dbm(level):.6g}" for index, level in enumerate(levels)}
-    params.update(code=code, lg=MODES[mode], step=f"{STEP:g}", start=f"{SETTLE - 2 * STEP:.9g}",
-                  stop=f"{SETTLE + TONE_WINDOW * (1 + 1e-3):.9g}")
-    control = [name for name in params if name not in ("code", "lg")]
-    write_params(folder, "compression_params.sp", corner, params, control=control)
-    run_ngspice(root / "benches" / "compression_tran.sp", folder / f"compression_{mode}.log", folder)
+    run_levels(root, folder, corner, code, mode, levels, TONE_WINDOW * (1 + 1e-3), "compression")
     gains = []
     for index, level in enumerate(levels):
         path = folder / f"tone_{index}.dat"

@@ -253,6 +253,16 @@ def code_bar(figure, axes):
     bar.ax.tick_params(labelsize=7)
 
 
+def band_axes(left, right):
+    """Label S21 and S11 against frequency, with the band shaded."""
+    for axes, label in ((left, "S21 (dB)"), (right, "S11 (dB)")):
+        axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", zorder=0)
+        axes.set_xlabel("frequency (GHz)", fontsize=8)
+        axes.set_ylabel(label, fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", linewidth=0.3)
+
+
 def plot_sparam(run, path):
     """S21 and S11 of every code over the whole sweep, with the band shaded."""
     freq, s21, s11 = read_sparam(run)
@@ -260,12 +270,7 @@ def plot_sparam(run, path):
     for code, colour in zip(CODES, code_colours()):
         left.semilogx(freq / 1e9, s21[code], color=colour, linewidth=0.8)
         right.semilogx(freq / 1e9, s11[code], color=colour, linewidth=0.8)
-    for axes, label in ((left, "S21 (dB)"), (right, "S11 (dB)")):
-        axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", zorder=0)
-        axes.set_xlabel("frequency (GHz)", fontsize=8)
-        axes.set_ylabel(label, fontsize=8)
-        axes.tick_params(labelsize=7)
-        axes.grid(True, which="both", linewidth=0.3)
+    band_axes(left, right)
     code_bar(figure, [left, right])
     save(figure, [run], f"S21 and S11 of every trim code, {run.corner}", path)
 
@@ -375,12 +380,8 @@ def plot_low_gain(high_run, low_run, path):
                                    ("low gain", s21_low, s11_low, "--")):
         left.semilogx(freq / 1e9, s21[code], style, color="C0", linewidth=1, label=label)
         right.semilogx(freq / 1e9, s11[code], style, color="C1", linewidth=1, label=label)
-    for axes, label in ((left, "S21 (dB)"), (right, "S11 (dB)")):
-        axes.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="0.85", zorder=0)
-        axes.set_xlabel("frequency (GHz)", fontsize=8)
-        axes.set_ylabel(label, fontsize=8)
-        axes.tick_params(labelsize=7)
-        axes.grid(True, which="both", linewidth=0.3)
+    band_axes(left, right)
+    for axes in (left, right):
         axes.legend(fontsize=7)
     save(figure, [high_run, low_run], f"S21 and S11 in both modes at code {code}, {high_run.corner}",
          path)
