@@ -9,10 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import checks, noise, sparam, window  # noqa: E402
+from measure import noise, sparam, window  # noqa: E402
 from measure.bench import BAND, CODES, F_CENTER, emit, read_codes, run_dir  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.spicedata import read_log_values  # noqa: E402
 
 PORTS = ["v(rfin)", "v(rfout,vss)"]
 OUTPUT = "v(rfout,vss)"
@@ -46,28 +45,15 @@ def main():
     step = [h - l for h, l in zip(s21_high, s21_low)]
 
     # supply rejection in low gain, least over the band
-    rejection = []
-    for lo, sup in zip(band, supply):
-        checks.same_grid("signal frequency", lo.scale, "supply frequency", sup.scale)
-        s21_band = sparam.db(2 * lo[OUTPUT])
-        supply_gain = sparam.db(sup[OUTPUT] / sup["v(vdd_pkg)"])
-        indices = checks.band_indices(lo.scale, *BAND)
-        rejection.append(float(np.min((s21_band - supply_gain)[indices])))
+    rejection = [sparam.supply_rejection_db(lo.scale, lo[OUTPUT], sup.scale, sup[OUTPUT],
+                                            sup["v(vdd_pkg)"], *BAND)
+                 for lo, sup in zip(band, supply)]
 
     # noise figure in low gain at 2.44 GHz
-    ports = noise.read_noise_ports(folder / "run.sp")
-    dtemp = read_log_values(folder / "source_dtemp.txt", ["source_dtemp"])["source_dtemp"]
-    source_k = noise.source_temp_k(float(corner_temp), dtemp)
-    nf = []
-    for code, lo in zip(CODES, band):
-        freq, inoise, onoise = noise.read_noise_wrdata(folder / f"noise_{code}.dat",
-                                                         single_scale=True)
-        result = noise.noise_figure(freq, inoise, onoise, rs_ohm=ports.resistance,
-                                    source_temp_k=source_k, in_port=ports.in_port,
-                                    out_port=ports.out_port, expected_in="rfin",
-                                    expected_out="rfout,vss", forward_gain=lo[OUTPUT],
-                                    gain_freq=lo.scale)
-        nf.append(result.nf_db_at(F_CENTER))
+    ports, source_k = noise.deck_source(folder, float(corner_temp))
+    nf = [noise.code_noise_figure(folder, code, ports, source_k, lo[OUTPUT], lo.scale, "rfin",
+                                  "rfout,vss").nf_db_at(F_CENTER)
+          for code, lo in zip(CODES, band)]
 
     # stability in low gain over every code
     k_values, delta_values = [], []

@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import checks, sparam, window  # noqa: E402
@@ -20,12 +18,9 @@ def main():
     # rejection of each code, least over the band
     s21, rejection = [], []
     for code, (sig, sup) in enumerate(zip(signal, supply)):
-        checks.same_grid("signal frequency", sig.scale, "supply frequency", sup.scale)
-        s21_band = sparam.db(2 * sig["v(rfout,vss)"])
-        supply_gain = sparam.db(sup["v(rfout,vss)"] / sup["v(vdd_pkg)"])
-        band = checks.band_indices(sig.scale, *BAND)
-        rejection.append(float(np.min((s21_band - supply_gain)[band])))
-        s21.append(float(s21_band[checks.index_at(sig.scale, F_CENTER)]))
+        rejection.append(sparam.supply_rejection_db(sig.scale, sig["v(rfout,vss)"], sup.scale,
+                                                    sup["v(rfout,vss)"], sup["v(vdd_pkg)"], *BAND))
+        s21.append(float(sparam.db(2 * sig["v(rfout,vss)"][checks.index_at(sig.scale, F_CENTER)])))
         emit(f"rejection_code{code}_db", rejection[-1])
 
     # figure at the calibrated code

@@ -1,13 +1,14 @@
 """Noise figure from ngspice noise analysis."""
 
 import re
+from pathlib import Path
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import checks
 from .errors import MeasureError
-from .spicedata import read_text, read_wrdata
+from .spicedata import read_log_values, read_text, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 T0_K = 290.0
@@ -210,3 +211,22 @@ def read_noise_ports(deck_path):
     dtemp = spice_number(params["dtemp"]) if "dtemp" in params else 0.0
     return NoisePorts(in_port=in_port, out_port=out_port, source=source, resistor=res[0],
                       resistance=spice_number(res[3]), dtemp_c=dtemp)
+
+
+def deck_source(folder, corner_temp_c):
+    """The noise deck's ports in run.sp and its source temperature in kelvin, from
+    the dtemp the deck printed into source_dtemp.txt."""
+    folder = Path(folder)
+    ports = read_noise_ports(folder / "run.sp")
+    dtemp = read_log_values(folder / "source_dtemp.txt", ["source_dtemp"])["source_dtemp"]
+    return ports, source_temp_k(corner_temp_c, dtemp)
+
+
+def code_noise_figure(folder, code, ports, source_k, forward_gain, gain_freq, expected_in,
+                      expected_out):
+    """Noise figure of one trim code from its noise_CODE.dat, checked against the
+    same code's forward gain."""
+    freq, inoise, onoise = read_noise_wrdata(Path(folder) / f"noise_{code}.dat", single_scale=True)
+    return noise_figure(freq, inoise, onoise, rs_ohm=ports.resistance, source_temp_k=source_k,
+                        in_port=ports.in_port, out_port=ports.out_port, expected_in=expected_in,
+                        expected_out=expected_out, forward_gain=forward_gain, gain_freq=gain_freq)

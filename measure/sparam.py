@@ -74,3 +74,11 @@ def k_min(sp, f_lo, f_hi):
 
 def delta_max(sp, f_lo, f_hi):
     return float(np.max(np.abs(delta(sp))[checks.band_indices(sp.freq, f_lo, f_hi)]))
+
+
+def supply_rejection_db(signal_freq, signal_out, supply_freq, supply_out, supply_in, f_lo, f_hi):
+    """Least over the band of S21 (twice the output for a unit EMF) less the gain
+    from the package supply to the output."""
+    checks.same_grid("signal frequency", signal_freq, "supply frequency", supply_freq)
+    rejection = db(2 * np.asarray(signal_out)) - db(np.asarray(supply_out) / np.asarray(supply_in))
+    return float(np.min(rejection[checks.band_indices(signal_freq, f_lo, f_hi)]))

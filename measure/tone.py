@@ -38,6 +38,17 @@ def cubic_resample(t, v, t_new):
     return out
 
 
+def check_steps(t, t_start, t_stop, period, what):
+    """Refuse a record whose steps from t_start to t_stop, with one step either
+    side, exceed a MIN_POINTS_PER_CYCLE-th of the period."""
+    inside = np.flatnonzero((t >= t_start) & (t <= t_stop))
+    lo, hi = max(inside[0] - 1, 0), min(inside[-1] + 1, len(t) - 1)
+    max_step = float(np.max(np.diff(t[lo:hi + 1])))
+    if max_step > period / MIN_POINTS_PER_CYCLE:
+        raise MeasureError(f"time step up to {max_step:.4g} s, more than a "
+                           f"{MIN_POINTS_PER_CYCLE}th of {what} {period:.4g} s")
+
+
 def tone_amplitude(t, v, f_hz, t_start, min_cycles=MIN_CYCLES):
     """Peak amplitude at f_hz over the largest whole number of cycles from t_start
     to the end of the record. ngspice's uneven time steps are resampled onto a
@@ -62,12 +73,7 @@ def tone_amplitude(t, v, f_hz, t_start, min_cycles=MIN_CYCLES):
                            f"of the record, need at least {min_cycles}")
     t_stop = t_start + n_cycles * period
     # Require fine enough steps
-    inside = np.flatnonzero((t >= t_start) & (t <= t_stop))
-    lo, hi = max(inside[0] - 1, 0), min(inside[-1] + 1, len(t) - 1)
-    max_step = float(np.max(np.diff(t[lo:hi + 1])))
-    if max_step > period / MIN_POINTS_PER_CYCLE:
-        raise MeasureError(f"time step up to {max_step:.4g} s, more than a "
-                           f"{MIN_POINTS_PER_CYCLE}th of the tone period {period:.4g} s")
+    check_steps(t, t_start, t_stop, period, "the tone period")
     # Resample and take one bin
     n_uniform = n_cycles * UNIFORM_POINTS_PER_CYCLE
     t_uniform = t_start + np.arange(n_uniform) * (period / UNIFORM_POINTS_PER_CYCLE)
@@ -133,12 +139,7 @@ def two_tone_products(t, v, f_low, f_high, t_start, period, samples=2 ** 14):
                            f"{t_start:.6g}..{t_stop:.6g} s")
 
     # require fine enough steps for the highest product
-    inside = np.flatnonzero((t >= t_start) & (t <= t_stop))
-    lo, hi = max(inside[0] - 1, 0), min(inside[-1] + 1, len(t) - 1)
-    max_step = float(np.max(np.diff(t[lo:hi + 1])))
-    if max_step > 1 / (MIN_POINTS_PER_CYCLE * frequencies[3]):
-        raise MeasureError(f"time step up to {max_step:.4g} s, more than a "
-                           f"{MIN_POINTS_PER_CYCLE}th of the upper product's period")
+    check_steps(t, t_start, t_stop, 1 / frequencies[3], "the upper product's period")
 
     # resample and take the four bins
     uniform = t_start + np.arange(samples) * (period / samples)
@@ -166,10 +167,7 @@ def envelope(t, v, f_hz, t_start, t_stop):
     n_cycles = int(math.floor((t_stop - t_start) / period * (1 + 1e-12)))
     if n_cycles < 2:
         raise MeasureError(f"{n_cycles} whole tone cycles from {t_start:.6g} to {t_stop:.6g} s")
-    inside = np.flatnonzero((t >= t_start) & (t <= t_start + n_cycles * period))
-    lo, hi = max(inside[0] - 1, 0), min(inside[-1] + 1, len(t) - 1)
-    if float(np.max(np.diff(t[lo:hi + 1]))) > period / MIN_POINTS_PER_CYCLE:
-        raise MeasureError(f"time step more than a {MIN_POINTS_PER_CYCLE}th of the tone period")
+    check_steps(t, t_start, t_start + n_cycles * period, period, "the tone period")
 
     # resample and take one bin a cycle
     offsets = np.arange(UNIFORM_POINTS_PER_CYCLE) * (period / UNIFORM_POINTS_PER_CYCLE)

@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from measure import checks, noise, sparam  # noqa: E402
 from measure.bench import BAND, CODES, F_CENTER  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
-from measure.spicedata import read_log_values, read_text, read_wrdata  # noqa: E402
+from measure.spicedata import read_text, read_wrdata  # noqa: E402
 
 SIZE_IN = (7.0, 4.5)
 DPI = 100
@@ -119,20 +119,14 @@ def corner_temperature(deck):
 
 def read_noise(run):
     """Frequency, noise figure in dB, and the code of highest S21 at 2.44 GHz."""
-    ports = noise.read_noise_ports(run.folder / "run.sp")
-    dtemp = read_log_values(run.folder / "source_dtemp.txt", ["source_dtemp"])["source_dtemp"]
-    source_k = noise.source_temp_k(corner_temperature(run.folder / "run.sp"), dtemp)
+    ports, source_k = noise.deck_source(run.folder, corner_temperature(run.folder / "run.sp"))
     gains = [read_wrdata(run.folder / f"gain_{code}.dat", ["v(rfout,vss)"], ["v(rfout,vss)"],
                          single_scale=True) for code in CODES]
     s21 = [float(sparam.db(2 * gain["v(rfout,vss)"][checks.index_at(gain.scale, F_CENTER)]))
            for gain in gains]
     code = int(np.argmax(s21))
-    freq, inoise, onoise = noise.read_noise_wrdata(run.folder / f"noise_{code}.dat",
-                                                   single_scale=True)
-    result = noise.noise_figure(freq, inoise, onoise, rs_ohm=ports.resistance,
-                                source_temp_k=source_k, in_port=ports.in_port,
-                                out_port=ports.out_port, expected_in="rfin", expected_out="rfout,vss",
-                                forward_gain=gains[code]["v(rfout,vss)"], gain_freq=gains[code].scale)
+    result = noise.code_noise_figure(run.folder, code, ports, source_k, gains[code]["v(rfout,vss)"],
+                                     gains[code].scale, "rfin", "rfout,vss")
     return result.freq, result.nf_db, code
 
 
