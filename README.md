@@ -22,7 +22,7 @@ arbtunedlna is a 2.44 GHz low-noise amplifier IP for the radio of a wireless mic
 
 ## Results
 
-The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the figures of both gain modes, the transistor and modelled IIP3 and P1dB, the model's parameters, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations on the tree of commit 453568b, which ended `SIGNOFF OPEN` for arbtunedlna (49 of 54 rows met) and `SIGNOFF PASS` for lna_core. The commits after it change the plot script, tests and these documents, and factor the intermod bench's level runs, which gave the same figures at tt to the last digit. `.ci/run` on a clean clone of commit d8d20a9, with an empty HOME, passed in 16.8 minutes on 8 cores and gave the same 233 figures of arbtunedlna. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Every bench has the package: a 0.5 nH ground between the IP's VSS and the board, the load on the IP's VSS and the output taken across it.
+The datasheet, doc/datasheet.md, gives every row at every corner with its limit and margin, the figures of both gain modes, the transistor and modelled IIP3 and P1dB, the model's parameters, the calibration's threshold figures and the plots. Its figures come from `signoff run` of both configurations in `.ci/run` on a clean clone of commit e6e1794, with an empty HOME, which passed in 16.9 minutes on 8 cores and ended `SIGNOFF OPEN` for arbtunedlna (49 of 54 rows met) and `SIGNOFF PASS` for lna_core. Its 233 figures of arbtunedlna and those of lna_core equal, to the last digit, those of the sign-off run of commit 453568b, from which the datasheet's tables and plots were generated. The commits between them factor the intermod bench and the noise, supply and tone measurements, and the commits after e6e1794 change only documents. The core is the netlist that Magic extracts from the drawn layout, and the bias, detector, comparator and kit cells are their schematics. Every bench has the package: a 0.5 nH ground between the IP's VSS and the board, the load on the IP's VSS and the output taken across it.
 
 | Figure | Worst over the corners | Limit |
 |---|---|---|

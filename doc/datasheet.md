@@ -94,7 +94,7 @@ The table below gives every row of the specification and the project's own rows 
 | Nets of the extracted core tied to nothing (Magic's Rfloat resistors) | <= 0 | 0 | 0 | 0 | 0 | 0 |
 <!-- end of generated results table -->
 
-The figures come from `signoff run signoff/arbtunedlna.toml` and `signoff run signoff/lna_core.toml` on the tree of commit 453568b, which ended `SIGNOFF OPEN` for the whole IP (49 of 54 rows met) and `SIGNOFF PASS` for the drawn core. The run shared the machine with the crossing and plot runs, so its time says nothing of CI. The five misses stand in `signoff/pending`: the project's two threshold-budget rows, the noise budget of 4.5 dB at ss_hot (4.75 dB, under the specification's 5 dB), and the device voltages at ff_cold in both modes (1.97 V against 1.95 V, the rail drive of the trim switches' gates). The mismatch rows are 8 samples at tt. In the same run the drawn core was clean in KLayout's and Magic's DRC and matched its schematic in LVS, and every planted fault was caught: the reversed transformer fails the noise figure, the coupling capacitor at a tenth of its area fails S21 and the model's own peak S21, the search that keeps the lowest detector level fails the logic bench, the low-gain shunt resistor at a tenth of its length fails the gain-step row, a trim unit drawn at half width fails LVS, and M2's deep n-well left untied fails the core's count of floating nets. The crossings of the ranges and the model's linearity on the same circuit, and the older records, are in doc/verification.md.
+The figures come from `signoff run signoff/arbtunedlna.toml` and `signoff run signoff/lna_core.toml` on the tree of commit 453568b, and `.ci/run` on a clean clone of commit e6e1794 (the last commit that changes a circuit, bench or measurement) gave the same figures to the last digit. The run ended `SIGNOFF OPEN` for the whole IP (49 of 54 rows met) and `SIGNOFF PASS` for the drawn core. The run shared the machine with the crossing and plot runs, so its time says nothing of CI. The five misses stand in `signoff/pending`: the project's two threshold-budget rows, the noise budget of 4.5 dB at ss_hot (4.75 dB, under the specification's 5 dB), and the device voltages at ff_cold in both modes (1.97 V against 1.95 V, the rail drive of the trim switches' gates). The mismatch rows are 8 samples at tt. In the same run the drawn core was clean in KLayout's and Magic's DRC and matched its schematic in LVS, and every planted fault was caught: the reversed transformer fails the noise figure, the coupling capacitor at a tenth of its area fails S21 and the model's own peak S21, the search that keeps the lowest detector level fails the logic bench, the low-gain shunt resistor at a tenth of its length fails the gain-step row, a trim unit drawn at half width fails LVS, and M2's deep n-well left untied fails the core's count of floating nets. The crossings of the ranges and the model's linearity on the same circuit, and the older records, are in doc/verification.md.
 
 ## Gain and match
 

@@ -319,6 +319,12 @@ With the shunt switched in, the interstage tank's Q falls to 1.26 at tt and to 0
 ## The low-gain check stopped the model bench under the coupling-capacitor fault
 With the coupling capacitor at a tenth of its size the d1 tank moves to about 5.05 GHz in both modes, so at 2.44 GHz the shunt lowered the tone gain at d1 by only 2.2 dB (1.28 to 0.99). The low-gain fit compared that step with a 3 dB floor, refused it as a run with the shunt off and stopped the bench, so the model's peak S21 gave no value instead of failing on its own (`signoff sim signoff/arbtunedlna.toml model --corner tt --schematic` on a copy of the tree of commit 1b0ad35 with tests/faults/coupling_capacitor_tenth.patch applied). The low-gain tones are now checked against the low-gain sweep of the same run at 2.44 GHz (within 1 dB), and only the sweep's peak k1 against the high-gain one (at least 3 dB lower). The same copy with measure/modelfit.py and benches/model.py of commit 2878299 gives a model peak S21 of -0.54 dB against its floor of 13 dB, and a low-gain k1 of 1.76 against 16.3 in high gain.
 
+## The low-gain tank fit stopped the model bench under the coupling-capacitor fault, on the extracted core
+The sign-off run of commit 19a3981 failed the fault coupling_capacitor_tenth_model. On the extracted core with the fault, the low-gain stage-1 tank fit missed by 0.607 dB at tt, over the fit's own 0.5 dB bound, so the model bench exited with an error and model_peak_s21 gave no value at two corners instead of failing on its value. The low-gain fit now takes no bound of its own. The bench prints its residual (lg_stage1_residual_db), and the project row model_lg_fit (at most 0.5 dB) judges it. The unfaulted circuit gives 0.18 to 0.38 dB. With the fault, model_peak_s21 fails on its value (-1.36 dB at ss_hot, `signoff run signoff/arbtunedlna.toml --only faults` on the working tree that became commit e25556a).
+
+## CI outgrew 20 minutes with the low-gain benches
+The sign-off run of commit f1d3f99 took 882 s for the rows and 174 s for the faults, which put CI at about 22 minutes. The intermod bench took about 160 s a corner (10 ps steps, 30 ns of settling, five two-tone levels). The devices bench took about 105 s a corner, because it waited 220 ns for the stack to start in each case, and its benches started last because their rows came last. The fixes, none of which changes a limit, were as follows. The intermod bench runs at 25 ps steps after 10 ns of settling with four two-tone levels, which takes about 85 s a corner. The high-gain IIP3 and P1dB at ss_hot moved by 0.3 and 0.4 dB from the 20 ps, 15 ns setting, and the datasheet says so. Every devices case starts from the operating point with EN high, which takes about 26 s a corner with the largest voltage at ff_cold unchanged to 1 mV (1.9657 V against 1.9657 V). The long benches' rows now come first, and the linearity tests use coarser level grids. `.ci/run` on a clean clone of commit d8d20a9 then passed in 16.8 minutes.
+
 ## The fast, hot crossing lost its gain once L1 came down
 With L1 at 5.5 nH the four sign-off corners held, but the crossings of the specification's ranges (`signoff sim verify/crossings.toml sparam lowgain noise oppoint supply --corner` with the six crossings, commit 19a3981 with Rr1 at 193.5 um) gave S21 of 10.45 dB at ff_hot_low, NF of 5.24 dB at ss_hot_rclow, a gain step of 9.41 dB at ff_hot_low and a low-gain NF of 10.14 dB at ss_hot_rclow. The d1 tank's centre moves by about 9% with process and with the capacitor corners (2.43 GHz at ss_hot and 2.67 GHz at ff_hot_low on the extracted core at L1 5.5 nH), and 5.5 nH also cut R_d1 to 840 ohm at the coil's Q of 10. No L1 alone served both ends. A scan from 5.8 to 6.6 nH on the same tree gave ss_hot 14.27 to 11.46 dB against ff_hot_low 11.97 to 14.42 dB, and the gain step left its window at ss_hot above 6.0 nH. L1 at 5.8 nH with the shunt resistor at 5.2 um (commit 6bacbbe) still left ff_hot_low at 12.0 dB.
 
